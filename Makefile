@@ -1,0 +1,23 @@
+SHELL := /bin/bash
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+
+.PHONY: study cases test unit signoff bench
+
+study: cases
+	$(TCLSH) scripts/study.tcl
+
+cases:
+	@test -f tests/cases/single.spef || $(TCLSH) scripts/make_cases.tcl
+
+test: unit signoff
+
+unit:
+	@mkdir -p build
+	$(TCLSH) tests/all.tcl 2>&1 | tee build/unit.out; test $${PIPESTATUS[0]} -eq 0
+
+signoff:
+	$(SIGNOFF) run signoff/vemora.toml
+
+bench:
+	$(TCLSH) scripts/bench.tcl

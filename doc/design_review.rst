@@ -1,0 +1,135 @@
+Design review findings
+======================
+
+The plan was reviewed once before design work started, and a second reading
+of the plan and the specification added five cases. This table keeps each
+finding with the test or run that covers it. Where the part is not built yet,
+the table names the part and its ``todo:`` row in ``signoff/pending``, which
+will carry the test.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ideal source node has all-zero moments and never crosses 0.5 in a
+       step deck, so every deck and the moment bench failed on the single RC.
+     - high
+     - Nodes with no resistance to an ideal source are a named class with no
+       measure, no relative figure and no model, and are listed.
+     - ``tests/moments.test`` (source-class-1, source-class-2),
+       ``tests/spice.test`` (source node and 0 ohm short get no measure),
+       ``tests/study.test`` (left out and listed, no relative figure)
+   * - 2
+     - The driven delay dropped alpha times tt of the Thevenin ramp (9.5 ps
+       of 58 ps at 50 % into 10 fF).
+     - high
+     - One function gives t0 + alpha tt + ramp delay for the fit, the
+       composition and the check.
+     - not built: ``todo:driven-nets``, with the one-load Thevenin check
+       against ngspice
+   * - 3
+     - Reordering the poles when p2 < p1 moved the negative residue onto p1,
+       left tNR 27.5 % low and undid the ``poles_swapped`` fault.
+     - high
+     - p1 is always -m2/m3; such nodes are counted, never reordered.
+     - not built: ``todo:models`` (hand node test and a stiff node with
+       p2 < p1)
+   * - 4
+     - The explicit rows would never gate on ideal-source steps, so
+       ``poles_swapped`` and ``alpha_in_t1`` could not be caught.
+     - high
+     - A claim domain from the model's root alone, and command entries on the
+       hand-calculated node.
+     - not built: ``todo:explicit-claim``, ``todo:fault-poles-swapped``,
+       ``todo:fault-alpha-in-t1``
+   * - 5
+     - One Thevenin fit over 1 fF to 1 pF misses its own points by up to 37 %.
+     - high
+     - Exact fit per load, interpolated at the net's capacitance; the wire
+       metric is judged on the driven net's own root waveform.
+     - not built: ``todo:drivers``, ``todo:driven-nets``
+   * - 6
+     - The two-pole Pade raised domain errors on a single RC.
+     - medium
+     - Moment ratios equal within a relative 1e-9 give a one-pole Pade.
+     - not built: ``todo:models`` (tests just inside and past 1e-9, and the
+       ``single`` case)
+   * - 7
+     - Transistor decks loading the kit with ``.lib`` made CI take 60 minutes
+       on two cores.
+     - high
+     - The corner section's files are included directly
+       (``vemora::spice::corner_lines``).
+     - direct includes used by ``templates/gate_cap.sp`` now; the CI time with
+       transistor decks waits for ``todo:budget-transistor``
+   * - 8
+     - A time step bounded by the smallest T_D over the whole window made RC
+       decks 100 to 170 times slower.
+     - medium
+     - First step 1/100 of the smallest nonzero T_D, largest step 1/200 of
+       the largest, ``reltol=1e-5``.
+     - ``templates/rc_step.sp`` and ``tests/spice.test`` (single RC against
+       RC and (RC)^2); the moment bench on the stiff cases; the wordline case
+       waits for ``todo:wordline``
+   * - 9
+     - The cached study missed 60 s: pure-Tcl SHA-256 of model files and
+       uncached OpenSTA runs.
+     - medium
+     - Model files hashed with ``sha256sum`` once per process, remembered by
+       path, size and modification time; one ``sta`` session per net.
+     - ``tests/spice.test`` (cache tests); the OpenSTA half waits for
+       ``todo:budget-cached-study``
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - No.
+     - Case
+     - What we did
+     - Status
+   * - 1
+     - Receiver pin capacitance was written into SPEF ``*CAP`` and the RC
+       netlist, and OpenSTA adds the Liberty pin capacitance again.
+     - Pin loads are kept apart: ``*CONN ... *L`` in the SPEF, with
+       ``*DESIGN_FLOW "PIN_CAP NONE"``, and ``NAME.load.sp`` beside the wire
+       netlist ``NAME.rc.sp``. Moments and capacitor-only decks add them;
+       decks with receiver transistors will leave them out.
+     - fixed for the cases (``tests/cases.test``); the OpenSTA run that shows
+       the pin counted once waits for ``todo:pin-cap-opensta``
+   * - 2
+     - A saturated ramp with the root's 10-90 % slew loses the exponential
+       tail of the root waveform, so the wire delay at 90 % comes out low.
+     - ``scripts/root_tail.sp`` (1.34 kohm, 127 fF of met1 behind 1.4 kohm):
+       exact wire delay 97.8 ps at 90 %, the same wire behind the ramp
+       86.3 ps, 11.7 % low (13.2 % at 50 %). The case holds.
+     - open: ``todo:driven-nets`` carries the rule that the root waveform
+       keeps its measured tail
+   * - 3
+     - A gate model fitted at total capacitance is compared with an engine
+       that uses effective capacitance.
+     - Not simulated yet, because the driver is not cut.
+     - open: ``todo:gate-model-ceff``
+   * - 4
+     - Running only four nets at ss and ff lets a corner pass with a failing
+       net outside the subset.
+     - The gating benches will run every case net at every released corner.
+     - open: ``todo:corners-ss-ff``
+   * - 5
+     - The plan allowed a missed bound to be widened to twice its value.
+     - Bounds are 5 % or 2 ps with no wider class; a model that misses is
+       mended or left out and listed with its error (design document,
+       section Verification).
+     - fixed in the design document

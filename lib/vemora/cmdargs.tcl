@@ -1,0 +1,85 @@
+# Command argument parsing and numbered errors
+
+namespace eval vemora {
+    variable cmd_args
+    array set cmd_args {}
+}
+
+# Errors carry a four-digit number. The message is what the launcher prints
+# after "vemora: ".
+proc vemora::error {code message} {
+    return -code error -level 2 -errorcode [list VEMORA $code] \
+        [format "ERROR %04d: %s" $code $message]
+}
+
+proc vemora::warn {code message} {
+    puts stderr [format "vemora: WARNING %04d: %s" $code $message]
+}
+
+proc vemora::define_cmd_args {cmd arglist} {
+    variable cmd_args
+    set cmd_args($cmd) $arglist
+}
+
+proc vemora::cmd_usage {cmd} {
+    variable cmd_args
+    if {[info exists cmd_args($cmd)]} {
+        return "$cmd $cmd_args($cmd)"
+    }
+    return $cmd
+}
+
+# Splits key-value pairs and flags out of the list named by args_var, in the
+# manner of OpenSTA's parse_key_args. What is left stays in args_var.
+proc vemora::parse_key_args {cmd args_var keys_var keys {flags_var ""} {flags {}}} {
+    upvar 1 $args_var cmd_arguments
+    upvar 1 $keys_var key_values
+    if {$flags_var ne ""} {
+        upvar 1 $flags_var flag_values
+    }
+    array set key_values {}
+    array set flag_values {}
+    set rest {}
+    set count [llength $cmd_arguments]
+    for {set i 0} {$i < $count} {incr i} {
+        set arg [lindex $cmd_arguments $i]
+        if {$arg in $keys} {
+            if {$i + 1 >= $count} {
+                vemora::error 1001 "$cmd $arg is missing a value."
+            }
+            incr i
+            set key_values($arg) [lindex $cmd_arguments $i]
+        } elseif {$arg in $flags} {
+            set flag_values($arg) 1
+        } elseif {[string match -* $arg] && ![string is double -strict $arg]} {
+            vemora::error 1002 "$cmd: unknown option $arg (usage: [vemora::cmd_usage $cmd])."
+        } else {
+            lappend rest $arg
+        }
+    }
+    set cmd_arguments $rest
+}
+
+proc vemora::check_argc_eq0 {cmd arglist} {
+    if {[llength $arglist] != 0} {
+        vemora::error 1003 "$cmd: unexpected argument [lindex $arglist 0] (usage: [vemora::cmd_usage $cmd])."
+    }
+}
+
+proc vemora::check_argc_eq1 {cmd arglist} {
+    if {[llength $arglist] != 1} {
+        vemora::error 1004 "$cmd needs exactly one positional argument (usage: [vemora::cmd_usage $cmd])."
+    }
+}
+
+proc vemora::check_one_of {cmd key value choices} {
+    if {$value ni $choices} {
+        vemora::error 1005 "$cmd $key must be one of [join $choices {, }], not '$value'."
+    }
+}
+
+proc vemora::check_nonnegative_float {cmd key value} {
+    if {![string is double -strict $value] || $value < 0 || $value != $value} {
+        vemora::error 1006 "$cmd $key must be a non-negative number, not '$value'."
+    }
+}

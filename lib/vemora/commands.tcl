@@ -1,0 +1,107 @@
+# User commands
+
+namespace eval vemora::commands {
+    variable nets
+    array set nets {}
+    namespace export read_spef report_moments
+}
+
+vemora::define_cmd_args read_spef {FILE}
+
+proc vemora::commands::read_spef {args} {
+    variable nets
+    vemora::parse_key_args read_spef args keys {}
+    vemora::check_argc_eq1 read_spef $args
+    set path [lindex $args 0]
+    set names {}
+    foreach net [vemora::spef::read $path] {
+        set tree [vemora::rctree::build $net]
+        set name [dict get $tree name]
+        if {[info exists nets($name)]} {
+            vemora::warn 1010 "net $name read again from $path, replacing the earlier one."
+        }
+        set nets($name) $tree
+        foreach note [dict get $tree notes] {
+            puts "vemora: note: net $name: $note"
+        }
+        lappend names $name
+    }
+    return $names
+}
+
+vemora::define_cmd_args report_moments \
+    {-net NET [-nodes LIST] [-driver_resistance R] [-format table|csv]}
+
+proc vemora::commands::report_moments {args} {
+    vemora::parse_key_args report_moments args keys {-net -nodes -driver_resistance -format}
+    vemora::check_argc_eq0 report_moments $args
+    set tree [net_tree report_moments keys]
+    set format table
+    if {[info exists keys(-format)]} {
+        set format $keys(-format)
+        vemora::check_one_of report_moments -format $format {table csv}
+    }
+    set driver_resistance 0.0
+    if {[info exists keys(-driver_resistance)]} {
+        set driver_resistance $keys(-driver_resistance)
+        vemora::check_nonnegative_float report_moments -driver_resistance $driver_resistance
+    }
+    set nodes [dict get $tree order]
+    if {[info exists keys(-nodes)]} {
+        set nodes {}
+        foreach node $keys(-nodes) {
+            if {![dict exists $tree parent $node]} {
+                vemora::error 1012 "report_moments: net [dict get $tree name] has no node $node."
+            }
+            lappend nodes $node
+        }
+    }
+
+    set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
+    set sources [vemora::rctree::source_nodes $tree $driver_resistance]
+    set lines {}
+    if {$format eq "csv"} {
+        lappend lines "node,depth,m0,m1,m2,m3"
+        foreach node $nodes {
+            lassign [dict get $moments $node] m0 m1 m2 m3
+            # the + 0.0 turns the -0 of source nodes into 0
+            lappend lines [format "%s,%d,%.12g,%.12g,%.12g,%.12g" \
+                [csv_field $node] [dict get $tree depth $node] \
+                [expr {$m0 + 0.0}] [expr {$m1 + 0.0}] [expr {$m2 + 0.0}] [expr {$m3 + 0.0}]]
+        }
+    } else {
+        lappend lines [format "%-24s %5s %4s %12s %12s %12s" node depth m0 "m1 (s)" "m2 (s2)" "m3 (s3)"]
+        foreach node $nodes {
+            lassign [dict get $moments $node] m0 m1 m2 m3
+            set line [format "%-24s %5d %4.3g %12.5e %12.5e %12.5e" \
+                $node [dict get $tree depth $node] \
+                [expr {$m0 + 0.0}] [expr {$m1 + 0.0}] [expr {$m2 + 0.0}] [expr {$m3 + 0.0}]]
+            if {$node in $sources} {
+                append line "  source node, left out"
+            }
+            lappend lines $line
+        }
+    }
+    set text [join $lines \n]
+    puts $text
+    return
+}
+
+proc vemora::commands::net_tree {cmd keys_var} {
+    variable nets
+    upvar 1 $keys_var keys
+    if {![info exists keys(-net)]} {
+        vemora::error 1011 "$cmd needs -net NET."
+    }
+    if {![info exists nets($keys(-net))]} {
+        vemora::error 1013 "$cmd: net $keys(-net) has not been read."
+    }
+    return $nets($keys(-net))
+}
+
+proc vemora::commands::csv_field {text} {
+    if {[regexp {[,"\n]} $text]} {
+        return "\"[string map {\" \"\"} $text]\""
+    }
+    return $text
+}
