@@ -88,9 +88,20 @@ error in the reader shows up as a mismatch. The step is exact: the source sits
 at 1 V from t = 0 and every capacitor starts at 0 with ``uic``. The area above
 the step, the integral of 1 - v, equals -m1, and the integral of t (1 - v)
 equals m2. Both are taken over 30 times the largest Elmore delay of the net.
-The first time step is 1/100 of the smallest nonzero Elmore delay, the largest
-is 1/200 of the largest, and ``reltol`` is 1e-5. The Elmore delays for these
-settings come from the deck's own netlist.
+The largest time step is 1/200 of the largest Elmore delay and ``reltol`` is
+1e-5. The Elmore delays for these settings come from the deck's own netlist.
+
+Two details differ from a plain reading of that rule. The first time step is
+1/100 of the smaller of the least nonzero Elmore delay and the own RC of every
+node next to the source. ngspice measures nothing before its first time
+point, and a node next to the source with little capacitance of its own
+crosses 10 % long before its Elmore delay. The integrals are not taken with
+``integ par('1-v(n)')``, because ngspice allows at most 99 calls of ``par()``
+in a deck. Each measured node drives a voltage-controlled current source of
+1 - v into a 1 F capacitor instead, whose voltage is the running area. The
+time-weighted integral then follows from W A(W) minus the integral of A(t),
+with W the window. On the single RC of 1 kohm and 100 fF this gives RC and
+(RC)^2 within 2e-6 relative.
 
 Runs go through a pool of ngspice processes, one per core unless
 ``VEMORA_JOBS`` says otherwise, each in its own run folder with one thread.
@@ -110,6 +121,11 @@ kit's nominal technology LEF of ``sky130_fd_sc_hd``, and every sink is the A
 pin of ``sky130_fd_sc_hd__buf_1``, whose input capacitance is measured by an
 ngspice charge run at tt (``templates/gate_cap.sp``). The SPEF files mix the
 unit sets of the standard, with several written in kOhm.
+
+The charge run gives 1.640 fF for the A pin (1.641 fF rising, 1.640 fF
+falling, ``tclsh scripts/make_cases.tcl``), where the kit's tt Liberty has
+2.015 fF to 2.191 fF. The kit's cell netlist carries no layout parasitics,
+which we take to be most of the gap. Nothing here has checked that yet.
 
 .. list-table::
    :header-rows: 1

@@ -107,8 +107,10 @@ Second reading
        ``*DESIGN_FLOW "PIN_CAP NONE"``, and ``NAME.load.sp`` beside the wire
        netlist ``NAME.rc.sp``. Moments and capacitor-only decks add them;
        decks with receiver transistors will leave them out.
-     - fixed for the cases (``tests/cases.test``); the OpenSTA run that shows
-       the pin counted once waits for ``todo:pin-cap-opensta``
+     - fixed: ``tests/cases.test`` keeps loads out of ``*CAP`` and the RC
+       netlist, and ``tests/opensta.test`` reads four cases into OpenSTA with
+       the macro Liberty and finds the wire capacitance equal to ``*CAP`` and
+       the pin capacitance equal to the Liberty's, once
    * - 2
      - A saturated ramp with the root's 10-90 % slew loses the exponential
        tail of the root waveform, so the wire delay at 90 % comes out low.

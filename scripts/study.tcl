@@ -23,7 +23,7 @@ foreach row $rows {
 }
 foreach name [concat $names all] {
     set group [expr {$name eq "all" ? $rows : [by $rows case $name]}]
-    puts [format "%-14s %6d %10.4f %10.4f %10.4f %10.4f" $name [llength $group] \
+    puts [format "%-14s %6d %10.3g %10.3g %10.3g %10.3g" $name [llength $group] \
         [dict get [vemora::study::worst $group m1_pct] m1_pct] \
         [vemora::study::median [lmap row $group {dict get $row m1_pct}]] \
         [dict get [vemora::study::worst $group m2_pct] m2_pct] \
@@ -35,7 +35,7 @@ puts [format "%-6s %6s %10s %10s" depth nodes "m1 worst" "m2 worst"]
 set depths [lsort -integer -unique [lmap row $rows {dict get $row depth}]]
 foreach depth $depths {
     set group [by $rows depth $depth]
-    puts [format "%-6d %6d %10.4f %10.4f" $depth [llength $group] \
+    puts [format "%-6d %6d %10.3g %10.3g" $depth [llength $group] \
         [dict get [vemora::study::worst $group m1_pct] m1_pct] \
         [dict get [vemora::study::worst $group m2_pct] m2_pct]]
 }

@@ -1,0 +1,2 @@
+* short receiver load
+Cpin_b b 0 1f

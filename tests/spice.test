@@ -1,0 +1,420 @@
+package require tcltest; namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]; package require vemora
+
+set cases [file join $root tests cases spice]
+
+# scratch folder, cache and worker folders outside the tree
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
+set env(VEMORA_CACHE) [file join $scratch cache]
+set env(VEMORA_RUN_DIR) [file join $scratch run]
+foreach name {VEMORA_NGSPICE VEMORA_JOBS} {
+    unset -nocomplain env($name)
+}
+set real_ngspice [lindex [auto_execok ngspice] 0]
+
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# A stand-in for ngspice. It answers -v with the given line and runs body
+# for everything else.
+proc fake_ngspice {name version body} {
+    set path [write_file $name "#!/bin/sh\nif \[ \"\$1\" = -v \]; then\n$version\n  exit 0\nfi\n$body\n"]
+    file attributes $path -permissions 0755
+    return $path
+}
+
+proc with_env {name value script} {
+    set saved [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
+    set ::env($name) $value
+    try {
+        uplevel 1 $script
+    } finally {
+        if {[llength $saved]} {
+            set ::env($name) [lindex $saved 0]
+        } else {
+            unset ::env($name)
+        }
+    }
+}
+
+proc rc_deck {title ohms {extra ""}} {
+    return "$title\nR1 in out $ohms\nC1 out 0 100f\nVin in 0 dc 1\n.tran 1p 2n 0 5p uic\n.meas tran t50 when v(out)=0.5 cross=1\n$extra.end\n"
+}
+
+proc close_to {value expected tolerance} {
+    expr {abs($value / $expected - 1.0) <= $tolerance}
+}
+
+proc tran_line {deck} {
+    regexp -line {^\.tran .*$} $deck line
+    return $line
+}
+
+# Node names
+
+test spice-node-name-1 {SPEF names map to deck node names} -body {
+    list [vemora::spice::node_name {sram0:dout0[0]}] [vemora::spice::node_name dout0:12] \
+        [vemora::spice::node_name U1:A] [vemora::spice::node_name net_2]
+} -result {sram0_dout0_0_ dout0_12 u1_a net_2}
+
+# Values
+
+test spice-value-1 {suffixes, unit letters and exponents} -body {
+    lmap text {1k 2.5f 1meg 3e-15 10fF 1MEG 5m 2.2KOhm 1.5P 1e3 -2 .5n 7} {
+        format %.6g [vemora::spice::parse_value $text]
+    }
+} -result {1000 2.5e-15 1e+06 3e-15 1e-14 1e+06 0.005 2200 1.5e-12 1000 -2 5e-10 7}
+
+test spice-value-2 {garbled values are refused} -body {
+    lmap text {abc 1k2 {} 1.2.3 k1 1e} {
+        catch {vemora::spice::parse_value $text}
+    }
+} -result {1 1 1 1 1 0}
+
+# RC netlists
+
+test spice-read-1 {values of every notation come out in SI} -body {
+    set rc [vemora::spice::read_rc [file join $cases suffix.rc.sp]]
+    lmap element [concat [dict get $rc resistors] [dict get $rc capacitors]] {
+        format %.6g [lindex $element end]
+    }
+} -result {1000 1e+06 2200 2.5e-15 3e-15 1e-14 1.5e-12}
+
+test spice-read-2 {loads join the capacitors when a load file is given} -body {
+    set rc [vemora::spice::read_rc [file join $cases single_rc.rc.sp] [file join $cases single_rc.load.sp]]
+    list [dict get $rc driver] [dict get $rc nodes] [lmap c [dict get $rc capacitors] {lindex $c 0}] \
+        [dict get $rc source_nodes]
+} -result {drv {drv out} {C1 Cpin_out} drv}
+
+test spice-read-3 {without a load file only the wire capacitors are read} -body {
+    set rc [vemora::spice::read_rc [file join $cases single_rc.rc.sp]]
+    lmap c [dict get $rc capacitors] {lindex $c 0}
+} -result {C1}
+
+test spice-read-4 {continuation lines and inline comments} -body {
+    set path [write_file continued.rc.sp "* continued\n*|DRIVER d\nR1 d\n+ a 10 \$ trunk\nC1 a 0 1f ; pin\n"]
+    set rc [vemora::spice::read_rc $path]
+    list [dict get $rc resistors] [dict get $rc capacitors]
+} -result {{{R1 d a 10.0}} {{C1 a 1e-15}}}
+
+test spice-read-5 {a 0 ohm short ties its node to the source, 1 ohm does not} -body {
+    set rc [vemora::spice::read_rc [file join $cases short.rc.sp] [file join $cases short.load.sp]]
+    list [dict get $rc nodes] [dict get $rc source_nodes]
+} -result {{drv pad a b c} {drv pad}}
+
+test spice-read-6 {the smallest positive capacitor is accepted} -body {
+    set path [write_file tiny_cap.rc.sp "* tiny_cap\n*|DRIVER drv\nR1 drv a 1k\nC1 a 0 1e-30\n"]
+    dict get [vemora::spice::read_rc $path] capacitors
+} -result {{C1 a 1e-30}}
+
+foreach {name file code message} {
+    1  nothere.rc.sp       1601 {RC netlist *nothere.rc.sp does not exist.}
+    2  no_driver.rc.sp     1602 {RC netlist *no_driver.rc.sp has no \*|DRIVER line.}
+    3  two_drivers.rc.sp   1603 {*two_drivers.rc.sp:3 names a second driver a (the driver is already drv).}
+    4  bad_element.rc.sp   1604 {*bad_element.rc.sp:4: cannot parse element line 'L1 a b 1n'.}
+    5  bad_value.rc.sp     1604 {*bad_value.rc.sp:3: cannot parse value '1k2' of R1.}
+    6  coupling_cap.rc.sp  1604 {*coupling_cap.rc.sp:5: capacitor C1 between a and b is not grounded.}
+    7  zero_cap.rc.sp      1605 {*zero_cap.rc.sp:4: capacitor C1 has non-positive value 0.}
+    8  negative_res.rc.sp  1606 {*negative_res.rc.sp:3: resistor R1 has negative value -1.}
+    9  ground_res.rc.sp    1607 {*ground_res.rc.sp:4: resistor R2 ties node a to ground.}
+    10 lone_driver.rc.sp   1608 {driver pin of *lone_driver.rc.sp is on no element.}
+    11 floating.rc.sp      1609 {RC netlist *floating.rc.sp: no resistor path from driver drv to c, d.}
+    12 loop.rc.sp          1610 {RC netlist *loop.rc.sp has a loop through resistor R*}
+} {
+    test spice-refuse-$name "read_rc refuses $file" -body {
+        list [catch {vemora::spice::read_rc [file join $cases $file]} message] $::errorCode $message
+    } -match glob -result [list 1 [list VEMORA $code] "ERROR $code: $message"]
+}
+
+test spice-refuse-13 {a missing load file is refused} -body {
+    vemora::spice::read_rc [file join $cases single_rc.rc.sp] [file join $cases nothere.load.sp]
+} -returnCodes error -match glob -result {ERROR 1601: RC netlist *nothere.load.sp does not exist.}
+
+# Elmore
+
+test spice-elmore-1 {hand calculation on a two-branch tree} -body {
+    set rc {driver d nodes {d a b c}
+        resistors {{R1 d a 100} {R2 a b 200} {R3 a c 300}}
+        capacitors {{C1 a 1e-15} {C2 b 2e-15} {C3 c 3e-15}} source_nodes d}
+    dict map {node delay} [vemora::spice::elmore $rc] {format %.6g $delay}
+} -result {d 0 a 6e-13 b 1e-12 c 1.5e-12}
+
+test spice-elmore-2 {element order does not change the result} -body {
+    set rc {driver d nodes {d c b a}
+        resistors {{R3 c a 300} {R2 b a 200} {R1 a d 100}}
+        capacitors {{C3 c 3e-15} {C2 b 2e-15} {C1 a 1e-15}} source_nodes d}
+    dict map {node delay} [vemora::spice::elmore $rc] {format %.6g $delay}
+} -result {d 0 c 1.5e-12 b 1e-12 a 6e-13}
+
+test spice-elmore-3 {a node behind a short has the delay of its neighbour} -body {
+    set rc [vemora::spice::read_rc [file join $cases short.rc.sp] [file join $cases short.load.sp]]
+    dict map {node delay} [vemora::spice::elmore $rc] {format %.6g $delay}
+} -result {drv 0 pad 0 a 2.1e-12 b 2.1e-12 c 2e-15}
+
+# Kit corners
+
+test spice-corner-1 {tt gives its parameters and absolute includes that exist} -body {
+    set lines [vemora::spice::corner_lines tt]
+    set params [lsearch -all -inline $lines .param*]
+    set includes [lsearch -all -inline $lines .include*]
+    list [lindex $params 0] [llength $params] [expr {[llength $includes] > 5}] \
+        [llength [lsearch -all -inline -not $lines {.[pi]*}]] \
+        [lsort -unique [lmap line $includes {file exists [lindex $line 1]}]] \
+        [lsort -unique [lmap line $includes {file pathtype [lindex $line 1]}]] \
+        [expr {[lsearch -glob $includes */continuous/models_fet.spice] >= 0}]
+} -result {{.param MC_MM_SWITCH=0} 5 1 0 1 absolute 1}
+
+test spice-corner-2 {each corner reads its own section} -body {
+    list [expr {[lsearch -glob [vemora::spice::corner_lines ss] */corners/ss.spice] >= 0}] \
+        [expr {[lsearch -glob [vemora::spice::corner_lines ss] */corners/tt.spice] >= 0}]
+} -result {1 0}
+
+test spice-corner-3 {an unknown corner is refused} -body {
+    vemora::spice::corner_lines nokit
+} -returnCodes error -match glob -result {ERROR 1612: corner nokit is not a section of */sky130.lib.spice.}
+
+test spice-corner-4 {a kit without the combined library is refused} -body {
+    with_env PDK_ROOT [file join $scratch nopdk] {
+        vemora::spice::corner_lines tt
+    }
+} -returnCodes error -match glob -result {ERROR 1611: kit model library */nopdk/sky130A/libs.tech/combined/sky130.lib.spice does not exist.}
+
+# Logs
+
+test spice-log-1 {a committed log with a failed measure fails and names it} -body {
+    vemora::spice::parse_log [file join $cases failed_measure.log] {t50_out t50_never} single_rc
+} -returnCodes error -match glob -result {ERROR 1625: run single_rc failed at measure t50_never: 'Error: measure  t50_never  when(WHEN) : out of interval' (log */failed_measure.log).}
+
+test spice-log-2 {values, names in lower case and the start of an integral} -body {
+    set path [write_file good.log "\nT50_Out             =   6.93147e-11\narea_out            =   9.99898e-11 from=  1.00000e-14 to=  3.00000e-09\n"]
+    vemora::spice::parse_log $path {t50_out area_out}
+} -result {t50_out 6.93147e-11 area_out 9.99898e-11 area_out.from 1e-14}
+
+test spice-log-3 {a declared measure missing from the log fails} -body {
+    set path [write_file short.log "t50_out = 6.9e-11\n"]
+    vemora::spice::parse_log $path {t50_out t90_out} single_rc
+} -returnCodes error -match glob -result {ERROR 1626: run single_rc: measure t90_out is missing (log */short.log).}
+
+test spice-log-4 {a non-numeric value fails} -body {
+    set path [write_file nan.log "t50_out = nan\n"]
+    vemora::spice::parse_log $path {t50_out} single_rc
+} -returnCodes error -match glob -result {ERROR 1627: run single_rc: measure t50_out has non-numeric value 'nan' (log */nan.log).}
+
+test spice-log-5 {a missing log fails} -body {
+    vemora::spice::parse_log [file join $scratch none.log] {t50_out} single_rc
+} -returnCodes error -match glob -result {ERROR 1625: run single_rc left no log */none.log.}
+
+test spice-log-6 {a lower-case "error =" of a model dump is not an error line} -body {
+    set path [write_file dump.log "    lintnoi <<NAN, error = 7>>\nt50_out = 1e-11\n"]
+    vemora::spice::parse_log $path {t50_out}
+} -result {t50_out 1e-11}
+
+test spice-measures-1 {every form of measure line is declared, in lower case} -body {
+    vemora::spice::deck_measures "t\n.meas tran T10 when v(a)=0.1\n.MEASURE TRAN t20 when v(a)=0.2\n  meas tran t30=x\n* .meas tran no\n"
+} -result {t10 t20 t30}
+
+# Runner
+
+test spice-run-1 {a run returns its measures and leaves a whole cache entry} -body {
+    set deck [rc_deck "run one" 1k]
+    set results [vemora::spice::run $deck]
+    set entry [file join $env(VEMORA_CACHE) [vemora::spice::cache_key $deck]]
+    list [close_to [dict get $results t50] [expr {1e-10 * log(2)}] 1e-3] \
+        [lsort [glob -tails -directory $entry *]] \
+        [glob -nocomplain -directory $env(VEMORA_CACHE) tmp-*] \
+        [string trim [lindex [split [string trim [exec cat [file join $env(VEMORA_RUN_DIR) w1 .spiceinit]]] \n] 0]]
+} -result {1 {deck.sp results run.log} {} {set num_threads=1}}
+
+test spice-run-2 {a second run of the same deck does not start ngspice} -body {
+    set deck [rc_deck "run two" 2k]
+    set first [vemora::spice::run $deck]
+    set failing [fake_ngspice failing.sh "  exec $real_ngspice -v" "exit 3"]
+    with_env VEMORA_NGSPICE $failing {
+        set second [vemora::spice::run $deck]
+        set other [catch {vemora::spice::run [rc_deck "run two, not cached" 2k] -name other} message]
+    }
+    list [expr {$first eq $second}] $other $message
+} -match glob -result {1 1 {ERROR 1624: run other: ngspice exited with status 3 (log */run/w1/run.log).}}
+
+test spice-run-3 {a measure that cannot be met fails the run and leaves no entry} -body {
+    set deck [rc_deck "run three" 1k ".meas tran never when v(out)=2 cross=1\n"]
+    set status [catch {vemora::spice::run $deck -name unmet} message]
+    set log [file join $env(VEMORA_RUN_DIR) w1 run.log]
+    list $status $message [file exists [file join $env(VEMORA_CACHE) [vemora::spice::cache_key $deck]]] \
+        [regexp {never} [exec cat $log]]
+} -match glob -result {1 {ERROR 1625: run unmet failed at measure never: * (log */run/w1/run.log).} 0 1}
+
+test spice-run-4 {an unknown -option is refused} -body {
+    vemora::spice::run [rc_deck "run four" 1k] -label x
+} -returnCodes error -match glob -result {ERROR 1002: run: unknown option -label*}
+
+test spice-jobs-1 {VEMORA_JOBS must be a positive integer} -body {
+    lmap jobs {0 two 1.5} {
+        with_env VEMORA_JOBS $jobs {
+            catch {vemora::spice::run_all [list [rc_deck "jobs $jobs" 1k]]} message
+        }
+        set message
+    }
+} -result {{ERROR 1621: VEMORA_JOBS must be a positive integer, not '0'.} {ERROR 1621: VEMORA_JOBS must be a positive integer, not 'two'.} {ERROR 1621: VEMORA_JOBS must be a positive integer, not '1.5'.}}
+
+test spice-jobs-2 {one job is enough} -body {
+    with_env VEMORA_JOBS 1 {
+        set results [vemora::spice::run_all [list [rc_deck "one job" 3k]]]
+    }
+    close_to [dict get [lindex $results 0] t50] [expr {3e-10 * log(2)}] 1e-3
+} -result 1
+
+test spice-run-all-1 {two workers return the results in deck order} -body {
+    set decks {}
+    foreach ohms {4k 1k 3k 2k 5k} {
+        lappend decks [rc_deck "order $ohms" $ohms]
+    }
+    with_env VEMORA_JOBS 2 {
+        set results [vemora::spice::run_all $decks]
+    }
+    list [lmap result $results {format %.3g [expr {[dict get $result t50] / (1e-13 * log(2))}]}] \
+        [lsort [glob -tails -directory $env(VEMORA_RUN_DIR) w*]]
+} -result {{4e+03 1e+03 3e+03 2e+03 5e+03} {w1 w2}}
+
+test spice-run-all-2 {one failing deck fails the batch and names itself} -body {
+    set decks [list [rc_deck "batch a" 1.5k] [rc_deck "batch b" 1.5k ".meas tran never when v(out)=2 cross=1\n"] \
+        [rc_deck "batch c" 2.5k] [rc_deck "batch d" 3.5k]]
+    with_env VEMORA_JOBS 2 {
+        list [catch {vemora::spice::run_all $decks -names {a b c d}} message] $message
+    }
+} -match glob -result {1 {ERROR 1625: run b failed at measure never: *}}
+
+test spice-run-all-3 {names must match the decks one to one} -body {
+    vemora::spice::run_all [list [rc_deck "names" 1k]] -names {a b}
+} -returnCodes error -result {ERROR 1628: run_all got 1 decks and 2 names.}
+
+# Cache key
+
+test spice-key-1 {a new content and size of an included file changes the key} -body {
+    set model [write_file models/load.inc "* load\n.param rload=1k\n.include \"nested.inc\"\n"]
+    set nested [write_file models/nested.inc "* nested\n.param cload=100f\n"]
+    set deck [rc_deck "key one" {{rload}} ".include \"$model\"\n"]
+    set first [vemora::spice::cache_key $deck]
+    write_file models/load.inc "* load\n.param rload=10k\n.include \"nested.inc\"\n"
+    set second [vemora::spice::cache_key $deck]
+    write_file models/nested.inc "* nested\n.param cload=1000f\n"
+    set third [vemora::spice::cache_key $deck]
+    list [expr {$first ne $second}] [expr {$second ne $third}] [expr {$third eq [vemora::spice::cache_key $deck]}]
+} -result {1 1 1}
+
+test spice-key-2 {the ngspice version line enters the key} -body {
+    set deck [rc_deck "key two" 1k]
+    set first [vemora::spice::cache_key $deck]
+    set other [fake_ngspice other_version.sh "  echo '** ngspice-99 : fake'" "exit 3"]
+    with_env VEMORA_NGSPICE $other {
+        set second [vemora::spice::cache_key $deck]
+    }
+    expr {$first ne $second}
+} -result 1
+
+test spice-key-3 {a relative include is refused} -body {
+    vemora::spice::cache_key [rc_deck "key three" 1k ".include models/load.inc\n"]
+} -returnCodes error -match glob -result {ERROR 1623: deck 'key three' includes models/load.inc by a relative path*}
+
+test spice-key-4 {a missing include is refused} -body {
+    vemora::spice::cache_key [rc_deck "key four" 1k ".lib \"[file join $scratch gone.lib]\" tt\n"]
+} -returnCodes error -match glob -result {ERROR 1622: deck includes */gone.lib, which does not exist.}
+
+test spice-key-5 {a changed template changes the key} -body {
+    set rc [file join $cases single_rc.rc.sp]
+    set load [file join $cases single_rc.load.sp]
+    set channel [open [file join $root templates rc_step.sp]]
+    set text [read $channel]
+    close $channel
+    set copy [write_file rc_step_copy.sp [string map {".option reltol=1e-5" ".option reltol=1e-5\n* copy"} $text]]
+    expr {[vemora::spice::cache_key [vemora::spice::step_deck $rc $load]]
+        ne [vemora::spice::cache_key [vemora::spice::step_deck $rc $load -template $copy]]}
+} -result 1
+
+test spice-key-6 {a killed run leaves no entry} -body {
+    set pid_file [file join $scratch sleeper.pid]
+    set sleeper [fake_ngspice sleeper.sh "  echo '** ngspice-45 : sleeper'" "echo \$\$ > $pid_file\nexec sleep 30"]
+    set child [write_file child.tcl "lappend auto_path [list [file join $root lib]]\npackage require vemora\nvemora::spice::run \[lindex \$argv 0\]\n"]
+    set deck [rc_deck "killed" 1k]
+    with_env VEMORA_NGSPICE $sleeper {
+        set key [vemora::spice::cache_key $deck]
+        set child_pid [exec [info nameofexecutable] $child $deck &]
+        for {set wait 0} {$wait < 200 && ![file exists $pid_file]} {incr wait} {
+            after 50
+        }
+        after 100
+        exec kill -KILL $child_pid
+        set sleeper_pid [string trim [exec cat $pid_file]]
+        exec kill -KILL $sleeper_pid
+    }
+    list [file exists [file join $env(VEMORA_CACHE) $key]] [glob -nocomplain -directory $env(VEMORA_CACHE) tmp-*]
+} -result {0 {}}
+
+# RC step truth
+
+set single_rc [file join $cases single_rc.rc.sp]
+set single_load [file join $cases single_rc.load.sp]
+
+test spice-step-1 {single RC against its closed forms (0.1 %)} -body {
+    set node [dict get [vemora::spice::step_truth $single_rc $single_load] nodes out]
+    set rc 1e-10
+    list [close_to [dict get $node area] $rc 1e-3] [close_to [dict get $node tarea] [expr {$rc * $rc}] 1e-3] \
+        [close_to [dict get $node t50] [expr {$rc * log(2)}] 1e-3] \
+        [close_to [dict get $node t10] [expr {$rc * log(1 / 0.9)}] 1e-3] \
+        [close_to [dict get $node t90] [expr {$rc * log(10)}] 1e-3]
+} -result {1 1 1 1 1}
+
+test spice-step-2 {time step and window follow the Elmore delays} -body {
+    tran_line [vemora::spice::step_deck $single_rc $single_load]
+} -result {.tran 1e-12 3e-09 0 5e-13 uic}
+
+test spice-step-3 {the greatest and least delays are found in either branch order} -body {
+    set first [write_file order_a.rc.sp "* order_a\n*|DRIVER d\nR1 d a 1k\nC1 a 0 10f\nR2 d b 10\nC2 b 0 100f\n"]
+    set second [write_file order_b.rc.sp "* order_b\n*|DRIVER d\nR2 d b 10\nC2 b 0 100f\nR1 d a 1k\nC1 a 0 10f\n"]
+    set empty [write_file order.load.sp "* no loads\n"]
+    list [tran_line [vemora::spice::step_deck $first $empty]] [tran_line [vemora::spice::step_deck $second $empty]]
+} -result {{.tran 1e-14 3e-10 0 5e-14 uic} {.tran 1e-14 3e-10 0 5e-14 uic}}
+
+test spice-step-4 {a node next to the source with little own capacitance sets the first step} -body {
+    set path [write_file stub.rc.sp "* stub\n*|DRIVER d\nR1 d a 10\nC1 a 0 1f\nR2 a b 1k\nC2 b 0 1p\n"]
+    set empty [write_file stub.load.sp "* no loads\n"]
+    tran_line [vemora::spice::step_deck $path $empty]
+} -result {.tran 1e-16 3.03003e-08 0 5.05005e-12 uic}
+
+test spice-step-5 {source-class nodes get no measure and no integrator} -body {
+    set deck [vemora::spice::step_deck [file join $cases short.rc.sp] [file join $cases short.load.sp]]
+    list [regexp {_pad\M|v\(pad\)|_drv\M} $deck] [llength [vemora::spice::deck_measures $deck]] \
+        [regexp {t10_a .*t10_b .*t10_c } $deck]
+} -result {0 18 1}
+
+test spice-step-6 {source-class nodes are left out of the truth} -body {
+    set truth [vemora::spice::step_truth [file join $cases short.rc.sp] [file join $cases short.load.sp]]
+    list [dict get $truth driver] [dict get $truth source_nodes] [dict keys [dict get $truth nodes]] \
+        [expr {[dict get $truth nodes a t50] == [dict get $truth nodes b t50]}]
+} -result {drv {drv pad} {a b c} 1}
+
+test spice-step-7 {a template field left unfilled fails the deck} -body {
+    set channel [open [file join $root templates rc_step.sp]]
+    set text [read $channel]
+    close $channel
+    set copy [write_file rc_step_field.sp [string map {".option reltol=1e-5" ".option reltol=1e-5\n.temp {temperature}"} $text]]
+    vemora::spice::step_deck $single_rc $single_load -template $copy
+} -returnCodes error -match glob -result {ERROR 1504: template *rc_step_field.sp field {temperature} is left unfilled.}
+
+test spice-step-8 {a net with no resistance behind its driver has nothing to measure} -body {
+    set path [write_file shorted.rc.sp "* shorted\n*|DRIVER d\nR1 d a 0\nC1 a 0 1f\n"]
+    set empty [write_file shorted.load.sp "* no loads\n"]
+    vemora::spice::step_deck $path $empty
+} -returnCodes error -match glob -result {ERROR 1630: RC netlist *shorted.rc.sp has no node behind a resistance*}
+
+file delete -force $scratch
+cleanupTests

@@ -43,6 +43,9 @@ An error prints `vemora: ERROR NNNN: message` and exits non-zero.
 | `make bench` | moments of a 10,000-node tree against one ngspice step run of it |
 | `ngspice -b scripts/root_tail.sp` | the second-review run on a saturated ramp at the root (case 2) |
 
-Environment: `VEMORA_JOBS` sets the number of ngspice workers (default: the
-number of cores), `VEMORA_CACHE` moves the ngspice cache from
-`build/cache/ngspice`.
+| variable | effect |
+|---|---|
+| `VEMORA_JOBS` | number of ngspice workers (default: the number of cores) |
+| `VEMORA_CACHE` | the ngspice cache folder (default `build/cache/ngspice`) |
+| `VEMORA_RUN_DIR` | the folder of the workers' run folders (default `build/run`) |
+| `VEMORA_NGSPICE` | the ngspice executable (default: `ngspice` on PATH) |
