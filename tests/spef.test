@@ -100,9 +100,23 @@ test refuse-empty {a file with a header and no net fails} -setup {
 } -returnCodes error -match glob -result {ERROR 1204:*holds no *D_NET*}
 
 # launcher
+proc vemora_split {args} {
+    set errors [file join [temporaryDirectory] stderr.txt]
+    set status [catch {exec tclsh [file join $::root bin vemora] {*}$args 2>$errors} output]
+    set fd [open $errors]
+    set diagnostics [string trim [read $fd]]
+    close $fd
+    file delete $errors
+    list $status $output $diagnostics
+}
+
+# status and standard output, or on failure the error line
 proc vemora_cli {args} {
-    set status [catch {exec tclsh [file join $::root bin vemora] {*}$args 2>@1} output options]
-    list [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}] $output
+    lassign [vemora_split {*}$args] status output diagnostics
+    if {$status} {
+        return [list 1 [lindex [split $diagnostics \n] end]]
+    }
+    list 0 $output
 }
 
 test cli-1 {csv of the two-node tree} -body {
@@ -140,5 +154,21 @@ u1:A,2,1,-8.5e-11,6.725e-21,-5.29125e-31}}
 test cli-6 {an unknown node fails} -body {
     vemora_cli -c "read_spef [file join $cases two_node_ohm.spef]; report_moments -net n -nodes n:9"
 } -match glob -result {1 {vemora: ERROR 1012:*no node n:9*}}
+
+test notes-1 {a coupling capacitor gives a summary on stderr and a clean csv} -body {
+    vemora_split -c "read_spef [file join $cases coupling_triplet.spef]; report_moments -net n -format csv"
+} -match glob -result {0 {node,depth,m0,m1,m2,m3
+drv:Z,0,1,0,0,0
+n:1,1,*
+u1:A,2,*} {vemora: *coupling_triplet.spef: 1 net read, 1 coupling capacitor grounded on 1 net (read_spef -verbose lists them)}}
+
+test notes-2 {-verbose lists each grounded capacitor on stderr} -body {
+    lindex [vemora_split -c "read_spef -verbose [file join $cases coupling_triplet.spef]"] 2
+} -match glob -result {vemora: note: net n: coupling capacitor 3 to net other grounded
+vemora: *: 1 net read, 1 coupling capacitor grounded on 1 net}
+
+test notes-3 {a file with no coupling still gives its summary} -body {
+    vemora_split -c "read_spef [file join $cases two_node_ohm.spef]"
+} -match glob -result {0 {} {vemora: *two_node_ohm.spef: 1 net read, 0 coupling capacitors grounded on 0 nets}}
 
 cleanupTests

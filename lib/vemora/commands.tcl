@@ -6,14 +6,19 @@ namespace eval vemora::commands {
     namespace export read_spef report_moments
 }
 
-vemora::define_cmd_args read_spef {FILE}
+vemora::define_cmd_args read_spef {[-verbose] FILE}
 
+# Notes go to standard error, so a report that follows stays clean. A read
+# prints one summary line; -verbose adds every note of every net.
 proc vemora::commands::read_spef {args} {
     variable nets
-    vemora::parse_key_args read_spef args keys {}
+    vemora::parse_key_args read_spef args keys {} flags {-verbose}
     vemora::check_argc_eq1 read_spef $args
     set path [lindex $args 0]
     set names {}
+    set grounded 0
+    set grounded_nets 0
+    set other_notes 0
     foreach net [vemora::spef::read $path] {
         set tree [vemora::rctree::build $net]
         set name [dict get $tree name]
@@ -21,11 +26,31 @@ proc vemora::commands::read_spef {args} {
             vemora::warn 1010 "net $name read again from $path, replacing the earlier one."
         }
         set nets($name) $tree
+        set coupling 0
         foreach note [dict get $tree notes] {
-            puts "vemora: note: net $name: $note"
+            if {[string match "coupling capacitor *" $note]} {
+                incr coupling
+            } else {
+                incr other_notes
+            }
+            if {[info exists flags(-verbose)]} {
+                puts stderr "vemora: note: net $name: $note"
+            }
+        }
+        incr grounded $coupling
+        if {$coupling > 0} {
+            incr grounded_nets
         }
         lappend names $name
     }
+    set summary "vemora: $path: [count [llength $names] net] read, [count $grounded {coupling capacitor}] grounded on [count $grounded_nets net]"
+    if {$other_notes > 0} {
+        append summary ", [count $other_notes {other note}]"
+    }
+    if {($grounded > 0 || $other_notes > 0) && ![info exists flags(-verbose)]} {
+        append summary " (read_spef -verbose lists them)"
+    }
+    puts stderr $summary
     return $names
 }
 
@@ -97,6 +122,10 @@ proc vemora::commands::net_tree {cmd keys_var} {
         vemora::error 1013 "$cmd: net $keys(-net) has not been read."
     }
     return $nets($keys(-net))
+}
+
+proc vemora::commands::count {number noun} {
+    expr {$number == 1 ? "1 $noun" : "$number ${noun}s"}
 }
 
 proc vemora::commands::csv_field {text} {
