@@ -1,10 +1,13 @@
-# The study: moments of every case against ngspice, as tables
+# The study: moments and step delays of every case against ngspice, as tables
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require vemora
 
-if {[catch {vemora::study::moment_study [file join $root tests cases]} study]} {
-    puts stderr "study: $study"
+if {[catch {
+    set study [vemora::study::moment_study [file join $root tests cases]]
+    set delays [vemora::study::delay_study [file join $root tests cases]]
+} message]} {
+    puts stderr "study: $message"
     exit 1
 }
 set rows [dict get $study rows]
@@ -44,3 +47,76 @@ puts "\nLeft out (source nodes, no resistance to the ideal source): [llength [di
 foreach item [dict get $study left_out] {
     puts "  [join $item { }]"
 }
+
+# step delays
+set delay_rows [dict get $delays rows]
+set alphas $vemora::study::alphas
+array set titles {
+    elmore_td "T_D itself (alpha 0.5 only)"
+    elmore    "single pole with time constant T_D"
+    pade      "two-pole Pade root (stable nodes)"
+    two_pole  "stable two-pole root"
+    tnr       "stable two-pole, explicit tNR"
+}
+
+proc cell {rows key} {
+    set measured [vemora::study::having $rows $key]
+    if {[llength $measured] == 0} {
+        return [format "%19s" -]
+    }
+    format "%9.3g %9.3g" [dict get [vemora::study::worst $measured $key] $key] \
+        [vemora::study::median [lmap row $measured {dict get $row $key}]]
+}
+
+puts "\nStep delays against the ngspice crossings (relative error, %, worst and median)\n"
+set header [format "%-10s %6s" metric nodes]
+foreach alpha $alphas {
+    append header [format " %19s" "alpha $alpha"]
+}
+puts $header
+foreach metric $vemora::study::metrics {
+    set line [format "%-10s %6d" $metric [llength [vemora::study::having [vemora::study::where $delay_rows alpha 0.5] ${metric}_pct]]]
+    foreach alpha $alphas {
+        append line " " [cell [vemora::study::where $delay_rows alpha $alpha] ${metric}_pct]
+    }
+    puts $line
+}
+foreach metric $vemora::study::metrics {
+    puts "  $metric: $titles($metric)"
+}
+
+foreach metric $vemora::study::metrics {
+    puts "\n$titles($metric), by node depth\n"
+    puts [string map {"metric    " "depth     "} $header]
+    foreach depth [lsort -integer -unique [lmap row $delay_rows {dict get $row depth}]] {
+        set group [vemora::study::where $delay_rows depth $depth]
+        set line [format "%-10s %6d" "depth $depth" [llength [vemora::study::where $group alpha 0.5]]]
+        foreach alpha $alphas {
+            append line " " [cell [vemora::study::where $group alpha $alpha] ${metric}_pct]
+        }
+        puts $line
+    }
+}
+
+puts "\nThe explicit claim: |tNR - root| / root of the stable two-pole (%)\n"
+puts [format "%-6s %8s %10s %8s %10s %8s %10s" alpha inside worst outside worst clamped "no step"]
+foreach alpha $alphas {
+    set at [vemora::study::where $delay_rows alpha $alpha]
+    set inside [vemora::study::where $at in_domain 1]
+    set outside [vemora::study::where $at in_domain 0]
+    puts [format "%-6s %8d %10.3g %8d %10.3g %8d %10d" $alpha \
+        [llength $inside] [dict get [vemora::study::worst $inside explicit_pct] explicit_pct] \
+        [llength $outside] [dict get [vemora::study::worst $outside explicit_pct] explicit_pct] \
+        [llength [vemora::study::where $at clamped 1]] [llength [vemora::study::where $at stepped 0]]]
+}
+
+set nodes [vemora::study::where $delay_rows alpha 0.5]
+proc status_count {rows status} {
+    llength [lmap row $rows {expr {[dict get $row pade_status] eq $status ? 1 : [continue]}}]
+}
+puts "\nModel classes over [llength $nodes] measured nodes\n"
+puts [format "  %-40s %5d" "Pade unstable" [status_count $nodes unstable]]
+puts [format "  %-40s %5d" "Pade oscillatory" [status_count $nodes oscillatory]]
+puts [format "  %-40s %5d" "Pade with one pole (equal ratios)" [llength [vemora::study::where $nodes pade_order 1]]]
+puts [format "  %-40s %5d" "two-pole with one pole" [llength [vemora::study::where $nodes twopole_order 1]]]
+puts [format "  %-40s %5d" "two-pole with p2 < p1 (not reordered)" [llength [vemora::study::where $nodes p2_below_p1 1]]]

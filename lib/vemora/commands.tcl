@@ -3,7 +3,7 @@
 namespace eval vemora::commands {
     variable nets
     array set nets {}
-    namespace export read_spef report_moments
+    namespace export read_spef report_moments report_delays
 }
 
 vemora::define_cmd_args read_spef {[-verbose] FILE}
@@ -71,16 +71,7 @@ proc vemora::commands::report_moments {args} {
         set driver_resistance $keys(-driver_resistance)
         vemora::check_nonnegative_float report_moments -driver_resistance $driver_resistance
     }
-    set nodes [dict get $tree order]
-    if {[info exists keys(-nodes)]} {
-        set nodes {}
-        foreach node $keys(-nodes) {
-            if {![dict exists $tree parent $node]} {
-                vemora::error 1012 "report_moments: net [dict get $tree name] has no node $node."
-            }
-            lappend nodes $node
-        }
-    }
+    set nodes [node_list report_moments $tree keys]
 
     set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
     set sources [vemora::rctree::source_nodes $tree $driver_resistance]
@@ -110,6 +101,129 @@ proc vemora::commands::report_moments {args} {
     set text [join $lines \n]
     puts $text
     return
+}
+
+vemora::define_cmd_args report_delays \
+    {-net NET -metric elmore|pade|two_pole -input step|ramp [-transition T] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table|csv]}
+
+# Elmore gives the single-pole root at every alpha and T_D itself at 0.5
+# (metric elmore_td). Pade and Elmore give the root only; a flagged Pade
+# node and a source node print their class in place of the root.
+proc vemora::commands::report_delays {args} {
+    vemora::parse_key_args report_delays args keys \
+        {-net -metric -input -transition -alphas -nodes -driver_resistance -format}
+    vemora::check_argc_eq0 report_delays $args
+    set tree [net_tree report_delays keys]
+    foreach key {-metric -input -alphas} {
+        if {![info exists keys($key)]} {
+            vemora::error 1014 "report_delays needs $key (usage: [vemora::cmd_usage report_delays])."
+        }
+    }
+    set metric $keys(-metric)
+    vemora::check_one_of report_delays -metric $metric {elmore pade two_pole}
+    vemora::check_one_of report_delays -input $keys(-input) {step ramp}
+    if {$keys(-input) eq "ramp"} {
+        vemora::error 1015 "report_delays -input ramp: saturated-ramp responses are not built yet."
+    }
+    if {[info exists keys(-transition)]} {
+        vemora::error 1016 "report_delays -transition applies to -input ramp only."
+    }
+    set alphas $keys(-alphas)
+    if {[llength $alphas] == 0} {
+        vemora::error 1017 "report_delays -alphas is empty."
+    }
+    foreach alpha $alphas {
+        vemora::response::check_alpha $alpha
+    }
+    set format table
+    if {[info exists keys(-format)]} {
+        set format $keys(-format)
+        vemora::check_one_of report_delays -format $format {table csv}
+    }
+    set driver_resistance 0.0
+    if {[info exists keys(-driver_resistance)]} {
+        set driver_resistance $keys(-driver_resistance)
+        vemora::check_nonnegative_float report_delays -driver_resistance $driver_resistance
+    }
+    set nodes [node_list report_delays $tree keys]
+
+    set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
+    set sources [vemora::rctree::source_nodes $tree $driver_resistance]
+    set rows {}
+    foreach node $nodes {
+        if {$node in $sources} {
+            foreach alpha $alphas {
+                lappend rows [list $node $alpha $metric {} {} source]
+            }
+            continue
+        }
+        set model [vemora::[string map {_ {}} $metric]::model [dict get $moments $node]]
+        foreach alpha $alphas {
+            if {[dict get $model status] ne "ok"} {
+                lappend rows [list $node $alpha $metric {} {} [dict get $model status]]
+                continue
+            }
+            set root [vemora::response::step_root $model $alpha]
+            if {$metric eq "two_pole"} {
+                set explicit [vemora::response::explicit_step $model $alpha]
+                lappend rows [list $node $alpha $metric [dict get $explicit t1] [dict get $explicit tnr] $root]
+            } else {
+                lappend rows [list $node $alpha $metric {} {} $root]
+            }
+            if {$metric eq "elmore" && $alpha == 0.5} {
+                lappend rows [list $node $alpha elmore_td {} {} [dict get $model td]]
+            }
+        }
+    }
+
+    set lines {}
+    if {$format eq "csv"} {
+        lappend lines "node,alpha,metric,t1,tnr,root"
+        foreach row $rows {
+            lassign $row node alpha name t1 tnr root
+            lappend lines [join [list [csv_field $node] $alpha $name [number $t1 %.12g] [number $tnr %.12g] [number $root %.12g]] ,]
+        }
+    } else {
+        lappend lines [format "%-24s %5s %-10s %10s %10s %12s" node alpha metric "t1 (s)" "tnr (s)" "root (s)"]
+        foreach row $rows {
+            lassign $row node alpha name t1 tnr root
+            set root [expr {[string is double -strict $root] ? [vemora::units::eng $root] : $root}]
+            lappend lines [format "%-24s %5s %-10s %10s %10s %12s" $node $alpha $name \
+                [eng_or_blank $t1] [eng_or_blank $tnr] $root]
+        }
+    }
+    puts [join $lines \n]
+    return
+}
+
+# The nodes of -nodes, each checked, or every node of the tree
+proc vemora::commands::node_list {cmd tree keys_var} {
+    upvar 1 $keys_var keys
+    if {![info exists keys(-nodes)]} {
+        return [dict get $tree order]
+    }
+    set nodes {}
+    foreach node $keys(-nodes) {
+        if {![dict exists $tree parent $node]} {
+            vemora::error 1012 "$cmd: net [dict get $tree name] has no node $node."
+        }
+        lappend nodes $node
+    }
+    return $nodes
+}
+
+proc vemora::commands::number {value pattern} {
+    if {[string is double -strict $value]} {
+        return [format $pattern [expr {$value + 0.0}]]
+    }
+    return $value
+}
+
+proc vemora::commands::eng_or_blank {value} {
+    if {$value eq ""} {
+        return ""
+    }
+    vemora::units::eng $value
 }
 
 proc vemora::commands::net_tree {cmd keys_var} {

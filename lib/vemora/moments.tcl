@@ -53,3 +53,32 @@ proc vemora::moments::compute {tree args} {
     }
     return $result
 }
+
+# Successive moment ratios m0/m1, m1/m2, m2/m3 of a node behind resistance
+proc vemora::moments::ratios {moments} {
+    lassign $moments m0 m1 m2 m3
+    foreach value [list $m1 $m2 $m3] {
+        if {![string is double -strict $value] || $value == 0 || $value != $value} {
+            vemora::error 1402 "moments {$moments} have a zero or missing term, so the node has no resistance to its source and no model."
+        }
+    }
+    list [expr {double($m0) / $m1}] [expr {double($m1) / $m2}] [expr {double($m2) / $m3}]
+}
+
+# Steps m1/m2 - m0/m1 and m2/m3 - m1/m2, each with a flag that is 1 where
+# the two ratios agree within a relative 1e-9. A single RC gives equal
+# ratios, and so does any node whose response is one pole to working
+# precision.
+proc vemora::moments::ratio_steps {moments} {
+    variable ratio_tolerance
+    lassign [ratios $moments] r0 r1 r2
+    set steps {}
+    foreach {a b} [list $r0 $r1 $r1 $r2] {
+        lappend steps [expr {$b - $a}] [expr {abs($b - $a) <= $ratio_tolerance * max(abs($a), abs($b))}]
+    }
+    return $steps
+}
+
+namespace eval vemora::moments {
+    variable ratio_tolerance 1e-9
+}

@@ -1,6 +1,10 @@
 # Comparison of moments and delays with ngspice
 
-namespace eval vemora::study {}
+namespace eval vemora::study {
+    # the macros' slew and delay points
+    variable alphas {0.1 0.5 0.9}
+    variable metrics {elmore_td elmore pade two_pole tnr}
+}
 
 # The cases of a folder: every NAME.spef with its NAME.rc.sp and NAME.load.sp
 proc vemora::study::cases {folder} {
@@ -20,10 +24,10 @@ proc vemora::study::cases {folder} {
     return $cases
 }
 
-# Moments of a case's SPEF next to the ngspice step integrals of its RC
-# netlist. Nodes are paired by their SPICE names. Returns a dict with
-# rows (one per measured node) and left_out (the source nodes).
-proc vemora::study::moment_rows {base truth} {
+# The tree of a case's SPEF, its moments and source nodes, checked against
+# the nodes of the ngspice results of its RC netlist. Nodes are paired by
+# their SPICE names.
+proc vemora::study::case_tree {base truth} {
     set case [file tail $base]
     set nets [vemora::spef::read $base.spef]
     if {[llength $nets] != 1} {
@@ -53,16 +57,26 @@ proc vemora::study::moment_rows {base truth} {
             vemora::error 1806 "case $case: the RC netlist node $spice is not in the SPEF."
         }
     }
+    foreach node [dict get $tree order] {
+        if {$node ni $sources && ![dict exists $truth nodes [vemora::spice::node_name $node]]} {
+            vemora::error 1807 "case $case: no ngspice measure for node $node ([vemora::spice::node_name $node])."
+        }
+    }
+    dict create case $case tree $tree moments $moments sources $sources
+}
 
+# Moments of a case next to the ngspice step integrals of its RC netlist.
+# Returns a dict with rows (one per measured node) and left_out (the source
+# nodes).
+proc vemora::study::moment_rows {base truth} {
+    set checked [case_tree $base $truth]
+    dict with checked {}
     set rows {}
     foreach node [dict get $tree order] {
         if {$node in $sources} {
             continue
         }
         set spice [vemora::spice::node_name $node]
-        if {![dict exists $truth nodes $spice]} {
-            vemora::error 1807 "case $case: no ngspice measure for node $node ($spice)."
-        }
         lassign [dict get $moments $node] m0 m1 m2 m3
         set area [dict get $truth nodes $spice area]
         set tarea [dict get $truth nodes $spice tarea]
@@ -71,6 +85,63 @@ proc vemora::study::moment_rows {base truth} {
             m2 $m2 tarea $tarea m2_pct [relative_pct $m2 $tarea]]
     }
     return [dict create rows $rows left_out [lmap node $sources {list $case $node}]]
+}
+
+# Step delays of every model next to the ngspice crossings, one row per node
+# and alpha. A figure a model does not give (a flagged Pade, T_D away from
+# alpha 0.5, a tnr with no Newton step) is empty, and so is its error.
+proc vemora::study::delay_rows {base truth} {
+    variable alphas
+    set checked [case_tree $base $truth]
+    dict with checked {}
+    set rows {}
+    foreach node [dict get $tree order] {
+        if {$node in $sources} {
+            continue
+        }
+        set spice [vemora::spice::node_name $node]
+        set node_moments [dict get $moments $node]
+        set elmore [vemora::elmore::model $node_moments]
+        set pade [vemora::pade::model $node_moments]
+        set twopole [vemora::twopole::model $node_moments]
+        foreach alpha $alphas {
+            set key [crossing_key $alpha]
+            if {![dict exists $truth nodes $spice $key]} {
+                vemora::error 1811 "case $case: no ngspice $key crossing for node $node ($spice)."
+            }
+            set measured [dict get $truth nodes $spice $key]
+            set row [dict create case $case node $node depth [dict get $tree depth $node] \
+                alpha $alpha spice $measured \
+                pade_status [dict get $pade status] pade_order [dict get $pade order] \
+                twopole_order [dict get $twopole order] \
+                p2_below_p1 [dict get $twopole p2_below_p1]]
+
+            dict set row elmore_td [expr {$alpha == 0.5 ? [dict get $elmore td] : ""}]
+            dict set row elmore [vemora::response::step_root $elmore $alpha]
+            dict set row pade [expr {[dict get $pade status] eq "ok" ? [vemora::response::step_root $pade $alpha] : ""}]
+            set root [vemora::response::step_root $twopole $alpha]
+            set explicit [vemora::response::explicit_step $twopole $alpha]
+            dict set row two_pole $root
+            dict set row t1 [dict get $explicit t1]
+            dict set row clamped [dict get $explicit clamped]
+            dict set row tnr [dict get $explicit tnr]
+            dict set row claim_share [vemora::response::claim_share $twopole $alpha $root]
+            dict set row in_domain [vemora::response::in_claim_domain $twopole $alpha $root]
+            dict set row stepped [dict get $explicit stepped]
+            dict set row explicit_pct [relative_pct [dict get $explicit tnr] $root]
+
+            foreach metric {elmore_td elmore pade two_pole tnr} {
+                set value [dict get $row $metric]
+                dict set row ${metric}_pct [expr {$value eq "" ? "" : [relative_pct $value $measured]}]
+            }
+            lappend rows $row
+        }
+    }
+    return [dict create rows $rows left_out [lmap node $sources {list $case $node}]]
+}
+
+proc vemora::study::crossing_key {alpha} {
+    format t%02d [expr {round(100 * $alpha)}]
 }
 
 proc vemora::study::relative_pct {value reference} {
@@ -113,6 +184,16 @@ proc vemora::study::figure {name value} {
     format "%s = %.6e" $name $value
 }
 
+# Rows whose KEY holds a number
+proc vemora::study::having {rows key} {
+    lmap row $rows {expr {[string is double -strict [dict get $row $key]] ? $row : [continue]}}
+}
+
+# Rows whose KEY equals VALUE
+proc vemora::study::where {rows key value} {
+    lmap row $rows {expr {[dict get $row $key] == $value ? $row : [continue]}}
+}
+
 # Moment rows of every case in FOLDER, with ngspice runs in one batch
 proc vemora::study::moment_study {folder} {
     set cases [cases $folder]
@@ -125,6 +206,25 @@ proc vemora::study::moment_study {folder} {
     set left_out {}
     foreach base $cases truth $truths {
         set result [moment_rows $base $truth]
+        lappend rows {*}[dict get $result rows]
+        lappend left_out {*}[dict get $result left_out]
+    }
+    return [dict create rows $rows left_out $left_out cases [llength $cases]]
+}
+
+# Step delay rows of every case in FOLDER; the ngspice runs are those of the
+# moment study and come from the cache when it ran first.
+proc vemora::study::delay_study {folder} {
+    set cases [cases $folder]
+    set decks {}
+    foreach base $cases {
+        lappend decks [list $base.rc.sp $base.load.sp]
+    }
+    set truths [vemora::spice::step_truth_all $decks]
+    set rows {}
+    set left_out {}
+    foreach base $cases truth $truths {
+        set result [delay_rows $base $truth]
         lappend rows {*}[dict get $result rows]
         lappend left_out {*}[dict get $result left_out]
     }

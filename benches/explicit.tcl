@@ -1,0 +1,49 @@
+# Explicit-claim bench: tNR against the stable two-pole model's own root,
+# inside and outside the claim domain, and every model against ngspice
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require vemora
+
+if {[catch {
+    set study [vemora::study::delay_study [file join $root tests cases]]
+    set rows [dict get $study rows]
+    set figures {}
+    set notes {}
+    foreach alpha $vemora::study::alphas {
+        set tag a[format %02d [expr {round(100 * $alpha)}]]
+        set at [vemora::study::where $rows alpha $alpha]
+
+        set inside [vemora::study::where $at in_domain 1]
+        set outside [vemora::study::where $at in_domain 0]
+        foreach {name group} [list explicit_step_${tag}_pct $inside explicit_outside_${tag}_pct $outside] {
+            set measured [vemora::study::having $group explicit_pct]
+            set worst [vemora::study::worst $measured explicit_pct]
+            lappend figures $name [dict get $worst explicit_pct]
+            lappend notes "$name: [llength $measured] nodes, worst at [dict get $worst case] [dict get $worst node]"
+        }
+
+        # models against ngspice
+        foreach {name metric} {elmore elmore pade pade twopole two_pole tnr tnr elmore_td elmore_td} {
+            set measured [vemora::study::having $at ${metric}_pct]
+            if {[llength $measured] == 0} {
+                continue
+            }
+            set worst [vemora::study::worst $measured ${metric}_pct]
+            lappend figures ${name}_step_${tag}_pct [dict get $worst ${metric}_pct]
+            lappend notes "${name}_step_${tag}_pct: [llength $measured] nodes, worst at [dict get $worst case] [dict get $worst node]"
+        }
+        set clamped [llength [vemora::study::where $at clamped 1]]
+        set unstepped [llength [vemora::study::where $at stepped 0]]
+        lappend notes "alpha $alpha: [llength $inside] nodes inside the claim domain, [llength $outside] outside, t1 clamped on $clamped, no Newton step on $unstepped"
+    }
+} message]} {
+    puts stderr "explicit bench: $message"
+    exit 1
+}
+
+foreach {name value} $figures {
+    puts [vemora::study::figure $name $value]
+}
+foreach note $notes {
+    puts "# $note"
+}

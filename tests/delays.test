@@ -1,0 +1,165 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require vemora
+
+set spef_cases [file join $root tests cases spef]
+set base [file join $spef_cases two_node_ohm]
+
+proc close_to {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b))}
+}
+
+# a made-up ngspice result of the two-node tree, crossings in seconds
+proc truth {args} {
+    set truth [dict create driver drv_z source_nodes {drv_z} nodes {
+        n_1 {area 3.5e-11 tarea 2.475e-21 t10 1e-12 t50 9e-12 t90 1.1e-10}
+        u1_a {area 8.5e-11 tarea 6.725e-21 t10 1.4e-11 t50 6.2e-11 t90 1.9e-10}
+    }]
+    foreach {key value} $args {
+        dict set truth {*}$key $value
+    }
+    return $truth
+}
+
+proc row_at {rows node alpha} {
+    foreach row $rows {
+        if {[dict get $row node] eq $node && [dict get $row alpha] == $alpha} {
+            return $row
+        }
+    }
+    error "no row for $node at $alpha"
+}
+
+test rows-1 {one row per measured node and alpha, the source left out} -body {
+    set result [vemora::study::delay_rows $base [truth]]
+    list [lmap row [dict get $result rows] {list [dict get $row node] [dict get $row alpha]}] \
+        [dict get $result left_out]
+} -result {{{n:1 0.1} {n:1 0.5} {n:1 0.9} {u1:A 0.1} {u1:A 0.5} {u1:A 0.9}} {{two_node_ohm drv:Z}}}
+
+test rows-2 {errors are taken against the ngspice crossing of the same alpha} -body {
+    set row [row_at [dict get [vemora::study::delay_rows $base [truth]] rows] u1:A 0.5]
+    list [close_to [dict get $row elmore_td_pct] [expr {100.0 * abs(85e-12 - 62e-12) / 62e-12}]] \
+        [close_to [dict get $row elmore_pct] [expr {100.0 * abs(85e-12 * log(2.0) - 62e-12) / 62e-12}]] \
+        [close_to [dict get $row two_pole_pct] [expr {100.0 * abs(6.1124131710539827e-11 - 62e-12) / 62e-12}]]
+} -result {1 1 1}
+
+test rows-3 {T_D is compared at alpha 0.5 only} -body {
+    set rows [dict get [vemora::study::delay_rows $base [truth]] rows]
+    list [dict get [row_at $rows u1:A 0.1] elmore_td_pct] [dict get [row_at $rows u1:A 0.9] elmore_td] \
+        [string is double -strict [dict get [row_at $rows u1:A 0.5] elmore_td_pct]]
+} -result {{} {} 1}
+
+test rows-4 {a missing ngspice crossing fails} -body {
+    set bad [truth]
+    dict unset bad nodes u1_a t90
+    vemora::study::delay_rows $base $bad
+} -returnCodes error -match glob -result {ERROR 1811:*t90*u1:A*}
+
+test rows-5 {a garbled ngspice crossing fails} -body {
+    vemora::study::delay_rows $base [truth {nodes u1_a t50} 0.0]
+} -returnCodes error -match glob -result {ERROR 1808:*}
+
+test rows-6 {the explicit error is tnr against the model's own root} -body {
+    set row [row_at [dict get [vemora::study::delay_rows $base [truth]] rows] u1:A 0.1]
+    close_to [dict get $row explicit_pct] \
+        [expr {100.0 * abs(1.4058670543331874e-11 - 1.4056301935869959e-11) / 1.4056301935869959e-11}] 1e-6
+} -result 1
+
+# The two-node circuit has exactly two poles, so its Pade is exact: the
+# ngspice crossings of the same RC, with the rows built from them, must agree
+# with the Pade roots closely enough to catch a swapped edge or alpha. The
+# near node's 10 % point is the loosest, 0.28 % off, because the deck's
+# largest step is a fair share of that crossing time.
+test truth-1 {ngspice crossings of the two-node tree against its exact Pade roots} -body {
+    set spice [file join $root tests cases spice]
+    set truth [vemora::spice::step_truth [file join $spice two_node.rc.sp] [file join $spice two_node.load.sp]]
+    set rows [dict get [vemora::study::delay_rows $base $truth] rows]
+    lmap row $rows {expr {[dict get $row pade_pct] < 0.5}}
+} -result {1 1 1 1 1 1}
+
+# picks over rows
+proc rows_of {key pairs} {
+    lmap {node value} $pairs {dict create node $node $key $value}
+}
+
+test having-1 {rows without a figure are left out of the pick, in both orders} -body {
+    list [dict get [vemora::study::worst [vemora::study::having [rows_of pade_pct {a {} b 3.0 c 1.0}] pade_pct] pade_pct] node] \
+        [dict get [vemora::study::worst [vemora::study::having [rows_of pade_pct {a 1.0 b 3.0 c {}}] pade_pct] pade_pct] node] \
+        [dict get [vemora::study::worst [vemora::study::having [rows_of pade_pct {a 3.0 b {} c 1.0}] pade_pct] pade_pct] node]
+} -result {b b a}
+
+test having-2 {no row with a figure fails the pick} -body {
+    vemora::study::worst [vemora::study::having [rows_of pade_pct {a {} b {}}] pade_pct] pade_pct
+} -returnCodes error -match glob -result {ERROR 1809:*}
+
+test where-1 {rows by value} -body {
+    lmap row [vemora::study::where [rows_of in_domain {a 1 b 0 c 1}] in_domain 1] {dict get $row node}
+} -result {a c}
+
+test median-1 {median of unequal values in both orders} -body {
+    list [vemora::study::median {5.0 1.0 3.0 2.0}] [vemora::study::median {2.0 3.0 1.0 5.0}]
+} -result {2.5 2.5}
+
+# the command
+proc vemora_cli {args} {
+    set errors [file join [temporaryDirectory] stderr.txt]
+    set status [catch {exec tclsh [file join $::root bin vemora] {*}$args 2>$errors} output]
+    set fd [open $errors]
+    set diagnostics [string trim [read $fd]]
+    close $fd
+    file delete $errors
+    if {$status} {
+        return [list 1 [lindex [split $diagnostics \n] end]]
+    }
+    list 0 $output
+}
+
+test cli-1 {csv of the two-pole delays of the hand node} -body {
+    lindex [vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric two_pole -input step -alphas {0.5} -nodes {drv:Z u1:A} -format csv"] 1
+} -result {node,alpha,metric,t1,tnr,root
+drv:Z,0.5,two_pole,,,source
+u1:A,0.5,two_pole,6.11249978625e-11,6.11241317058e-11,6.11241317105e-11}
+
+test cli-2 {Elmore gives the single-pole root and T_D at 0.5} -body {
+    lindex [vemora_cli -c "read_spef [file join $spef_cases two_node_kohm.spef]; report_delays -net n -metric elmore -input step -alphas {0.5 0.9} -nodes u1:A -format csv"] 1
+} -result {node,alpha,metric,t1,tnr,root
+u1:A,0.5,elmore,,,5.89175103476e-11
+u1:A,0.5,elmore_td,,,8.5e-11
+u1:A,0.9,elmore,,,1.95719732904e-10}
+
+test cli-3 {an unstable Pade prints its flag in place of a root} -body {
+    set stiff [file join $root tests cases stiff_1.spef]
+    lindex [vemora_cli -c "read_spef $stiff; report_delays -net dout0 -metric pade -input step -alphas {0.5} -nodes dout0:4 -format csv"] 1
+} -result {node,alpha,metric,t1,tnr,root
+dout0:4,0.5,pade,,,unstable}
+
+test cli-4 {a driver resistance makes the root a measured node} -body {
+    # the root has no capacitance of its own, so it starts at 2/3 of the
+    # step behind 500 ohm and crosses 0.5 within a picosecond or two
+    set line [lindex [split [lindex [vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric pade -input step -alphas {0.5} -nodes drv:Z -driver_resistance 500 -format csv"] 1] \n] 1]
+    set delay [lindex [split $line ,] end]
+    list [string match {drv:Z,0.5,pade,,,*} $line] [expr {$delay > 0 && $delay < 5e-12}]
+} -result {1 1}
+
+test cli-5 {a ramp input is refused until it is built} -body {
+    vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric elmore -input ramp -transition 1e-10 -alphas {0.5}"
+} -match glob -result {1 {vemora: ERROR 1015:*not built*}}
+
+test cli-6 {a missing -alphas fails} -body {
+    vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric elmore -input step"
+} -match glob -result {1 {vemora: ERROR 1014:*-alphas*}}
+
+test cli-7 {an unknown metric, a bad alpha and a transition on a step fail} -body {
+    set spef [file join $spef_cases two_node_ohm.spef]
+    list [lindex [vemora_cli -c "read_spef $spef; report_delays -net n -metric awe -input step -alphas 0.5"] 1] \
+        [lindex [vemora_cli -c "read_spef $spef; report_delays -net n -metric pade -input step -alphas {0.5 1.5}"] 1] \
+        [lindex [vemora_cli -c "read_spef $spef; report_delays -net n -metric pade -input step -transition 1e-10 -alphas 0.5"] 1]
+} -match glob -result {{vemora: ERROR 1005:*} {vemora: ERROR 2001:*1.5*} {vemora: ERROR 1016:*}}
+
+test cli-8 {the table names the units} -body {
+    lindex [split [lindex [vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric two_pole -input step -alphas 0.9 -nodes u1:A"] 1] \n] 1
+} -match glob -result {u1:A * 0.9 two_pole * 187.8p * 187.8p * 187.8p}
+
+cleanupTests
