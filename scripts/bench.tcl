@@ -1,4 +1,4 @@
-# Performance: moments of a 10,000-node tree against one ngspice step run of it
+# Performance: moments and step delays of a 10,000-node tree against one ngspice step run of it
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require vemora
@@ -40,8 +40,30 @@ set tree [vemora::rctree::build [lindex [vemora::spef::read $base.spef] 0]]
 set read_us [expr {[clock microseconds] - $start}]
 
 set start [clock microseconds]
-vemora::moments::compute $tree
+set moments [vemora::moments::compute $tree]
 set moments_us [expr {[clock microseconds] - $start}]
+
+# every model and every step delay at the three alphas
+set start [clock microseconds]
+set sources [vemora::rctree::source_nodes $tree]
+dict for {node values} $moments {
+    if {$node in $sources} {
+        continue
+    }
+    foreach metric {elmore pade twopole} {
+        set model [vemora::${metric}::model $values]
+        if {[dict get $model status] ne "ok"} {
+            continue
+        }
+        foreach alpha {0.1 0.5 0.9} {
+            vemora::response::step_root $model $alpha
+            if {$metric eq "twopole"} {
+                vemora::response::explicit_step $model $alpha
+            }
+        }
+    }
+}
+set delays_us [expr {[clock microseconds] - $start}]
 
 # one uncached step run
 set ::env(VEMORA_CACHE) [file join $folder cache]
@@ -53,5 +75,6 @@ set ngspice_us [expr {[clock microseconds] - $start}]
 puts [format "nodes                 %d" $count]
 puts [format "read and check        %.3f s" [expr {$read_us / 1e6}]]
 puts [format "moments, all nodes    %.3f s" [expr {$moments_us / 1e6}]]
+puts [format "models and delays     %.3f s" [expr {$delays_us / 1e6}]]
 puts [format "ngspice step run      %.3f s" [expr {$ngspice_us / 1e6}]]
 puts [format "ratio ngspice/moments %.0f" [expr {double($ngspice_us) / $moments_us}]]

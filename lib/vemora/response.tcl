@@ -57,10 +57,13 @@ proc vemora::response::step_root {model alpha} {
     variable bracket_doublings
     check_alpha $alpha
     check_model $model
+    set poles [dict get $model poles]
+    set residues [dict get $model residues]
+    set shares [lmap pole $poles residue $residues {expr {$residue / $pole}}]
 
     # bracket
     set low 0.0
-    set high [expr {1.0 / [tcl::mathfunc::min {*}[dict get $model poles]]}]
+    set high [expr {1.0 / [tcl::mathfunc::min {*}$poles]}]
     set doublings 0
     while {[step_value $model $high] < $alpha} {
         set low $high
@@ -70,22 +73,48 @@ proc vemora::response::step_root {model alpha} {
         }
     }
 
-    # Newton inside the bracket
-    set t $high
+    # Newton inside the bracket, from the pole with the largest share k/p of
+    # the response alone where that share passes 1 - alpha, else from the
+    # model's Elmore delay
+    set largest [lsearch -exact $shares [tcl::mathfunc::max {*}$shares]]
+    set main_pole [lindex $poles $largest]
+    set main_share [lindex $shares $largest]
+    if {$main_share > 1.0 - $alpha} {
+        set t [expr {log($main_share / (1.0 - $alpha)) / $main_pole}]
+    } else {
+        set elmore 0.0
+        foreach pole $poles share $shares {
+            set elmore [expr {$elmore + $share / $pole}]
+        }
+        set t [expr {-$elmore * log(1.0 - $alpha)}]
+    }
+    if {!($t > $low && $t < $high)} {
+        set t $high
+    }
     for {set iteration 1} {$iteration <= $root_iterations} {incr iteration} {
-        set excess [expr {[step_value $model $t] - $alpha}]
+        set excess [expr {1.0 - $alpha}]
+        set slope 0.0
+        foreach pole $poles residue $residues share $shares {
+            set decay [expr {exp(-$pole * $t)}]
+            set excess [expr {$excess - $share * $decay}]
+            set slope [expr {$slope + $residue * $decay}]
+        }
         if {$excess < 0} {
             set low $t
         } else {
             set high $t
         }
-        set slope [step_slope $model $t]
+        # A converged Newton step can land on the bracket's end in rounding,
+        # so convergence is tested before the bracket.
         set next [expr {$slope > 0 ? $t - $excess / $slope : $low}]
+        if {abs($next - $t) <= $root_tolerance * $t} {
+            return $next
+        }
         if {!($next > $low && $next < $high)} {
             set next [expr {0.5 * ($low + $high)}]
-        }
-        if {abs($next - $t) <= $root_tolerance * $next} {
-            return $next
+            if {$high - $low <= $root_tolerance * $next} {
+                return $next
+            }
         }
         set t $next
     }
