@@ -3,9 +3,9 @@ Vemora design
 
 Vemora tells an SRAM integrator which wire delay to trust on the nets off the
 ``dout`` and wordline pins of the sky130 SRAM macros. It reads an RC tree from
-SPEF, computes the moments of every node by path tracing, and compares them,
-and later the delay models built on them, with ngspice runs of the same net.
-This document describes what is built now. The parts still to come are listed
+SPEF, computes the moments of every node by path tracing, turns them into
+three delay models, and compares moments and step delays with ngspice runs of
+the same net. This document describes what is built now. The parts still to come are listed
 in ``signoff/pending`` as ``todo:`` rows.
 
 Data flow
@@ -29,6 +29,12 @@ double in SI units, and units are converted only where a file is read.
    * - moments
      - ``moments.tcl``
      - m0 to m3 of every node, with an optional driver resistance
+   * - models
+     - ``elmore.tcl``, ``pade.tcl``, ``twopole.tcl``
+     - poles, residues and flags of one node
+   * - delays
+     - ``response.tcl``
+     - step root at any alpha, and t1 and tNR of the stable two-pole
    * - truth
      - ``template.tcl``, ``spice.tcl``
      - ngspice integrals and crossings of every node, cached
@@ -76,6 +82,93 @@ only by a 0 ohm short) has m1 = m2 = m3 = 0 and follows the source exactly.
 Such source nodes get no ngspice measure and no relative error, and the study
 lists them as left out. The SPEF reader refuses a zero resistor, so shorts
 come only from trees built in code.
+
+Delay models
+------------
+
+Every model is kept in one form: positive pole terms p and residues k, so the
+impulse response is the sum of k e^(-p t) and the unit step response is
+y(t) = 1 - sum (k/p) e^(-p t). The step delay at alpha is the time at which y
+first reaches alpha. Alpha is the completed fraction of the transition, so the
+same figures serve a rising and a falling node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Metric
+     - Model
+     - Delays
+   * - ``elmore_td``
+     - T_D = -m1, the figure quoted to integrators today
+     - T_D itself, at alpha 0.5 only
+   * - ``elmore``
+     - one pole at 1/T_D
+     - root, T_D ln(1/(1 - alpha))
+   * - ``pade``
+     - 1 + d1 s + d2 s^2 from the 2x2 moment system (equations 13 to 15 of
+       the paper), numerator b0 = m0, b1 = m1 + d1 m0
+     - root, or the flag ``unstable`` or ``oscillatory``
+   * - ``two_pole``
+     - p1 = -m2/m3, p2 from the ratio steps, k1 and k2 matched to m0 and m1
+       (the paper's section 4)
+     - t1, tNR and root
+
+The paper is "An Explicit RC-Circuit Delay Approximation Based on the First
+Three Moments of the Impulse Response". Its printed text garbles the second
+moment-matching equation and the numerator of p2 in section 4, so we work
+from the derivation: p2 = p1 |(m0/m1 - m1/m2) / (m1/m2 - m2/m3)|,
+k1 = p1^2 (m0 + m1 p2) / (p1 - p2) and k2 = -p2^2 (m0 + m1 p1) / (p1 - p2).
+``tests/models.test`` checks that these residues give back m0 and -m1 on
+every node of every case.
+
+Equal moment ratios
+~~~~~~~~~~~~~~~~~~~
+
+For a single RC the three ratios m0/m1, m1/m2 and m2/m3 are equal, the 2x2
+determinant is zero up to rounding, and p2 is 0/0. Both two-pole models
+therefore compare successive ratios first. When both steps are within a
+relative 1e-9 the node gets one pole: the Pade at -m0/m1 and the two-pole at
+p1 with k2 = 0. The Pade's stability flag then comes from two places, the
+ratio steps (stable exactly when they have the same sign, equation 16) and
+the sign of d2, and a disagreement is an error, because for RC moments the
+two are the same statement. When only one step is within the tolerance the
+sequence is not strictly monotonic and d2 is either unbounded or zero to
+working precision, so the Pade is flagged unstable without comparing d2. The
+two-pole still has a finite p2 there. A first step of exactly 0 gives p2 = 0,
+whose term k2/p2 vanishes, and the node keeps the one pole at p1.
+
+p1 is always -m2/m3. On some nodes the formula gives p2 < p1, usually with a
+small negative k2 on far trunk nodes. Such nodes are counted and the poles
+are never exchanged, because an exchange moves the negative residue onto the
+pole that the explicit formula divides by.
+
+Step delays
+~~~~~~~~~~~
+
+The root comes from Newton steps inside a bracket, with bisection where a
+Newton step would leave it, to 1e-12 relative and at most 100 iterations. The
+bracket starts at 1/p of the slowest pole and doubles at most 200 times. With
+at most two real poles the step response has at most one turning point, so it
+crosses any alpha between 0 and 1 exactly once and the bracket holds that
+crossing.
+
+The explicit delay of the stable two-pole is t1 = ln(k1 / ((1 - alpha) p1)) /
+p1 (the paper's equation 34) followed by one Newton-Raphson step on the model
+(equation 35). Where the logarithm's argument is not positive or t1 comes out
+negative, t1 is clamped to 0 and counted. These are near nodes at small alpha,
+where the second pole carries much of the early response. Where the slope at
+t1 is not positive the Newton step is undefined, tNR stays at t1, and the node
+is counted. On our cases that never happens with clean code.
+
+The claim domain
+~~~~~~~~~~~~~~~~
+
+The paper's section 5.1 rests on the second exponential being practically
+zero at the crossing, so we test its accuracy claim where that premise holds.
+A node is inside the domain at alpha when |k2/p2| e^(-p2 t*) <= 0.01
+(1 - alpha), with t* the model's iterated root. The domain is computed from
+the model and its root only, so a fault in t1 or tNR cannot move a node out
+of it.
 
 ngspice truth
 -------------
@@ -150,6 +243,92 @@ which we take to be most of the gap. Nothing here has checked that yet.
      - 1
      - one resistor and one capacitor
 
+Step delays on the cases
+------------------------
+
+``make study`` prints, for every metric and alpha, the worst and median
+relative error against the ngspice step crossings, the same by node depth,
+the explicit claim inside and outside its domain, and the model classes. The
+figures below were printed by ``make study`` at commit 2e75b2d, over the 274
+nodes of the thirteen cases behind an ideal step.
+
+.. list-table:: Relative error against ngspice, %, worst / median
+   :header-rows: 1
+
+   * - Metric
+     - alpha 0.1
+     - alpha 0.5
+     - alpha 0.9
+   * - ``elmore_td``
+     - 
+     - 2117 / 40.6
+     - 
+   * - ``elmore``
+     - 2773 / 46.5
+     - 1437 / 7.9
+     - 273 / 7.7
+   * - ``pade`` (269 stable nodes)
+     - 914 / 2.6
+     - 446 / 0.083
+     - 51.5 / 0.019
+   * - ``two_pole`` root
+     - 1423 / 3.4
+     - 719 / 0.10
+     - 101 / 0.18
+   * - ``tnr``
+     - 1344 / 3.3
+     - 487 / 0.10
+     - 87.6 / 0.18
+
+The worst figures all sit on nodes one or two resistors from the ideal
+source, for example ``dout0:1`` of ``unbalanced_1`` behind 13 ohm, which
+crosses 50 % at 0.12 ps in ngspice. There the response has a fast part of
+large amplitude that no moment of order three resolves. The by-depth tables
+of ``make study`` put the large errors near the source: from depth 6 on, the
+median error of the stable two-pole root is at most 0.11 % at alpha 0.5
+except at depths 10 to 13, where the two lines' nodes are 0.8 % to 4.1 % off, and the
+single pole's is 1.6 % to 12 %. Of the 274 nodes, 5 have an unstable Pade,
+none an oscillatory one, 1 (the single RC) has one pole in both models, and
+4 have p2 < p1.
+
+These are ideal-step findings and gate nothing. Behind the macro's driver the
+poles spread apart and the near nodes stop being near, which is what the
+driven bench will measure.
+
+The paper's claim recomputed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The paper says that tNR lies within a fraction of a percent of its own model's
+root. ``benches/explicit.tcl`` measures |tNR - root| / root at commit 2e75b2d
+on the same nodes:
+
+.. list-table:: Worst |tNR - root| / root, %
+   :header-rows: 1
+
+   * - alpha
+     - inside the domain
+     - outside
+     - t1 clamped
+   * - 0.1
+     - 0.029 (71 nodes)
+     - 16.6 (203 nodes)
+     - 85
+   * - 0.5
+     - 0.0059 (182 nodes)
+     - 54.8 (92 nodes)
+     - 47
+   * - 0.9
+     - 0.00046 (243 nodes)
+     - 77.4 (31 nodes)
+     - 27
+
+Inside the domain the claim holds at every alpha, by a wide margin, so the
+three ``explicit_step_aNN_pct`` rows gate at 1 %. Outside it the explicit
+formula misses by up to 77 %. Every node that misses by more than 20 % at
+alpha 0.9 has its t1 clamped to 0: the pole p1 = -m2/m3 carries a share
+k1/p1 of under 1 - alpha of the response there, and a single Newton step
+from t = 0 has to cover the whole delay.
+
 Verification
 ------------
 
@@ -171,6 +350,19 @@ reason and the benches carry the checks.
    * - ``moment_m2_pct``
      - ``benches/moments.tcl``
      - the same for m2 against the integral of t (1 - v): at most 0.5 %
+   * - ``explicit_step_a10_pct``, ``_a50_``, ``_a90_``
+     - ``benches/explicit.tcl``
+     - worst |tNR - root| / root of the stable two-pole over the claim
+       domain, every case node: at most 1 %
+   * - ``explicit_outside_aNN_pct``
+     - ``benches/explicit.tcl``
+     - the same outside the domain: printed, ``stretch = true``
+   * - ``elmore_step_aNN_pct``, ``pade_step_aNN_pct``,
+       ``twopole_step_aNN_pct``, ``tnr_step_aNN_pct``,
+       ``elmore_td_step_a50_pct``
+     - ``benches/explicit.tcl``
+     - worst error against the ngspice step crossings: printed,
+       ``stretch = true`` with 5 %
 
 The delay bounds of later parts are 5 % or 2 ps, split at 40 ps, and they are
 fixed. There is no wider bound for any class of arcs. A model that misses is
@@ -191,3 +383,17 @@ Faults planted by signoff in a copy of the project:
    * - ``spef_kohm_as_ohm``
      - reads ``R_UNIT 1 KOHM`` as ohm
      - ``moment_m1_pct``, on the cases written in kOhm
+   * - ``poles_swapped``
+     - exchanges (p1, k1) and (p2, k2) where the explicit formula takes them
+     - ``tests/explicit.test`` on the hand node at alpha 0.5, and
+       ``explicit_step_a50_pct``
+   * - ``alpha_in_t1``
+     - writes alpha for 1 - alpha in t1
+     - ``tests/explicit.test`` on the hand node at alpha 0.1 and at 0.9, and
+       ``explicit_step_a10_pct`` and ``_a90_``. At alpha 0.5 the two are
+       equal, and the test ``fault-alpha-in-t1`` shows that nothing moves
+       there.
+
+The patches are applied to a copy of the project by signoff, and by
+``tests/explicit.test`` to a copy of the library, so the product carries no
+switch for them.

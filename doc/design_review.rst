@@ -41,16 +41,20 @@ First review
        left tNR 27.5 % low and undid the ``poles_swapped`` fault.
      - high
      - p1 is always -m2/m3; such nodes are counted, never reordered.
-     - not built: ``todo:models`` (hand node test and a stiff node with
-       p2 < p1)
+     - ``tests/explicit.test`` (hand node at each alpha, which changes under
+       the ``poles_swapped`` patch), ``tests/models.test`` (order-1: a
+       stiff-tree node with p2 < p1, counted, not reordered, tNR finite)
    * - 4
      - The explicit rows would never gate on ideal-source steps, so
        ``poles_swapped`` and ``alpha_in_t1`` could not be caught.
      - high
      - A claim domain from the model's root alone, and command entries on the
        hand-calculated node.
-     - not built: ``todo:explicit-claim``, ``todo:fault-poles-swapped``,
-       ``todo:fault-alpha-in-t1``
+     - ``benches/explicit.tcl`` with the rows ``explicit_step_aNN_pct``
+       (claim domain, 1 %) and ``explicit_outside_aNN_pct`` (stretch); the
+       fault entries ``poles_swapped`` and ``alpha_in_t1`` in
+       ``signoff/vemora.toml``, each with a ``command`` entry on the hand node
+       and a row entry
    * - 5
      - One Thevenin fit over 1 fF to 1 pF misses its own points by up to 37 %.
      - high
@@ -61,8 +65,8 @@ First review
      - The two-pole Pade raised domain errors on a single RC.
      - medium
      - Moment ratios equal within a relative 1e-9 give a one-pole Pade.
-     - not built: ``todo:models`` (tests just inside and past 1e-9, and the
-       ``single`` case)
+     - ``tests/models.test`` (ratio-1 to ratio-3 just inside and past 1e-9,
+       the single RC in ohm and kOhm, and the ``single`` case)
    * - 7
      - Transistor decks loading the kit with ``.lib`` made CI take 60 minutes
        on two cores.
