@@ -368,8 +368,15 @@ proc vemora::spef::assemble {state net total pins caps couplings resistors} {
         } else {
             vemora::error 1219 "[dict get $state file]: net $net: coupling capacitor $id joins $first and $second, neither of which is on the net."
         }
-        set other_net [lindex [split $other $delimiter] 0]
-        lappend notes "coupling capacitor $id to net $other_net grounded"
+        # NET:INDEX is an internal node of another net; INSTANCE:PIN is a cell
+        # pin, and this section does not say which net it is on.
+        set cut [string last $delimiter $other]
+        if {$cut >= 0 && ![string is digit -strict [string range $other $cut+1 end]]} {
+            lappend notes "coupling capacitor $id to pin $other grounded"
+        } else {
+            set other_net [lindex [split $other $delimiter] 0]
+            lappend notes "coupling capacitor $id to net $other_net grounded"
+        }
     }
 
     set wire_total 0.0
