@@ -155,6 +155,25 @@ test ratio-3 {a first step just inside and a second past: Pade unstable, two-pol
     list [dict get $pade status] [dict get $twopole order] [close_to $delay [expr {1e-10 * log(2.0)}] 1e-6]
 } -result {unstable 2 1}
 
+# Behind Rd the driver pin of a single RC follows (1 + s R C) / (1 + s tau),
+# tau = (Rd + R) C: it jumps to R / (Rd + R) at t = 0 and then has one pole.
+# Its later moment ratios are equal and the first is not.
+test ratio-4 {a single RC's driver pin behind 1 kohm: one pole and a step of one half at t = 0} -body {
+    set tree [tree_of [file join $spef_cases single_ohm.spef]]
+    set moments [dict get [vemora::moments::compute $tree -driver_resistance 1000.0] drv:Z]
+    set tau 200e-12
+    set result {}
+    foreach metric {pade twopole} {
+        set model [vemora::${metric}::model $moments]
+        lappend result [dict get $model status] [dict get $model order] \
+            [close_to [lindex [dict get $model poles] 0] [expr {1.0 / $tau}]] \
+            [close_to [vemora::response::step_value $model 0.0] 0.5] \
+            [vemora::response::step_root $model 0.1] \
+            [close_to [vemora::response::step_root $model 0.9] [expr {$tau * log(5.0)}]]
+    }
+    return $result
+} -result {ok 1 1 1 0.0 1 ok 1 1 1 0.0 1}
+
 foreach unit {ohm kohm} {
     test ratio-single-$unit "the single RC in $unit: one pole at 1/RC in every model" -body {
         set moments [moments_of [file join $spef_cases single_$unit.spef] u1:A]

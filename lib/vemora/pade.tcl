@@ -16,12 +16,24 @@ proc vemora::pade::model {moments} {
             b0 [expr {double($m0)}] b1 0.0 poles [list $pole] residues [list [expr {$m0 * $pole}]]]
     }
 
-    # One step within the tolerance leaves the ratios not strictly monotonic,
-    # and the system singular or d2 zero to working precision, so the sign of
-    # d2 means nothing there and is not compared.
-    if {$equal1 || $equal2} {
+    # Equal later ratios with an unequal first make d2 zero to working
+    # precision: the Pade is then 1 + d1 s over b0 + b1 s, one pole with a
+    # direct share b1/d1 of the step at t = 0. The root node of a single RC
+    # behind a driver resistance is exactly this.
+    if {$equal2} {
+        set d1 [expr {-double($m2) / $m1}]
+        set b1 [expr {$m1 + $d1 * $m0}]
+        set pole [expr {1.0 / $d1}]
+        return [dict create metric pade status ok order 1 d1 $d1 d2 0.0 b0 [expr {double($m0)}] b1 $b1 \
+            poles [list $pole] residues [list [expr {($m0 - $b1 / $d1) * $pole}]]]
+    }
+
+    # An equal first step with unequal later ones makes the 2x2 system
+    # singular: d2 is unbounded and D(s) has a root at 0 to working
+    # precision. Its sign means nothing, so the ratio flag is not compared.
+    if {$equal1} {
         return [dict create metric pade status unstable order 2 d1 {} d2 {} b0 $m0 b1 {} \
-            poles {} residues {} reason "a moment ratio step within 1e-9"]
+            poles {} residues {} reason "m0/m1 and m1/m2 equal within 1e-9, the system is singular"]
     }
     set ratio_stable [expr {$step1 * $step2 > 0}]
     set determinant [expr {$m0 * $m2 - $m1 * $m1}]

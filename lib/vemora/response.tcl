@@ -49,7 +49,7 @@ proc vemora::response::check_model {model} {
 
 # Time at which the step response first reaches alpha. The models have at
 # most two real poles, so the response has at most one turning point and
-# crosses any alpha in (0, 1) once. Newton steps stay inside a bracket and
+# crosses any alpha in (0, 1) once, or starts above it. Newton steps stay inside a bracket and
 # fall back to bisection where they would leave it.
 proc vemora::response::step_root {model alpha} {
     variable root_tolerance
@@ -60,6 +60,11 @@ proc vemora::response::step_root {model alpha} {
     set poles [dict get $model poles]
     set residues [dict get $model residues]
     set shares [lmap pole $poles residue $residues {expr {$residue / $pole}}]
+
+    # A model with a direct share of the step may be past alpha at t = 0.
+    if {[step_value $model 0.0] >= $alpha} {
+        return 0.0
+    }
 
     # bracket
     set low 0.0

@@ -20,8 +20,12 @@ proc vemora::twopole::model {moments} {
     if {($equal1 && $equal2) || $step1 == 0} {
         return [dict replace $model order 1 poles [list $p1] residues [list [expr {$m0 * $p1}]]]
     }
-    if {$step2 == 0} {
-        vemora::error 1922 "moments {$moments}: m1/m2 equals m2/m3 exactly while m0/m1 does not, so p2 is unbounded."
+
+    # Equal later ratios alone send p2 to infinity. In the limit the second
+    # term is a step of m0 + m1 p1 at t = 0, and p1 keeps k1 = -m1 p1^2, so
+    # m0 and m1 still match.
+    if {$equal2} {
+        return [dict replace $model order 1 poles [list $p1] residues [list [expr {-$m1 * $p1 * $p1}]]]
     }
     set p2 [expr {$p1 * abs($step1 / $step2)}]
     if {abs($p1 - $p2) <= 1e-9 * $p1} {
