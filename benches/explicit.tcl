@@ -36,6 +36,29 @@ if {[catch {
         set unstepped [llength [vemora::study::where $at stepped 0]]
         lappend notes "alpha $alpha: [llength $inside] nodes inside the claim domain, [llength $outside] outside, t1 clamped on $clamped, no Newton step on $unstepped"
     }
+
+    # The claim behind driver resistances across the range of the design review.
+    # The driver pin is a measured node here, and one that a direct share of
+    # the step puts past alpha at t = 0 has no relative figure.
+    foreach resistance {1400 3000 4700} {
+        set claim [vemora::study::claim_rows [file join $root tests cases] $resistance]
+        foreach alpha $vemora::study::alphas {
+            set tag a[format %02d [expr {round(100 * $alpha)}]]
+            set at [vemora::study::where $claim alpha $alpha]
+            set inside [vemora::study::having [vemora::study::where $at in_domain 1] explicit_pct]
+            set outside [vemora::study::having [vemora::study::where $at in_domain 0] explicit_pct]
+            set name explicit_rd${resistance}_${tag}_pct
+            set worst [vemora::study::worst $inside explicit_pct]
+            lappend figures $name [dict get $worst explicit_pct]
+            set note "$name: [llength $inside] nodes, worst at [dict get $worst case] [dict get $worst node]"
+            if {[llength $outside]} {
+                set far [vemora::study::worst $outside explicit_pct]
+                append note "; outside the domain [llength $outside] nodes, worst [format %.3g [dict get $far explicit_pct]] % at [dict get $far case] [dict get $far node]"
+            }
+            append note "; [llength [vemora::study::where $at at_start 1]] past alpha at t = 0"
+            lappend notes $note
+        }
+    }
 } message]} {
     puts stderr "explicit bench: $message"
     exit 1

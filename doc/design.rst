@@ -49,7 +49,25 @@ The reader takes the subset of IEEE 1481 that extractors write for signal
 nets: the header units (every unit word the standard allows), ``*NAME_MAP``,
 ``*D_NET`` with ``*CONN``, ``*CAP`` and ``*RES``. A value may be a
 ``min:typ:max`` triplet, of which the typical value is used. A coupling
-capacitor is grounded at this net's end, with a note naming the other net.
+capacitor is grounded at this net's end, with a note naming the other net, or
+the other cell pin where the file names a pin.
+
+Notes go to standard error and never into a report. ``read_spef`` prints one
+summary line a file (nets read, coupling capacitors grounded, and on how many
+nets) and lists each note only with ``-verbose``. On the SPEF that OpenROAD's
+RCX writes for the flow's ``sky130hd/gcd`` that line reads "504 nets read,
+7544 coupling capacitors grounded on 504 nets".
+
+``tests/fixtures/gcd_rcx_cut.spef`` holds five nets cut from that file by
+``scripts/cut_rcx_spef.tcl``, each for something our own cases never show:
+escaped names (``\.``, ``\[``, ``\]``, ``\$``), a bus delimiter written as
+``[]``, coupling capacitors that name the other net's node first, zero
+capacitors, a net driven by a ``*P`` input port, and the ``*PORTS`` section.
+``tests/rcx.test`` reads every net, checks the unescaped names and where each
+coupling capacitor lands, and compares m1 and m2 of the three-sink net
+``_026_`` with a hand calculation. The flow run was
+``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$FLOW_HOME/designs/sky130hd/gcd/config.mk WORK_HOME=/tmp/gcd_flow``
+with OpenROAD 26Q2.
 
 The driver is the one ``*I`` pin of direction ``O`` (or ``B``), or a ``*P``
 port of direction ``I``. A net is refused, with an error that names the net
@@ -329,6 +347,42 @@ alpha 0.9 has its t1 clamped to 0: the pole p1 = -m2/m3 carries a share
 k1/p1 of under 1 - alpha of the response there, and a single Newton step
 from t = 0 has to cover the whole delay.
 
+Behind a driver resistance the poles spread apart, and the paper's second
+figure set (its Fig. 4b) shows the formula doing better there. The bench also
+measures the claim with every case behind 1.4 kohm, 3 kohm and 4.7 kohm, from
+the models alone. The driver pin is then a measured node, and one whose own
+capacitance is small jumps part of the way at t = 0. A node that starts past
+alpha has a delay of 0 and no relative figure, and is counted.
+
+.. list-table:: Worst |tNR - root| / root inside the domain behind Rd, %
+   :header-rows: 1
+
+   * - Rd
+     - alpha 0.1
+     - alpha 0.5
+     - alpha 0.9
+   * - 1.4 kohm
+     - 0.94
+     - 0.033
+     - 4e-7
+   * - 3 kohm
+     - 4.5
+     - 5e-7
+     - 1e-8
+   * - 4.7 kohm
+     - 0.0059
+     - 3e-9
+     - 2e-14
+
+At alpha 0.1 behind 3 kohm the claim misses inside the domain: the driver pin
+of ``unbalanced_3`` is 4.5 % off (tNR 9.49 ps against a root of 9.94 ps).
+The domain looks at the second exponential at the root, but t1 = 7.45 ps lies
+well before it, where that exponential is twice as large and falling fast. Its
+slope inflates the Newton step's denominator, and the step falls short. These
+rows are printed with ``stretch = true``. The driven bench, where the driver
+resistance is real, must judge the explicit formula at alpha 0.1 on its own
+figures and not on the ideal-step rows.
+
 Verification
 ------------
 
@@ -357,6 +411,10 @@ reason and the benches carry the checks.
    * - ``explicit_outside_aNN_pct``
      - ``benches/explicit.tcl``
      - the same outside the domain: printed, ``stretch = true``
+   * - ``explicit_rd1400_aNN_pct``, ``rd3000``, ``rd4700``
+     - ``benches/explicit.tcl``
+     - the claim inside the domain with every case behind 1.4, 3 and
+       4.7 kohm: printed, ``stretch = true``
    * - ``elmore_step_aNN_pct``, ``pade_step_aNN_pct``,
        ``twopole_step_aNN_pct``, ``tnr_step_aNN_pct``,
        ``elmore_td_step_a50_pct``

@@ -79,6 +79,23 @@ test truth-1 {ngspice crossings of the two-node tree against its exact Pade root
     lmap row $rows {expr {[dict get $row pade_pct] < 0.5}}
 } -result {1 1 1 1 1 1}
 
+# the claim behind a driver resistance, on the single case alone
+test claim-1 {behind 1 kohm the driver pin is measured and starts past alpha 0.1} -setup {
+    set folder [file join [temporaryDirectory] claim_single]
+    file mkdir $folder
+    foreach part {.spef .rc.sp .load.sp} {
+        file copy -force [file join $root tests cases single$part] $folder
+    }
+} -body {
+    # the pin starts at 375 / (1000 + 375) = 0.27 of the step
+    set rows [vemora::study::claim_rows $folder 1000.0]
+    set pin [lmap row $rows {expr {[dict get $row node] eq "sram0:dout0\[0\]" ?
+        [list [dict get $row alpha] [dict get $row at_start] [string is double -strict [dict get $row explicit_pct]]] : [continue]}}]
+    list [llength $rows] $pin
+} -cleanup {
+    file delete -force $folder
+} -result {6 {{0.1 1 0} {0.5 0 1} {0.9 0 1}}}
+
 # picks over rows
 proc rows_of {key pairs} {
     lmap {node value} $pairs {dict create node $node $key $value}

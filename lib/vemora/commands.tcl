@@ -86,10 +86,11 @@ proc vemora::commands::report_moments {args} {
                 [expr {$m0 + 0.0}] [expr {$m1 + 0.0}] [expr {$m2 + 0.0}] [expr {$m3 + 0.0}]]
         }
     } else {
-        lappend lines [format "%-24s %5s %4s %12s %12s %12s" node depth m0 "m1 (s)" "m2 (s2)" "m3 (s3)"]
+        set width [node_width $nodes]
+        lappend lines [format "%-${width}s %5s %4s %12s %12s %12s" node depth m0 "m1 (s)" "m2 (s2)" "m3 (s3)"]
         foreach node $nodes {
             lassign [dict get $moments $node] m0 m1 m2 m3
-            set line [format "%-24s %5d %4.3g %12.5e %12.5e %12.5e" \
+            set line [format "%-${width}s %5d %4.3g %12.5e %12.5e %12.5e" \
                 $node [dict get $tree depth $node] \
                 [expr {$m0 + 0.0}] [expr {$m1 + 0.0}] [expr {$m2 + 0.0}] [expr {$m3 + 0.0}]]
             if {$node in $sources} {
@@ -184,11 +185,12 @@ proc vemora::commands::report_delays {args} {
             lappend lines [join [list [csv_field $node] $alpha $name [number $t1 %.12g] [number $tnr %.12g] [number $root %.12g]] ,]
         }
     } else {
-        lappend lines [format "%-24s %5s %-10s %10s %10s %12s" node alpha metric "t1 (s)" "tnr (s)" "root (s)"]
+        set width [node_width $nodes]
+        lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" node alpha metric "t1 (s)" "tnr (s)" "root (s)"]
         foreach row $rows {
             lassign $row node alpha name t1 tnr root
             set root [expr {[string is double -strict $root] ? [vemora::units::eng $root] : $root}]
-            lappend lines [format "%-24s %5s %-10s %10s %10s %12s" $node $alpha $name \
+            lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" $node $alpha $name \
                 [eng_or_blank $t1] [eng_or_blank $tnr] $root]
         }
     }
@@ -210,6 +212,15 @@ proc vemora::commands::node_list {cmd tree keys_var} {
         lappend nodes $node
     }
     return $nodes
+}
+
+# Table column for node names: 24 characters, or the longest name
+proc vemora::commands::node_width {nodes} {
+    set width 24
+    foreach node $nodes {
+        set width [expr {max($width, [string length $node])}]
+    }
+    return $width
 }
 
 proc vemora::commands::number {value pattern} {

@@ -119,16 +119,7 @@ proc vemora::study::delay_rows {base truth} {
             dict set row elmore_td [expr {$alpha == 0.5 ? [dict get $elmore td] : ""}]
             dict set row elmore [vemora::response::step_root $elmore $alpha]
             dict set row pade [expr {[dict get $pade status] eq "ok" ? [vemora::response::step_root $pade $alpha] : ""}]
-            set root [vemora::response::step_root $twopole $alpha]
-            set explicit [vemora::response::explicit_step $twopole $alpha]
-            dict set row two_pole $root
-            dict set row t1 [dict get $explicit t1]
-            dict set row clamped [dict get $explicit clamped]
-            dict set row tnr [dict get $explicit tnr]
-            dict set row claim_share [vemora::response::claim_share $twopole $alpha $root]
-            dict set row in_domain [vemora::response::in_claim_domain $twopole $alpha $root]
-            dict set row stepped [dict get $explicit stepped]
-            dict set row explicit_pct [relative_pct [dict get $explicit tnr] $root]
+            set row [dict merge $row [explicit_figures $twopole $alpha]]
 
             foreach metric {elmore_td elmore pade two_pole tnr} {
                 set value [dict get $row $metric]
@@ -138,6 +129,47 @@ proc vemora::study::delay_rows {base truth} {
         }
     }
     return [dict create rows $rows left_out [lmap node $sources {list $case $node}]]
+}
+
+# The stable two-pole's root at alpha, its explicit delay and the claim
+# domain. A node already past alpha at t = 0 (a direct share of the step)
+# has a root of 0 and no relative figure.
+proc vemora::study::explicit_figures {model alpha} {
+    set root [vemora::response::step_root $model $alpha]
+    set explicit [vemora::response::explicit_step $model $alpha]
+    set figures [dict create two_pole $root \
+        t1 [dict get $explicit t1] clamped [dict get $explicit clamped] \
+        tnr [dict get $explicit tnr] stepped [dict get $explicit stepped] \
+        claim_share [vemora::response::claim_share $model $alpha $root] \
+        in_domain [vemora::response::in_claim_domain $model $alpha $root] \
+        at_start [expr {$root == 0}] explicit_pct {}]
+    if {$root > 0} {
+        dict set figures explicit_pct [relative_pct [dict get $explicit tnr] $root]
+    }
+    return $figures
+}
+
+# The explicit claim on every node of the cases in FOLDER behind a driver
+# resistance, from the models alone
+proc vemora::study::claim_rows {folder driver_resistance} {
+    variable alphas
+    set rows {}
+    foreach base [cases $folder] {
+        set tree [vemora::rctree::build [lindex [vemora::spef::read $base.spef] 0]]
+        set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
+        set sources [vemora::rctree::source_nodes $tree $driver_resistance]
+        foreach node [dict get $tree order] {
+            if {$node in $sources} {
+                continue
+            }
+            set model [vemora::twopole::model [dict get $moments $node]]
+            foreach alpha $alphas {
+                lappend rows [dict merge [dict create case [file tail $base] node $node \
+                    depth [dict get $tree depth $node] alpha $alpha] [explicit_figures $model $alpha]]
+            }
+        }
+    }
+    return $rows
 }
 
 proc vemora::study::crossing_key {alpha} {
