@@ -178,6 +178,11 @@ where the second pole carries much of the early response. Where the slope at
 t1 is not positive the Newton step is undefined, tNR stays at t1, and the node
 is counted. On our cases that never happens with clean code.
 
+On a random tree of 10,000 nodes, ``make bench`` (at commit 08e3630) took
+0.093 s for the moments of every node and 1.45 s for all three models and
+their step delays at the three alphas, against 87.7 s for one ngspice step run
+of the same tree.
+
 The claim domain
 ~~~~~~~~~~~~~~~~
 

@@ -119,19 +119,8 @@ test median-1 {median of unequal values in both orders} -body {
     list [vemora::study::median {5.0 1.0 3.0 2.0}] [vemora::study::median {2.0 3.0 1.0 5.0}]
 } -result {2.5 2.5}
 
-# the command
-proc vemora_cli {args} {
-    set errors [file join [temporaryDirectory] stderr.txt]
-    set status [catch {exec tclsh [file join $::root bin vemora] {*}$args 2>$errors} output]
-    set fd [open $errors]
-    set diagnostics [string trim [read $fd]]
-    close $fd
-    file delete $errors
-    if {$status} {
-        return [list 1 [lindex [split $diagnostics \n] end]]
-    }
-    list 0 $output
-}
+# launcher
+source [file join $root tests launcher.tcl]
 
 test cli-1 {csv of the two-pole delays of the hand node} -body {
     lindex [vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric two_pole -input step -alphas {0.5} -nodes {drv:Z u1:A} -format csv"] 1

@@ -100,24 +100,7 @@ test refuse-empty {a file with a header and no net fails} -setup {
 } -returnCodes error -match glob -result {ERROR 1204:*holds no *D_NET*}
 
 # launcher
-proc vemora_split {args} {
-    set errors [file join [temporaryDirectory] stderr.txt]
-    set status [catch {exec tclsh [file join $::root bin vemora] {*}$args 2>$errors} output]
-    set fd [open $errors]
-    set diagnostics [string trim [read $fd]]
-    close $fd
-    file delete $errors
-    list $status $output $diagnostics
-}
-
-# status and standard output, or on failure the error line
-proc vemora_cli {args} {
-    lassign [vemora_split {*}$args] status output diagnostics
-    if {$status} {
-        return [list 1 [lindex [split $diagnostics \n] end]]
-    }
-    list 0 $output
-}
+source [file join $root tests launcher.tcl]
 
 test cli-1 {csv of the two-node tree} -body {
     lindex [vemora_cli -c "read_spef [file join $cases two_node_kohm.spef]; report_moments -net n -format csv"] 1

@@ -226,8 +226,10 @@ proc vemora::study::where {rows key value} {
     lmap row $rows {expr {[dict get $row $key] == $value ? $row : [continue]}}
 }
 
-# Moment rows of every case in FOLDER, with ngspice runs in one batch
-proc vemora::study::moment_study {folder} {
+# Rows of every case in FOLDER by the row maker KIND (moment_rows or
+# delay_rows), with the ngspice step runs in one batch. Both kinds use the
+# same decks, so the second finds them in the cache.
+proc vemora::study::step_study {folder kind} {
     set cases [cases $folder]
     set decks {}
     foreach base $cases {
@@ -237,28 +239,17 @@ proc vemora::study::moment_study {folder} {
     set rows {}
     set left_out {}
     foreach base $cases truth $truths {
-        set result [moment_rows $base $truth]
+        set result [$kind $base $truth]
         lappend rows {*}[dict get $result rows]
         lappend left_out {*}[dict get $result left_out]
     }
     return [dict create rows $rows left_out $left_out cases [llength $cases]]
 }
 
-# Step delay rows of every case in FOLDER; the ngspice runs are those of the
-# moment study and come from the cache when it ran first.
+proc vemora::study::moment_study {folder} {
+    step_study $folder moment_rows
+}
+
 proc vemora::study::delay_study {folder} {
-    set cases [cases $folder]
-    set decks {}
-    foreach base $cases {
-        lappend decks [list $base.rc.sp $base.load.sp]
-    }
-    set truths [vemora::spice::step_truth_all $decks]
-    set rows {}
-    set left_out {}
-    foreach base $cases truth $truths {
-        set result [delay_rows $base $truth]
-        lappend rows {*}[dict get $result rows]
-        lappend left_out {*}[dict get $result left_out]
-    }
-    return [dict create rows $rows left_out $left_out cases [llength $cases]]
+    step_study $folder delay_rows
 }
