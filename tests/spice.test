@@ -231,8 +231,8 @@ test spice-run-1 {a run returns its measures and leaves a whole cache entry} -bo
     list [close_to [dict get $results t50] [expr {1e-10 * log(2)}] 1e-3] \
         [lsort [glob -tails -directory $entry *]] \
         [glob -nocomplain -directory $env(VEMORA_CACHE) tmp-*] \
-        [string trim [lindex [split [string trim [exec cat [file join $env(VEMORA_RUN_DIR) w1 .spiceinit]]] \n] 0]]
-} -result {1 {deck.sp results run.log} {} {set num_threads=1}}
+        [file exists [file join $env(VEMORA_RUN_DIR) p[pid]]]
+} -result {1 {deck.sp results run.log} {} 0}
 
 test spice-run-2 {a second run of the same deck does not start ngspice} -body {
     set deck [rc_deck "run two" 2k]
@@ -243,15 +243,16 @@ test spice-run-2 {a second run of the same deck does not start ngspice} -body {
         set other [catch {vemora::spice::run [rc_deck "run two, not cached" 2k] -name other} message]
     }
     list [expr {$first eq $second}] $other $message
-} -match glob -result {1 1 {ERROR 1624: run other: ngspice exited with status 3 (log */run/w1/run.log).}}
+} -match glob -result {1 1 {ERROR 1624: run other: ngspice exited with status 3 (log */run/p*/w1/run.log).}}
 
-test spice-run-3 {a measure that cannot be met fails the run and leaves no entry} -body {
+test spice-run-3 {a measure that cannot be met fails the run, leaves no entry and keeps the worker folder} -body {
     set deck [rc_deck "run three" 1k ".meas tran never when v(out)=2 cross=1\n"]
     set status [catch {vemora::spice::run $deck -name unmet} message]
-    set log [file join $env(VEMORA_RUN_DIR) w1 run.log]
+    set folder [file join $env(VEMORA_RUN_DIR) p[pid] w1]
     list $status $message [file exists [file join $env(VEMORA_CACHE) [vemora::spice::cache_key $deck]]] \
-        [regexp {never} [exec cat $log]]
-} -match glob -result {1 {ERROR 1625: run unmet failed at measure never: * (log */run/w1/run.log).} 0 1}
+        [regexp {never} [exec cat [file join $folder run.log]]] \
+        [string trim [lindex [split [string trim [exec cat [file join $folder .spiceinit]]] \n] 0]]
+} -match glob -result {1 {ERROR 1625: run unmet failed at measure never: * (log */run/p*/w1/run.log).} 0 1 {set num_threads=1}}
 
 test spice-run-4 {an unknown -option is refused} -body {
     vemora::spice::run [rc_deck "run four" 1k] -label x
@@ -281,17 +282,33 @@ test spice-run-all-1 {two workers return the results in deck order} -body {
     with_env VEMORA_JOBS 2 {
         set results [vemora::spice::run_all $decks]
     }
-    list [lmap result $results {format %.3g [expr {[dict get $result t50] / (1e-13 * log(2))}]}] \
-        [lsort [glob -tails -directory $env(VEMORA_RUN_DIR) w*]]
-} -result {{4e+03 1e+03 3e+03 2e+03 5e+03} {w1 w2}}
+    lmap result $results {format %.3g [expr {[dict get $result t50] / (1e-13 * log(2))}]}
+} -result {4e+03 1e+03 3e+03 2e+03 5e+03}
 
 test spice-run-all-2 {one failing deck fails the batch and names itself} -body {
     set decks [list [rc_deck "batch a" 1.5k] [rc_deck "batch b" 1.5k ".meas tran never when v(out)=2 cross=1\n"] \
         [rc_deck "batch c" 2.5k] [rc_deck "batch d" 3.5k]]
     with_env VEMORA_JOBS 2 {
-        list [catch {vemora::spice::run_all $decks -names {a b c d}} message] $message
+        list [catch {vemora::spice::run_all $decks -names {a b c d}} message] $message \
+            [lsort [glob -tails -directory [file join $env(VEMORA_RUN_DIR) p[pid]] w*]]
     }
-} -match glob -result {1 {ERROR 1625: run b failed at measure never: *}}
+} -match glob -result {1 {ERROR 1625: run b failed at measure never: *} {w1 w2}}
+
+# Two benches run side by side under signoff, each with its own pool.
+test spice-run-all-4 {two processes with one run folder and cache keep their decks apart} -body {
+    set script [write_file side_by_side.tcl [join [list \
+        [list lappend auto_path [file join $root lib]] \
+        {package require vemora} \
+        [list proc rc_deck {title ohms {extra ""}} [info body rc_deck]] \
+        {set decks {}} \
+        {foreach ohms [lindex $argv 0] {lappend decks [rc_deck "side [lindex $argv 1] $ohms" $ohms]}} \
+        {puts [lmap result [vemora::spice::run_all $decks] {format %.3g [expr {[dict get $result t50] / (1e-13 * log(2))}]}]}] \n]]
+    with_env VEMORA_JOBS 2 {
+        set first [open "|[list [info nameofexecutable] $script {1k 2k 3k 4k} a] 2>@1"]
+        set second [open "|[list [info nameofexecutable] $script {5k 6k 7k 8k} b] 2>@1"]
+    }
+    list [string trim [read $first]] [string trim [read $second]] [catch {close $first}] [catch {close $second}]
+} -result {{1e+03 2e+03 3e+03 4e+03} {5e+03 6e+03 7e+03 8e+03} 0 0}
 
 test spice-run-all-3 {names must match the decks one to one} -body {
     vemora::spice::run_all [list [rc_deck "names" 1k]] -names {a b}

@@ -587,9 +587,12 @@ proc vemora::spice::run_all {decks args} {
         incr index
     }
 
+    # Worker folders belong to this process, because benches run side by
+    # side and would otherwise write their decks into one folder.
+    set process_dir [file join [run_dir] p[pid]]
     set workers [expr {min([job_count], [llength $state(queue)])}]
     for {set worker 1} {$worker <= $workers} {incr worker} {
-        set folder [file join [run_dir] w$worker]
+        set folder [file join $process_dir w$worker]
         file mkdir $folder
         set channel [open [file join $folder .spiceinit] w]
         puts $channel "set num_threads=1"
@@ -611,6 +614,9 @@ proc vemora::spice::run_all {decks args} {
     if {[llength $error] > 0} {
         lassign $error message code
         return -code error -errorcode $code $message
+    }
+    if {$workers > 0} {
+        file delete -force $process_dir
     }
     return $results
 }
