@@ -16,14 +16,6 @@ proc vemora::response::step_value {model t} {
     return $value
 }
 
-proc vemora::response::step_slope {model t} {
-    set slope 0.0
-    foreach pole [dict get $model poles] residue [dict get $model residues] {
-        set slope [expr {$slope + $residue * exp(-$pole * $t)}]
-    }
-    return $slope
-}
-
 proc vemora::response::check_alpha {alpha} {
     if {![string is double -strict $alpha] || !($alpha > 0 && $alpha < 1)} {
         vemora::error 2001 "alpha '$alpha' is not a number between 0 and 1."
@@ -49,8 +41,8 @@ proc vemora::response::check_model {model} {
 
 # Time at which the step response first reaches alpha. The models have at
 # most two real poles, so the response has at most one turning point and
-# crosses any alpha in (0, 1) once, or starts above it. Newton steps stay inside a bracket and
-# fall back to bisection where they would leave it.
+# crosses any alpha in (0, 1) once, or starts above it. Newton steps stay
+# inside a bracket and fall back to bisection where they would leave it.
 proc vemora::response::step_root {model alpha} {
     variable root_tolerance
     variable root_iterations
