@@ -61,16 +61,7 @@ proc vemora::commands::report_moments {args} {
     vemora::parse_key_args report_moments args keys {-net -nodes -driver_resistance -format}
     vemora::check_argc_eq0 report_moments $args
     set tree [net_tree report_moments keys]
-    set format table
-    if {[info exists keys(-format)]} {
-        set format $keys(-format)
-        vemora::check_one_of report_moments -format $format {table csv}
-    }
-    set driver_resistance 0.0
-    if {[info exists keys(-driver_resistance)]} {
-        set driver_resistance $keys(-driver_resistance)
-        vemora::check_nonnegative_float report_moments -driver_resistance $driver_resistance
-    }
+    lassign [report_options report_moments keys] format driver_resistance
     set nodes [node_list report_moments $tree keys]
 
     set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
@@ -136,16 +127,7 @@ proc vemora::commands::report_delays {args} {
     foreach alpha $alphas {
         vemora::response::check_alpha $alpha
     }
-    set format table
-    if {[info exists keys(-format)]} {
-        set format $keys(-format)
-        vemora::check_one_of report_delays -format $format {table csv}
-    }
-    set driver_resistance 0.0
-    if {[info exists keys(-driver_resistance)]} {
-        set driver_resistance $keys(-driver_resistance)
-        vemora::check_nonnegative_float report_delays -driver_resistance $driver_resistance
-    }
+    lassign [report_options report_delays keys] format driver_resistance
     set nodes [node_list report_delays $tree keys]
 
     set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
@@ -196,6 +178,22 @@ proc vemora::commands::report_delays {args} {
     }
     puts [join $lines \n]
     return
+}
+
+# -format (table unless given) and -driver_resistance (0 unless given)
+proc vemora::commands::report_options {cmd keys_var} {
+    upvar 1 $keys_var keys
+    set format table
+    if {[info exists keys(-format)]} {
+        set format $keys(-format)
+        vemora::check_one_of $cmd -format $format {table csv}
+    }
+    set driver_resistance 0.0
+    if {[info exists keys(-driver_resistance)]} {
+        set driver_resistance $keys(-driver_resistance)
+        vemora::check_nonnegative_float $cmd -driver_resistance $driver_resistance
+    }
+    list $format $driver_resistance
 }
 
 # The nodes of -nodes, each checked, or every node of the tree
