@@ -171,9 +171,8 @@ proc vemora::commands::report_delays {args} {
         lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" node alpha metric "t1 (s)" "tnr (s)" "root (s)"]
         foreach row $rows {
             lassign $row node alpha name t1 tnr root
-            set root [expr {[string is double -strict $root] ? [vemora::units::eng $root] : $root}]
             lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" $node $alpha $name \
-                [eng_or_blank $t1] [eng_or_blank $tnr] $root]
+                [table_cell $t1] [table_cell $tnr] [table_cell $root]]
         }
     }
     puts [join $lines \n]
@@ -228,9 +227,10 @@ proc vemora::commands::number {value pattern} {
     return $value
 }
 
-proc vemora::commands::eng_or_blank {value} {
-    if {$value eq ""} {
-        return ""
+# A time in engineering notation; a blank or a flag word as it is
+proc vemora::commands::table_cell {value} {
+    if {![string is double -strict $value]} {
+        return $value
     }
     vemora::units::eng $value
 }

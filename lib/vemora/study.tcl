@@ -24,18 +24,23 @@ proc vemora::study::cases {folder} {
     return $cases
 }
 
+# The tree of a case's one net, its moments and its source nodes
+proc vemora::study::case_moments {base driver_resistance} {
+    set nets [vemora::spef::read $base.spef]
+    if {[llength $nets] != 1} {
+        vemora::error 1803 "case [file tail $base] holds [llength $nets] nets, not one."
+    }
+    set tree [vemora::rctree::build [lindex $nets 0]]
+    list $tree [vemora::moments::compute $tree -driver_resistance $driver_resistance] \
+        [vemora::rctree::source_nodes $tree $driver_resistance]
+}
+
 # The tree of a case's SPEF, its moments and source nodes, checked against
 # the nodes of the ngspice results of its RC netlist. Nodes are paired by
 # their SPICE names.
 proc vemora::study::case_tree {base truth} {
     set case [file tail $base]
-    set nets [vemora::spef::read $base.spef]
-    if {[llength $nets] != 1} {
-        vemora::error 1803 "case $case holds [llength $nets] nets, not one."
-    }
-    set tree [vemora::rctree::build [lindex $nets 0]]
-    set moments [vemora::moments::compute $tree]
-    set sources [vemora::rctree::source_nodes $tree]
+    lassign [case_moments $base 0.0] tree moments sources
 
     set spice_names {}
     foreach node [dict get $tree order] {
@@ -89,9 +94,10 @@ proc vemora::study::moment_rows {base truth} {
 
 # Step delays of every model next to the ngspice crossings, one row per node
 # and alpha. A figure a model does not give (a flagged Pade, T_D away from
-# alpha 0.5, a tnr with no Newton step) is empty, and so is its error.
+# alpha 0.5) is empty, and so is its error.
 proc vemora::study::delay_rows {base truth} {
     variable alphas
+    variable metrics
     set checked [case_tree $base $truth]
     dict with checked {}
     set rows {}
@@ -121,7 +127,7 @@ proc vemora::study::delay_rows {base truth} {
             dict set row pade [expr {[dict get $pade status] eq "ok" ? [vemora::response::step_root $pade $alpha] : ""}]
             set row [dict merge $row [explicit_figures $twopole $alpha]]
 
-            foreach metric {elmore_td elmore pade two_pole tnr} {
+            foreach metric $metrics {
                 set value [dict get $row $metric]
                 dict set row ${metric}_pct [expr {$value eq "" ? "" : [relative_pct $value $measured]}]
             }
@@ -155,9 +161,7 @@ proc vemora::study::claim_rows {folder driver_resistance} {
     variable alphas
     set rows {}
     foreach base [cases $folder] {
-        set tree [vemora::rctree::build [lindex [vemora::spef::read $base.spef] 0]]
-        set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
-        set sources [vemora::rctree::source_nodes $tree $driver_resistance]
+        lassign [case_moments $base $driver_resistance] tree moments sources
         foreach node [dict get $tree order] {
             if {$node in $sources} {
                 continue
