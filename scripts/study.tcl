@@ -1,16 +1,19 @@
-# The study: moments and step delays of every case against ngspice, as tables
+# The study: moments, step and ramp delays of every case against ngspice, as tables
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require vemora
 
 if {[catch {
+    set macro [vemora::study::use_macro]
     set study [vemora::study::moment_study [file join $root tests cases]]
     set delays [vemora::study::delay_study [file join $root tests cases]]
+    set ramps [vemora::study::ramp_study [file join $root tests cases]]
 } message]} {
     puts stderr "study: $message"
     exit 1
 }
 set rows [dict get $study rows]
+puts "Alphas [vemora::study::alphas] are the slew and delay points of [dict get $macro library]\n"
 
 proc by {rows key value} {
     lmap row $rows {expr {[dict get $row $key] eq $value ? $row : [continue]}}
@@ -50,7 +53,7 @@ foreach item [dict get $study left_out] {
 
 # step delays
 set delay_rows [dict get $delays rows]
-set alphas $vemora::study::alphas
+set alphas [vemora::study::alphas]
 array set titles {
     elmore_td "T_D itself (alpha 0.5 only)"
     elmore    "single pole with time constant T_D"
@@ -120,3 +123,76 @@ puts [format "  %-40s %5d" "Pade oscillatory" [status_count $nodes oscillatory]]
 puts [format "  %-40s %5d" "Pade with one pole (equal ratios)" [llength [vemora::study::where $nodes pade_order 1]]]
 puts [format "  %-40s %5d" "two-pole with one pole" [llength [vemora::study::where $nodes twopole_order 1]]]
 puts [format "  %-40s %5d" "two-pole with p2 < p1 (not reordered)" [llength [vemora::study::where $nodes p2_below_p1 1]]]
+
+# saturated ramps
+set ramp_rows [dict get $ramps rows]
+puts "\nRamp delays against the ngspice crossings, all transitions (relative error, %, worst and median)\n"
+puts $header
+foreach metric $vemora::study::metrics {
+    set line [format "%-10s %6d" $metric [llength [vemora::study::having [vemora::study::where $ramp_rows alpha 0.5] ${metric}_pct]]]
+    foreach alpha $alphas {
+        append line " " [cell [vemora::study::where $ramp_rows alpha $alpha] ${metric}_pct]
+    }
+    puts $line
+}
+puts "  the nodes column counts node ramps: every node at each transition"
+
+foreach factor $vemora::study::ramp_factors {
+    puts "\nRamps of $factor times the case's largest Elmore delay\n"
+    puts $header
+    set group [vemora::study::where $ramp_rows factor $factor]
+    foreach metric $vemora::study::metrics {
+        set line [format "%-10s %6d" $metric [llength [vemora::study::having [vemora::study::where $group alpha 0.5] ${metric}_pct]]]
+        foreach alpha $alphas {
+            append line " " [cell [vemora::study::where $group alpha $alpha] ${metric}_pct]
+        }
+        puts $line
+    }
+}
+
+puts "\nThe explicit claim under ramps: |tNR - root| / root of the stable two-pole, as delays (%)\n"
+puts [format "%-6s %8s %10s %8s %10s %8s %8s %8s %8s" alpha inside worst outside worst clamped "no root" "no step" "ramp reg"]
+foreach alpha $alphas {
+    set at [vemora::study::where $ramp_rows alpha $alpha]
+    set inside [vemora::study::having [vemora::study::where $at in_domain 1] explicit_pct]
+    set outside [vemora::study::having [vemora::study::where $at in_domain 0] explicit_pct]
+    puts [format "%-6s %8d %10.3g %8d %10s %8d %8d %8d %8d" $alpha \
+        [llength $inside] [dict get [vemora::study::worst $inside explicit_pct] explicit_pct] \
+        [llength $outside] [expr {[llength $outside] ? [format %.3g [dict get [vemora::study::worst $outside explicit_pct] explicit_pct]] : "-"}] \
+        [llength [vemora::study::where $at clamped 1]] [llength [vemora::study::where $at noroot 1]] \
+        [llength [vemora::study::where $at stepped 0]] [llength [vemora::study::where $at region ramp]]]
+}
+
+puts "\nEquation 36 with p1 in the second exponential (the dmp_ceff_two_pole form), against the"
+puts "model's own ramp root, nodes whose crossing falls within the ramp (relative error of the delay, %)\n"
+puts [format "%-8s %-6s %6s %10s %10s" factor alpha nodes worst median]
+foreach factor $vemora::study::ramp_factors {
+    foreach alpha $alphas {
+        set group [vemora::study::having [vemora::study::where [vemora::study::where $ramp_rows factor $factor] alpha $alpha] p1_form_pct]
+        if {[llength $group] == 0} {
+            puts [format "%-8s %-6s %6d %10s %10s" $factor $alpha 0 - -]
+            continue
+        }
+        puts [format "%-8s %-6s %6d %10.3g %10.3g" $factor $alpha [llength $group] \
+            [dict get [vemora::study::worst $group p1_form_pct] p1_form_pct] \
+            [vemora::study::median [lmap row $group {dict get $row p1_form_pct}]]]
+    }
+}
+
+puts "\nAfter the ramp: one Newton step from equation 38 with the sign of the slope's second term"
+puts "turned over (as in dmp_ceff_two_pole), beside the correct tNR, against the model's own root (%)\n"
+puts [format "%-8s %-6s %6s %10s %10s %10s %10s" factor alpha nodes "worst" median "tNR worst" "tNR median"]
+foreach factor $vemora::study::ramp_factors {
+    foreach alpha $alphas {
+        set group [vemora::study::having [vemora::study::where [vemora::study::where $ramp_rows factor $factor] alpha $alpha] flipped_pct]
+        if {[llength $group] == 0} {
+            puts [format "%-8s %-6s %6d %10s %10s %10s %10s" $factor $alpha 0 - - - -]
+            continue
+        }
+        puts [format "%-8s %-6s %6d %10.3g %10.3g %10.3g %10.3g" $factor $alpha [llength $group] \
+            [dict get [vemora::study::worst $group flipped_pct] flipped_pct] \
+            [vemora::study::median [lmap row $group {dict get $row flipped_pct}]] \
+            [dict get [vemora::study::worst $group explicit_pct] explicit_pct] \
+            [vemora::study::median [lmap row $group {dict get $row explicit_pct}]]]
+    }
+}

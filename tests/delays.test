@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require vemora
+vemora::study::use_macro
 
 set spef_cases [file join $root tests cases spef]
 set base [file join $spef_cases two_node_ohm]
@@ -149,9 +150,80 @@ test cli-4 {a driver resistance makes the root a measured node} -body {
     list [string match {drv:Z,0.5,pade,,,*} $line] [expr {$delay > 0 && $delay < 5e-12}]
 } -result {1 1}
 
-test cli-5 {a ramp input is refused until it is built} -body {
-    vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric elmore -input ramp -transition 1e-10 -alphas {0.5}"
-} -match glob -result {1 {vemora: ERROR 1015:*not built*}}
+# Ramps of 2 T_D on the hand node u1:A, delays from the ramp's own crossing.
+# The crossings are those of scripts/hand_ramp.py (tests/ramp.test).
+set macro_lib [file join $env(PDK_ROOT) sky130A libs.ref sky130_sram_macros lib sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib]
+set kit_lib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+set hand_ramp {
+    0.1 {6.413775310860283e-11 6.4137794729340334e-11 6.4137794729330124e-11}
+    0.5 {1.5860322719217554e-10 1.5860322719218368e-10 1.5860322719218368e-10}
+}
+
+# 1 for each of t1, tnr, root of the csv that matches the hand delays
+proc ramp_matches {output} {
+    set result {}
+    foreach line [lrange [split $output \n] 1 end] {
+        lassign [split $line ,] node alpha metric t1 tnr root
+        set own [expr {$alpha * 170e-12}]
+        foreach value [list $t1 $tnr $root] expected [dict get $::hand_ramp $alpha] {
+            lappend result [close_to $value [expr {$expected - $own}] 1e-9]
+        }
+    }
+    return $result
+}
+
+test cli-5 {a ramp with no Liberty header takes the full transition in seconds} -body {
+    lassign [vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric two_pole -input ramp -transition 170e-12 -alphas {0.1 0.5} -nodes u1:A -format csv"] status output
+    ramp_matches $output
+} -result {1 1 1 1 1 1}
+
+test cli-ramp-1 {after the macro header -transition is a 10/90 slew in ns: 0.136 ns is the 170 ps ramp} -body {
+    lassign [vemora_cli -c "read_liberty_header $macro_lib; read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric two_pole -input ramp -transition 0.136 -edge rise -alphas {0.1 0.5} -nodes u1:A -format csv"] status output
+    ramp_matches $output
+} -result {1 1 1 1 1 1}
+
+test cli-ramp-2 {after the kit header a 20/80 slew of 0.102 ns is the same ramp} -body {
+    lassign [vemora_cli -c "read_liberty_header $kit_lib; read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric two_pole -input ramp -transition 0.102 -edge fall -alphas {0.1 0.5} -nodes u1:A -format csv"] status output
+    ramp_matches $output
+} -result {1 1 1 1 1 1}
+
+test cli-ramp-3 {the table is in the header's time_unit and names the ramp it used} -body {
+    set lines [split [lindex [vemora_cli -c "read_liberty_header $macro_lib; read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric two_pole -input ramp -transition 0.136 -edge rise -alphas 0.5 -nodes u1:A"] 1] \n]
+    list [lindex $lines 0] [regexp -inline -all {\S+} [lindex $lines 1]] [regexp -inline -all {\S+} [lindex $lines 2]]
+} -result {{ramp: sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib transition 0.136 ns rise (10 to 90 %, slew_derate_from_library 1 absent, so 1.0) is a full ramp of 0.17 ns} {node alpha metric t1 (ns) tnr (ns) root (ns)} {u1:A 0.5 two_pole 0.0736032 0.0736032 0.0736032}}
+
+test cli-ramp-4 {the ramp options are checked} -body {
+    set spef [file join $spef_cases two_node_ohm.spef]
+    set command "read_spef $spef; report_delays -net n -metric elmore -alphas 0.5"
+    lmap extra [list "-input ramp" "-input ramp -transition 0" "-input ramp -transition x" \
+            "-input ramp -transition 1e-10 -edge rise" "-input step -edge rise"] {
+        lindex [vemora_cli -c "$command $extra"] 1
+    }
+} -match glob -result {{vemora: ERROR 1018:*} {vemora: ERROR 1019:*} {vemora: ERROR 1019:*} {vemora: ERROR 1020:*} {vemora: ERROR 1016:*}}
+
+test cli-ramp-5 {after a header a ramp needs -edge, and a bad edge fails} -body {
+    set spef [file join $spef_cases two_node_ohm.spef]
+    list [lindex [vemora_cli -c "read_liberty_header $macro_lib; read_spef $spef; report_delays -net n -metric elmore -alphas 0.5 -input ramp -transition 0.1"] 1] \
+        [lindex [vemora_cli -c "read_liberty_header $macro_lib; read_spef $spef; report_delays -net n -metric elmore -alphas 0.5 -input ramp -transition 0.1 -edge up"] 1]
+} -match glob -result {{vemora: ERROR 1021:*-edge*} {vemora: ERROR 1005:*}}
+
+test cli-ramp-6 {-driver_resistance is in the header's resistance_unit, and the kit's header has none} -body {
+    set spef [file join $spef_cases two_node_ohm.spef]
+    set kohm [lindex [vemora_cli -c "read_liberty_header $macro_lib; read_spef $spef; report_delays -net n -metric pade -input step -alphas 0.5 -nodes u1:A -driver_resistance 0.5 -format csv"] 1]
+    set ohm [lindex [vemora_cli -c "read_spef $spef; report_delays -net n -metric pade -input step -alphas 0.5 -nodes u1:A -driver_resistance 500 -format csv"] 1]
+    list [expr {$kohm eq $ohm}] \
+        [lindex [vemora_cli -c "read_liberty_header $kit_lib; read_spef $spef; report_delays -net n -metric pade -input step -alphas 0.5 -driver_resistance 0.5"] 1]
+} -match glob -result {1 {vemora: ERROR 2115:*resistance_unit*}}
+
+test cli-liberty-1 {read_liberty_header prints its units and thresholds and where the derate came from} -body {
+    list [lindex [vemora_split -c "read_liberty_header $macro_lib"] 2] [lindex [vemora_split -c "read_liberty_header $kit_lib"] 2]
+} -match glob -result {{*library sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib, time 1ns, capacitance 1pF, resistance 1kohm, voltage 1V; rise 10/90 slew, 50 delay; fall 10/90 slew, 50 delay; slew_derate_from_library 1.0 (absent, the Liberty default)} {*library sky130_fd_sc_hd__tt_025C_1v80, time 1ns, capacitance 1pF, resistance none (a resistance on the command line is an error), voltage 1V; rise 20/80 slew, 50 delay; fall 20/80 slew, 50 delay; slew_derate_from_library 1.0 (read)}}
+
+test cli-liberty-2 {a missing header file fails and leaves no header behind} -body {
+    set missing [file join $env(PDK_ROOT) nokit libs.ref nokit.lib]
+    list [lindex [vemora_cli -c "read_liberty_header $missing"] 1] \
+        [lindex [vemora_cli -c "catch {read_liberty_header $missing}; read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric elmore -input ramp -transition 1e-10 -alphas 0.5 -nodes u1:A -format csv"] 0]
+} -match glob -result {{vemora: ERROR 2101:*nokit*} 0}
 
 test cli-6 {a missing -alphas fails} -body {
     vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric elmore -input step"

@@ -3,7 +3,9 @@
 namespace eval vemora::commands {
     variable nets
     array set nets {}
-    namespace export read_spef report_moments report_delays
+    # header of the Liberty read last; empty until one is read
+    variable liberty {}
+    namespace export read_spef read_liberty_header report_moments report_delays
 }
 
 vemora::define_cmd_args read_spef {[-verbose] FILE}
@@ -54,6 +56,40 @@ proc vemora::commands::read_spef {args} {
     return $names
 }
 
+vemora::define_cmd_args read_liberty_header {FILE}
+
+# Units and thresholds for every command that follows. The summary line says
+# where slew_derate_from_library came from, since its absence means 1.0.
+proc vemora::commands::read_liberty_header {args} {
+    variable liberty
+    vemora::parse_key_args read_liberty_header args keys {}
+    vemora::check_argc_eq1 read_liberty_header $args
+    set path [lindex $args 0]
+    set header [vemora::liberty::read_header $path]
+    set liberty $header
+
+    set resistance [dict get $header resistance_unit_text]
+    if {$resistance eq ""} {
+        set resistance "none (a resistance on the command line is an error)"
+    }
+    set derate [dict get $header slew_derate_from_library]
+    set source [expr {[dict get $header slew_derate_source] eq "read" ? "read" : "absent, the Liberty default"}]
+    set edges {}
+    foreach edge {rise fall} {
+        lassign [vemora::liberty::thresholds $header $edge] input output lower upper
+        lappend edges "$edge [pct $lower]/[pct $upper] slew, [pct $output] delay"
+    }
+    puts stderr "vemora: $path: library [dict get $header library], time [dict get $header time_unit_text],\
+capacitance [vemora::units::eng [dict get $header capacitive_load_unit]]F, resistance $resistance,\
+voltage [dict get $header voltage_unit_text]; [join $edges {; }];\
+slew_derate_from_library $derate ($source)"
+    return [dict get $header library]
+}
+
+proc vemora::commands::pct {fraction} {
+    format %g [expr {100.0 * $fraction}]
+}
+
 vemora::define_cmd_args report_moments \
     {-net NET [-nodes LIST] [-driver_resistance R] [-format table|csv]}
 
@@ -96,14 +132,15 @@ proc vemora::commands::report_moments {args} {
 }
 
 vemora::define_cmd_args report_delays \
-    {-net NET -metric elmore|pade|two_pole -input step|ramp [-transition T] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table|csv]}
+    {-net NET -metric elmore|pade|two_pole -input step|ramp [-transition T] [-edge rise|fall] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table|csv]}
 
 # Elmore gives the single-pole root at every alpha and T_D itself at 0.5
 # (metric elmore_td). Pade and Elmore give the root only; a flagged Pade
-# node and a source node print their class in place of the root.
+# node and a source node print their class in place of the root. Under a
+# ramp every figure is a delay from the ramp's own alpha crossing.
 proc vemora::commands::report_delays {args} {
     vemora::parse_key_args report_delays args keys \
-        {-net -metric -input -transition -alphas -nodes -driver_resistance -format}
+        {-net -metric -input -transition -edge -alphas -nodes -driver_resistance -format}
     vemora::check_argc_eq0 report_delays $args
     set tree [net_tree report_delays keys]
     foreach key {-metric -input -alphas} {
@@ -114,11 +151,17 @@ proc vemora::commands::report_delays {args} {
     set metric $keys(-metric)
     vemora::check_one_of report_delays -metric $metric {elmore pade two_pole}
     vemora::check_one_of report_delays -input $keys(-input) {step ramp}
-    if {$keys(-input) eq "ramp"} {
-        vemora::error 1015 "report_delays -input ramp: saturated-ramp responses are not built yet."
-    }
-    if {[info exists keys(-transition)]} {
-        vemora::error 1016 "report_delays -transition applies to -input ramp only."
+    set input $keys(-input)
+    set transition ""
+    set ramp_note ""
+    if {$input eq "ramp"} {
+        lassign [ramp_transition keys] transition ramp_note
+    } else {
+        foreach key {-transition -edge} {
+            if {[info exists keys($key)]} {
+                vemora::error 1016 "report_delays $key applies to -input ramp only."
+            }
+        }
     }
     set alphas $keys(-alphas)
     if {[llength $alphas] == 0} {
@@ -146,12 +189,20 @@ proc vemora::commands::report_delays {args} {
                 lappend rows [list $node $alpha $metric {} {} [dict get $model status]]
                 continue
             }
-            set root [vemora::response::step_root $model $alpha]
-            if {$metric eq "two_pole"} {
-                set explicit [vemora::response::explicit_step $model $alpha]
-                lappend rows [list $node $alpha $metric [dict get $explicit t1] [dict get $explicit tnr] $root]
+            if {$input eq "step"} {
+                set root [vemora::response::step_root $model $alpha]
+                set explicit [expr {$metric eq "two_pole" ? [vemora::response::explicit_step $model $alpha] : {}}]
+                set own 0.0
             } else {
-                lappend rows [list $node $alpha $metric {} {} $root]
+                set root [vemora::response::ramp_root $model $alpha $transition]
+                set explicit [expr {$metric eq "two_pole" ? [vemora::response::explicit_ramp $model $alpha $transition] : {}}]
+                set own [expr {$alpha * $transition}]
+            }
+            if {$metric eq "two_pole"} {
+                lappend rows [list $node $alpha $metric [expr {[dict get $explicit t1] - $own}] \
+                    [expr {[dict get $explicit tnr] - $own}] [expr {$root - $own}]]
+            } else {
+                lappend rows [list $node $alpha $metric {} {} [expr {$root - $own}]]
             }
             if {$metric eq "elmore" && $alpha == 0.5} {
                 lappend rows [list $node $alpha elmore_td {} {} [dict get $model td]]
@@ -167,16 +218,69 @@ proc vemora::commands::report_delays {args} {
             lappend lines [join [list [csv_field $node] $alpha $name [number $t1 %.12g] [number $tnr %.12g] [number $root %.12g]] ,]
         }
     } else {
+        if {$ramp_note ne ""} {
+            lappend lines $ramp_note
+        }
+        lassign [time_unit] scale unit
         set width [node_width $nodes]
-        lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" node alpha metric "t1 (s)" "tnr (s)" "root (s)"]
+        lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" node alpha metric "t1 ($unit)" "tnr ($unit)" "root ($unit)"]
         foreach row $rows {
             lassign $row node alpha name t1 tnr root
             lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" $node $alpha $name \
-                [table_cell $t1] [table_cell $tnr] [table_cell $root]]
+                [table_cell $t1 $scale] [table_cell $tnr $scale] [table_cell $root $scale]]
         }
     }
     puts [join $lines \n]
     return
+}
+
+# The full ramp time of -transition, in seconds, and a line for the table.
+# With a Liberty header read, -transition is a Liberty transition in its
+# time_unit, measured between the slew thresholds of -edge and derated by
+# slew_derate_from_library, so the full ramp goes through those thresholds.
+# With none read it is the full ramp in seconds.
+proc vemora::commands::ramp_transition {keys_var} {
+    variable liberty
+    upvar 1 $keys_var keys
+    if {![info exists keys(-transition)]} {
+        vemora::error 1018 "report_delays -input ramp needs -transition T."
+    }
+    set value $keys(-transition)
+    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        vemora::error 1019 "report_delays -transition must be a positive number, not '$value'."
+    }
+    if {$liberty eq ""} {
+        if {[info exists keys(-edge)]} {
+            vemora::error 1020 "report_delays -edge needs the slew thresholds of a Liberty header (read_liberty_header)."
+        }
+        return [list [expr {double($value)}] "ramp: full transition [vemora::units::eng $value]s, no Liberty header read"]
+    }
+    if {![info exists keys(-edge)]} {
+        vemora::error 1021 "report_delays -input ramp needs -edge rise|fall to take the slew thresholds of [dict get $liberty library]."
+    }
+    set edge $keys(-edge)
+    vemora::check_one_of report_delays -edge $edge {rise fall}
+    set slew [expr {$value * [vemora::liberty::unit $liberty time_unit]}]
+    set full [vemora::liberty::full_transition $liberty $slew $edge]
+    lassign [vemora::liberty::thresholds $liberty $edge] input output lower upper
+    set derate [dict get $liberty slew_derate_from_library]
+    set source [expr {[dict get $liberty slew_derate_source] eq "read" ? "read" : "absent, so 1.0"}]
+    lassign [time_unit] scale unit
+    set note [format "ramp: %s transition %g %s %s (%s to %s %%, slew_derate_from_library %g %s) is a full ramp of %.6g %s" \
+        [dict get $liberty library] $value $unit $edge [pct $lower] [pct $upper] $derate $source [expr {$full / $scale}] $unit]
+    list $full $note
+}
+
+# Scale and name of table times: the time_unit of the Liberty read last, or
+# seconds in engineering notation
+proc vemora::commands::time_unit {} {
+    variable liberty
+    if {$liberty eq ""} {
+        return {{} s}
+    }
+    set text [dict get $liberty time_unit_text]
+    regsub {^1(?=[a-z])} $text {} text
+    list [vemora::liberty::unit $liberty time_unit] $text
 }
 
 # -format (table unless given) and -driver_resistance (0 unless given)
@@ -191,6 +295,10 @@ proc vemora::commands::report_options {cmd keys_var} {
     if {[info exists keys(-driver_resistance)]} {
         set driver_resistance $keys(-driver_resistance)
         vemora::check_nonnegative_float $cmd -driver_resistance $driver_resistance
+        variable liberty
+        if {$liberty ne ""} {
+            set driver_resistance [expr {$driver_resistance * [vemora::liberty::unit $liberty resistance_unit]}]
+        }
     }
     list $format $driver_resistance
 }
@@ -227,10 +335,14 @@ proc vemora::commands::number {value pattern} {
     return $value
 }
 
-# A time in engineering notation; a blank or a flag word as it is
-proc vemora::commands::table_cell {value} {
+# A time in the Liberty time_unit, or in engineering notation where no
+# scale is given; a blank or a flag word as it is
+proc vemora::commands::table_cell {value {scale {}}} {
     if {![string is double -strict $value]} {
         return $value
+    }
+    if {$scale ne ""} {
+        return [format %.6g [expr {$value / $scale}]]
     }
     vemora::units::eng $value
 }

@@ -173,3 +173,253 @@ proc vemora::response::in_claim_domain {model alpha root} {
     variable claim_share
     expr {[claim_share $model $alpha $root] <= $claim_share}
 }
+
+# Saturated ramps
+
+namespace eval vemora::response {
+    variable halley_steps 6
+}
+
+# e^x - 1 without the loss of digits near x = 0 (Kahan's form)
+proc vemora::response::expm1 {x} {
+    set u [expr {exp($x)}]
+    if {$u == 1.0} {
+        return [expr {double($x)}]
+    }
+    if {$u - 1.0 == -1.0} {
+        return -1.0
+    }
+    expr {($u - 1.0) * $x / log($u)}
+}
+
+proc vemora::response::check_transition {transition} {
+    if {![string is double -strict $transition] || !($transition > 0 && $transition < Inf)} {
+        vemora::error 2006 "ramp transition '$transition' is not a positive number of seconds."
+    }
+}
+
+# The node voltage under a unit ramp of transition tt, the paper's
+# equation 36: the step response averaged over the last tt seconds. The
+# terms are written with expm1 so that a short ramp gives back the step.
+proc vemora::response::ramp_value {model transition t} {
+    if {$t <= 0} {
+        return 0.0
+    }
+    if {$t <= $transition} {
+        set value [expr {double($t)}]
+        foreach pole [dict get $model poles] residue [dict get $model residues] {
+            set value [expr {$value + $residue / ($pole * $pole) * [expm1 [expr {-$pole * $t}]]}]
+        }
+        return [expr {$value / $transition}]
+    }
+    set value [expr {double($transition)}]
+    foreach pole [dict get $model poles] residue [dict get $model residues] {
+        set value [expr {$value + $residue / ($pole * $pole) * exp(-$pole * ($t - $transition))
+            * [expm1 [expr {-$pole * $transition}]]}]
+    }
+    expr {$value / $transition}
+}
+
+# dy/dt: the step response over tt up to tt, and the difference of the step
+# response at t and t - tt after it
+proc vemora::response::ramp_slope {model transition t} {
+    if {$t <= 0} {
+        return 0.0
+    }
+    if {$t <= $transition} {
+        set slope 1.0
+        foreach pole [dict get $model poles] residue [dict get $model residues] {
+            set slope [expr {$slope - $residue / $pole}]
+        }
+        foreach pole [dict get $model poles] residue [dict get $model residues] {
+            set slope [expr {$slope - $residue / $pole * [expm1 [expr {-$pole * $t}]]}]
+        }
+        return [expr {$slope / $transition}]
+    }
+    set slope 0.0
+    foreach pole [dict get $model poles] residue [dict get $model residues] {
+        set slope [expr {$slope - $residue / $pole * exp(-$pole * ($t - $transition))
+            * [expm1 [expr {-$pole * $transition}]]}]
+    }
+    expr {$slope / $transition}
+}
+
+# Newton steps on a rising response inside the bracket [low, high], with
+# bisection where a step would leave it. EVALUATE T returns y(T) - alpha and
+# the slope.
+proc vemora::response::bracketed_newton {evaluate low high t what} {
+    variable root_tolerance
+    variable root_iterations
+    for {set iteration 1} {$iteration <= $root_iterations} {incr iteration} {
+        lassign [{*}$evaluate $t] excess slope
+        if {$excess < 0} {
+            set low $t
+        } else {
+            set high $t
+        }
+        set next [expr {$slope > 0 ? $t - $excess / $slope : $low}]
+        if {abs($next - $t) <= $root_tolerance * $t} {
+            return $next
+        }
+        if {!($next > $low && $next < $high)} {
+            set next [expr {0.5 * ($low + $high)}]
+            if {$high - $low <= $root_tolerance * $next} {
+                return $next
+            }
+        }
+        set t $next
+    }
+    vemora::error 2004 "the $what did not converge in $root_iterations iterations."
+}
+
+proc vemora::response::ramp_excess {model alpha transition t} {
+    list [expr {[ramp_value $model $transition $t] - $alpha}] [ramp_slope $model $transition $t]
+}
+
+# Time at which the node reaches alpha under the ramp, counted from the
+# ramp's start. The delay is this less alpha tt.
+proc vemora::response::ramp_root {model alpha transition} {
+    variable bracket_doublings
+    check_alpha $alpha
+    check_model $model
+    check_transition $transition
+    set poles [dict get $model poles]
+
+    set high [expr {$transition + 1.0 / [tcl::mathfunc::min {*}$poles]}]
+    set doublings 0
+    while {[ramp_value $model $transition $high] < $alpha} {
+        set high [expr {2.0 * $high}]
+        if {[incr doublings] > $bracket_doublings} {
+            vemora::error 2003 "the ramp response does not reach $alpha within $high s."
+        }
+    }
+
+    # start from the ramp's crossing plus the model's Elmore delay
+    set elmore 0.0
+    foreach pole $poles residue [dict get $model residues] {
+        set elmore [expr {$elmore + $residue / ($pole * $pole)}]
+    }
+    set t [expr {$alpha * $transition + $elmore}]
+    if {!($t > 0 && $t < $high)} {
+        set t [expr {0.5 * $high}]
+    }
+    bracketed_newton [list [namespace current]::ramp_excess $model $alpha $transition] \
+        0.0 $high $t "ramp root at alpha $alpha"
+}
+
+# Principal branch of the Lambert W function from -1/e up, by a fixed count
+# of Halley steps. Near the branch point the start is the series in
+# sqrt(2 (e x + 1)), up to 0 it is x itself, and above 0 Winitzki's
+# approximation. A node with k1 < 0 has a positive argument.
+proc vemora::response::lambert_w0 {x} {
+    variable halley_steps
+    set branch [expr {-exp(-1.0)}]
+    if {![string is double -strict $x] || !($x >= $branch && $x < Inf)} {
+        vemora::error 2007 "Lambert W argument '$x' is below -1/e or not a number."
+    }
+    if {$x == 0} {
+        return 0.0
+    }
+    if {$x < -0.25} {
+        set root [expr {sqrt(max(0.0, 2.0 * (exp(1.0) * $x + 1.0)))}]
+        set w [expr {-1.0 + $root - $root * $root / 3.0 + 11.0 / 72.0 * $root * $root * $root}]
+    } elseif {$x <= 0} {
+        set w [expr {double($x)}]
+    } else {
+        set log [expr {log(1.0 + $x)}]
+        set w [expr {$log * (1.0 - log(1.0 + $log) / (2.0 + $log))}]
+    }
+    for {set step 0} {$step < $halley_steps} {incr step} {
+        set ew [expr {exp($w)}]
+        set residual [expr {$w * $ew - $x}]
+        set above [expr {$w + 1.0}]
+        # w = -1 is the exact root at the branch point, where Halley divides by 0
+        if {$residual == 0 || $above == 0} {
+            break
+        }
+        set w [expr {$w - $residual / ($ew * $above - ($w + 2.0) * $residual / (2.0 * $above))}]
+    }
+    return $w
+}
+
+# The explicit delay of the stable two-pole model under a ramp. The region
+# follows y(tt). Up to tt the first-order t1 solves a e^(p1 t') = t' (the
+# paper's equation 37) by the Lambert W, after it t1 is equation 38, and tnr
+# is one Newton step on equation 36 (equation 39). Where a e^(p1 t') = t'
+# has no real root (p1 a > 1/e) t1 is the ramp's own crossing and the node
+# is flagged (noroot 1). A t1 before the ramp's own crossing is clamped to
+# it, since no RC node leads its input.
+proc vemora::response::explicit_ramp {model alpha transition} {
+    check_alpha $alpha
+    check_model $model
+    check_transition $transition
+    lassign [dict get $model poles] p1 p2
+    lassign [dict get $model residues] k1 k2
+    if {$p2 eq ""} {
+        set p2 1.0
+        set k2 0.0
+    }
+    set a1 [expr {$k1 / ($p1 * $p1)}]
+    set a2 [expr {$k2 / ($p2 * $p2)}]
+    set crossing [expr {$alpha * $transition}]
+
+    # first order
+    set clamped 0
+    set noroot 0
+    set t1 ""
+    if {[ramp_value $model $transition $transition] >= $alpha} {
+        set region ramp
+        set t0 [expr {$crossing + $a1 + $a2}]
+        set x [expr {$p1 * $a1 * exp(-$p1 * $t0)}]
+        if {$x > exp(-1.0)} {
+            set t1 $crossing
+            set noroot 1
+        } else {
+            set t1 [expr {$t0 + [lambert_w0 [expr {-$x}]] / $p1}]
+        }
+    } else {
+        set region settle
+        # equation 38 in logarithms, so that e^(p1 tt) cannot overflow
+        if {$k1 > 0} {
+            set t1 [expr {$transition + (log(-[expm1 [expr {-$p1 * $transition}]])
+                + log($k1 / ((1.0 - $alpha) * $p1 * $p1 * $transition))) / $p1}]
+        }
+    }
+    if {$t1 eq "" || $t1 < $crossing} {
+        set t1 $crossing
+        set clamped [expr {!$noroot}]
+    }
+
+    # one Newton-Raphson step
+    set slope [ramp_slope $model $transition $t1]
+    set tnr $t1
+    set stepped 0
+    if {$slope > 0} {
+        set tnr [expr {$t1 - ([ramp_value $model $transition $t1] - $alpha) / $slope}]
+        set stepped 1
+    }
+    dict create t1 $t1 clamped $clamped noroot $noroot region $region tnr $tnr stepped $stepped
+}
+
+# The claim domain under a ramp: the second exponential's term of equation
+# 36 at the model's own root, against 1 - alpha. A short ramp gives the step
+# figure back.
+proc vemora::response::ramp_claim_share {model alpha transition root} {
+    lassign [dict get $model poles] p1 p2
+    lassign [dict get $model residues] k1 k2
+    if {$p2 eq ""} {
+        return 0.0
+    }
+    set a2 [expr {$k2 / ($p2 * $p2)}]
+    if {$root <= $transition} {
+        set term [expr {$a2 * exp(-$p2 * $root)}]
+    } else {
+        set term [expr {$a2 * exp(-$p2 * ($root - $transition)) * [expm1 [expr {-$p2 * $transition}]]}]
+    }
+    expr {abs($term) / $transition / (1.0 - $alpha)}
+}
+
+proc vemora::response::in_ramp_claim_domain {model alpha transition root} {
+    variable claim_share
+    expr {[ramp_claim_share $model $alpha $transition $root] <= $claim_share}
+}

@@ -9,6 +9,8 @@ namespace eval vemora::spice {
     array set versions {}
     variable batch_count 0
     variable store_count 0
+    # ramp measure suffix and crossing level
+    variable ramp_levels {10 0.1 50 0.5 90 0.9}
 }
 
 # Node names
@@ -701,6 +703,76 @@ proc vemora::spice::collect {batch program folder pipe log job} {
     set state(event) 1
 }
 
+# Deck steps and names
+
+# Largest and smallest nonzero Elmore delay
+proc vemora::spice::elmore_range {rc name} {
+    set largest 0.0
+    set smallest Inf
+    dict for {node delay} [elmore $rc] {
+        if {$delay > 0} {
+            set largest [expr {max($largest, $delay)}]
+            set smallest [expr {min($smallest, $delay)}]
+        }
+    }
+    if {$largest == 0} {
+        vemora::error 1630 "RC netlist $name has no node behind a resistance, nothing to measure."
+    }
+    return [list $largest $smallest]
+}
+
+proc vemora::spice::largest_elmore {rc} {
+    lindex [elmore_range $rc "driven by [dict get $rc driver]"] 0
+}
+
+# A node next to the source with little capacitance of its own can cross
+# 10 % long before its Elmore delay, and ngspice measures nothing before its
+# first time point (tstep / 100). So the first step also stays below R C of
+# every such node. It costs a few dozen extra steps at most.
+proc vemora::spice::first_step {rc smallest max_step} {
+    foreach node [dict get $rc source_nodes] {
+        set source($node) 1
+    }
+    array set own {}
+    foreach capacitor [dict get $rc capacitors] {
+        lassign $capacitor name node farads
+        set own($node) [expr {[info exists own($node)] ? $own($node) + $farads : $farads}]
+    }
+    foreach resistor [dict get $rc resistors] {
+        lassign $resistor name a b ohms
+        if {[info exists source($a)] == [info exists source($b)]} {
+            continue
+        }
+        set far [expr {[info exists source($a)] ? $b : $a}]
+        if {[info exists own($far)]} {
+            set smallest [expr {min($smallest, $ohms * $own($far))}]
+        }
+    }
+    return [expr {max($smallest / 100.0, 1e-8 * $max_step)}]
+}
+
+# Element and node names of the netlist, in lower case, with their owner
+proc vemora::spice::netlist_names {rc} {
+    set taken {}
+    foreach element [concat [dict get $rc resistors] [dict get $rc capacitors]] {
+        dict set taken [string tolower [lindex $element 0]] netlist
+    }
+    foreach node [dict get $rc nodes] {
+        dict set taken [string tolower $node] $node
+    }
+    return $taken
+}
+
+proc vemora::spice::claim_names {taken_var node rc_path names} {
+    upvar 1 $taken_var taken
+    foreach name $names {
+        if {[dict exists $taken $name]} {
+            vemora::error 1631 "deck name $name for node $node of $rc_path is already taken by [dict get $taken $name]."
+        }
+        dict set taken $name $node
+    }
+}
+
 # RC step truth
 
 proc vemora::spice::step_deck {rc_path load_path args} {
@@ -724,58 +796,16 @@ proc vemora::spice::fill_step_deck {rc rc_path load_path template title} {
     }
 
     # time step and window from the Elmore delays
-    set largest 0.0
-    set smallest Inf
-    dict for {node delay} [elmore $rc] {
-        if {$delay > 0} {
-            set largest [expr {max($largest, $delay)}]
-            set smallest [expr {min($smallest, $delay)}]
-        }
-    }
-    if {$largest == 0} {
-        vemora::error 1630 "RC netlist $rc_path has no node behind a resistance, nothing to measure."
-    }
-
-    # A node next to the source with little capacitance of its own can cross
-    # 10 % long before its Elmore delay, and ngspice measures nothing before
-    # its first time point (tstep / 100). So the first step also stays below
-    # R C of every such node. It costs a few dozen extra steps at most.
-    array set own {}
-    foreach capacitor [dict get $rc capacitors] {
-        lassign $capacitor name node farads
-        set own($node) [expr {[info exists own($node)] ? $own($node) + $farads : $farads}]
-    }
-    set names {}
-    foreach resistor [dict get $rc resistors] {
-        lassign $resistor name a b ohms
-        lappend names [string tolower $name]
-        if {[info exists source($a)] == [info exists source($b)]} {
-            continue
-        }
-        set far [expr {[info exists source($a)] ? $b : $a}]
-        if {[info exists own($far)]} {
-            set smallest [expr {min($smallest, $ohms * $own($far))}]
-        }
-    }
+    lassign [elmore_range $rc $rc_path] largest smallest
     set max_step [expr {$largest / 200.0}]
-    set tstep [expr {max($smallest / 100.0, 1e-8 * $max_step)}]
+    set tstep [first_step $rc $smallest $max_step]
     set window [format %.9g [expr {30.0 * $largest}]]
-
-    # names taken by the netlist
-    foreach capacitor [dict get $rc capacitors] {
-        lappend names [string tolower [lindex $capacitor 0]]
-    }
-    foreach name $names {
-        set taken($name) netlist
-    }
-    foreach node [dict get $rc nodes] {
-        set taken([string tolower $node]) $node
-    }
 
     # Each measured node N gets an integrator: Gint_N drives 1 A/V of
     # v(driver) - v(N) into the 1 F Cint_N, so v(int_N) is the running area
     # of 1 - v in seconds. par() would be simpler, but ngspice allows at most
     # 99 of them per deck, and B sources ran ten times slower than G and C.
+    set taken [netlist_names $rc]
     set integrators {}
     set measures {}
     foreach node [dict get $rc nodes] {
@@ -783,14 +813,8 @@ proc vemora::spice::fill_step_deck {rc rc_path load_path template title} {
             continue
         }
         set name [node_name $node]
-        set made [list int_$name gint_$name cint_$name \
+        claim_names taken $node $rc_path [list int_$name gint_$name cint_$name \
             t10_$name t50_$name t90_$name area_$name running_$name tarea_$name]
-        foreach made_name $made {
-            if {[info exists taken($made_name)]} {
-                vemora::error 1631 "deck name $made_name for node $node of $rc_path is already taken by $taken($made_name)."
-            }
-            set taken($made_name) $node
-        }
         lappend integrators \
             "Gint_$name 0 int_$name $driver $node 1" \
             "Cint_$name int_$name 0 1"
@@ -867,4 +891,148 @@ proc vemora::spice::step_results {rc results} {
             t90 [dict get $results t90_$name]]
     }
     return [dict create driver [dict get $rc driver] source_nodes $sources nodes $nodes]
+}
+
+# RC ramp truth
+
+proc vemora::spice::check_transition {transition} {
+    if {![string is double -strict $transition] || $transition != $transition} {
+        vemora::error 1632 "ramp transition '$transition' is not a number."
+    }
+    if {$transition <= 0} {
+        vemora::error 1633 "ramp transition $transition is not positive."
+    }
+    if {$transition == Inf} {
+        vemora::error 1634 "ramp transition $transition is not finite."
+    }
+    return [expr {double($transition)}]
+}
+
+proc vemora::spice::ramp_deck {rc_path load_path args} {
+    vemora::parse_key_args ramp_deck args keys {-transition -title -template}
+    vemora::check_argc_eq0 ramp_deck $args
+    if {![info exists keys(-transition)]} {
+        vemora::error 1635 "ramp_deck needs -transition."
+    }
+    set template [file join $::vemora::root templates rc_ramp.sp]
+    if {[info exists keys(-template)]} {
+        set template $keys(-template)
+    }
+    set title [file tail $rc_path]
+    if {[info exists keys(-title)]} {
+        set title $keys(-title)
+    }
+    return [fill_ramp_deck [read_rc $rc_path $load_path] $rc_path $load_path $template $title $keys(-transition)]
+}
+
+proc vemora::spice::fill_ramp_deck {rc rc_path load_path template title transition} {
+    variable ramp_levels
+    set transition [check_transition $transition]
+    foreach node [dict get $rc source_nodes] {
+        set source($node) 1
+    }
+
+    # Every node is past 0.9 by tt + 10 times its Elmore delay, because
+    # 1 - v of a ramp response stays below T_D / (t - tt). The crossing error
+    # is mostly the measure's linear interpolation just after the corner at
+    # tt, so it goes with the square of the max step and not with reltol. At
+    # 1/2000 of the largest Elmore delay the delays of tests/cases stay within
+    # 1e-5 of a run 30 times finer.
+    lassign [elmore_range $rc $rc_path] largest smallest
+    set max_step [expr {$largest / 2000.0}]
+    set tstep [first_step $rc $smallest $max_step]
+    set window [expr {$transition + 10.0 * $largest}]
+
+    # ngspice prints a when= result to 6 digits, far too few for the delay of
+    # a near node under a slow ramp. So each crossing is measured from the
+    # input's own crossing with trig at=, whose result gets 7 digits of the
+    # delay itself, and ramp_results adds the trig time back.
+    set taken [netlist_names $rc]
+    set measures {}
+    foreach node [dict get $rc nodes] {
+        if {[info exists source($node)]} {
+            continue
+        }
+        set name [node_name $node]
+        set made {}
+        foreach {percent level} $ramp_levels {
+            lappend made d${percent}_$name
+        }
+        claim_names taken $node $rc_path $made
+        foreach {percent level} $ramp_levels {
+            lappend measures ".meas tran d${percent}_$name trig at=[expr {$level * $transition}] targ v($node) val=$level cross=1"
+        }
+    }
+
+    return [vemora::template::fill $template [dict create \
+        title $title \
+        rc_path [file normalize $rc_path] \
+        load_path [file normalize $load_path] \
+        driver [dict get $rc driver] \
+        transition $transition \
+        tstep [format %.9g $tstep] \
+        window [format %.9g $window] \
+        max_step [format %.9g $max_step] \
+        measures [join $measures \n]]]
+}
+
+proc vemora::spice::ramp_truth {rc_path load_path transition} {
+    lindex [ramp_truth_all [list [list $rc_path $load_path $transition]]] 0
+}
+
+# Ramp truth of several RC netlists, {{rc load transition} ...}, in one batch
+# of runs
+proc vemora::spice::ramp_truth_all {cases} {
+    set template [file join $::vemora::root templates rc_ramp.sp]
+    set netlists {}
+    set transitions {}
+    set decks {}
+    set labels {}
+    foreach case $cases {
+        if {[llength $case] != 3} {
+            vemora::error 1636 "ramp case '$case' is not {rc_path load_path transition}."
+        }
+        lassign $case rc_path load_path transition
+        set transition [check_transition $transition]
+        set pair [list $rc_path $load_path]
+        if {![info exists read($pair)]} {
+            set read($pair) [read_rc $rc_path $load_path]
+        }
+        set rc $read($pair)
+        lappend netlists $rc
+        lappend transitions $transition
+        lappend decks [fill_ramp_deck $rc $rc_path $load_path $template [file tail $rc_path] $transition]
+        lappend labels "rc_ramp [file tail $rc_path] tt=[format %.6g $transition]"
+    }
+    set truths {}
+    foreach rc $netlists transition $transitions results [run_all $decks -names $labels] {
+        lappend truths [ramp_results $rc $results $transition]
+    }
+    return $truths
+}
+
+proc vemora::spice::ramp_results {rc results transition} {
+    variable ramp_levels
+    set transition [check_transition $transition]
+    set sources [dict get $rc source_nodes]
+    foreach node $sources {
+        set source($node) 1
+    }
+    set nodes {}
+    foreach node [dict get $rc nodes] {
+        if {[info exists source($node)]} {
+            continue
+        }
+        set name [node_name $node]
+        set crossings {}
+        foreach {percent level} $ramp_levels {
+            if {![dict exists $results d${percent}_$name]} {
+                vemora::error 1637 "ramp results have no measure d${percent}_$name for node $node."
+            }
+            dict set crossings t$percent [expr {$level * $transition + [dict get $results d${percent}_$name]}]
+        }
+        dict set nodes $node $crossings
+    }
+    return [dict create driver [dict get $rc driver] source_nodes $sources \
+        transition $transition nodes $nodes]
 }

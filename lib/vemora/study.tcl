@@ -1,9 +1,45 @@
 # Comparison of moments and delays with ngspice
 
 namespace eval vemora::study {
-    # the macros' slew and delay points
-    variable alphas {0.1 0.5 0.9}
+    # The slew and delay points of the macro in use, {lower output upper},
+    # set from its Liberty header by use_liberty before any delay row
+    variable alphas {}
+    variable macro_liberty {sky130_sram_macros lib sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib}
     variable metrics {elmore_td elmore pade two_pole tnr}
+    # ramp transitions as multiples of a case's largest Elmore delay
+    variable ramp_factors {0.5 2 8}
+}
+
+# Alphas from a Liberty header: its lower slew point, delay point and upper
+# slew point. Alpha serves both edges, so the two edges must agree.
+proc vemora::study::use_liberty {path} {
+    variable alphas
+    set header [vemora::liberty::read_header $path]
+    set rise [lrange [vemora::liberty::thresholds $header rise] 1 end]
+    set fall [lrange [vemora::liberty::thresholds $header fall] 1 end]
+    if {$rise ne $fall} {
+        vemora::error 1815 "$path has output and slew points {$rise} on the rise and {$fall} on the fall; the study takes one set for both edges."
+    }
+    lassign $rise output lower upper
+    set alphas [list $lower $output $upper]
+    return $header
+}
+
+# The header of the macro whose nets the cases are, under PDK_ROOT
+proc vemora::study::use_macro {} {
+    variable macro_liberty
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        vemora::error 1816 "PDK_ROOT is not set, so the macro Liberty header cannot be read."
+    }
+    use_liberty [file join $::env(PDK_ROOT) sky130A libs.ref {*}$macro_liberty]
+}
+
+proc vemora::study::alphas {} {
+    variable alphas
+    if {[llength $alphas] == 0} {
+        vemora::error 1814 "no alphas: read the macro's Liberty header first (vemora::study::use_macro)."
+    }
+    return $alphas
 }
 
 # The cases of a folder: every NAME.spef with its NAME.rc.sp and NAME.load.sp
@@ -96,8 +132,8 @@ proc vemora::study::moment_rows {base truth} {
 # and alpha. A figure a model does not give (a flagged Pade, T_D away from
 # alpha 0.5) is empty, and so is its error.
 proc vemora::study::delay_rows {base truth} {
-    variable alphas
     variable metrics
+    set alphas [alphas]
     set checked [case_tree $base $truth]
     dict with checked {}
     set rows {}
@@ -158,7 +194,7 @@ proc vemora::study::explicit_figures {model alpha} {
 # The explicit claim on every node of the cases in FOLDER behind a driver
 # resistance, from the models alone
 proc vemora::study::claim_rows {folder driver_resistance} {
-    variable alphas
+    set alphas [alphas]
     set rows {}
     foreach base [cases $folder] {
         lassign [case_moments $base $driver_resistance] tree moments sources
@@ -256,4 +292,157 @@ proc vemora::study::moment_study {folder} {
 
 proc vemora::study::delay_study {folder} {
     step_study $folder delay_rows
+}
+
+# Ramp delays of every model next to the ngspice crossings, one row per
+# node and alpha. Every delay is the node's alpha crossing less the ramp's
+# own, alpha tt.
+proc vemora::study::ramp_rows {base truth factor} {
+    variable metrics
+    set alphas [alphas]
+    set checked [case_tree $base $truth]
+    dict with checked {}
+    set transition [dict get $truth transition]
+    set rows {}
+    foreach node [dict get $tree order] {
+        if {$node in $sources} {
+            continue
+        }
+        set spice [vemora::spice::node_name $node]
+        set node_moments [dict get $moments $node]
+        set elmore [vemora::elmore::model $node_moments]
+        set pade [vemora::pade::model $node_moments]
+        set twopole [vemora::twopole::model $node_moments]
+        foreach alpha $alphas {
+            set key [crossing_key $alpha]
+            if {![dict exists $truth nodes $spice $key]} {
+                vemora::error 1811 "case $case: no ngspice $key crossing for node $node ($spice)."
+            }
+            set own [expr {$alpha * $transition}]
+            set measured [expr {[dict get $truth nodes $spice $key] - $own}]
+            if {!($measured > 0)} {
+                vemora::error 1812 "case $case: ngspice puts node $node ($spice) at alpha $alpha [format %.3g $measured] s from the ramp's own crossing, which no RC node can lead."
+            }
+            set row [dict create case $case node $node depth [dict get $tree depth $node] \
+                alpha $alpha factor $factor transition $transition spice $measured \
+                pade_status [dict get $pade status] pade_order [dict get $pade order] \
+                twopole_order [dict get $twopole order] \
+                p2_below_p1 [dict get $twopole p2_below_p1]]
+
+            dict set row elmore_td [expr {$alpha == 0.5 ? [dict get $elmore td] : ""}]
+            dict set row elmore [expr {[vemora::response::ramp_root $elmore $alpha $transition] - $own}]
+            dict set row pade [expr {[dict get $pade status] eq "ok"
+                ? [vemora::response::ramp_root $pade $alpha $transition] - $own : ""}]
+            set row [dict merge $row [explicit_ramp_figures $twopole $alpha $transition]]
+
+            foreach metric $metrics {
+                set value [dict get $row $metric]
+                dict set row ${metric}_pct [expr {$value eq "" ? "" : [relative_pct $value $measured]}]
+            }
+            lappend rows $row
+        }
+    }
+    return [dict create rows $rows left_out [lmap node $sources {list $case $node}]]
+}
+
+# The stable two-pole under a ramp: root, explicit delay and claim domain,
+# all as delays from the ramp's own crossing. In the ramp region the root
+# of equation 36 with p1 in place of p2 in its second exponential (the form
+# OpenSTA's dmp_ceff_two_pole evaluates) is set beside the true one.
+proc vemora::study::explicit_ramp_figures {model alpha transition} {
+    set own [expr {$alpha * $transition}]
+    set root [vemora::response::ramp_root $model $alpha $transition]
+    set explicit [vemora::response::explicit_ramp $model $alpha $transition]
+    set figures [dict create two_pole [expr {$root - $own}] \
+        t1 [expr {[dict get $explicit t1] - $own}] clamped [dict get $explicit clamped] \
+        noroot [dict get $explicit noroot] region [dict get $explicit region] \
+        tnr [expr {[dict get $explicit tnr] - $own}] stepped [dict get $explicit stepped] \
+        claim_share [vemora::response::ramp_claim_share $model $alpha $transition $root] \
+        in_domain [vemora::response::in_ramp_claim_domain $model $alpha $transition $root] \
+        at_start [expr {$root <= $own}] explicit_pct {} p1_form {} p1_form_pct {} \
+        flipped_tnr {} flipped_pct {}]
+    if {$root > $own} {
+        dict set figures explicit_pct [relative_pct [dict get $figures tnr] [dict get $figures two_pole]]
+    }
+    lassign [dict get $model poles] p1 p2
+    if {[dict get $explicit region] eq "ramp" && $p2 ne "" && $root > $own} {
+        set delay [expr {[early_form_root $model $alpha $transition $p1] - $own}]
+        dict set figures p1_form $delay
+        dict set figures p1_form_pct [relative_pct $delay [dict get $figures two_pole]]
+    }
+
+    # After the ramp the same code steps from equation 38 with the sign of
+    # the second term of the slope turned over. Our t1 there is equation 38
+    # unless clamped, so the step is taken from it.
+    if {[dict get $explicit region] eq "settle" && $p2 ne "" && $root > $own && ![dict get $explicit clamped]} {
+        set t1 [dict get $explicit t1]
+        lassign [dict get $model residues] k1 k2
+        set slope 0.0
+        foreach pole [list $p1 $p2] residue [list $k1 [expr {-$k2}]] {
+            set slope [expr {$slope - $residue / $pole * exp(-$pole * ($t1 - $transition))
+                * [vemora::response::expm1 [expr {-$pole * $transition}]] / $transition}]
+        }
+        if {$slope > 0} {
+            set delay [expr {$t1 - ([vemora::response::ramp_value $model $transition $t1] - $alpha) / $slope - $own}]
+            dict set figures flipped_tnr $delay
+            dict set figures flipped_pct [relative_pct $delay [dict get $figures two_pole]]
+        }
+    }
+    return $figures
+}
+
+# Root of the first line of equation 36, (t - B + sum k/p^2 e^(-q t)) / tt =
+# alpha, with the second exponential's rate q given. With q = p2 it is the
+# model's own ramp root wherever that lies within the ramp.
+proc vemora::study::early_form_root {model alpha transition rate} {
+    lassign [dict get $model poles] p1 p2
+    lassign [dict get $model residues] k1 k2
+    set a1 [expr {$k1 / ($p1 * $p1)}]
+    set a2 [expr {$k2 / ($p2 * $p2)}]
+    set evaluate [list [namespace current]::early_form $a1 $p1 $a2 $rate $alpha $transition]
+    set high [expr {$alpha * $transition + $a1 + $a2}]
+    set doublings 0
+    while {[lindex [{*}$evaluate $high] 0] < 0} {
+        set high [expr {2.0 * $high}]
+        if {[incr doublings] > $vemora::response::bracket_doublings} {
+            vemora::error 1813 "the first line of equation 36 does not reach $alpha within $high s."
+        }
+    }
+    vemora::response::bracketed_newton $evaluate 0.0 $high [expr {0.5 * $high}] \
+        "root of the first line of equation 36 at alpha $alpha"
+}
+
+proc vemora::study::early_form {a1 p1 a2 rate alpha transition t} {
+    set value [expr {($t + $a1 * [vemora::response::expm1 [expr {-$p1 * $t}]]
+        + $a2 * [vemora::response::expm1 [expr {-$rate * $t}]]) / $transition - $alpha}]
+    set slope [expr {(1.0 - $a1 * $p1 * exp(-$p1 * $t) - $a2 * $rate * exp(-$rate * $t)) / $transition}]
+    list $value $slope
+}
+
+# Ramp rows of every case in FOLDER at each of the ramp factors, with the
+# ngspice runs in one batch
+proc vemora::study::ramp_study {folder} {
+    variable ramp_factors
+    set cases [cases $folder]
+    set jobs {}
+    set labels {}
+    foreach base $cases {
+        set largest [vemora::spice::largest_elmore [vemora::spice::read_rc $base.rc.sp $base.load.sp]]
+        foreach factor $ramp_factors {
+            lappend jobs [list $base.rc.sp $base.load.sp [expr {$factor * $largest}]]
+            lappend labels [list $base $factor]
+        }
+    }
+    set truths [vemora::spice::ramp_truth_all $jobs]
+    set rows {}
+    set left_out {}
+    foreach label $labels truth $truths {
+        lassign $label base factor
+        set result [ramp_rows $base $truth $factor]
+        lappend rows {*}[dict get $result rows]
+        if {$factor == [lindex $ramp_factors 0]} {
+            lappend left_out {*}[dict get $result left_out]
+        }
+    }
+    return [dict create rows $rows left_out $left_out cases [llength $cases]]
 }
