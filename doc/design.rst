@@ -101,6 +101,74 @@ Such source nodes get no ngspice measure and no relative error, and the study
 lists them as left out. The SPEF reader refuses a zero resistor, so shorts
 come only from trees built in code.
 
+Units and thresholds
+--------------------
+
+Thresholds and units come from the Liberty header of the macro in use, read
+by ``read_liberty_header``. The reader takes the attributes of the library
+group itself and stops at the first cell group, because the kit's
+standard-cell Liberty runs to 12 MB. Attributes of header groups such as
+``operating_conditions`` (which has its own ``voltage``) are not taken as
+library attributes. The headers read on this machine hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - ``sky130_sram_1kbyte_1rw1r_32x256_8`` TT, and every corner of
+       ``sram_1rw1r_32_256_8_sky130``
+     - ``sky130_fd_sc_hd__tt_025C_1v80``
+   * - ``time_unit``
+     - 1ns
+     - 1ns
+   * - ``capacitive_load_unit``
+     - 1 pF
+     - 1 pf
+   * - ``resistance_unit``
+     - 1kohm
+     - none
+   * - ``voltage_unit``
+     - 1V
+     - 1V
+   * - input and output thresholds, rise and fall
+     - 50 %
+     - 50 %
+   * - slew thresholds, rise and fall
+     - 10 % and 90 %
+     - 20 % and 80 %
+   * - ``slew_derate_from_library``
+     - absent, so 1.0
+     - 1.0, read
+
+A header that lacks a threshold, ``time_unit``, ``capacitive_load_unit`` or
+``voltage_unit`` is an error that names the attribute. The kit's header has
+no ``resistance_unit``, only ``pulling_resistance_unit``, which Liberty
+defines for pull-up and pull-down resistors alone. The reader records the
+unit as absent, and a resistance given on the command line while that header
+is the last one read is an error naming ``resistance_unit``. We never take
+another attribute in its place.
+
+A Liberty transition is the time between the slew thresholds, derated by
+``slew_derate_from_library``, so the full 0 to 100 % ramp is tt = slew x
+derate / (upper - lower). Rise and fall use their own thresholds. A slew that
+passes from one library to another goes through the full ramp of its own
+library. For example, a 60 ps 20/80 slew of the kit's cells is a 100 ps ramp,
+which the macros' headers call an 80 ps slew.
+
+The study takes its alphas from the header of
+``sky130_sram_1kbyte_1rw1r_32x256_8`` at TT: the lower slew point, the
+delay point and the upper slew point, which are 0.1, 0.5 and 0.9. One alpha
+serves both edges, so the study refuses a header whose rise and fall points
+differ.
+
+After ``read_liberty_header`` the command line is in the header's units.
+``report_delays -input ramp -transition T -edge rise`` takes T as a Liberty
+transition in ``time_unit`` between that edge's slew thresholds, and the
+table prints the full ramp it used and every time in ``time_unit``.
+``-driver_resistance`` is in ``resistance_unit``. With no header read,
+``-transition`` is the full ramp in seconds. The csv output is in SI units
+either way.
+
 Delay models
 ------------
 
@@ -193,6 +261,44 @@ A node is inside the domain at alpha when |k2/p2| e^(-p2 t*) <= 0.01
 the model and its root only, so a fault in t1 or tNR cannot move a node out
 of it.
 
+Ramp delays
+~~~~~~~~~~~
+
+Under a saturated ramp of transition tt the node voltage is the paper's
+equation 36, which is the step response averaged over the last tt seconds.
+We write its terms with ``expm1`` (Kahan's form, since Tcl has none), so a
+short ramp gives back the step figures to working precision. Every ramp
+figure is a delay, the node's alpha crossing less the ramp's own crossing
+alpha tt, as OpenSTA reports wire delays. The root is the same bracketed
+Newton search as for the step, on equation 36, with the bracket starting at
+tt plus 1/p of the slowest pole.
+
+The explicit delay first picks the region by comparing y(tt) with alpha.
+
+* Within the ramp, t1 solves a e^(p1 t') = t' (the paper's equation 37),
+  with a = (k1/p1^2) e^(-p1 t0), t0 = alpha tt + B and t' = t0 - t1.
+  Setting w = -p1 t' turns this into w e^w = -p1 a, so t1 = t0 +
+  W0(-p1 a)/p1. The principal branch gives the later of the two crossings of
+  the first-order curve, which is the rising one. W0 takes six Halley steps
+  from the series about the branch point for arguments below -0.25, from the
+  argument itself up to 0, and from Winitzki's approximation above 0.
+  Positive arguments come from nodes with k1 < 0. Where p1 a > 1/e the
+  equation has no real root, t1 is the ramp's own crossing, and the node is
+  counted.
+* After the ramp, t1 is the paper's equation 38. It is evaluated in
+  logarithms, so e^(p1 tt) cannot overflow on a long ramp.
+
+A t1 before the ramp's own crossing is clamped to it and counted, because no
+RC node leads its input. tNR is one Newton step on equation 36 (equation
+39), and a node whose slope at t1 is not positive gets no step and is
+counted.
+
+The claim domain under a ramp uses the second exponential's term of
+equation 36 at the root t*. That term is |k2/p2^2| e^(-p2 t*) / tt within
+the ramp and |k2/p2^2| e^(-p2 (t* - tt)) (1 - e^(-p2 tt)) / tt after it, and
+the node is inside the domain where the term is at most 0.01 (1 - alpha). As
+tt goes to 0 this is the step's domain.
+
 ngspice truth
 -------------
 
@@ -227,6 +333,20 @@ not a number fails the run and its caller. Results are cached under
 includes and the ngspice version line. A run is written to a temporary folder
 and renamed into place only when it succeeded, so a killed run leaves no
 entry.
+
+The ramp deck ``rc_ramp.sp`` drives the same netlist with a PWL source
+from 0 V at t = 0 to 1 V at tt, with every capacitor at 0 V through ``uic``.
+Both corners of the PWL source are breakpoints, so t = tt is a time point.
+ngspice prints a ``when=`` result to six digits only, which at tt = 8 times
+the largest Elmore delay would cost a near node about 0.5 % of its delay. The
+deck therefore measures each delay itself, with ``trig at=`` alpha tt and
+``targ`` at the node's alpha crossing. The largest time step is 1/2000 of the
+largest Elmore delay, because the error sits in the measure's linear
+interpolation just after the corner at tt and falls with the square of the
+step. The window is tt plus 10 times the largest Elmore delay. Against the
+closed forms of a single RC and of the two-node tree, the delays come out
+within 7e-7 relative at every transition and alpha tested
+(``tests/spice.test``).
 
 Cases
 -----
@@ -388,6 +508,146 @@ rows are printed with ``stretch = true``. The driven bench, where the driver
 resistance is real, must judge the explicit formula at alpha 0.1 on its own
 figures and not on the ideal-step rows.
 
+Ramp delays on the cases
+------------------------
+
+``make study`` runs every case under ramps of 0.5, 2 and 8 times its largest
+Elmore delay, which puts the 0.1 crossings of every node within the ramp and
+most 0.9 crossings after it, so both regions of equation 36 are used. The
+figures below were printed by ``make study`` at commit 46ab24b, over 822 node
+ramps (274 nodes at three transitions).
+
+.. list-table:: Ramp delay against ngspice, all three transitions, %, worst / median
+   :header-rows: 1
+
+   * - Metric
+     - alpha 0.1
+     - alpha 0.5
+     - alpha 0.9
+   * - ``elmore_td``
+     - 
+     - 186 / 12.1
+     - 
+   * - ``elmore``
+     - 291 / 13.1
+     - 167 / 2.8
+     - 107 / 3.7
+   * - ``pade`` (807 stable)
+     - 20.5 / 0.057
+     - 3.38 / 0.00099
+     - 10.7 / 0.0093
+   * - ``two_pole`` root
+     - 89.6 / 0.23
+     - 87.5 / 0.032
+     - 98.1 / 0.068
+   * - ``tnr``
+     - 89.7 / 0.23
+     - 87.6 / 0.032
+     - 70.1 / 0.069
+
+A ramp hides part of what a step shows. The worst errors are 10 to 45 times
+smaller than under a step, and at 8 times the Elmore delay the median error
+of the Pade and of both two-pole figures is at most 0.12 %. The Pade stays
+the most accurate model at every alpha and transition. The stable two-pole's
+worst figures sit on ``u1:A`` of ``unbalanced_1``, a receiver pin 9.5 ps from
+the source on a net whose far end is at 123 ps. There p1 = -m2/m3 comes from
+the far part of the tree, and the model puts the 50 % delay at 13.3 ps where
+ngspice has 7.1 ps under the shortest ramp. The same node is the step
+study's worst at alpha 0.9.
+
+Under ramps ``benches/explicit.tcl`` gives, at the same commit:
+
+.. list-table:: Worst |tNR - root| / root under ramps, as delays, %
+   :header-rows: 1
+
+   * - alpha
+     - inside the domain
+     - outside
+     - t1 clamped
+     - within the ramp
+   * - 0.1
+     - 0.126 (751)
+     - 77.1 (71)
+     - 0
+     - 822
+   * - 0.5
+     - 0.0052 (767)
+     - 4.97 (55)
+     - 0
+     - 635
+   * - 0.9
+     - 0.0118 (774)
+     - 14.1 (48)
+     - 20
+     - 177
+
+The claim holds inside the domain at every alpha, so the three
+``explicit_ramp_aNN_pct`` rows gate at 1 %. No node met p1 a > 1/e, and
+every node got its Newton step.
+
+OpenSTA's two-pole form
+~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA's ``dmp_ceff_two_pole`` delay calculator evaluates the paper's ramp
+formula for the wire. In its source as read here (The-OpenROAD-Project/OpenSTA
+at commit 03afb36, ``DmpCeffTwoPoleDelayCalc::loadDelay``), the response
+within the ramp takes e^(-p1 t) in its second term, where equation 36 has
+e^(-p2 t). After the ramp the slope of its Newton step has the second term
+with the wrong sign. We measured both forms on our nodes against the
+model's own ramp root, without copying the code: the root of the first line
+of equation 36 with p1 in the second exponential, and one Newton step from
+equation 38 with the slope's second term negated.
+
+.. list-table:: p1 in the second exponential, nodes crossing within the ramp, %, worst / median
+   :header-rows: 1
+
+   * - tt / largest T_D
+     - alpha 0.1
+     - alpha 0.5
+     - alpha 0.9
+   * - 0.5
+     - 93 / 11.2 (273)
+     - 78.1 / 17.3 (87)
+     - 39.8 / 31.3 (13)
+   * - 2
+     - 81.5 / 3.09 (273)
+     - 36.5 / 0.37 (273)
+     - 13.9 / 4.09 (48)
+   * - 8
+     - 45.5 / 0.53 (273)
+     - 0.76 / 0.0069 (273)
+     - 0.010 / 0.00055 (116)
+
+.. list-table:: Slope sign turned over, nodes crossing after the ramp, %, worst / median, with the correct tNR beside it
+   :header-rows: 1
+
+   * - tt / largest T_D, alpha
+     - turned over
+     - correct tNR
+   * - 0.5, 0.5 (181 nodes)
+     - 189 / 0.0031
+     - 2.59 / 0.00011
+   * - 0.5, 0.9 (240 nodes)
+     - 929 / 2e-12
+     - 1.1 / 1e-13
+   * - 2, 0.9 (220 nodes)
+     - 188 / 6e-9
+     - 1.22 / 2e-10
+   * - 8, 0.9 (157 nodes)
+     - 0.29 / 0.018
+     - 0.045 / 0.00058
+
+The p1 form costs more on a typical node. It leaves the delay a few percent
+off at short and medium ramps, and tens of percent off near the source, where
+the second pole carries a large part of the response. The wrong slope sign
+costs little on most nodes but hundreds of percent on a few near the source. Both
+errors vanish where the second exponential does, which is why a slow ramp at
+alpha 0.5 hides them. These are findings about the formula that OpenSTA
+evaluates as read in its source. The dcalc bench will compare our delays with
+OpenSTA's own output. The ``ramp_p1_second`` fault puts the p1 form into our
+response, and the hand-node test at alpha 0.1 under a 2 T_D ramp catches it
+(the delay moves by about 1 %).
+
 Verification
 ------------
 
@@ -426,6 +686,23 @@ reason and the benches carry the checks.
      - ``benches/explicit.tcl``
      - worst error against the ngspice step crossings: printed,
        ``stretch = true`` with 5 %
+   * - ``explicit_ramp_a10_pct``, ``_a50_``, ``_a90_``
+     - ``benches/explicit.tcl``
+     - worst |tNR - root| / root of the ramp delays over the claim domain,
+       every case node at the three transitions: at most 1 %
+   * - ``explicit_ramp_outside_aNN_pct``
+     - ``benches/explicit.tcl``
+     - the same outside the domain: printed, ``stretch = true``
+   * - ``elmore_ramp_aNN_pct``, ``pade_ramp_aNN_pct``,
+       ``twopole_ramp_aNN_pct``, ``tnr_ramp_aNN_pct``,
+       ``elmore_td_ramp_a50_pct``
+     - ``benches/explicit.tcl``
+     - worst error of the ramp delay against ngspice: printed,
+       ``stretch = true`` with 5 %
+   * - ``p1_form_ramp_aNN_pct``, ``flipped_slope_ramp_a50_pct``, ``_a90_``
+     - ``benches/explicit.tcl``
+     - the two forms read in OpenSTA's source against the model's own root:
+       printed, ``stretch = true`` with 1 %
 
 The delay bounds of later parts are 5 % or 2 ps, split at 40 ps, and they are
 fixed. There is no wider bound for any class of arcs. A model that misses is
@@ -456,6 +733,19 @@ Faults planted by signoff in a copy of the project:
        ``explicit_step_a10_pct`` and ``_a90_``. At alpha 0.5 the two are
        equal, and the test ``fault-alpha-in-t1`` shows that nothing moves
        there.
+
+The four faults above are the specification's. One more is ours:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``ramp_p1_second``
+     - takes p1 in the second exponential of the response within the ramp
+     - ``tests/ramp.test`` on the hand node at alpha 0.1 under a ramp of
+       2 T_D
 
 The patches are applied to a copy of the project by signoff, and by
 ``tests/explicit.test`` to a copy of the library, so the product carries no

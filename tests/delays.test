@@ -190,7 +190,7 @@ test cli-ramp-2 {after the kit header a 20/80 slew of 0.102 ns is the same ramp}
 test cli-ramp-3 {the table is in the header's time_unit and names the ramp it used} -body {
     set lines [split [lindex [vemora_cli -c "read_liberty_header $macro_lib; read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric two_pole -input ramp -transition 0.136 -edge rise -alphas 0.5 -nodes u1:A"] 1] \n]
     list [lindex $lines 0] [regexp -inline -all {\S+} [lindex $lines 1]] [regexp -inline -all {\S+} [lindex $lines 2]]
-} -result {{ramp: sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib transition 0.136 ns rise (10 to 90 %, slew_derate_from_library 1 absent, so 1.0) is a full ramp of 0.17 ns} {node alpha metric t1 (ns) tnr (ns) root (ns)} {u1:A 0.5 two_pole 0.0736032 0.0736032 0.0736032}}
+} -result {{ramp: sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib transition 0.136 ns rise (10 to 90 %, no slew_derate_from_library, so 1.0) is a full ramp of 0.17 ns} {node alpha metric t1 (ns) tnr (ns) root (ns)} {u1:A 0.5 two_pole 0.0736032 0.0736032 0.0736032}}
 
 test cli-ramp-4 {the ramp options are checked} -body {
     set spef [file join $spef_cases two_node_ohm.spef]

@@ -316,4 +316,6 @@ test alphas-3 {no alphas before a header is read, and no macro header without PD
     list $unset [string range $first 0 9] $missing [string range $second 0 9]
 } -result {1 {ERROR 1814} 1 {ERROR 1816}}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -263,11 +263,14 @@ proc vemora::commands::ramp_transition {keys_var} {
     set slew [expr {$value * [vemora::liberty::unit $liberty time_unit]}]
     set full [vemora::liberty::full_transition $liberty $slew $edge]
     lassign [vemora::liberty::thresholds $liberty $edge] input output lower upper
-    set derate [dict get $liberty slew_derate_from_library]
-    set source [expr {[dict get $liberty slew_derate_source] eq "read" ? "read" : "absent, so 1.0"}]
+    if {[dict get $liberty slew_derate_source] eq "read"} {
+        set derate "slew_derate_from_library [format %g [dict get $liberty slew_derate_from_library]]"
+    } else {
+        set derate "no slew_derate_from_library, so 1.0"
+    }
     lassign [time_unit] scale unit
-    set note [format "ramp: %s transition %g %s %s (%s to %s %%, slew_derate_from_library %g %s) is a full ramp of %.6g %s" \
-        [dict get $liberty library] $value $unit $edge [pct $lower] [pct $upper] $derate $source [expr {$full / $scale}] $unit]
+    set note [format "ramp: %s transition %g %s %s (%s to %s %%, %s) is a full ramp of %.6g %s" \
+        [dict get $liberty library] $value $unit $edge [pct $lower] [pct $upper] $derate [expr {$full / $scale}] $unit]
     list $full $note
 }
 

@@ -6,9 +6,10 @@ the manner of OpenSTA's: it reads RC trees from SPEF, computes the moments m0
 to m3 of every node by path tracing, and turns them into three delay models:
 Elmore, two-pole Padé, and the stable two-pole model of "An Explicit
 RC-Circuit Delay Approximation Based on the First Three Moments of the Impulse
-Response" with its explicit delay formula. Moments and step delays are
-compared with ngspice runs of the same nets. The macro drivers, ramp inputs
-and the outputs for OpenSTA and Yosys come in later parts, which
+Response" with its explicit delay formula. Every model gives delays for a
+step and for a saturated ramp, and both are compared with ngspice runs of the
+same nets. Units and thresholds come from the macro's Liberty header. The
+macro drivers and the outputs for OpenSTA and Yosys come in later parts, which
 `signoff/pending` lists. The design is in `doc/design.rst`.
 
 ## Set-up
@@ -16,7 +17,7 @@ and the outputs for OpenSTA and Yosys come in later parts, which
 The project runs on the machine as installed: tclsh 8.6 with tcllib, ngspice
 and the sky130A kit under `$PDK_ROOT`.
 
-    make study    # writes the cases if missing, compares moments and step delays with ngspice
+    make study    # writes the cases if missing, compares moments, step and ramp delays with ngspice
     make test     # unit tests, then signoff run signoff/vemora.toml
 
 `make test` needs `signoff`, the sign-off command installed on the machine.
@@ -32,13 +33,24 @@ unit tests' line `N passed, N failed`.
 |---|---|
 | `read_spef [-verbose] FILE` | adds every net of FILE; prints one summary line on standard error, and with `-verbose` every grounded coupling capacitor |
 | `report_moments -net NET [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | node, depth, m0 to m3; csv is in SI units with the header `node,depth,m0,m1,m2,m3` |
-| `report_delays -net NET -metric elmore\|pade\|two_pole -input step -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | step delays; csv has the header `node,alpha,metric,t1,tnr,root` in seconds |
+| `read_liberty_header FILE` | takes the units and thresholds of FILE for every command that follows; prints them on standard error with the source of `slew_derate_from_library` |
+| `report_delays -net NET -metric elmore\|pade\|two_pole -input step\|ramp [-transition T] [-edge rise\|fall] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | delays; csv has the header `node,alpha,metric,t1,tnr,root` in seconds |
 
 In `report_delays`, Elmore prints the single-pole root at every alpha and T_D
 itself (metric `elmore_td`) at alpha 0.5. Only the stable two-pole has t1 and
 tnr. A Padé node flagged `unstable` or `oscillatory`, and a source node with
 no resistance to the ideal source, print that word in place of the root.
-`-input ramp` is refused until ramps are built.
+Under a ramp every figure is the node's alpha crossing less the ramp's own.
+
+After `read_liberty_header`, `-transition` is a Liberty transition in the
+header's `time_unit`, measured between the slew thresholds of `-edge`, and
+`-driver_resistance` is in its `resistance_unit`. A header without
+`resistance_unit` (the kit's standard cells have none) makes
+`-driver_resistance` an error. Table times are printed in `time_unit`. With no
+header read, `-transition` is the full 0 to 100 % ramp in seconds. The csv
+output is in SI units either way.
+
+    bin/vemora -c "read_liberty_header $PDK_ROOT/sky130A/libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib; read_spef tests/cases/stiff_1.spef; report_delays -net dout0 -metric two_pole -input ramp -transition 0.1 -edge rise -alphas {0.1 0.5 0.9}"
 
 `bin/vemora` runs a command script, `-c "commands"`, or an interactive shell.
 An error prints `vemora: ERROR NNNN: message` and exits non-zero.
@@ -50,7 +62,8 @@ An error prints `vemora: ERROR NNNN: message` and exits non-zero.
 | `tclsh scripts/make_cases.tcl` | rewrites the cases in `tests/cases` from the kit's LEF and a measured receiver capacitance |
 | `make bench` | moments of a 10,000-node tree against one ngspice step run of it |
 | `tclsh benches/moments.tcl` | the moment figures that signoff judges |
-| `tclsh benches/explicit.tcl` | the explicit-claim figures and every model's step error against ngspice |
+| `tclsh benches/explicit.tcl` | the explicit-claim figures for steps and ramps, and every model's error against ngspice |
+| `python3 scripts/hand_ramp.py` | prints the hand figures of the two-node tree under ramps that `tests/ramp.test` holds; needs mpmath, which the project's `python3` has, and is not run by the tests |
 | `ngspice -b scripts/root_tail.sp` | the second-review run on a saturated ramp at the root (case 2) |
 
 | variable | effect |
