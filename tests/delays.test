@@ -68,6 +68,61 @@ test rows-6 {the explicit error is tnr against the model's own root} -body {
         [expr {100.0 * abs(1.4058670543331874e-11 - 1.4056301935869959e-11) / 1.4056301935869959e-11}] 1e-6
 } -result 1
 
+# made-up ngspice ramp result of the two-node tree: a 170 ps ramp, crossings
+# in seconds from its start
+proc ramp_truth {args} {
+    set truth [dict create driver drv_z source_nodes {drv_z} transition 170e-12 nodes {
+        n_1 {t10 3e-11 t50 1.1e-10 t90 1.9e-10}
+        u1_a {t10 6.4e-11 t50 1.6e-10 t90 2.9e-10}
+    }]
+    foreach {key value} $args {
+        dict set truth {*}$key $value
+    }
+    return $truth
+}
+
+test ramp-rows-1 {one row per node and alpha, delays from the ramp's own crossing} -body {
+    set result [vemora::study::ramp_rows $base [ramp_truth] 2]
+    set row [row_at [dict get $result rows] u1:A 0.1]
+    list [llength [dict get $result rows]] [dict get $result left_out] [dict get $row factor] \
+        [close_to [dict get $row spice] [expr {6.4e-11 - 17e-12}]] \
+        [close_to [dict get $row two_pole] [expr {6.4137794729330124e-11 - 17e-12}]] \
+        [close_to [dict get $row two_pole_pct] [expr {100.0 * abs(6.4137794729330124e-11 - 6.4e-11) / (6.4e-11 - 17e-12)}] 1e-6]
+} -result {6 {{two_node_ohm drv:Z}} 2 1 1 1}
+
+test ramp-rows-2 {a missing ramp crossing fails} -body {
+    set bad [ramp_truth]
+    dict unset bad nodes n_1 t50
+    vemora::study::ramp_rows $base $bad 2
+} -returnCodes error -match glob -result {ERROR 1811:*t50*n:1*}
+
+test ramp-rows-3 {a crossing at the ramp's own fails, one just after it is taken} -body {
+    set at [catch {vemora::study::ramp_rows $base [ramp_truth {nodes n_1 t50} 85e-12] 2} message]
+    set after [catch {vemora::study::ramp_rows $base [ramp_truth {nodes n_1 t50} [expr {85e-12 * (1 + 1e-12)}]] 2}]
+    list $at [string range $message 0 9] $after
+} -result {1 {ERROR 1812} 0}
+
+test ramp-rows-4 {a garbled ramp crossing or transition fails} -body {
+    list [catch {vemora::study::ramp_rows $base [ramp_truth {nodes u1_a t90} x] 2} first] [string range $first 0 9] \
+        [catch {vemora::study::ramp_rows $base [ramp_truth transition 0] 2} second] [string range $second 0 9]
+} -result {1 {ERROR 1811} 1 {ERROR 2006}}
+
+# The same exact Pade under ramps of 0.5, 2 and 8 T_D: the ramp rows built
+# from ngspice must put the Pade within 1e-3 % of every crossing.
+test truth-ramp-1 {ngspice ramp delays of the two-node tree against its exact Pade ramp roots} -body {
+    set spice [file join $root tests cases spice]
+    set bad {}
+    foreach factor {0.5 2 8} {
+        set truth [vemora::spice::ramp_truth [file join $spice two_node.rc.sp] [file join $spice two_node.load.sp] [expr {$factor * 85e-12}]]
+        foreach row [dict get [vemora::study::ramp_rows $base $truth $factor] rows] {
+            if {!([dict get $row pade_pct] < 1e-3)} {
+                lappend bad [list $factor [dict get $row node] [dict get $row alpha] [dict get $row pade_pct]]
+            }
+        }
+    }
+    return $bad
+} -result {}
+
 # The two-node circuit has exactly two poles, so its Pade is exact: the
 # ngspice crossings of the same RC, with the rows built from them, must agree
 # with the Pade roots closely enough to catch a swapped edge or alpha. The

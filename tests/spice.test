@@ -199,6 +199,12 @@ test spice-log-2 {values, names in lower case and the start of an integral} -bod
     vemora::spice::parse_log $path {t50_out area_out}
 } -result {t50_out 6.93147e-11 area_out 9.99898e-11 area_out.from 1e-14}
 
+test spice-log-7 {a trig time is kept beside the measure, and a garbled one fails} -body {
+    set path [write_file trig.log "d10_x               =  1.952270e-12 targ=  2.879970e-12 trig=  9.277004e-13\n"]
+    set bad [write_file bad_trig.log "d10_x               =  1.952270e-12 targ=  2.879970e-12 trig=  nan\n"]
+    list [vemora::spice::parse_log $path {d10_x}] [catch {vemora::spice::parse_log $bad {d10_x} single_rc} message] $message
+} -match glob -result {{d10_x 1.95227e-12 d10_x.trig 9.277004e-13} 1 {ERROR 1627: run single_rc: measure d10_x has non-numeric trig= value 'nan'*}}
+
 test spice-log-3 {a declared measure missing from the log fails} -body {
     set path [write_file short.log "t50_out = 6.9e-11\n"]
     vemora::spice::parse_log $path {t50_out t90_out} single_rc
@@ -689,14 +695,37 @@ test spice-ramp-24 {an empty batch runs nothing} -body {
     vemora::spice::ramp_truth_all {}
 } -result {}
 
+# made-up ramp results of the two-node tree, trig times of a 1e-10 s ramp
+proc ramp_measures {delays {transition 1e-10}} {
+    set results {}
+    foreach {name delay} $delays {
+        regexp {^d(\d+)_} $name -> percent
+        dict set results $name $delay
+        dict set results $name.trig [expr {$percent / 100.0 * $transition}]
+    }
+    return $results
+}
+
 test spice-ramp-25 {results without a measure of a node are refused} -body {
     set rc [vemora::spice::read_rc $two_node $two_node_pin]
-    set results {d10_n_1 1e-12 d50_n_1 2e-12 d90_n_1 3e-12 d10_u1_a 4e-12 d50_u1_a 5e-12}
+    set results [ramp_measures {d10_n_1 1e-12 d50_n_1 2e-12 d90_n_1 3e-12 d10_u1_a 4e-12 d50_u1_a 5e-12}]
     list [catch {vemora::spice::ramp_results $rc $results 1e-10} message] $message \
-        [dict map {node crossings} [dict get [vemora::spice::ramp_results $rc [dict set results d90_u1_a 6e-12] 1e-10] nodes] {
+        [dict map {node crossings} [dict get [vemora::spice::ramp_results $rc [dict merge $results [ramp_measures {d90_u1_a 6e-12}]] 1e-10] nodes] {
             dict map {name time} $crossings {format %.6g $time}
         }]
 } -result {1 {ERROR 1637: ramp results have no measure d90_u1_a for node u1_a.} {n_1 {t10 1.1e-11 t50 5.2e-11 t90 9.3e-11} u1_a {t10 1.4e-11 t50 5.5e-11 t90 9.6e-11}}}
+
+test spice-ramp-25b {results measured from another ramp's crossing, or without a trig time, are refused} -body {
+    set rc [vemora::spice::read_rc $two_node $two_node_pin]
+    set delays {d10_n_1 1e-12 d50_n_1 2e-12 d90_n_1 3e-12 d10_u1_a 4e-12 d50_u1_a 5e-12 d90_u1_a 6e-12}
+    set other [ramp_measures $delays 2e-10]
+    set inside [ramp_measures $delays [expr {1e-10 * (1 + 0.9e-6)}]]
+    set past [ramp_measures $delays [expr {1e-10 * (1 + 1.1e-6)}]]
+    set bare [dict remove [ramp_measures $delays] d50_u1_a.trig]
+    lmap results [list $other $inside $past $bare] {
+        list [catch {vemora::spice::ramp_results $rc $results 1e-10} message] [string range $message 0 9]
+    }
+} -result {{1 {ERROR 1638}} {0 {driver drv}} {1 {ERROR 1638}} {1 {ERROR 1638}}}
 
 # Largest Elmore delay
 

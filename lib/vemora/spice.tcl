@@ -478,6 +478,9 @@ proc vemora::spice::parse_log {path measures {label ""}} {
             if {[regexp {from=\s*(\S+)} $rest -> start]} {
                 set values($name.from) $start
             }
+            if {[regexp {trig=\s*(\S+)} $rest -> start]} {
+                set values($name.trig) $start
+            }
             continue
         }
         # ngspice writes "Error" or "ERROR"; model dumps carry a lower-case "error = 7"
@@ -503,8 +506,14 @@ proc vemora::spice::parse_log {path measures {label ""}} {
             vemora::error 1627 "run $label: measure $name has non-numeric value '$values($name)' (log $path)."
         }
         dict set result $name [expr {double($values($name))}]
-        if {[info exists values($name.from)]} {
-            dict set result $name.from [expr {double($values($name.from))}]
+        foreach part {from trig} {
+            if {![info exists values($name.$part)]} {
+                continue
+            }
+            if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $values($name.$part)]} {
+                vemora::error 1627 "run $label: measure $name has non-numeric $part= value '$values($name.$part)' (log $path)."
+            }
+            dict set result $name.$part [expr {double($values($name.$part))}]
         }
     }
     return $result
@@ -1029,7 +1038,14 @@ proc vemora::spice::ramp_results {rc results transition} {
             if {![dict exists $results d${percent}_$name]} {
                 vemora::error 1637 "ramp results have no measure d${percent}_$name for node $node."
             }
-            dict set crossings t$percent [expr {$level * $transition + [dict get $results d${percent}_$name]}]
+            # ngspice prints the trig time to 7 digits; a deck of another
+            # transition is off by far more
+            set own [expr {$level * $transition}]
+            if {![dict exists $results d${percent}_$name.trig]
+                    || abs([dict get $results d${percent}_$name.trig] - $own) > 1e-6 * $own} {
+                vemora::error 1638 "ramp results of node $node were not measured from $own s, the alpha $level crossing of a $transition s ramp."
+            }
+            dict set crossings t$percent [expr {$own + [dict get $results d${percent}_$name]}]
         }
         dict set nodes $node $crossings
     }

@@ -318,8 +318,12 @@ proc vemora::study::ramp_rows {base truth factor} {
             if {![dict exists $truth nodes $spice $key]} {
                 vemora::error 1811 "case $case: no ngspice $key crossing for node $node ($spice)."
             }
+            set crossing [dict get $truth nodes $spice $key]
+            if {![string is double -strict $crossing] || $crossing != $crossing} {
+                vemora::error 1811 "case $case: the ngspice $key crossing '$crossing' of node $node ($spice) is not a number."
+            }
             set own [expr {$alpha * $transition}]
-            set measured [expr {[dict get $truth nodes $spice $key] - $own}]
+            set measured [expr {$crossing - $own}]
             if {!($measured > 0)} {
                 vemora::error 1812 "case $case: ngspice puts node $node ($spice) at alpha $alpha [format %.3g $measured] s from the ramp's own crossing, which no RC node can lead."
             }
