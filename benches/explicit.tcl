@@ -4,74 +4,69 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require vemora
 
+# The worst KEY over the rows that have one, as the figure NAME, with a note
+# naming its node. Returns the rows measured.
+proc pick {name rows key what} {
+    upvar 1 figures figures notes notes
+    set measured [vemora::study::having $rows $key]
+    set worst [vemora::study::worst $measured $key]
+    lappend figures $name [dict get $worst $key]
+    set note "$name: [llength $measured] $what, worst at [dict get $worst case] [dict get $worst node]"
+    if {[dict exists $worst factor]} {
+        append note " tt [dict get $worst factor] T_D"
+    }
+    lappend notes $note
+    return $measured
+}
+
+# figure names by input: the claim inside and outside the domain, then each
+# model against ngspice or, for the two OpenSTA forms, against the model
+set names {
+    step {
+        inside explicit_step_%s_pct outside explicit_outside_%s_pct what nodes
+        metrics {elmore elmore_step pade pade_step two_pole twopole_step tnr tnr_step elmore_td elmore_td_step}
+    }
+    ramp {
+        inside explicit_ramp_%s_pct outside explicit_ramp_outside_%s_pct what {node ramps}
+        metrics {elmore elmore_ramp pade pade_ramp two_pole twopole_ramp tnr tnr_ramp elmore_td elmore_td_ramp
+            p1_form p1_form_ramp flipped flipped_slope_ramp}
+    }
+}
+
 if {[catch {
     vemora::study::use_macro
-    set study [vemora::study::delay_study [file join $root tests cases]]
-    set rows [dict get $study rows]
+    set cases [file join $root tests cases]
+    set inputs [list step [dict get [vemora::study::delay_study $cases] rows] \
+        ramp [dict get [vemora::study::ramp_study $cases] rows]]
     set figures {}
     set notes {}
-    foreach alpha [vemora::study::alphas] {
-        set tag a[format %02d [expr {round(100 * $alpha)}]]
-        set at [vemora::study::where $rows alpha $alpha]
+    foreach {input rows} $inputs {
+        set what [dict get $names $input what]
+        foreach alpha [vemora::study::alphas] {
+            set tag a[format %02d [expr {round(100 * $alpha)}]]
+            set at [vemora::study::where $rows alpha $alpha]
 
-        set inside [vemora::study::where $at in_domain 1]
-        set outside [vemora::study::where $at in_domain 0]
-        foreach {name group} [list explicit_step_${tag}_pct $inside explicit_outside_${tag}_pct $outside] {
-            set measured [vemora::study::having $group explicit_pct]
-            set worst [vemora::study::worst $measured explicit_pct]
-            lappend figures $name [dict get $worst explicit_pct]
-            lappend notes "$name: [llength $measured] nodes, worst at [dict get $worst case] [dict get $worst node]"
-        }
+            set inside [vemora::study::where $at in_domain 1]
+            set outside [vemora::study::where $at in_domain 0]
+            pick [format [dict get $names $input inside] $tag] $inside explicit_pct $what
+            pick [format [dict get $names $input outside] $tag] $outside explicit_pct $what
 
-        # models against ngspice
-        foreach {name metric} {elmore elmore pade pade twopole two_pole tnr tnr elmore_td elmore_td} {
-            set measured [vemora::study::having $at ${metric}_pct]
-            if {[llength $measured] == 0} {
-                continue
+            # A metric a model gives at no node of this alpha (T_D away from
+            # 0.5, or no node after the ramp at 0.1) has no figure.
+            foreach {metric name} [dict get $names $input metrics] {
+                if {[llength [vemora::study::having $at ${metric}_pct]]} {
+                    pick ${name}_${tag}_pct $at ${metric}_pct $what
+                }
             }
-            set worst [vemora::study::worst $measured ${metric}_pct]
-            lappend figures ${name}_step_${tag}_pct [dict get $worst ${metric}_pct]
-            lappend notes "${name}_step_${tag}_pct: [llength $measured] nodes, worst at [dict get $worst case] [dict get $worst node]"
-        }
-        set clamped [llength [vemora::study::where $at clamped 1]]
-        set unstepped [llength [vemora::study::where $at stepped 0]]
-        lappend notes "alpha $alpha: [llength $inside] nodes inside the claim domain, [llength $outside] outside, t1 clamped on $clamped, no Newton step on $unstepped"
-    }
 
-    # saturated ramps at each transition factor, pooled
-    set ramp [vemora::study::ramp_study [file join $root tests cases]]
-    set ramp_rows [dict get $ramp rows]
-    foreach alpha [vemora::study::alphas] {
-        set tag a[format %02d [expr {round(100 * $alpha)}]]
-        set at [vemora::study::where $ramp_rows alpha $alpha]
-
-        set inside [vemora::study::where $at in_domain 1]
-        set outside [vemora::study::where $at in_domain 0]
-        foreach {name group} [list explicit_ramp_${tag}_pct $inside explicit_ramp_outside_${tag}_pct $outside] {
-            set measured [vemora::study::having $group explicit_pct]
-            set worst [vemora::study::worst $measured explicit_pct]
-            lappend figures $name [dict get $worst explicit_pct]
-            lappend notes "$name: [llength $measured] node ramps, worst at [dict get $worst case] [dict get $worst node] tt [dict get $worst factor] T_D"
-        }
-
-        foreach {name metric} {elmore elmore pade pade twopole two_pole tnr tnr elmore_td elmore_td p1_form p1_form flipped flipped} {
-            set measured [vemora::study::having $at ${metric}_pct]
-            if {[llength $measured] == 0} {
-                continue
+            set counts [list "[llength $inside] inside the claim domain" "[llength $outside] outside"]
+            foreach {label key value} {"t1 clamped" clamped 1 "no root of eq. 37" noroot 1 "no Newton step" stepped 0 "within the ramp" region ramp} {
+                if {[llength $at] && [dict exists [lindex $at 0] $key]} {
+                    lappend counts "$label [llength [vemora::study::where $at $key $value]]"
+                }
             }
-            set worst [vemora::study::worst $measured ${metric}_pct]
-            set figure ${name}_ramp_${tag}_pct
-            if {$metric eq "flipped"} {
-                set figure flipped_slope_ramp_${tag}_pct
-            }
-            lappend figures $figure [dict get $worst ${metric}_pct]
-            lappend notes "$figure: [llength $measured] node ramps, worst at [dict get $worst case] [dict get $worst node] tt [dict get $worst factor] T_D"
+            lappend notes "$input at alpha $alpha: [join $counts {, }]"
         }
-        set counts {}
-        foreach {label key value} {"t1 clamped" clamped 1 "no root of eq. 37" noroot 1 "no Newton step" stepped 0 "ramp region" region ramp} {
-            lappend counts "$label [llength [vemora::study::where $at $key $value]]"
-        }
-        lappend notes "ramps at alpha $alpha: [llength $inside] inside the claim domain, [llength $outside] outside; [join $counts {, }]"
     }
 
     # The claim behind driver resistances across the range of the design review.

@@ -71,19 +71,26 @@ proc cell {rows key} {
         [vemora::study::median [lmap row $measured {dict get $row $key}]]
 }
 
-puts "\nStep delays against the ngspice crossings (relative error, %, worst and median)\n"
 set header [format "%-10s %6s" metric nodes]
 foreach alpha $alphas {
     append header [format " %19s" "alpha $alpha"]
 }
-puts $header
-foreach metric $vemora::study::metrics {
-    set line [format "%-10s %6d" $metric [llength [vemora::study::having [vemora::study::where $delay_rows alpha 0.5] ${metric}_pct]]]
-    foreach alpha $alphas {
-        append line " " [cell [vemora::study::where $delay_rows alpha $alpha] ${metric}_pct]
+
+# worst and median error of every metric at every alpha
+proc metric_table {rows} {
+    global header alphas
+    puts $header
+    foreach metric $vemora::study::metrics {
+        set line [format "%-10s %6d" $metric [llength [vemora::study::having [vemora::study::where $rows alpha 0.5] ${metric}_pct]]]
+        foreach alpha $alphas {
+            append line " " [cell [vemora::study::where $rows alpha $alpha] ${metric}_pct]
+        }
+        puts $line
     }
-    puts $line
 }
+
+puts "\nStep delays against the ngspice crossings (relative error, %, worst and median)\n"
+metric_table $delay_rows
 foreach metric $vemora::study::metrics {
     puts "  $metric: $titles($metric)"
 }
@@ -127,27 +134,12 @@ puts [format "  %-40s %5d" "two-pole with p2 < p1 (not reordered)" [llength [vem
 # saturated ramps
 set ramp_rows [dict get $ramps rows]
 puts "\nRamp delays against the ngspice crossings, all transitions (relative error, %, worst and median)\n"
-puts $header
-foreach metric $vemora::study::metrics {
-    set line [format "%-10s %6d" $metric [llength [vemora::study::having [vemora::study::where $ramp_rows alpha 0.5] ${metric}_pct]]]
-    foreach alpha $alphas {
-        append line " " [cell [vemora::study::where $ramp_rows alpha $alpha] ${metric}_pct]
-    }
-    puts $line
-}
+metric_table $ramp_rows
 puts "  the nodes column counts node ramps: every node at each transition"
 
 foreach factor $vemora::study::ramp_factors {
     puts "\nRamps of $factor times the case's largest Elmore delay\n"
-    puts $header
-    set group [vemora::study::where $ramp_rows factor $factor]
-    foreach metric $vemora::study::metrics {
-        set line [format "%-10s %6d" $metric [llength [vemora::study::having [vemora::study::where $group alpha 0.5] ${metric}_pct]]]
-        foreach alpha $alphas {
-            append line " " [cell [vemora::study::where $group alpha $alpha] ${metric}_pct]
-        }
-        puts $line
-    }
+    metric_table [vemora::study::where $ramp_rows factor $factor]
 }
 
 puts "\nThe explicit claim under ramps: |tNR - root| / root of the stable two-pole, as delays (%)\n"

@@ -44,8 +44,6 @@ proc vemora::response::check_model {model} {
 # crosses any alpha in (0, 1) once, or starts above it. Newton steps stay
 # inside a bracket and fall back to bisection where they would leave it.
 proc vemora::response::step_root {model alpha} {
-    variable root_tolerance
-    variable root_iterations
     variable bracket_doublings
     check_alpha $alpha
     check_model $model
@@ -88,34 +86,18 @@ proc vemora::response::step_root {model alpha} {
     if {!($t > $low && $t < $high)} {
         set t $high
     }
-    for {set iteration 1} {$iteration <= $root_iterations} {incr iteration} {
-        set excess [expr {1.0 - $alpha}]
-        set slope 0.0
-        foreach pole $poles residue $residues share $shares {
-            set decay [expr {exp(-$pole * $t)}]
-            set excess [expr {$excess - $share * $decay}]
-            set slope [expr {$slope + $residue * $decay}]
-        }
-        if {$excess < 0} {
-            set low $t
-        } else {
-            set high $t
-        }
-        # A converged Newton step can land on the bracket's end in rounding,
-        # so convergence is tested before the bracket.
-        set next [expr {$slope > 0 ? $t - $excess / $slope : $low}]
-        if {abs($next - $t) <= $root_tolerance * $t} {
-            return $next
-        }
-        if {!($next > $low && $next < $high)} {
-            set next [expr {0.5 * ($low + $high)}]
-            if {$high - $low <= $root_tolerance * $next} {
-                return $next
-            }
-        }
-        set t $next
+    bracketed_newton [list [namespace current]::step_excess $model $alpha] $low $high $t "step root at alpha $alpha"
+}
+
+proc vemora::response::step_excess {model alpha t} {
+    set excess [expr {1.0 - $alpha}]
+    set slope 0.0
+    foreach pole [dict get $model poles] residue [dict get $model residues] {
+        set decay [expr {exp(-$pole * $t)}]
+        set excess [expr {$excess - $residue / $pole * $decay}]
+        set slope [expr {$slope + $residue * $decay}]
     }
-    vemora::error 2004 "the step root at alpha $alpha did not converge in $root_iterations iterations."
+    list $excess $slope
 }
 
 # The explicit delay of the stable two-pole model: the first-order t1 of the

@@ -874,16 +874,15 @@ proc vemora::spice::step_truth_all {pairs} {
     return $truths
 }
 
-proc vemora::spice::step_results {rc results} {
+# Nodes of a netlist behind some resistance, in netlist order
+proc vemora::spice::measured_nodes {rc} {
     set sources [dict get $rc source_nodes]
-    foreach node $sources {
-        set source($node) 1
-    }
+    lmap node [dict get $rc nodes] {expr {$node in $sources ? [continue] : $node}}
+}
+
+proc vemora::spice::step_results {rc results} {
     set nodes {}
-    foreach node [dict get $rc nodes] {
-        if {[info exists source($node)]} {
-            continue
-        }
+    foreach node [measured_nodes $rc] {
         set name [node_name $node]
 
         # The integrator runs from t = 0, but ngspice's integ of it starts at
@@ -899,7 +898,7 @@ proc vemora::spice::step_results {rc results} {
             t50 [dict get $results t50_$name] \
             t90 [dict get $results t90_$name]]
     }
-    return [dict create driver [dict get $rc driver] source_nodes $sources nodes $nodes]
+    return [dict create driver [dict get $rc driver] source_nodes [dict get $rc source_nodes] nodes $nodes]
 }
 
 # RC ramp truth
@@ -1023,15 +1022,8 @@ proc vemora::spice::ramp_truth_all {cases} {
 proc vemora::spice::ramp_results {rc results transition} {
     variable ramp_levels
     set transition [check_transition $transition]
-    set sources [dict get $rc source_nodes]
-    foreach node $sources {
-        set source($node) 1
-    }
     set nodes {}
-    foreach node [dict get $rc nodes] {
-        if {[info exists source($node)]} {
-            continue
-        }
+    foreach node [measured_nodes $rc] {
         set name [node_name $node]
         set crossings {}
         foreach {percent level} $ramp_levels {
@@ -1049,6 +1041,6 @@ proc vemora::spice::ramp_results {rc results transition} {
         }
         dict set nodes $node $crossings
     }
-    return [dict create driver [dict get $rc driver] source_nodes $sources \
+    return [dict create driver [dict get $rc driver] source_nodes [dict get $rc source_nodes] \
         transition $transition nodes $nodes]
 }

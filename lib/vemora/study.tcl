@@ -132,6 +132,12 @@ proc vemora::study::moment_rows {base truth} {
 # and alpha. A figure a model does not give (a flagged Pade, T_D away from
 # alpha 0.5) is empty, and so is its error.
 proc vemora::study::delay_rows {base truth} {
+    compared_rows $base $truth {} {}
+}
+
+# Rows of delay_rows or ramp_rows. With a TRANSITION every delay is the
+# node's alpha crossing less the ramp's own, alpha tt, on both sides.
+proc vemora::study::compared_rows {base truth transition factor} {
     variable metrics
     set alphas [alphas]
     set checked [case_tree $base $truth]
@@ -152,16 +158,25 @@ proc vemora::study::delay_rows {base truth} {
                 vemora::error 1811 "case $case: no ngspice $key crossing for node $node ($spice)."
             }
             set measured [dict get $truth nodes $spice $key]
-            set row [dict create case $case node $node depth [dict get $tree depth $node] \
-                alpha $alpha spice $measured \
+            set row [dict create case $case node $node depth [dict get $tree depth $node] alpha $alpha]
+            if {$transition ne ""} {
+                set measured [ramp_delay $case $node $spice $key $measured $alpha $transition]
+                dict set row factor $factor
+                dict set row transition $transition
+            }
+            set row [dict merge $row [dict create spice $measured \
                 pade_status [dict get $pade status] pade_order [dict get $pade order] \
                 twopole_order [dict get $twopole order] \
-                p2_below_p1 [dict get $twopole p2_below_p1]]
+                p2_below_p1 [dict get $twopole p2_below_p1]]]
 
             dict set row elmore_td [expr {$alpha == 0.5 ? [dict get $elmore td] : ""}]
-            dict set row elmore [vemora::response::step_root $elmore $alpha]
-            dict set row pade [expr {[dict get $pade status] eq "ok" ? [vemora::response::step_root $pade $alpha] : ""}]
-            set row [dict merge $row [explicit_figures $twopole $alpha]]
+            dict set row elmore [model_delay $elmore $alpha $transition]
+            dict set row pade [expr {[dict get $pade status] eq "ok" ? [model_delay $pade $alpha $transition] : ""}]
+            if {$transition eq ""} {
+                set row [dict merge $row [explicit_figures $twopole $alpha]]
+            } else {
+                set row [dict merge $row [explicit_ramp_figures $twopole $alpha $transition]]
+            }
 
             foreach metric $metrics {
                 set value [dict get $row $metric]
@@ -171,6 +186,26 @@ proc vemora::study::delay_rows {base truth} {
         }
     }
     return [dict create rows $rows left_out [lmap node $sources {list $case $node}]]
+}
+
+# The step root, or the ramp root less alpha tt
+proc vemora::study::model_delay {model alpha transition} {
+    if {$transition eq ""} {
+        return [vemora::response::step_root $model $alpha]
+    }
+    expr {[vemora::response::ramp_root $model $alpha $transition] - $alpha * $transition}
+}
+
+# An ngspice ramp crossing as a delay from the ramp's own crossing
+proc vemora::study::ramp_delay {case node spice key crossing alpha transition} {
+    if {![string is double -strict $crossing] || $crossing != $crossing} {
+        vemora::error 1811 "case $case: the ngspice $key crossing '$crossing' of node $node ($spice) is not a number."
+    }
+    set delay [expr {$crossing - $alpha * $transition}]
+    if {!($delay > 0)} {
+        vemora::error 1812 "case $case: ngspice puts node $node ($spice) at alpha $alpha [format %.3g $delay] s from the ramp's own crossing, which no RC node can lead."
+    }
+    return $delay
 }
 
 # The stable two-pole's root at alpha, its explicit delay and the claim
@@ -295,58 +330,9 @@ proc vemora::study::delay_study {folder} {
 }
 
 # Ramp delays of every model next to the ngspice crossings, one row per
-# node and alpha. Every delay is the node's alpha crossing less the ramp's
-# own, alpha tt.
+# node and alpha
 proc vemora::study::ramp_rows {base truth factor} {
-    variable metrics
-    set alphas [alphas]
-    set checked [case_tree $base $truth]
-    dict with checked {}
-    set transition [dict get $truth transition]
-    set rows {}
-    foreach node [dict get $tree order] {
-        if {$node in $sources} {
-            continue
-        }
-        set spice [vemora::spice::node_name $node]
-        set node_moments [dict get $moments $node]
-        set elmore [vemora::elmore::model $node_moments]
-        set pade [vemora::pade::model $node_moments]
-        set twopole [vemora::twopole::model $node_moments]
-        foreach alpha $alphas {
-            set key [crossing_key $alpha]
-            if {![dict exists $truth nodes $spice $key]} {
-                vemora::error 1811 "case $case: no ngspice $key crossing for node $node ($spice)."
-            }
-            set crossing [dict get $truth nodes $spice $key]
-            if {![string is double -strict $crossing] || $crossing != $crossing} {
-                vemora::error 1811 "case $case: the ngspice $key crossing '$crossing' of node $node ($spice) is not a number."
-            }
-            set own [expr {$alpha * $transition}]
-            set measured [expr {$crossing - $own}]
-            if {!($measured > 0)} {
-                vemora::error 1812 "case $case: ngspice puts node $node ($spice) at alpha $alpha [format %.3g $measured] s from the ramp's own crossing, which no RC node can lead."
-            }
-            set row [dict create case $case node $node depth [dict get $tree depth $node] \
-                alpha $alpha factor $factor transition $transition spice $measured \
-                pade_status [dict get $pade status] pade_order [dict get $pade order] \
-                twopole_order [dict get $twopole order] \
-                p2_below_p1 [dict get $twopole p2_below_p1]]
-
-            dict set row elmore_td [expr {$alpha == 0.5 ? [dict get $elmore td] : ""}]
-            dict set row elmore [expr {[vemora::response::ramp_root $elmore $alpha $transition] - $own}]
-            dict set row pade [expr {[dict get $pade status] eq "ok"
-                ? [vemora::response::ramp_root $pade $alpha $transition] - $own : ""}]
-            set row [dict merge $row [explicit_ramp_figures $twopole $alpha $transition]]
-
-            foreach metric $metrics {
-                set value [dict get $row $metric]
-                dict set row ${metric}_pct [expr {$value eq "" ? "" : [relative_pct $value $measured]}]
-            }
-            lappend rows $row
-        }
-    }
-    return [dict create rows $rows left_out [lmap node $sources {list $case $node}]]
+    compared_rows $base $truth [dict get $truth transition] $factor
 }
 
 # The stable two-pole under a ramp: root, explicit delay and claim domain,
