@@ -340,7 +340,9 @@ Both corners of the PWL source are breakpoints, so t = tt is a time point.
 ngspice prints a ``when=`` result to six digits only, which at tt = 8 times
 the largest Elmore delay would cost a near node about 0.5 % of its delay. The
 deck therefore measures each delay itself, with ``trig at=`` alpha tt and
-``targ`` at the node's alpha crossing. The largest time step is 1/2000 of the
+``targ`` at the node's alpha crossing, and the reader checks every trig
+time it finds in the log against alpha tt, so results are never paired with
+the wrong transition. The largest time step is 1/2000 of the
 largest Elmore delay, because the error sits in the measure's linear
 interpolation just after the corner at tt and falls with the square of the
 step. The window is tt plus 10 times the largest Elmore delay. Against the
