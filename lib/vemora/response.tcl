@@ -100,6 +100,17 @@ proc vemora::response::step_excess {model alpha t} {
     list $excess $slope
 }
 
+# p1 k1 p2 k2 of a model; a one-pole model gets a second term of k2 = 0
+proc vemora::response::two_terms {model} {
+    lassign [dict get $model poles] p1 p2
+    lassign [dict get $model residues] k1 k2
+    if {$p2 eq ""} {
+        set p2 1.0
+        set k2 0.0
+    }
+    list $p1 $k1 $p2 $k2
+}
+
 # The explicit delay of the stable two-pole model: the first-order t1 of the
 # paper's equation 34 and one Newton-Raphson step from it, equation 35. t1 is
 # clamped to 0 where the logarithm has a non-positive argument or gives a
@@ -108,12 +119,7 @@ proc vemora::response::step_excess {model alpha t} {
 proc vemora::response::explicit_step {model alpha} {
     check_alpha $alpha
     check_model $model
-    lassign [dict get $model poles] p1 p2
-    lassign [dict get $model residues] k1 k2
-    if {$p2 eq ""} {
-        set p2 1.0
-        set k2 0.0
-    }
+    lassign [two_terms $model] p1 k1 p2 k2
 
     # first order
     set clamped 0
@@ -335,12 +341,7 @@ proc vemora::response::explicit_ramp {model alpha transition} {
     check_alpha $alpha
     check_model $model
     check_transition $transition
-    lassign [dict get $model poles] p1 p2
-    lassign [dict get $model residues] k1 k2
-    if {$p2 eq ""} {
-        set p2 1.0
-        set k2 0.0
-    }
+    lassign [two_terms $model] p1 k1 p2 k2
     set a1 [expr {$k1 / ($p1 * $p1)}]
     set a2 [expr {$k2 / ($p2 * $p2)}]
     set crossing [expr {$alpha * $transition}]
