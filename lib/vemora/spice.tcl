@@ -787,7 +787,14 @@ proc vemora::spice::claim_names {taken_var node rc_path names} {
 proc vemora::spice::step_deck {rc_path load_path args} {
     vemora::parse_key_args step_deck args keys {-title -template}
     vemora::check_argc_eq0 step_deck $args
-    set template [file join $::vemora::root templates rc_step.sp]
+    lassign [template_and_title keys rc_step.sp $rc_path] template title
+    return [fill_step_deck [read_rc $rc_path $load_path] $rc_path $load_path $template $title]
+}
+
+# -template, or the named one in templates/, and -title, or the netlist's name
+proc vemora::spice::template_and_title {keys_var default rc_path} {
+    upvar 1 $keys_var keys
+    set template [file join $::vemora::root templates $default]
     if {[info exists keys(-template)]} {
         set template $keys(-template)
     }
@@ -795,7 +802,7 @@ proc vemora::spice::step_deck {rc_path load_path args} {
     if {[info exists keys(-title)]} {
         set title $keys(-title)
     }
-    return [fill_step_deck [read_rc $rc_path $load_path] $rc_path $load_path $template $title]
+    list $template $title
 }
 
 proc vemora::spice::fill_step_deck {rc rc_path load_path template title} {
@@ -922,14 +929,7 @@ proc vemora::spice::ramp_deck {rc_path load_path args} {
     if {![info exists keys(-transition)]} {
         vemora::error 1635 "ramp_deck needs -transition."
     }
-    set template [file join $::vemora::root templates rc_ramp.sp]
-    if {[info exists keys(-template)]} {
-        set template $keys(-template)
-    }
-    set title [file tail $rc_path]
-    if {[info exists keys(-title)]} {
-        set title $keys(-title)
-    }
+    lassign [template_and_title keys rc_ramp.sp $rc_path] template title
     return [fill_ramp_deck [read_rc $rc_path $load_path] $rc_path $load_path $template $title $keys(-transition)]
 }
 

@@ -106,6 +106,11 @@ proc vemora::study::case_tree {base truth} {
     dict create case $case tree $tree moments $moments sources $sources
 }
 
+# The nodes of a tree in its order, less the source nodes
+proc vemora::study::measured {tree sources} {
+    lmap node [dict get $tree order] {expr {$node in $sources ? [continue] : $node}}
+}
+
 # Moments of a case next to the ngspice step integrals of its RC netlist.
 # Returns a dict with rows (one per measured node) and left_out (the source
 # nodes).
@@ -113,10 +118,7 @@ proc vemora::study::moment_rows {base truth} {
     set checked [case_tree $base $truth]
     dict with checked {}
     set rows {}
-    foreach node [dict get $tree order] {
-        if {$node in $sources} {
-            continue
-        }
+    foreach node [measured $tree $sources] {
         set spice [vemora::spice::node_name $node]
         lassign [dict get $moments $node] m0 m1 m2 m3
         set area [dict get $truth nodes $spice area]
@@ -143,10 +145,7 @@ proc vemora::study::compared_rows {base truth transition factor} {
     set checked [case_tree $base $truth]
     dict with checked {}
     set rows {}
-    foreach node [dict get $tree order] {
-        if {$node in $sources} {
-            continue
-        }
+    foreach node [measured $tree $sources] {
         set spice [vemora::spice::node_name $node]
         set node_moments [dict get $moments $node]
         set elmore [vemora::elmore::model $node_moments]
@@ -233,10 +232,7 @@ proc vemora::study::claim_rows {folder driver_resistance} {
     set rows {}
     foreach base [cases $folder] {
         lassign [case_moments $base $driver_resistance] tree moments sources
-        foreach node [dict get $tree order] {
-            if {$node in $sources} {
-                continue
-            }
+        foreach node [measured $tree $sources] {
             set model [vemora::twopole::model [dict get $moments $node]]
             foreach alpha $alphas {
                 lappend rows [dict merge [dict create case [file tail $base] node $node \
