@@ -2,7 +2,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
-.PHONY: study cases test unit signoff bench
+.PHONY: study cases library test unit signoff bench
 
 study: cases
 	$(TCLSH) scripts/study.tcl
@@ -10,7 +10,10 @@ study: cases
 cases:
 	@test -f tests/cases/single.spef || $(TCLSH) scripts/make_cases.tcl
 
-test: unit signoff
+library:
+	$(TCLSH) scripts/library.tcl tt
+
+test: library unit signoff
 
 unit:
 	@mkdir -p build

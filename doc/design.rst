@@ -4,9 +4,11 @@ Vemora design
 Vemora tells an SRAM integrator which wire delay to trust on the nets off the
 ``dout`` and wordline pins of the sky130 SRAM macros. It reads an RC tree from
 SPEF, computes the moments of every node by path tracing, turns them into
-three delay models, and compares moments and step delays with ngspice runs of
-the same net. This document describes what is built now. The parts still to come are listed
-in ``signoff/pending`` as ``todo:`` rows.
+three delay models, and compares moments, step and ramp delays with ngspice
+runs of the same net. It also cuts the macros' own drivers out of the kit's
+netlists and writes their Liberty at tt. This document describes what is
+built now. The parts still to come are listed in ``signoff/pending`` as
+``todo:`` rows.
 
 Data flow
 ---------
@@ -36,11 +38,18 @@ double in SI units, and units are converted only where a file is read.
      - ``response.tcl``
      - step root at any alpha, and t1 and tNR of the stable two-pole
    * - truth
-     - ``template.tcl``, ``spice.tcl``
+     - ``rcnet.tcl``, ``template.tcl``, ``truth.tcl``, ``spice.tcl``
      - ngspice integrals and crossings of every node, cached
    * - compare
      - ``study.tcl``
      - error tables and bench figures
+   * - drivers
+     - ``kit.tcl``, ``cutter.tcl``, ``charge.tcl``, ``characterize.tcl``
+     - the cut driver subcircuit and its tables, pin capacitance, leakage and
+       energy
+   * - write
+     - ``liberty.tcl``
+     - the driver Liberty of one corner
 
 SPEF reader
 -----------
@@ -348,7 +357,7 @@ interpolation just after the corner at tt and falls with the square of the
 step. The window is tt plus 10 times the largest Elmore delay. Against the
 closed forms of a single RC and of the two-node tree, the delays come out
 within 7e-7 relative at every transition and alpha tested
-(``tests/spice.test``).
+(``tests/truth.test``).
 
 Cases
 -----
@@ -359,6 +368,13 @@ kit's nominal technology LEF of ``sky130_fd_sc_hd``, and every sink is the A
 pin of ``sky130_fd_sc_hd__buf_1``, whose input capacitance is measured by an
 ngspice charge run at tt (``templates/gate_cap.sp``). The SPEF files mix the
 unit sets of the standard, with several written in kOhm.
+
+The script itself only builds and writes the nets. The kit files (model
+corners, technology LEF and cell netlists) are read by ``kit.tcl`` from under
+``PDK_ROOT``, which must be set. There is no default install path, so a
+missing ``PDK_ROOT`` stops with ERROR 1701. The charge run is made by
+``charge.tcl``, at tt and 1.8 V unless ``measure_gate_cap`` is given
+``-corner`` or ``-supply``.
 
 The charge run gives 1.640 fF for the A pin (1.641 fF rising, 1.640 fF
 falling, ``tclsh scripts/make_cases.tcl``), where the kit's tt Liberty has
@@ -650,13 +666,234 @@ OpenSTA's own output. The ``ramp_p1_second`` fault puts the p1 form into our
 response, and the hand-node test at alpha 0.1 under a 2 T_D ramp catches it
 (the delay moves by about 1 %).
 
+Driver cells
+------------
+
+The ``dout`` pin of both installed macros is driven by the output inverter of
+the sense amplifier, and each wordline by the ``pinv_dec_0`` stage of the
+wordline driver. ``cutter.tcl`` reads the macro's SPICE netlist from the kit,
+finds the subcircuit and the two devices, and writes them as a subcircuit with
+ports ``A Z VDD VSS`` into ``build/CORNER/CELL.sp``. The device lines keep
+the kit's model names and every parameter as written; only their nodes are
+renamed to the ports. A device on any node outside the four ports is an
+error, as is a missing netlist, subcircuit or device, and each error names
+the netlist and the missing name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Kit netlist and subcircuit
+     - Devices
+     - A, Z, VDD, VSS
+   * - ``sram1k_dout_drv``
+     - ``sky130_sram_1kbyte_1rw1r_32x256_8``,
+       ``sky130_fd_bd_sram__openram_sense_amp``
+     - X1007 (PMOS W=1.26 L=0.15), X1008 (NMOS W=0.65 L=0.15)
+     - ``dint_bar``, ``DOUT``, ``VDD``, ``GND``
+   * - ``sram32_dout_drv``
+     - ``sram_1rw1r_32_256_8_sky130``, ``sense_amp``
+     - X1007, X1008, as above with ``mult=1``
+     - ``dint_bar``, ``dout``, ``vdd``, ``gnd``
+   * - ``sram1k_wl_drv``
+     - ``sky130_sram_1kbyte_1rw1r_32x256_8``, ``pinv_dec_0``
+     - ``Xpinv_pmos``, ``Xpinv_nmos`` (both W=7.0 L=0.15)
+     - ``A``, ``Z``, ``vdd``, ``gnd``
+
+The two ``dout`` drivers are identical device by device: the second netlist
+only adds ``mult=1``, which is the default (``vemora::cutter::same_devices``
+returns 1). Their tables, pin capacitance and leakage come out equal to the
+last printed digit. Both cells are kept, because each belongs to its own
+macro and takes the thresholds of that macro's Liberty header.
+
+Driver characterisation
+-----------------------
+
+``characterize_driver -cell CELL -corner tt`` cuts the cell and runs it in
+ngspice with the kit's tt models, 1.8 V and 25 C. Thresholds come from the
+Liberty header of the cell's own macro at that corner (both macros have 50 %
+delay points and 10 % to 90 % slews, and no ``slew_derate_from_library``).
+The deck ``templates/drv_load.sp`` drives A with a straight ramp whose slew
+between the header's slew thresholds is the table's input transition, so a
+100 ps Liberty slew is a 125 ps full ramp. The input rises and, half a window
+later, falls, and Z carries one lumped capacitor.
+
+Delays run from the input's crossing of its own threshold to the output's,
+and slews between the output's two slew thresholds, each as a ``trig``/``targ``
+difference. A plain ``when`` result prints only six digits, which at the
+end of a 230 ns window rounds every rise delay to 1 ps. The reader checks
+that each delay's trig time is where the input ramp crosses its threshold.
+
+Each half window lasts the full ramp plus twelve times the slowest output
+slew of the cell, which a probe run at 1 pF and the largest input slew gives
+(114 ns for the ``dout`` drivers, 20 ns for the wordline driver). At the end
+of each half the output must be within 0.1 % of its rail and the supply
+current within 0.1 % of the half's charge (over the half) of the leakage,
+otherwise the run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty figure
+     - Measured as
+   * - ``cell_rise``, ``cell_fall``
+     - input threshold crossing to output threshold crossing, the output's
+       edge naming the table
+   * - ``rise_transition``, ``fall_transition``
+     - 10 % to 90 % of the output, by the header's slew thresholds
+   * - ``rise_power``, ``fall_power`` (pin Z, related pin A)
+     - charge from VDD over the half times 1.8 V, less the leakage of the
+       state reached over the half, less C V^2 of the load on the rise
+   * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
+     - charge over swing of a 50 ps edge into A with Z open
+       (``templates/gate_cap.sp``)
+   * - ``leakage_power`` when ``!A`` and ``A``, ``cell_leakage_power``
+     - supply current times 1.8 V in a DC sweep with A at 0 V and 1.8 V
+       (``templates/drv_leak.sp``), and the mean of the two
+
+Both decks set ``gmin`` to 1e-15 S. At the default 1e-12 S the conductance
+across the junctions carried 3.3 pW, which is fifteen times the off leakage of
+the ``dout`` driver with its input low (0.225 pW).
+
+The fall energy is small and negative. While the input rises, the PMOS gate
+pushes charge back into VDD through its overlap to the source, and the rise
+half draws it again, so only the sum of the two is a dissipated energy.
+
+The grid starts with six input slews (5 ps to 1 ns) and eight loads (1 fF to
+1 pF), both evenly spaced in log. Every grid cell's centre is then simulated,
+and each of the four delay and slew tables must lie within 5 % or 2 ps of
+the bilinear value there. Where a centre misses, the midpoints of the cell's
+edges show which axis bends, and that axis gains the midpoint (both, when
+neither edge misses). This repeats until every centre holds, with at most 16
+points an axis. A cell that still misses is left out of the library and named
+with the worst centre.
+
+On the tt run (``make library`` at the commit of this section) one round
+was enough for every cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Grid
+     - Pin A rise / fall
+     - Leakage A low / high
+   * - ``sram1k_dout_drv``
+     - 8 slews x 12 loads
+     - 2.434 / 2.433 fF
+     - 0.225 pW / 544.7 pW
+   * - ``sram32_dout_drv``
+     - 8 x 12
+     - 2.434 / 2.433 fF
+     - 0.225 pW / 544.7 pW
+   * - ``sram1k_wl_drv``
+     - 9 x 12
+     - 18.48 / 18.48 fF
+     - 0.881 pW / 1.240 nW
+
+A hand estimate from the gate area alone, Cox W L with Cox = 8.33 fF/um^2
+from the kit's ``toxe`` of 4.148 nm, gives 2.39 fF and 17.5 fF. The measured
+pin capacitances are 2 % and 6 % above it, which leaves room for the overlap
+capacitance and nothing like a factor of 2 (``tests/characterize.test``,
+``capacitance-1``).
+
+Driver Liberty
+--------------
+
+``write_liberty -corner tt FILE`` writes every cell characterised at the
+corner into one library, ``vemora_drivers``. ``make library`` runs
+``scripts/library.tcl``, which characterises the three cells and writes
+``build/lib/tt/vemora_drivers.lib``. CI writes it afresh before the unit tests
+and signoff, and ``doc/samples/vemora_drivers_tt.lib`` is a committed copy
+that signoff's ``rebuilt`` check holds equal to the fresh one within 1 %.
+
+The header carries the macro's units (ns, pF, kohm, V, mA, mW) and its eight
+thresholds, the corner as ``operating_conditions``, and ``voltage_map`` for
+VDD and VSS. Each cell has ``pg_pin`` VDD and VSS, an input A with its
+capacitances and ``max_transition`` of the largest slew, and an output Z with
+``function : "!A"``, ``max_capacitance`` of 1 pF, one ``negative_unate``
+timing arc and its internal power. A cell's tables share one template with
+the cell's own refined indices. Energies are written in pF times V squared
+(pJ), the Liberty convention for ``internal_power`` tables. The area is the
+devices' gate area in um^2, because a cut driver has no layout of its own.
+
+The writer refuses a table whose shape does not match its indices, an index
+that does not increase, and any value that is not a finite number. All cells
+of a library must come with the same units and thresholds. A cell whose run
+failed, or whose tables missed the refinement rule, is left out and named on
+standard error.
+
+OpenSTA and Yosys
+-----------------
+
+``tests/library.test`` reads the written library with ``sta`` and fails on any
+line with ``Warning`` or ``Error``, reads it with Yosys ``read_liberty -lib``,
+and maps a design with ``y1 = !a`` and ``y2 = a`` (the second through two
+inverter modules, so that Yosys cannot fold it into a wire).
+
+``abc -liberty`` refuses the library. ABC's Liberty reader wants at least
+three cell classes, that is distinct functions, and all three cells are
+inverters ("Library with only 1 cell classes cannot be used"). Adding
+``-dont_use`` or a second Liberty file does not change this, because ABC
+counts every file alone. That test stays in as a listed miss
+(``tests/misses``) and ``todo:yosys-abc`` in ``signoff/pending``. The mapping
+that stands in replaces every gate of the synthesised netlist by a library
+cell of the same function with Yosys ``extract``, using the modules that
+``read_liberty`` builds from the functions. It puts one cell on ``y1`` and
+two in series on ``y2``, uses no cell from outside the library, and Yosys
+``eval`` gives ``y1 y2`` = 1 0 at a = 0 and 0 1 at a = 1.
+
+The macro's dout transition
+---------------------------
+
+The macro Liberty gives the ``dout`` pins a transition of 2, 5 and 16 ps at
+1.72, 6.89 and 27.56 fF, the same for every clock slew and for both edges. The
+cut driver into the same lumped loads, with input slews of 5 ps and 40 ps
+(``tclsh scripts/macro_transition.tcl``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Macro rise and fall
+     - Cut driver rise (5 ps, 40 ps in)
+     - Cut driver fall (5 ps, 40 ps in)
+   * - 1.72 fF
+     - 2 ps
+     - 23.7, 28.1 ps
+     - 14.3, 18.2 ps
+   * - 6.89 fF
+     - 5 ps
+     - 72.8, 73.6 ps
+     - 45.5, 46.5 ps
+   * - 27.56 fF
+     - 16 ps
+     - 269.6, 269.1 ps
+     - 170.4, 170.3 ps
+
+The figures are those of ``sram1k_dout_drv`` against the 1 kbyte macro.
+``sram32_dout_drv`` against ``sram_1rw1r_32_256_8_sky130`` gives the same
+numbers in every column.
+
+Our slews are 7 to 17 times the macro's. The driver is a 1.26/0.65 um
+inverter, and at 27.6 fF its output cannot move in 16 ps, so the macro's
+figures cannot describe the transistors in its own netlist. An integrator who
+takes the macro's ``dout`` transition into a wire delay starts from an edge
+that is an order of magnitude too fast. This is the reason the later parts
+drive the nets with the cut driver and its own Liberty.
+
 Verification
 ------------
 
 ``signoff`` is the project's sign-off; only a last line of ``SIGNOFF PASS``
 is signed off. Its configuration ``signoff/vemora.toml`` includes the locked
-limits. Until the driver Liberty exists, ``[models] no_liberty`` gives the
-reason and the benches carry the checks.
+limits. The three driver cells are the library it judges: the tt corner's
+``lib`` is ``build/lib/tt/vemora_drivers.lib``, and ``netlist =
+"build/{corner}/{cell}.sp"`` points at the cut subcircuits, so signoff
+simulates exactly the netlist we characterised. Its ``logic``, ``liberty``
+and ``arcs`` checks judge the cells. The ``reference`` check has nothing to
+compare, because the kit ships no Liberty of these cells, and signoff says
+so (N/A). The benches below carry the checks of the wire models.
 
 .. list-table::
    :header-rows: 1
@@ -736,7 +973,7 @@ Faults planted by signoff in a copy of the project:
        equal, and the test ``fault-alpha-in-t1`` shows that nothing moves
        there.
 
-The four faults above are the specification's. One more is ours:
+The four faults above are the specification's. Two more are ours:
 
 .. list-table::
    :header-rows: 1
@@ -748,6 +985,11 @@ The four faults above are the specification's. One more is ours:
      - takes p1 in the second exponential of the response within the ramp
      - ``tests/ramp.test`` on the hand node at alpha 0.1 under a ramp of
        2 T_D
+   * - ``delay_edges_swapped``
+     - writes the delay of the output rise as ``cell_fall`` and the other
+       way round
+     - signoff's ``arcs`` check on the library rebuilt with the patch, and
+       ``tests/characterize.test`` on the hand run (``point-tables``)
 
 The patches are applied to a copy of the project by signoff, and by
 ``tests/explicit.test`` to a copy of the library, so the product carries no

@@ -26,7 +26,7 @@ First review
      - Nodes with no resistance to an ideal source are a named class with no
        measure, no relative figure and no model, and are listed.
      - ``tests/moments.test`` (source-class-1, source-class-2),
-       ``tests/spice.test`` (source node and 0 ohm short get no measure),
+       ``tests/truth.test`` (source node and 0 ohm short get no measure),
        ``tests/study.test`` (left out and listed, no relative figure)
    * - 2
      - The driven delay dropped alpha times tt of the Thevenin ramp (9.5 ps
@@ -72,7 +72,7 @@ First review
        on two cores.
      - high
      - The corner section's files are included directly
-       (``vemora::spice::corner_lines``).
+       (``vemora::kit::corner_lines``).
      - direct includes used by ``templates/gate_cap.sp`` now; the CI time with
        transistor decks waits for ``todo:budget-transistor``
    * - 8
@@ -81,7 +81,7 @@ First review
      - medium
      - First step 1/100 of the smallest nonzero T_D, largest step 1/200 of
        the largest, ``reltol=1e-5``.
-     - ``templates/rc_step.sp`` and ``tests/spice.test`` (single RC against
+     - ``templates/rc_step.sp`` and ``tests/truth.test`` (single RC against
        RC and (RC)^2); the moment bench on the stiff cases; the wordline case
        waits for ``todo:wordline``
    * - 9

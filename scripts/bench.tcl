@@ -15,7 +15,7 @@ set spef [open $base.spef w]
 set rc [open $base.rc.sp w]
 set load [open $base.load.sp w]
 puts $spef "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"tree10k\"\n*DATE \"fixed\"\n*VENDOR \"Vemora\"\n*PROGRAM \"bench.tcl\"\n*VERSION \"1\"\n*DESIGN_FLOW \"PIN_CAP NONE\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER \[ \]\n*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n"
-puts $rc "* tree10k: random $count-node RC tree, written by scripts/bench.tcl\n*|DRIVER [vemora::spice::node_name drv:Z]"
+puts $rc "* tree10k: random $count-node RC tree, written by scripts/bench.tcl\n*|DRIVER [vemora::rcnet::node_name drv:Z]"
 puts $load "* tree10k: no receiver loads"
 set caps {}
 set resistors {}
@@ -27,8 +27,8 @@ for {set i 1} {$i < $count} {incr i} {
     set total [expr {$total + $femto}]
     lappend resistors "$i $up t:$i [format %.6f $ohms]"
     lappend caps "$i t:$i [format %.6f $femto]"
-    puts $rc "R$i [vemora::spice::node_name $up] [vemora::spice::node_name t:$i] [format %.6f $ohms]"
-    puts $rc "C$i [vemora::spice::node_name t:$i] 0 [format %.6ff $femto]"
+    puts $rc "R$i [vemora::rcnet::node_name $up] [vemora::rcnet::node_name t:$i] [format %.6f $ohms]"
+    puts $rc "C$i [vemora::rcnet::node_name t:$i] 0 [format %.6ff $femto]"
 }
 puts $spef "*D_NET t [format %.6f $total]\n*CONN\n*I drv:Z O\n*CAP\n[join $caps \n]\n*RES\n[join $resistors \n]\n*END"
 close $spef
@@ -69,7 +69,7 @@ set delays_us [expr {[clock microseconds] - $start}]
 set ::env(VEMORA_CACHE) [file join $folder cache]
 file delete -force $::env(VEMORA_CACHE)
 set start [clock microseconds]
-vemora::spice::step_truth $base.rc.sp $base.load.sp
+vemora::truth::step_truth $base.rc.sp $base.load.sp
 set ngspice_us [expr {[clock microseconds] - $start}]
 
 puts [format "nodes                 %d" $count]

@@ -6,13 +6,6 @@ package require vemora
 
 namespace eval vemora::cases {
     variable default_seed 1
-    variable default_kit sky130A
-    variable library sky130_fd_sc_hd
-    variable receiver sky130_fd_sc_hd__buf_1
-
-    # Routing levels from the cell pins up. Cut k joins level k-1 to level k.
-    variable levels {li1 met1 met2 met3 met4}
-    variable cuts {{} mcon via via2 via3}
 
     variable net_name dout0
     variable driver_pin {sram0:dout0[0]}
@@ -29,264 +22,6 @@ namespace eval vemora::cases {
         {T_UNIT NS C_UNIT PF R_UNIT KOHM}
     }
     variable unit_scales {PS 1e-12 NS 1e-9 FF 1e-15 PF 1e-12 OHM 1.0 KOHM 1e3}
-
-    # Input edge and settling window of templates/gate_cap.sp
-    variable supply 1.8
-    variable settle_window 2e-9
-    variable settle_fraction 1e-3
-}
-
-# Kit files
-
-proc vemora::cases::pdk_root {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        vemora::error 1701 "PDK_ROOT is not set, so the kit cannot be found."
-    }
-    return $::env(PDK_ROOT)
-}
-
-proc vemora::cases::kit_path {kit args} {
-    set root [pdk_root]
-    if {![file isdirectory [file join $root $kit]]} {
-        vemora::error 1702 "kit $kit is not installed under $root."
-    }
-    return [file join $root $kit {*}$args]
-}
-
-proc vemora::cases::tech_lef {{kit ""}} {
-    variable library
-    if {$kit eq ""} {
-        set kit $vemora::cases::default_kit
-    }
-    return [kit_path $kit libs.ref $library techlef ${library}__nom.tlef]
-}
-
-proc vemora::cases::cell_netlist {{kit ""}} {
-    variable library
-    if {$kit eq ""} {
-        set kit $vemora::cases::default_kit
-    }
-    return [kit_path $kit libs.ref $library spice $library.spice]
-}
-
-# Technology LEF
-
-# LEF tokens in order. Quoted strings stay whole and "#" starts a comment.
-proc vemora::cases::lef_tokens {text} {
-    set tokens {}
-    foreach line [split $text \n] {
-        foreach token [regexp -all -inline {"[^"]*"|#.*$|;|[^\s;"#]+} $line] {
-            if {[string index $token 0] ne "#"} {
-                lappend tokens $token
-            }
-        }
-    }
-    return $tokens
-}
-
-# Reads the wire and via figures of met1 to met4 from a technology LEF.
-# Returns a dict layer -> dict: routing layers get width (um), rpersq
-# (ohm/sq), cpersqdist (pF/um^2) and edgecap (pF/um), cut layers resistance
-# (ohm per cut). A layer or an attribute that is missing is an error.
-proc vemora::cases::read_lef {path} {
-    variable levels
-    variable cuts
-    if {![file isfile $path]} {
-        vemora::error 1703 "technology LEF $path does not exist."
-    }
-    set channel [open $path r]
-    set tokens [lef_tokens [read $channel]]
-    close $channel
-
-    # statements of every LAYER block, other blocks skipped
-    set layers {}
-    set count [llength $tokens]
-    set position 0
-    while {$position < $count} {
-        set word [lindex $tokens $position]
-        incr position
-        switch -- $word {
-            LAYER {
-                set name [lindex $tokens $position]
-                incr position
-                set statements {}
-                set statement {}
-                while 1 {
-                    if {$position >= $count} {
-                        vemora::error 1704 "technology LEF $path: layer $name has no END $name."
-                    }
-                    set token [lindex $tokens $position]
-                    incr position
-                    if {$token eq "END" && [llength $statement] == 0} {
-                        set closing [lindex $tokens $position]
-                        if {$closing ne $name} {
-                            vemora::error 1704 "technology LEF $path: layer $name ends with END $closing."
-                        }
-                        incr position
-                        break
-                    }
-                    if {$token eq ";"} {
-                        lappend statements $statement
-                        set statement {}
-                    } else {
-                        lappend statement $token
-                    }
-                }
-                dict set layers $name $statements
-            }
-            UNITS - PROPERTYDEFINITIONS - SITE - VIA - VIARULE - MACRO - NONDEFAULTRULE {
-                set name [expr {$word in {UNITS PROPERTYDEFINITIONS} ? $word : [lindex $tokens $position]}]
-                while {$position < $count && !([lindex $tokens $position] eq "END"
-                        && [lindex $tokens $position+1] eq $name)} {
-                    incr position
-                }
-                incr position 2
-            }
-            default {
-                while {$position < $count && [lindex $tokens $position-1] ne ";"} {
-                    incr position
-                }
-            }
-        }
-    }
-
-    set routing {
-        width      {WIDTH}
-        rpersq     {RESISTANCE RPERSQ}
-        cpersqdist {CAPACITANCE CPERSQDIST}
-        edgecap    {EDGECAPACITANCE}
-    }
-    set result {}
-    foreach layer [lrange $levels 1 end] cut [lrange $cuts 1 end] {
-        foreach {name attributes} [list $layer $routing $cut {resistance RESISTANCE}] {
-            if {![dict exists $layers $name]} {
-                vemora::error 1705 "technology LEF $path has no layer $name."
-            }
-            foreach {key words} $attributes {
-                set size [llength $words]
-                set found ""
-                foreach statement [dict get $layers $name] {
-                    if {[llength $statement] == $size + 1 && [lrange $statement 0 end-1] eq $words} {
-                        set found [lindex $statement end]
-                        break
-                    }
-                }
-                if {$found eq ""} {
-                    vemora::error 1706 "technology LEF $path: layer $name has no $words."
-                }
-                if {![string is double -strict $found] || $found <= 0} {
-                    vemora::error 1707 "technology LEF $path: layer $name $words '$found' is not a positive number."
-                }
-                dict set result $name $key [expr {double($found)}]
-            }
-        }
-    }
-    return $result
-}
-
-# Wire R (ohm) and C (F) of a straight piece of minimum-width wire
-proc vemora::cases::wire_rc {tech layer length} {
-    if {![dict exists $tech $layer width]} {
-        vemora::error 1708 "no wire figures for layer $layer."
-    }
-    dict with tech $layer {
-        set ohms [expr {$rpersq * $length / $width}]
-        set farads [expr {($cpersqdist * $width * $length + 2.0 * $edgecap * $length) * 1e-12}]
-    }
-    return [list $ohms $farads]
-}
-
-# Resistance of the cuts between two routing levels
-proc vemora::cases::via_ohms {tech from to} {
-    variable levels
-    variable cuts
-    set low [lsearch -exact $levels $from]
-    set high [lsearch -exact $levels $to]
-    if {$low < 0 || $high < 0} {
-        vemora::error 1708 "no via figures between $from and $to."
-    }
-    if {$low > $high} {
-        lassign [list $high $low] low high
-    }
-    set ohms 0.0
-    for {set level [expr {$low + 1}]} {$level <= $high} {incr level} {
-        set ohms [expr {$ohms + [dict get $tech [lindex $cuts $level] resistance]}]
-    }
-    return $ohms
-}
-
-# Receiver input capacitance
-
-proc vemora::cases::receiver_lines {{kit ""}} {
-    variable receiver
-    set path [cell_netlist $kit]
-    if {![file isfile $path]} {
-        vemora::error 1709 "cell netlist $path does not exist."
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    # The kit netlist writes sizes such as w=520000u, which is 0.52 under the
-    # models' scale=1.0u, so the lines are copied unchanged.
-    set found {}
-    set inside 0
-    set closed 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {!$inside && [lrange $words 0 1] eq [list .subckt $receiver]} {
-            set inside 1
-        }
-        if {$inside} {
-            lappend found $line
-            if {[lindex $words 0] eq ".ends"} {
-                set closed 1
-                break
-            }
-        }
-    }
-    if {!$closed} {
-        vemora::error 1710 "cell netlist $path has no complete subcircuit $receiver."
-    }
-    # pin order A VGND VNB VPB VPWR X, output left open
-    lappend found "Xdut a 0 0 vpwr vpwr x $receiver"
-    return [join $found \n]
-}
-
-proc vemora::cases::gate_cap_deck {dut title} {
-    set template [file join $::vemora::root templates gate_cap.sp]
-    return [vemora::template::fill $template [dict create \
-        title $title corner [join [vemora::spice::corner_lines tt] \n] dut $dut]]
-}
-
-# Capacitances (F) from the measures of a gate_cap.sp run. Each edge must
-# move charge of its own sign and be settled: the current left at the end of
-# its window, over a whole window, stays below settle_fraction of the charge.
-proc vemora::cases::edge_caps {measures label} {
-    variable supply
-    variable settle_window
-    variable settle_fraction
-    set result {}
-    foreach edge {rise fall} sign {-1 1} {
-        set charge [expr {$sign * [dict get $measures q_$edge]}]
-        set current [dict get $measures i_${edge}_end]
-        if {$charge <= 0} {
-            vemora::error 1711 "$label: the $edge edge moved charge [format %.4g $charge] C of the wrong sign."
-        }
-        if {abs($current) * $settle_window > $settle_fraction * $charge} {
-            vemora::error 1712 [format "%s: the %s edge has not settled, %.4g A left at the end of its window against %.4g C." \
-                $label $edge $current $charge]
-        }
-        dict set result $edge [expr {$charge / $supply}]
-    }
-    dict set result mean [expr {([dict get $result rise] + [dict get $result fall]) / 2.0}]
-    return $result
-}
-
-# Returns dict rise fall mean (F) of the device lines between input a, vpwr and 0
-proc vemora::cases::measure_gate_cap {dut label} {
-    set measures [vemora::spice::run [gate_cap_deck $dut $label] -name "gate_cap $label"]
-    return [edge_caps $measures "gate_cap $label"]
 }
 
 # Net building
@@ -321,8 +56,8 @@ proc vemora::cases::add_wire {net_var tech from layer length segments {end_on_pi
     if {![dict exists $state layer $from]} {
         dict set state layer $from $layer
     }
-    set via [via_ohms $tech [dict get $state layer $from] $layer]
-    lassign [wire_rc $tech $layer [expr {double($length) / $segments}]] ohms farads
+    set via [vemora::kit::via_ohms $tech [dict get $state layer $from] $layer]
+    lassign [vemora::kit::wire_rc $tech $layer [expr {double($length) / $segments}]] ohms farads
 
     set node $from
     for {set segment 1} {$segment <= $segments} {incr segment} {
@@ -353,7 +88,7 @@ proc vemora::cases::add_pin {net_var} {
 # A sink of count receiver pins, each on its own via stack down from node
 proc vemora::cases::add_sink {net_var tech node count} {
     upvar 1 $net_var net
-    set ohms [via_ohms $tech [dict get $net layer $node] li1]
+    set ohms [vemora::kit::via_ohms $tech [dict get $net layer $node] li1]
     for {set index 0} {$index < $count} {incr index} {
         set pin [add_pin net]
         dict lappend net resistors [list $node $pin $ohms]
@@ -449,7 +184,7 @@ proc vemora::cases::line_net {name tech layer length} {
 # The wire lumped into one resistor and one capacitor at the sink pin
 proc vemora::cases::single_net {name tech} {
     set net [new_net $name]
-    lassign [wire_rc $tech met1 [random_length 200 1000]] ohms farads
+    lassign [vemora::kit::wire_rc $tech met1 [random_length 200 1000]] ohms farads
     set pin [add_pin net]
     dict lappend net resistors [list [dict get $net driver] $pin $ohms]
     add_cap net $pin $farads
@@ -499,8 +234,8 @@ proc vemora::cases::number {value} {
 
 proc vemora::cases::spef_text {case load} {
     variable unit_scales
-    variable receiver
     variable net_name
+    set receiver $vemora::kit::receiver
     set units [dict get $case units]
     set time_unit [dict get $units T_UNIT]
     set cap_unit [dict get $units C_UNIT]
@@ -580,15 +315,15 @@ proc vemora::cases::rc_text {case} {
     variable net_name
     set data [dict get $case net]
     set lines [list "* [dict get $case name]: wire R and C of net $net_name" \
-        "*|DRIVER [vemora::spice::node_name [dict get $data driver]]"]
+        "*|DRIVER [vemora::rcnet::node_name [dict get $data driver]]"]
     set index 0
     foreach resistor [dict get $data resistors] {
         lassign $resistor first second ohms
-        lappend lines "R[incr index] [vemora::spice::node_name $first] [vemora::spice::node_name $second] [number $ohms]"
+        lappend lines "R[incr index] [vemora::rcnet::node_name $first] [vemora::rcnet::node_name $second] [number $ohms]"
     }
     set index 0
     dict for {node farads} [dict get $data caps] {
-        lappend lines "C[incr index] [vemora::spice::node_name $node] 0 [number $farads]"
+        lappend lines "C[incr index] [vemora::rcnet::node_name $node] 0 [number $farads]"
     }
     return [join $lines \n]\n
 }
@@ -596,7 +331,7 @@ proc vemora::cases::rc_text {case} {
 proc vemora::cases::load_text {case load title} {
     set lines [list "* [dict get $case name]: receiver pin loads, $title"]
     foreach pin [dict get $case net sinks] {
-        set node [vemora::spice::node_name $pin]
+        set node [vemora::rcnet::node_name $pin]
         lappend lines "Cpin_$node $node 0 [number $load]"
     }
     return [join $lines \n]\n
@@ -626,9 +361,9 @@ proc vemora::cases::summary {directory cases load} {
     set rows {}
     foreach case $cases {
         set base [file join $directory [dict get $case name]]
-        set rc [vemora::spice::read_rc $base.rc.sp $base.load.sp]
+        set rc [vemora::rcnet::read_rc $base.rc.sp $base.load.sp]
         set delays {}
-        dict for {node delay} [vemora::spice::elmore $rc] {
+        dict for {node delay} [vemora::rcnet::elmore $rc] {
             if {$delay > 0} {
                 lappend delays $delay
             }
@@ -652,7 +387,7 @@ proc vemora::cases::summary {directory cases load} {
 
 proc vemora::cases::main {arguments} {
     variable default_seed
-    variable receiver
+    set receiver $vemora::kit::receiver
     vemora::define_cmd_args make_cases {?-out DIR? ?-seed N?}
     vemora::parse_key_args make_cases arguments keys {-out -seed}
     vemora::check_argc_eq0 make_cases $arguments
@@ -665,16 +400,16 @@ proc vemora::cases::main {arguments} {
         set seed $keys(-seed)
     }
 
-    set tech [read_lef [tech_lef]]
+    set tech [vemora::kit::read_lef [vemora::kit::tech_lef]]
     set cases [build $tech $seed]
-    set load [measure_gate_cap [receiver_lines] "$receiver A"]
+    set load [vemora::charge::measure_gate_cap [vemora::kit::receiver_lines] "$receiver A"]
     set title [format "%s A %s fF each, mean of rise %s fF and fall %s fF" $receiver \
         [number [expr {[dict get $load mean] * 1e15}]] \
         [number [expr {[dict get $load rise] * 1e15}]] \
         [number [expr {[dict get $load fall] * 1e15}]]]
     write $directory $cases [dict get $load mean] $title
 
-    puts "$receiver A input capacitance (tt, 25 C, 1.8 V):\
+    puts "$receiver A input capacitance ($vemora::charge::default_corner, 25 C, $vemora::charge::default_supply V):\
         rise [vemora::units::eng [dict get $load rise]]F,\
         fall [vemora::units::eng [dict get $load fall]]F,\
         mean [vemora::units::eng [dict get $load mean]]F"

@@ -8,10 +8,10 @@
 
 {dut}
 
-Vpwr vpwr 0 1.8
+Vpwr vpwr 0 {supply}
 
 * Rising edge at 1 ns, falling edge at 3 ns, 2 ns for each to settle
-Vin a 0 pwl(0 0 1n 0 1.05n 1.8 3n 1.8 3.05n 0)
+Vin a 0 pwl(0 0 1n 0 1.05n {supply} 3n {supply} 3.05n 0)
 
 .tran 1p 5n 0 1p
 

@@ -113,7 +113,7 @@ test truth-ramp-1 {ngspice ramp delays of the two-node tree against its exact Pa
     set spice [file join $root tests cases spice]
     set bad {}
     foreach factor {0.5 2 8} {
-        set truth [vemora::spice::ramp_truth [file join $spice two_node.rc.sp] [file join $spice two_node.load.sp] [expr {$factor * 85e-12}]]
+        set truth [vemora::truth::ramp_truth [file join $spice two_node.rc.sp] [file join $spice two_node.load.sp] [expr {$factor * 85e-12}]]
         foreach row [dict get [vemora::study::ramp_rows $base $truth $factor] rows] {
             if {!([dict get $row pade_pct] < 1e-3)} {
                 lappend bad [list $factor [dict get $row node] [dict get $row alpha] [dict get $row pade_pct]]
@@ -130,7 +130,7 @@ test truth-ramp-1 {ngspice ramp delays of the two-node tree against its exact Pa
 # largest step is a fair share of that crossing time.
 test truth-1 {ngspice crossings of the two-node tree against its exact Pade roots} -body {
     set spice [file join $root tests cases spice]
-    set truth [vemora::spice::step_truth [file join $spice two_node.rc.sp] [file join $spice two_node.load.sp]]
+    set truth [vemora::truth::step_truth [file join $spice two_node.rc.sp] [file join $spice two_node.load.sp]]
     set rows [dict get [vemora::study::delay_rows $base $truth] rows]
     lmap row $rows {expr {[dict get $row pade_pct] < 0.5}}
 } -result {1 1 1 1 1 1}

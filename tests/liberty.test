@@ -75,7 +75,7 @@ test pdk-root {PDK_ROOT is set} -body {
 test macro-1kbyte {the header of the 1 kbyte macro at tt, 1.8 V, 25 C} -body {
     dict remove [vemora::liberty::read_header \
         [macro_lib sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C]] path
-} -result {library sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib time_unit 1e-9 time_unit_text 1ns capacitive_load_unit 1e-12 capacitive_load_unit_text {1, pF} resistance_unit 1e3 resistance_unit_text 1kohm voltage_unit 1.0 voltage_unit_text 1V input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 slew_lower_threshold_pct_rise 10.0 slew_lower_threshold_pct_fall 10.0 slew_upper_threshold_pct_rise 90.0 slew_upper_threshold_pct_fall 90.0 slew_derate_from_library 1.0 slew_derate_source absent first_cell_line 82}
+} -result {library sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib time_unit 1e-9 time_unit_text 1ns capacitive_load_unit 1e-12 capacitive_load_unit_text {1, pF} resistance_unit 1e3 resistance_unit_text 1kohm voltage_unit 1.0 voltage_unit_text 1V current_unit 1e-3 current_unit_text 1mA leakage_power_unit 1e-3 leakage_power_unit_text 1mW input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 slew_lower_threshold_pct_rise 10.0 slew_lower_threshold_pct_fall 10.0 slew_upper_threshold_pct_rise 90.0 slew_upper_threshold_pct_fall 90.0 slew_derate_from_library 1.0 slew_derate_source absent first_cell_line 82}
 
 # Every sram_1rw1r_32_256_8 corner writes the same units and thresholds.
 # The corner shows only in the library name.
@@ -83,7 +83,7 @@ foreach corner {TT_1p8V_0C TT_1p8V_25C TT_1p8V_100C SS_1p8V_25C FF_1p8V_25C TT_1
     test macro-corner-$corner "the header of sram_1rw1r_32_256_8_sky130_$corner" -body {
         dict remove [vemora::liberty::read_header \
             [macro_lib sram_1rw1r_32_256_8_sky130_$corner]] path
-    } -result [list library sram_1rw1r_32_256_8_sky130_${corner}_lib time_unit 1e-9 time_unit_text 1ns capacitive_load_unit 1e-12 capacitive_load_unit_text {1, pF} resistance_unit 1e3 resistance_unit_text 1kohm voltage_unit 1.0 voltage_unit_text 1V input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 slew_lower_threshold_pct_rise 10.0 slew_lower_threshold_pct_fall 10.0 slew_upper_threshold_pct_rise 90.0 slew_upper_threshold_pct_fall 90.0 slew_derate_from_library 1.0 slew_derate_source absent first_cell_line 82]
+    } -result [list library sram_1rw1r_32_256_8_sky130_${corner}_lib time_unit 1e-9 time_unit_text 1ns capacitive_load_unit 1e-12 capacitive_load_unit_text {1, pF} resistance_unit 1e3 resistance_unit_text 1kohm voltage_unit 1.0 voltage_unit_text 1V current_unit 1e-3 current_unit_text 1mA leakage_power_unit 1e-3 leakage_power_unit_text 1mW input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 slew_lower_threshold_pct_rise 10.0 slew_lower_threshold_pct_fall 10.0 slew_upper_threshold_pct_rise 90.0 slew_upper_threshold_pct_fall 90.0 slew_derate_from_library 1.0 slew_derate_source absent first_cell_line 82]
 }
 
 test macro-corner-count {the macro folder holds exactly the seven sram_1rw1r_32_256_8 corners read above} -body {
@@ -94,7 +94,7 @@ test macro-corner-count {the macro folder holds exactly the seven sram_1rw1r_32_
 
 test kit-hd-tt {the header of sky130_fd_sc_hd at tt, 25 C, 1.80 V, read up to its first cell at line 163} -body {
     dict remove [vemora::liberty::read_header [kit_lib]] path
-} -result {library sky130_fd_sc_hd__tt_025C_1v80 time_unit 1e-9 time_unit_text 1ns capacitive_load_unit 1e-12 capacitive_load_unit_text {1.0000000000, pf} resistance_unit {} resistance_unit_text {} voltage_unit 1.0 voltage_unit_text 1V input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 slew_lower_threshold_pct_rise 20.0 slew_lower_threshold_pct_fall 20.0 slew_upper_threshold_pct_rise 80.0 slew_upper_threshold_pct_fall 80.0 slew_derate_from_library 1.0 slew_derate_source read first_cell_line 163}
+} -result {library sky130_fd_sc_hd__tt_025C_1v80 time_unit 1e-9 time_unit_text 1ns capacitive_load_unit 1e-12 capacitive_load_unit_text {1.0000000000, pf} resistance_unit {} resistance_unit_text {} voltage_unit 1.0 voltage_unit_text 1V current_unit 1e-3 current_unit_text 1mA leakage_power_unit 1e-9 leakage_power_unit_text 1nW input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 slew_lower_threshold_pct_rise 20.0 slew_lower_threshold_pct_fall 20.0 slew_upper_threshold_pct_rise 80.0 slew_upper_threshold_pct_fall 80.0 slew_derate_from_library 1.0 slew_derate_source read first_cell_line 163}
 
 test kit-hd-resistance {the kit header has only pulling_resistance_unit, so its resistance_unit is refused} -body {
     vemora::liberty::unit [vemora::liberty::read_header [kit_lib]] resistance_unit

@@ -80,7 +80,7 @@ proc vemora::study::case_tree {base truth} {
 
     set spice_names {}
     foreach node [dict get $tree order] {
-        set spice [vemora::spice::node_name $node]
+        set spice [vemora::rcnet::node_name $node]
         if {[dict exists $spice_names $spice]} {
             vemora::error 1804 "case $case: nodes [dict get $spice_names $spice] and $node have the same SPICE name $spice."
         }
@@ -89,7 +89,7 @@ proc vemora::study::case_tree {base truth} {
 
     # both sides must agree on which nodes are measured
     set truth_sources [lsort [dict get $truth source_nodes]]
-    set own_sources [lsort [lmap node $sources {vemora::spice::node_name $node}]]
+    set own_sources [lsort [lmap node $sources {vemora::rcnet::node_name $node}]]
     if {$truth_sources ne $own_sources} {
         vemora::error 1805 "case $case: the SPEF gives source nodes {$own_sources}, the RC netlist {$truth_sources}."
     }
@@ -99,8 +99,8 @@ proc vemora::study::case_tree {base truth} {
         }
     }
     foreach node [dict get $tree order] {
-        if {$node ni $sources && ![dict exists $truth nodes [vemora::spice::node_name $node]]} {
-            vemora::error 1807 "case $case: no ngspice measure for node $node ([vemora::spice::node_name $node])."
+        if {$node ni $sources && ![dict exists $truth nodes [vemora::rcnet::node_name $node]]} {
+            vemora::error 1807 "case $case: no ngspice measure for node $node ([vemora::rcnet::node_name $node])."
         }
     }
     dict create case $case tree $tree moments $moments sources $sources
@@ -119,7 +119,7 @@ proc vemora::study::moment_rows {base truth} {
     dict with checked {}
     set rows {}
     foreach node [measured $tree $sources] {
-        set spice [vemora::spice::node_name $node]
+        set spice [vemora::rcnet::node_name $node]
         lassign [dict get $moments $node] m0 m1 m2 m3
         set area [dict get $truth nodes $spice area]
         set tarea [dict get $truth nodes $spice tarea]
@@ -146,7 +146,7 @@ proc vemora::study::compared_rows {base truth transition factor} {
     dict with checked {}
     set rows {}
     foreach node [measured $tree $sources] {
-        set spice [vemora::spice::node_name $node]
+        set spice [vemora::rcnet::node_name $node]
         set node_moments [dict get $moments $node]
         set elmore [vemora::elmore::model $node_moments]
         set pade [vemora::pade::model $node_moments]
@@ -306,7 +306,7 @@ proc vemora::study::step_study {folder kind} {
     foreach base $cases {
         lappend decks [list $base.rc.sp $base.load.sp]
     }
-    set truths [vemora::spice::step_truth_all $decks]
+    set truths [vemora::truth::step_truth_all $decks]
     set rows {}
     set left_out {}
     foreach base $cases truth $truths {
@@ -413,13 +413,13 @@ proc vemora::study::ramp_study {folder} {
     set jobs {}
     set labels {}
     foreach base $cases {
-        set largest [vemora::spice::largest_elmore [vemora::spice::read_rc $base.rc.sp $base.load.sp]]
+        set largest [vemora::truth::largest_elmore [vemora::rcnet::read_rc $base.rc.sp $base.load.sp]]
         foreach factor $ramp_factors {
             lappend jobs [list $base.rc.sp $base.load.sp [expr {$factor * $largest}]]
             lappend labels [list $base $factor]
         }
     }
-    set truths [vemora::spice::ramp_truth_all $jobs]
+    set truths [vemora::truth::ramp_truth_all $jobs]
     set rows {}
     set left_out {}
     foreach label $labels truth $truths {

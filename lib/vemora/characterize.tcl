@@ -1,0 +1,517 @@
+# Driver cells: ngspice tables into lumped loads, pin capacitance, leakage and energy
+
+namespace eval vemora::characterize {
+    # Liberty slews of the input (s) and output loads (F) before refinement
+    variable transitions {5e-12 1.44e-11 4.16e-11 1.2e-10 3.47e-10 1e-9}
+    variable loads {1e-15 2.68e-15 7.2e-15 1.93e-14 5.18e-14 1.39e-13 3.73e-13 1e-12}
+
+    # refinement rule and its count limit
+    variable rule_fraction 0.05
+    variable rule_seconds 2e-12
+    variable max_points 16
+
+    # Each half of a load run settles for this many of the cell's slowest
+    # output slews, taken from a probe run at the largest load and slew.
+    variable settle_slews 12
+    variable probe_window 4e-7
+    variable settle_fraction 1e-3
+
+    variable corners {
+        tt {section tt process 1.0 voltage 1.8 temperature 25 macro_corner TT_1p8V_25C}
+    }
+    variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
+    variable power_tables {rise_power fall_power}
+
+    # characterised cells by corner: corner,cell -> result dict
+    variable results
+    array set results {}
+}
+
+# Corners
+
+proc vemora::characterize::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        vemora::error 2301 "corner $name is not characterised (known: [join [dict keys $corners] {, }])."
+    }
+    return [dict get $corners $name]
+}
+
+proc vemora::characterize::macro_liberty {cell corner} {
+    set macro [file rootname [file tail [dict get [vemora::cutter::origin $cell] netlist]]]
+    set path [vemora::kit::kit_path sky130A libs.ref sky130_sram_macros lib \
+        ${macro}_[dict get [corner $corner] macro_corner].lib]
+    if {![file isfile $path]} {
+        vemora::error 2302 "the macro Liberty $path of $cell at $corner does not exist."
+    }
+    return $path
+}
+
+# Grid arithmetic
+
+proc vemora::characterize::key {transition load} {
+    format %.6e,%.6e $transition $load
+}
+
+# Whether an interpolated value misses the rule: it must lie within 5 % or
+# 2 ps of the simulated one.
+proc vemora::characterize::misses {simulated interpolated} {
+    variable rule_fraction
+    variable rule_seconds
+    foreach value [list $simulated $interpolated] {
+        if {![string is double -strict $value] || $value != $value} {
+            vemora::error 2303 "refinement got a value '$value' that is not a number."
+        }
+    }
+    set error [expr {abs($interpolated - $simulated)}]
+    expr {$error > $rule_seconds && $error > $rule_fraction * abs($simulated)}
+}
+
+# error of the interpolated value in ps and in percent of the simulated one
+proc vemora::characterize::rule_error {simulated interpolated} {
+    set error [expr {$interpolated - $simulated}]
+    set percent [expr {$simulated == 0 ? Inf : 100.0 * $error / abs($simulated)}]
+    list [expr {$error * 1e12}] $percent
+}
+
+proc vemora::characterize::midpoint {values index} {
+    expr {([lindex $values $index] + [lindex $values $index+1]) / 2.0}
+}
+
+proc vemora::characterize::linear {x0 y0 x1 y1 x} {
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+
+# Value of one table at (transition, load) from the four corners of grid cell (i, j)
+proc vemora::characterize::cell_value {points table grid i j transition load} {
+    lassign $grid transitions loads
+    set rows [lrange $transitions $i $i+1]
+    set columns [lrange $loads $j $j+1]
+    set values [lmap t $rows {lmap c $columns {dict get $points [key $t $c] $table}}]
+    vemora::liberty::lookup [dict create index_1 $rows index_2 $columns values $values] $transition $load
+}
+
+# Decks
+
+# The cut netlist goes into each deck as text rather than by .include, so
+# that the cache key does not hang on the folder it was written to.
+proc vemora::characterize::netlist_text {netlist} {
+    if {![file isfile $netlist]} {
+        vemora::error 2309 "the cut netlist $netlist does not exist."
+    }
+    set channel [open $netlist r]
+    set text [string trimright [read $channel]]
+    close $channel
+    return $text
+}
+
+proc vemora::characterize::level {fraction vdd} {
+    format %.9g [expr {$fraction * $vdd}]
+}
+
+proc vemora::characterize::load_deck {cell corner netlist header transition load half} {
+    set spec [corner $corner]
+    set vdd [dict get $spec voltage]
+    set rise [vemora::liberty::full_transition $header $transition rise]
+    set fall [vemora::liberty::full_transition $header $transition fall]
+    lassign [vemora::liberty::thresholds $header fall] fall_in fall_out fall_lower fall_upper
+    lassign [vemora::liberty::thresholds $header rise] rise_in rise_out rise_lower rise_upper
+
+    set t0 1e-10
+    set t1 [expr {$t0 + $half}]
+    set stop [expr {$t1 + $half}]
+    set smallest [expr {min($rise, $fall)}]
+    set values [dict create \
+        cell $cell corner $corner \
+        slew [format %.4g [expr {$transition * 1e12}]]ps \
+        load [format %.6g $load] \
+        temperature [dict get $spec temperature] \
+        corner_lines [join [vemora::kit::corner_lines [dict get $spec section]] \n] \
+        driver [netlist_text $netlist] vdd $vdd \
+        t0 [format %.9g $t0] t0_end [format %.9g [expr {$t0 + $rise}]] \
+        t1 [format %.9g $t1] t1_end [format %.9g [expr {$t1 + $fall}]] \
+        step [format %.4g [expr {$smallest / 50.0}]] \
+        stop [format %.9g $stop] \
+        max_step [format %.4g [expr {$half / 400.0}]] \
+        in_rise [level $rise_in $vdd] in_fall [level $fall_in $vdd] \
+        fall_upper [level $fall_upper $vdd] fall_delay [level $fall_out $vdd] \
+        fall_lower [level $fall_lower $vdd] \
+        rise_upper [level $rise_upper $vdd] rise_delay [level $rise_out $vdd] \
+        rise_lower [level $rise_lower $vdd] \
+        t1_check [format %.9g [expr {$t1 - 1e-12}]] \
+        stop_check [format %.9g [expr {$stop - 1e-12}]]]
+    set deck [vemora::template::fill [file join $::vemora::root templates drv_load.sp] $values]
+    return [list $deck [dict create t0 $t0 t1 $t1 stop $stop rise $rise fall $fall half $half]]
+}
+
+# Tables of one run, in s and J, from its measures
+proc vemora::characterize::load_point {measures times header vdd load leakage label} {
+    variable settle_fraction
+    dict with times {}
+    lassign [vemora::liberty::thresholds $header rise] rise_in
+    lassign [vemora::liberty::thresholds $header fall] fall_in
+
+    # The output falls when the input rises, so cell_fall starts at the rise
+    # threshold. Each delay must start where the input ramp crosses it, within
+    # the six digits ngspice prints.
+    set starts [dict create fall_delay [expr {$t0 + $rise_in * $rise}] \
+        rise_delay [expr {$t1 + (1.0 - $fall_in) * $fall}]]
+    dict for {name start} $starts {
+        if {![dict exists $measures $name.trig]} {
+            vemora::error 2308 "$label: measure $name has no trig time."
+        }
+        set trig [dict get $measures $name.trig]
+        if {![string is double -strict $trig]} {
+            vemora::error 2308 "$label: measure $name has trig time '$trig', which is no number."
+        }
+        if {abs($trig - $start) > 5e-6 * abs($start) + 1e-18} {
+            vemora::error 2308 [format "%s: %s starts at %.9g s where the input crosses its threshold at %.9g s." \
+                $label $name $trig $start]
+        }
+    }
+    set point [dict create \
+        cell_fall [dict get $measures fall_delay] \
+        cell_rise [dict get $measures rise_delay] \
+        fall_transition [dict get $measures fall_slew] \
+        rise_transition [dict get $measures rise_slew]]
+
+    # each half must end at its rail with only leakage left in the supply
+    foreach edge {fall rise} rail [list 0.0 $vdd] state {high low} {
+        set voltage [dict get $measures ${edge}_end_v]
+        set current [dict get $measures ${edge}_end_i]
+        set charge [expr {abs([dict get $measures ${edge}_charge])}]
+        set leak [expr {[dict get $leakage $state] / $vdd}]
+        if {abs($voltage - $rail) > $settle_fraction * $vdd
+                || abs(abs($current) - $leak) * $half > $settle_fraction * $charge} {
+            vemora::error 2304 [format "%s: the output %s has not settled by the end of its half (%.4g V, %.4g A)." \
+                $label $edge $voltage $current]
+        }
+    }
+
+    # energy from the supply, less leakage and the load's charge on the rise
+    foreach edge {fall rise} state {high low} {
+        set drawn [expr {-$vdd * [dict get $measures ${edge}_charge]}]
+        set energy [expr {$drawn - [dict get $leakage $state] * $half}]
+        if {$edge eq "rise"} {
+            set energy [expr {$energy - $load * $vdd * $vdd}]
+        }
+        dict set point ${edge}_power $energy
+    }
+    return $point
+}
+
+# Runs every (transition, load) pair not yet in the points dict
+proc vemora::characterize::run_points {state_var pairs} {
+    upvar 1 $state_var state
+    dict with state {}
+    set decks {}
+    set names {}
+    set jobs {}
+    foreach pair $pairs {
+        lassign $pair transition load
+        set name [key $transition $load]
+        if {[dict exists $points $name] || $name in $names} {
+            continue
+        }
+        set slowest [expr {max([vemora::liberty::full_transition $header $transition rise],
+            [vemora::liberty::full_transition $header $transition fall])}]
+        set half [expr {$slowest + $settle}]
+        lassign [load_deck $cell $corner $netlist $header $transition $load $half] deck times
+        lappend decks $deck
+        lappend names $name
+        lappend jobs [list $name $times $load]
+    }
+    if {[llength $decks] == 0} {
+        return
+    }
+    set labels [lmap name $names {format "drv_load %s %s %s" $cell $corner $name}]
+    set measures [vemora::spice::run_all $decks -names $labels]
+    foreach job $jobs result $measures label $labels {
+        lassign $job name times load
+        dict set state points $name \
+            [load_point $result $times $header $vdd $load $leakage $label]
+    }
+}
+
+# Probe at the largest slew and load: its slowest output slew sets the
+# settling time of every other run of the cell.
+proc vemora::characterize::settle_time {state_var} {
+    upvar 1 $state_var state
+    variable settle_slews
+    variable probe_window
+    dict with state {}
+    set transition [lindex $transitions end]
+    set load [lindex $loads end]
+    lassign [load_deck $cell $corner $netlist $header $transition $load $probe_window] deck times
+    set label "drv_load $cell $corner probe"
+    set measures [vemora::spice::run $deck -name $label]
+    set point [load_point $measures $times $header $vdd $load $leakage $label]
+    expr {$settle_slews * max([dict get $point rise_transition], [dict get $point fall_transition])}
+}
+
+proc vemora::characterize::leakage {cell corner netlist} {
+    set spec [corner $corner]
+    set vdd [dict get $spec voltage]
+    set deck [vemora::template::fill [file join $::vemora::root templates drv_leak.sp] [dict create \
+        cell $cell corner $corner temperature [dict get $spec temperature] \
+        corner_lines [join [vemora::kit::corner_lines [dict get $spec section]] \n] \
+        driver [netlist_text $netlist] vdd $vdd]]
+    set label "drv_leak $cell $corner"
+    set measures [vemora::spice::run $deck -name $label]
+
+    # an inverter: input low holds the output high
+    if {[dict get $measures out_low] < 0.9 * $vdd || [dict get $measures out_high] > 0.1 * $vdd} {
+        vemora::error 2305 [format "%s: the output is %.4g V with the input low and %.4g V with it high, not an inverter." \
+            $label [dict get $measures out_low] [dict get $measures out_high]]
+    }
+    set result {}
+    foreach state {low high} {
+        set power [expr {-$vdd * [dict get $measures leak_$state]}]
+        if {$power <= 0} {
+            vemora::error 2306 [format "%s: the supply takes %.4g W with the input %s." $label $power $state]
+        }
+        dict set result $state $power
+    }
+    return $result
+}
+
+proc vemora::characterize::pin_capacitance {cell corner netlist} {
+    set spec [corner $corner]
+    set dut "[netlist_text $netlist]\nXdut a z vpwr 0 $cell"
+    vemora::charge::measure_gate_cap $dut "$cell A" -corner [dict get $spec section] \
+        -supply [dict get $spec voltage]
+}
+
+# Refinement
+
+# Every grid cell's centre is simulated. Where a table misses the rule
+# there, the midpoints of the cell's edges tell which axis bends, and that
+# axis gains the midpoint. A bend in neither edge splits both.
+proc vemora::characterize::refine {state_var} {
+    upvar 1 $state_var state
+    variable delay_tables
+    variable max_points
+    set rounds 0
+    while 1 {
+        set transitions [dict get $state transitions]
+        set loads [dict get $state loads]
+        set grid [list $transitions $loads]
+        set centres {}
+        for {set i 0} {$i < [llength $transitions] - 1} {incr i} {
+            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+                lappend centres [list $i $j [midpoint $transitions $i] [midpoint $loads $j]]
+            }
+        }
+        run_points state [lmap centre $centres {lrange $centre 2 3}]
+
+        set failing {}
+        set worst {}
+        foreach centre $centres {
+            lassign $centre i j transition load
+            set point [dict get $state points [key $transition $load]]
+            foreach table $delay_tables {
+                set simulated [dict get $point $table]
+                set interpolated [cell_value [dict get $state points] $table $grid $i $j $transition $load]
+                if {[misses $simulated $interpolated]} {
+                    lappend failing $centre
+                    lappend worst [list $table $transition $load {*}[rule_error $simulated $interpolated]]
+                    break
+                }
+            }
+        }
+        if {[llength $failing] == 0} {
+            dict set state rounds $rounds
+            return {}
+        }
+
+        # edge midpoints of the failing cells
+        set edges {}
+        foreach centre $failing {
+            lassign $centre i j transition load
+            lappend edges [list $transition [lindex $loads $j]] [list $transition [lindex $loads $j+1]] \
+                [list [lindex $transitions $i] $load] [list [lindex $transitions $i+1] $load]
+        }
+        run_points state $edges
+
+        set new_transitions {}
+        set new_loads {}
+        foreach centre $failing {
+            lassign $centre i j transition load
+            set bends_transition 0
+            set bends_load 0
+            foreach table $delay_tables {
+                foreach at [list [lindex $loads $j] [lindex $loads $j+1]] {
+                    set ends [lmap t [lrange $transitions $i $i+1] {dict get $state points [key $t $at] $table}]
+                    set simulated [dict get $state points [key $transition $at] $table]
+                    if {[misses $simulated [linear [lindex $transitions $i] [lindex $ends 0] \
+                            [lindex $transitions $i+1] [lindex $ends 1] $transition]]} {
+                        set bends_transition 1
+                    }
+                }
+                foreach at [list [lindex $transitions $i] [lindex $transitions $i+1]] {
+                    set ends [lmap c [lrange $loads $j $j+1] {dict get $state points [key $at $c] $table}]
+                    set simulated [dict get $state points [key $at $load] $table]
+                    if {[misses $simulated [linear [lindex $loads $j] [lindex $ends 0] \
+                            [lindex $loads $j+1] [lindex $ends 1] $load]]} {
+                        set bends_load 1
+                    }
+                }
+            }
+            if {!$bends_transition && !$bends_load} {
+                lassign {1 1} bends_transition bends_load
+            }
+            if {$bends_transition && $transition ni $new_transitions} {
+                lappend new_transitions $transition
+            }
+            if {$bends_load && $load ni $new_loads} {
+                lappend new_loads $load
+            }
+        }
+
+        set transitions [lsort -real [concat $transitions $new_transitions]]
+        set loads [lsort -real [concat $loads $new_loads]]
+        if {[llength $transitions] > $max_points || [llength $loads] > $max_points} {
+            dict set state rounds $rounds
+            return $worst
+        }
+        dict set state transitions $transitions
+        dict set state loads $loads
+        set pairs {}
+        foreach t $transitions {
+            foreach c $loads {
+                lappend pairs [list $t $c]
+            }
+        }
+        run_points state $pairs
+        incr rounds
+    }
+}
+
+# Characterisation of one cell
+
+proc vemora::characterize::gate_area {netlist} {
+    set area 0.0
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*x} $line]} {
+            continue
+        }
+        if {![regexp -nocase {\mw=([0-9.eE+-]+)} $line -> width]
+                || ![regexp -nocase {\ml=([0-9.eE+-]+)} $line -> length]} {
+            vemora::error 2307 "$netlist: device line '$line' has no plain W and L."
+        }
+        set count 1
+        if {[regexp -nocase {\mm=([0-9]+)} $line -> multiplier]} {
+            set count $multiplier
+        }
+        set area [expr {$area + $count * $width * $length}]
+    }
+    return $area
+}
+
+# Cuts the cell into DIRECTORY and returns the state of its load runs, with
+# leakage and the settling time measured
+proc vemora::characterize::start {cell corner directory} {
+    variable transitions
+    variable loads
+    set spec [corner $corner]
+    set netlist [file normalize [vemora::cutter::write $cell $directory]]
+    set header [vemora::liberty::read_header [macro_liberty $cell $corner]]
+    set state [dict create cell $cell corner $corner netlist $netlist header $header \
+        vdd [dict get $spec voltage] leakage [leakage $cell $corner $netlist] settle 0.0 \
+        transitions $transitions loads $loads points {}]
+    dict set state settle [settle_time state]
+    return $state
+}
+
+proc vemora::characterize::run {cell corner args} {
+    variable results
+    vemora::parse_key_args characterize args keys {-directory}
+    vemora::check_argc_eq0 characterize $args
+    set directory [file join $::vemora::root build $corner]
+    if {[info exists keys(-directory)]} {
+        set directory $keys(-directory)
+    }
+    set state [start $cell $corner $directory]
+    set netlist [dict get $state netlist]
+    set capacitance [pin_capacitance $cell $corner $netlist]
+    set pairs {}
+    foreach t [dict get $state transitions] {
+        foreach c [dict get $state loads] {
+            lappend pairs [list $t $c]
+        }
+    }
+    run_points state $pairs
+    set misses [refine state]
+
+    set result [dict create cell $cell corner $corner netlist $netlist header [dict get $state header] \
+        leakage [dict get $state leakage] capacitance $capacitance area [gate_area $netlist] \
+        transitions [dict get $state transitions] loads [dict get $state loads] \
+        points [dict get $state points] rounds [dict get $state rounds] \
+        settle [dict get $state settle] misses $misses]
+    set results($corner,$cell) $result
+    return $result
+}
+
+# Tables at the (transition, load) pairs given, each from its own run
+proc vemora::characterize::simulate {cell corner pairs args} {
+    vemora::parse_key_args simulate args keys {-directory}
+    vemora::check_argc_eq0 simulate $args
+    set directory [file join $::vemora::root build $corner]
+    if {[info exists keys(-directory)]} {
+        set directory $keys(-directory)
+    }
+    set state [start $cell $corner $directory]
+    run_points state $pairs
+    lmap pair $pairs {dict get $state points [key {*}$pair]}
+}
+
+# Tables of a result as rows over transitions, columns over loads
+proc vemora::characterize::table {result name} {
+    set rows {}
+    foreach t [dict get $result transitions] {
+        set row {}
+        foreach c [dict get $result loads] {
+            lappend row [dict get $result points [key $t $c] $name]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The cell dict of the Liberty writer
+proc vemora::characterize::liberty_cell {result} {
+    variable delay_tables
+    variable power_tables
+    set cell [dict get $result cell]
+    set source [vemora::cutter::origin $cell]
+    set transitions [dict get $result transitions]
+    set loads [dict get $result loads]
+    set capacitance [dict get $result capacitance]
+
+    set timing [dict create related_pin A timing_sense negative_unate \
+        index_1 $transitions index_2 $loads tables {}]
+    foreach name $delay_tables {
+        dict set timing tables $name [table $result $name]
+    }
+    set power [dict create related_pin A index_1 $transitions index_2 $loads tables {}]
+    foreach name $power_tables {
+        dict set power tables $name [table $result $name]
+    }
+
+    set input [dict create name A direction input \
+        capacitance [dict get $capacitance mean] \
+        rise_capacitance [dict get $capacitance rise] \
+        fall_capacitance [dict get $capacitance fall] \
+        max_transition [lindex $transitions end]]
+    set output [dict create name Z direction output function "!A" \
+        max_capacitance [lindex $loads end] \
+        timing [list $timing] internal_power [list $power]]
+    set leakage [dict get $result leakage]
+    dict create name $cell area [dict get $result area] \
+        comment "[dict get $source subckt] devices [join [dict get $source devices] {, }] of [file tail [dict get $source netlist]]" \
+        leakage [list [list "!A" [dict get $leakage low]] [list A [dict get $leakage high]]] \
+        pins [list $input $output]
+}

@@ -1,0 +1,74 @@
+# Input capacitance of a cell pin from the charge of an ngspice run
+
+namespace eval vemora::charge {
+    variable default_corner tt
+    variable default_supply 1.8
+
+    # settling window of each edge in templates/gate_cap.sp
+    variable settle_window 2e-9
+    variable settle_fraction 1e-3
+}
+
+proc vemora::charge::check_supply {supply} {
+    if {![string is double -strict $supply] || !($supply > 0) || $supply == Inf} {
+        vemora::error 1714 "supply '$supply' is not a positive number of volts."
+    }
+    return [expr {double($supply)}]
+}
+
+proc vemora::charge::gate_cap_deck {dut title corner supply} {
+    set template [file join $::vemora::root templates gate_cap.sp]
+    return [vemora::template::fill $template [dict create \
+        title $title \
+        corner [join [vemora::kit::corner_lines $corner] \n] \
+        supply [format %.9g $supply] \
+        dut $dut]]
+}
+
+# Capacitances (F) from the measures of a gate_cap.sp run. Each edge must
+# move charge of its own sign and be settled: the current left at the end of
+# its window, over a whole window, stays below settle_fraction of the charge.
+proc vemora::charge::edge_caps {measures label {supply ""}} {
+    variable default_supply
+    variable settle_window
+    variable settle_fraction
+    if {$supply eq ""} {
+        set supply $default_supply
+    }
+    set result {}
+    foreach edge {rise fall} sign {-1 1} {
+        set charge [expr {$sign * [dict get $measures q_$edge]}]
+        set current [dict get $measures i_${edge}_end]
+        if {$charge <= 0} {
+            vemora::error 1711 "$label: the $edge edge moved charge [format %.4g $charge] C of the wrong sign."
+        }
+        if {abs($current) * $settle_window > $settle_fraction * $charge} {
+            vemora::error 1712 [format "%s: the %s edge has not settled, %.4g A left at the end of its window against %.4g C." \
+                $label $edge $current $charge]
+        }
+        dict set result $edge [expr {$charge / $supply}]
+    }
+    dict set result mean [expr {([dict get $result rise] + [dict get $result fall]) / 2.0}]
+    return $result
+}
+
+# Returns dict rise fall mean (F) of the device lines between input a, vpwr and 0
+proc vemora::charge::measure_gate_cap {dut label args} {
+    variable default_corner
+    variable default_supply
+    vemora::parse_key_args measure_gate_cap args keys {-corner -supply}
+    vemora::check_argc_eq0 measure_gate_cap $args
+    set corner $default_corner
+    if {[info exists keys(-corner)]} {
+        set corner $keys(-corner)
+    }
+    set supply $default_supply
+    if {[info exists keys(-supply)]} {
+        set supply $keys(-supply)
+    }
+    set supply [check_supply $supply]
+
+    set deck [gate_cap_deck $dut $label $corner $supply]
+    set measures [vemora::spice::run $deck -name "gate_cap $label"]
+    return [edge_caps $measures "gate_cap $label" $supply]
+}

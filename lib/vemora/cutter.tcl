@@ -1,0 +1,273 @@
+# Driver cells cut out of the SRAM macro netlists
+
+namespace eval vemora::cutter {
+    variable table {
+        sram1k_dout_drv {
+            netlist sky130_sram_1kbyte_1rw1r_32x256_8.spice
+            subckt sky130_fd_bd_sram__openram_sense_amp
+            devices {X1007 X1008}
+            ports {A dint_bar Z DOUT VDD VDD VSS GND}
+        }
+        sram32_dout_drv {
+            netlist sram_1rw1r_32_256_8_sky130.spice
+            subckt sense_amp
+            devices {X1007 X1008}
+            ports {A dint_bar Z dout VDD vdd VSS gnd}
+        }
+        sram1k_wl_drv {
+            netlist sky130_sram_1kbyte_1rw1r_32x256_8.spice
+            subckt pinv_dec_0
+            devices {Xpinv_pmos Xpinv_nmos}
+            ports {A A Z Z VDD vdd VSS gnd}
+        }
+    }
+}
+
+proc vemora::cutter::cells {} {
+    variable table
+    return [dict keys $table]
+}
+
+proc vemora::cutter::origin {cell} {
+    variable table
+    if {![dict exists $table $cell]} {
+        vemora::error 2201 "unknown driver cell '$cell' (known cells: [join [dict keys $table] {, }])."
+    }
+    return [dict create {*}[dict get $table $cell]]
+}
+
+proc vemora::cutter::kit_netlist {name} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        vemora::error 2202 "PDK_ROOT is not set, so the kit netlist $name cannot be found."
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_sram_macros spice $name]
+}
+
+# Netlist reading
+
+# Returns the logical lines of a SPICE file, each as {number text}, with
+# continuation lines joined and comment and blank lines dropped.
+proc vemora::cutter::logical_lines {path} {
+    if {![file isfile $path]} {
+        vemora::error 2203 "netlist $path does not exist."
+    }
+    set channel [open $path r]
+    set physical [split [read $channel] \n]
+    close $channel
+
+    set result {}
+    set number 0
+    foreach line $physical {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $result]} {
+                vemora::error 2204 "netlist $path line $number continues no earlier line."
+            }
+            set last [lindex $result end]
+            lset result end 1 "[lindex $last 1] [string trim [string range $line 1 end]]"
+            continue
+        }
+        lappend result [list $number $line]
+    }
+    return $result
+}
+
+# Splits a device line into instance name, nodes, model and parameters.
+# Spaces around "=" are closed up first, so "W = 1.26" reads as one field.
+proc vemora::cutter::device_fields {path number line} {
+    set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+    set name [lindex $words 0]
+    set plain {}
+    set parameters {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            lappend parameters $word
+        } elseif {[llength $parameters]} {
+            vemora::error 2205 "netlist $path line $number: device $name has field '$word' after its parameters."
+        } else {
+            lappend plain $word
+        }
+    }
+    if {[string toupper [string index $name 0]] ni {X M}} {
+        vemora::error 2206 "netlist $path line $number: device $name is neither a subcircuit instance nor a MOSFET."
+    }
+    if {[llength $plain] < 2} {
+        vemora::error 2207 "netlist $path line $number: device $name has no nodes and model."
+    }
+    return [dict create name $name nodes [lrange $plain 0 end-1] \
+        model [lindex $plain end] parameters $parameters]
+}
+
+# Returns the device lines of one subcircuit as a dict from lower-case
+# instance name to {number line}.
+proc vemora::cutter::subckt_devices {path subckt} {
+    set found 0
+    set devices {}
+    foreach entry [logical_lines $path] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        set command [string tolower [lindex $words 0]]
+        if {!$found} {
+            if {$command eq ".subckt" && [string equal -nocase [lindex $words 1] $subckt]} {
+                set found 1
+            }
+            continue
+        }
+        if {$command eq ".ends"} {
+            return $devices
+        }
+        if {[string index $command 0] eq "."} {
+            continue
+        }
+        set key [string tolower [lindex $words 0]]
+        if {![dict exists $devices $key]} {
+            dict set devices $key [list $number $line]
+        }
+    }
+    if {!$found} {
+        vemora::error 2208 "netlist $path has no subcircuit $subckt."
+    }
+    vemora::error 2209 "netlist $path: subcircuit $subckt has no .ends."
+}
+
+# Cutting
+
+proc vemora::cutter::netlist_path {cell command options} {
+    vemora::parse_key_args $command options keys {-netlist}
+    vemora::check_argc_eq0 $command $options
+    if {[info exists keys(-netlist)]} {
+        return $keys(-netlist)
+    }
+    return [kit_netlist [dict get [origin $cell] netlist]]
+}
+
+vemora::define_cmd_args vemora::cutter::cut {CELL [-netlist PATH]}
+vemora::define_cmd_args vemora::cutter::write {CELL DIRECTORY [-netlist PATH]}
+
+proc vemora::cutter::cut {cell args} {
+    origin $cell
+    return [cut_netlist $cell [netlist_path $cell vemora::cutter::cut $args]]
+}
+
+proc vemora::cutter::cut_netlist {cell path} {
+    set row [origin $cell]
+    set subckt [dict get $row subckt]
+
+    set rename {}
+    dict for {port node} [dict get $row ports] {
+        dict set rename [string tolower $node] $port
+    }
+
+    set available [subckt_devices $path $subckt]
+    set body {}
+    foreach device [dict get $row devices] {
+        set key [string tolower $device]
+        if {![dict exists $available $key]} {
+            vemora::error 2210 "netlist $path: subcircuit $subckt has no device $device."
+        }
+        lassign [dict get $available $key] number line
+        set fields [device_fields $path $number $line]
+        set nodes {}
+        foreach node [dict get $fields nodes] {
+            set lower [string tolower $node]
+            if {![dict exists $rename $lower]} {
+                vemora::error 2211 "netlist $path: device $device of $subckt connects to internal node $node, which is none of the ports of $cell."
+            }
+            lappend nodes [dict get $rename $lower]
+        }
+        lappend body [join [list [dict get $fields name] {*}$nodes \
+            [dict get $fields model] {*}[dict get $fields parameters]]]
+    }
+
+    set lines [list "* $cell: [join [dict get $row devices]] of $subckt in [file tail $path]"]
+    lappend lines ".subckt $cell A Z VDD VSS" {*}$body ".ends $cell"
+    return "[join $lines \n]\n"
+}
+
+proc vemora::cutter::write {cell directory args} {
+    origin $cell
+    set text [cut_netlist $cell [netlist_path $cell vemora::cutter::write $args]]
+    set path [file join $directory $cell.sp]
+    if {[catch {
+        file mkdir $directory
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    } message]} {
+        vemora::error 2212 "cannot write $path: $message"
+    }
+    return $path
+}
+
+# Device comparison
+
+# Reads the devices back out of cut text as a list of dicts.
+proc vemora::cutter::cut_devices {cell text} {
+    set devices {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] in {* .}} {
+            continue
+        }
+        lappend devices [device_fields $cell $number $line]
+    }
+    return $devices
+}
+
+# Parameters by lower-case name. mult=1 is left out because it is the
+# default, and the 32-word macro writes it on every device while the
+# 1-kbyte macro does not.
+proc vemora::cutter::parameter_dict {parameters} {
+    set result {}
+    foreach parameter $parameters {
+        set equals [string first = $parameter]
+        set name [string tolower [string range $parameter 0 $equals-1]]
+        set value [string range $parameter $equals+1 end]
+        if {$name eq "mult" && [string is double -strict $value] && $value == 1} {
+            continue
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc vemora::cutter::same_value {first second} {
+    if {[string is double -strict $first] && [string is double -strict $second]} {
+        return [expr {$first == $second}]
+    }
+    return [string equal -nocase $first $second]
+}
+
+proc vemora::cutter::same_devices {first_cell second_cell} {
+    set first [cut_devices $first_cell [cut $first_cell]]
+    set second [cut_devices $second_cell [cut $second_cell]]
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach one $first other $second {
+        set type [string toupper [string index [dict get $one name] 0]]
+        if {$type ne [string toupper [string index [dict get $other name] 0]]} {
+            return 0
+        }
+        if {![string equal -nocase [dict get $one model] [dict get $other model]]} {
+            return 0
+        }
+        set one_parameters [parameter_dict [dict get $one parameters]]
+        set other_parameters [parameter_dict [dict get $other parameters]]
+        if {[lsort [dict keys $one_parameters]] ne [lsort [dict keys $other_parameters]]} {
+            return 0
+        }
+        dict for {name value} $one_parameters {
+            if {![same_value $value [dict get $other_parameters $name]]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}

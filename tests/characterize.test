@@ -1,0 +1,362 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require vemora
+
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
+set env(VEMORA_RUN_DIR) [file join $scratch run]
+
+proc refusal {script} {
+    catch {uplevel 1 $script} message options
+    list [lindex [dict get $options -errorcode] 1] $message
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Thresholds that differ by edge and by use, so a swapped edge or sense moves
+# every figure
+set odd_header [dict create \
+    input_threshold_pct_rise 40.0 input_threshold_pct_fall 60.0 \
+    output_threshold_pct_rise 45.0 output_threshold_pct_fall 55.0 \
+    slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
+    slew_lower_threshold_pct_fall 10.0 slew_upper_threshold_pct_fall 90.0 \
+    slew_derate_from_library 1.0]
+set times [dict create t0 1e-10 t1 1.01e-8 stop 2.01e-8 rise 2e-10 fall 4e-10 half 1e-8]
+set leakage [dict create low 1e-9 high 2e-9]
+# trig times where the input ramp crosses 40 % rising and 60 % falling
+set measures [dict create \
+    fall_delay 1.7e-10 fall_delay.trig 1.8e-10 fall_slew 3e-10 fall_charge -2e-15 \
+    fall_end_v 5e-4 fall_end_i [expr {-2e-9 / 1.8}] \
+    rise_delay 3.4e-10 rise_delay.trig 1.026e-8 rise_slew 6e-10 rise_charge -1.9e-14 \
+    rise_end_v 1.7995 rise_end_i [expr {-1e-9 / 1.8}]]
+
+proc point {args} {
+    set values [dict merge $::measures $args]
+    vemora::characterize::load_point $values $::times $::odd_header 1.8 1e-14 $::leakage "hand point"
+}
+
+# Refinement rule
+
+test rule-1 {5 % of a large value, just inside and just past, above and below} -body {
+    set misses vemora::characterize::misses
+    list [$misses 100e-12 104.99e-12] [$misses 100e-12 105.01e-12] \
+        [$misses 100e-12 95.01e-12] [$misses 100e-12 94.99e-12]
+} -result {0 1 0 1}
+
+test rule-2 {2 ps of a small value, just inside and just past, above and below} -body {
+    set misses vemora::characterize::misses
+    list [$misses 10e-12 11.99e-12] [$misses 10e-12 12.01e-12] \
+        [$misses 10e-12 8.01e-12] [$misses 10e-12 7.99e-12]
+} -result {0 1 0 1}
+
+test rule-3 {a negative delay takes 5 % of its size} -body {
+    set misses vemora::characterize::misses
+    list [$misses -100e-12 -104.99e-12] [$misses -100e-12 -105.01e-12]
+} -result {0 1}
+
+test rule-4 {a garbled or missing value fails} -body {
+    list [lindex [refusal {vemora::characterize::misses 1e-12 abc}] 0] \
+        [lindex [refusal {vemora::characterize::misses NaN 1e-12}] 0] \
+        [lindex [refusal {vemora::characterize::misses {} 1e-12}] 0]
+} -result {2303 2303 2303}
+
+test rule-5 {rule error in ps and percent, with sign} -body {
+    lmap value [vemora::characterize::rule_error 100e-12 106e-12] {format %.6g $value}
+} -result {6 6}
+
+# Interpolation inside a grid cell
+
+# corners 10, 20, 40, 70 all differ; rows follow transitions
+set grid_points {}
+foreach t {1e-10 2e-10 4e-10} row {{10 20 30} {40 70 110} {50 90 170}} {
+    foreach c {1e-15 3e-15 9e-15} value $row {
+        dict set grid_points [vemora::characterize::key $t $c] cell_rise $value
+    }
+}
+set grid {{1e-10 2e-10 4e-10} {1e-15 3e-15 9e-15}}
+
+test cell-value-1 {off the grid in both axes, first cell} -body {
+    # at t = 1.5e-10 (half way) and c = 2e-15 (half way): (10 + 20 + 40 + 70) / 4
+    format %.9g [vemora::characterize::cell_value $grid_points cell_rise $grid 0 0 1.5e-10 2e-15]
+} -result 35
+
+test cell-value-2 {off the grid in both axes, last cell} -body {
+    # t = 3.5e-10 is 3/4 of 2e-10..4e-10; c = 4.5e-15 is 1/4 of 3e-15..9e-15
+    # rows: 70 + 0.25 * 40 = 80 and 90 + 0.25 * 80 = 110; 80 + 0.75 * 30 = 102.5
+    format %.9g [vemora::characterize::cell_value $grid_points cell_rise $grid 1 1 3.5e-10 4.5e-15]
+} -result 102.5
+
+test cell-value-3 {on a corner of the last cell} -body {
+    format %.9g [vemora::characterize::cell_value $grid_points cell_rise $grid 1 1 4e-10 9e-15]
+} -result 170
+
+# One load run by hand
+
+proc cut_dout {{folder ""}} {
+    if {$folder eq ""} {
+        set folder $::scratch
+    }
+    file normalize [vemora::cutter::write sram1k_dout_drv $folder]
+}
+
+test point-1 {the deck measures each delay from the other edge's input threshold to the output's own} -body {
+    lassign [vemora::characterize::load_deck sram1k_dout_drv tt [cut_dout] $odd_header 1e-10 1e-14 1e-8] deck deck_times
+    # rise input 40 % = 0.72 V, fall output 55 % = 0.99 V; fall input 60 % = 1.08 V, rise output 45 % = 0.81 V
+    list [regexp -line {^\.meas tran fall_delay trig v\(a\) val=0\.72 rise=1 targ v\(z\) val=0\.99 fall=1$} $deck] \
+        [regexp -line {^\.meas tran rise_delay trig v\(a\) val=1\.08 fall=1 targ v\(z\) val=0\.81 rise=1$} $deck]
+} -result {1 1}
+
+test point-2 {the deck measures each slew between its own edge's thresholds, upper first on a fall} -body {
+    lassign [vemora::characterize::load_deck sram1k_dout_drv tt [cut_dout] $odd_header 1e-10 1e-14 1e-8] deck deck_times
+    # fall 90 % = 1.62 V to 10 % = 0.18 V; rise 20 % = 0.36 V to 80 % = 1.44 V
+    list [regexp -line {^\.meas tran fall_slew trig v\(z\) val=1\.62 fall=1 targ v\(z\) val=0\.18 fall=1$} $deck] \
+        [regexp -line {^\.meas tran rise_slew trig v\(z\) val=0\.36 rise=1 targ v\(z\) val=1\.44 rise=1$} $deck]
+} -result {1 1}
+
+test point-ramp {a Liberty slew of 100 ps is a full ramp of 100 / 0.6 ps rising and 100 / 0.8 ps falling} -body {
+    lassign [vemora::characterize::load_deck sram1k_dout_drv tt [cut_dout] $odd_header 1e-10 1e-14 1e-8] deck deck_times
+    list [format %.6g [dict get $deck_times rise]] [format %.6g [dict get $deck_times fall]] \
+        [regexp -line {^Va a 0 pwl\(0 0 1e-10 0 2.66666667e-10 1.8 1.01e-08 1.8 1.0225e-08 0\)$} $deck]
+} -result {1.66667e-10 1.25e-10 1}
+
+test point-deck-folder {the deck holds the cut subcircuit itself, so its text is the same from any folder} -body {
+    set first [lindex [vemora::characterize::load_deck sram1k_dout_drv tt [cut_dout [file join $scratch one]] $odd_header 1e-10 1e-14 1e-8] 0]
+    set second [lindex [vemora::characterize::load_deck sram1k_dout_drv tt [cut_dout [file join $scratch two]] $odd_header 1e-10 1e-14 1e-8] 0]
+    list [expr {$first eq $second}] [regexp -line {^\.subckt sram1k_dout_drv A Z VDD VSS$} $first]
+} -result {1 1}
+
+test point-trig {a delay that does not start at the input's own threshold crossing fails, just past and just inside} -body {
+    # 5e-6 of the start time is allowed for the six printed digits
+    list [catch {point fall_delay.trig [expr {1.8e-10 * (1 + 4.9e-6)}]}] \
+        [lindex [refusal {point fall_delay.trig [expr {1.8e-10 * (1 + 5.1e-6)}]}] 0] \
+        [lindex [refusal {point rise_delay.trig [expr {1.01e-8 + 0.6 * 4e-10}]}] 0] \
+        [lindex [refusal {point fall_delay.trig {}}] 0]
+} -result {0 2308 2308 2308}
+
+test point-tables {tables of one run from its measures} -body {
+    set values [point]
+    lmap name {cell_fall cell_rise fall_transition rise_transition} {format %.6g [dict get $values $name]}
+} -result {1.7e-10 3.4e-10 3e-10 6e-10}
+
+test point-3 {energy: supply less leakage of the state reached, less the load's CV2 on the rise} -body {
+    set values [point]
+    # fall: 1.8 * 2e-15 - 2e-9 * 1e-8; rise: 1.8 * 1.9e-14 - 1e-9 * 1e-8 - 1e-14 * 1.8^2
+    list [format %.6g [dict get $values fall_power]] [format %.6g [dict get $values rise_power]]
+} -result {3.58e-15 1.79e-15}
+
+test point-4 {the settling limit on voltage, just inside and just past, on both halves} -body {
+    list [catch {point fall_end_v 1.79e-3}] [lindex [refusal {point fall_end_v 1.81e-3}] 0] \
+        [catch {point rise_end_v [expr {1.8 - 1.79e-3}]}] [lindex [refusal {point rise_end_v [expr {1.8 - 1.81e-3}]}] 0]
+} -result {0 2304 0 2304}
+
+test point-5 {the settling limit on current beyond leakage, just inside and just past} -body {
+    # limit: 1e-3 of 2e-15 C over the 1e-8 s half is 2e-10 A
+    list [catch {point fall_end_i [expr {-2e-9 / 1.8 - 1.99e-10}]}] \
+        [lindex [refusal {point fall_end_i [expr {-2e-9 / 1.8 - 2.01e-10}]}] 0]
+} -result {0 2304}
+
+test point-6 {a missing measure fails} -body {
+    set values [dict remove $measures rise_delay]
+    catch {vemora::characterize::load_point $values $times $odd_header 1.8 1e-14 $leakage "hand point"}
+} -result 1
+
+# Refinement on made-up tables
+
+# Refinement with run_points replaced by a formula of (transition, load), the
+# same for all four delay tables
+proc with_formula {formula script} {
+    rename vemora::characterize::run_points ::saved_run_points
+    proc vemora::characterize::run_points {state_var pairs} [string map [list FORMULA $formula] {
+        upvar 1 $state_var state
+        foreach pair $pairs {
+            lassign $pair t c
+            set value [expr {FORMULA}]
+            dict set state points [vemora::characterize::key $t $c] \
+                [dict create cell_rise $value cell_fall $value rise_transition $value fall_transition $value]
+        }
+    }]
+    try {
+        uplevel 1 $script
+    } finally {
+        rename vemora::characterize::run_points {}
+        rename ::saved_run_points vemora::characterize::run_points
+    }
+}
+
+proc refined {formula transitions loads} {
+    set state [dict create transitions $transitions loads $loads points {}]
+    with_formula $formula {
+        set pairs {}
+        foreach t $transitions {
+            foreach c $loads {
+                lappend pairs [list $t $c]
+            }
+        }
+        vemora::characterize::run_points state $pairs
+        set misses [vemora::characterize::refine state]
+    }
+    list [lmap t [dict get $state transitions] {format %.4g $t}] \
+        [lmap c [dict get $state loads] {format %.4g $c}] [dict get $state rounds] [llength $misses]
+}
+
+test refine-1 {a bend above 3e-10 gains transition points there only, until the rule holds} -body {
+    # 1e-11 + 4e9 (t - 3e-10)^2: the centre of 3e-10..4e-10 misses by 10 ps,
+    # the halves by 2.5 ps (over 5 % too), the quarters by 0.625 ps
+    refined {1e-11 + 4e9 * max(0.0, $t - 3e-10) ** 2 + 1e2 * $c} {1e-10 2e-10 3e-10 4e-10} {1e-15 1e-14}
+} -result {{1e-10 2e-10 3e-10 3.25e-10 3.5e-10 3.75e-10 4e-10} {1e-15 1e-14} 2 0}
+
+test refine-2 {a bend in load gains load points only} -body {
+    # 1e-11 + 1e17 c^2: both centres miss by 2.5 ps, which is 7.7 % of 32.5 ps
+    # at 1.5e-14 and 3.4 % of 72.5 ps at 2.5e-14, so only the first interval splits
+    refined {1e-11 + 1e17 * $c ** 2} {1e-10 2e-10} {1e-14 2e-14 3e-14}
+} -result {{1e-10 2e-10} {1e-14 1.5e-14 2e-14 3e-14} 1 0}
+
+test refine-3 {a bilinear table needs no point} -body {
+    refined {1e-11 + 1e13 * $t * $c + 50 * $t + 1e2 * $c} {1e-10 2e-10 4e-10} {1e-15 1e-14 1e-13}
+} -result {{1e-10 2e-10 4e-10} {1e-15 1e-14 1e-13} 0 0}
+
+test refine-4 {a step that no grid resolves stops at the point limit and reports the miss} -body {
+    set saved $vemora::characterize::max_points
+    set vemora::characterize::max_points 6
+    try {
+        lindex [refined {$t < 3.3e-10 ? 1e-11 : 1e-10} {1e-10 2e-10 4e-10} {1e-15 1e-14}] 3
+    } finally {
+        set vemora::characterize::max_points $saved
+    }
+} -result 1
+
+# Cut cells in ngspice
+
+test area-1 {gate area of the cut dout and wordline drivers, by hand} -body {
+    set dout [vemora::cutter::write sram1k_dout_drv $scratch]
+    set wordline [vemora::cutter::write sram1k_wl_drv $scratch]
+    # (1.26 + 0.65) * 0.15 and (7 + 7) * 0.15 um^2
+    list [format %.6g [vemora::characterize::gate_area $dout]] [format %.6g [vemora::characterize::gate_area $wordline]]
+} -result {0.2865 2.1}
+
+test area-2 {a device line without plain W and L fails} -body {
+    set path [file join $scratch odd.sp]
+    set channel [open $path w]
+    puts $channel ".subckt odd A Z VDD VSS\nX1 Z A VSS VSS sky130_fd_pr__nfet_01v8 W={w} L=0.15\n.ends odd"
+    close $channel
+    lindex [refusal {vemora::characterize::gate_area $path}] 0
+} -result 2307
+
+test capacitance-1 {pin A of both drivers against Cox times gate area, within 25 %} -body {
+    # Cox = 3.9 * 8.854e-12 / 4.148e-9 F/m^2 = 8.325 fF/um^2 (toxe of the kit's
+    # 1.8 V devices); the hand figures are 2.385 fF and 17.48 fF
+    set ratios {}
+    foreach cell {sram1k_dout_drv sram1k_wl_drv} area {0.2865 2.1} {
+        set netlist [file normalize [vemora::cutter::write $cell $scratch]]
+        set hand [expr {3.9 * 8.854e-12 / 4.148e-9 * $area * 1e-12}]
+        set measured [vemora::characterize::pin_capacitance $cell tt $netlist]
+        foreach edge {rise fall} {
+            set ratio [expr {[dict get $measured $edge] / $hand}]
+            lappend ratios [expr {$ratio > 0.8 && $ratio < 1.25}]
+        }
+    }
+    set ratios
+} -result {1 1 1 1}
+
+test leakage-1 {the cut dout driver leaks more with the input high than low, and inverts} -body {
+    set netlist [file normalize [vemora::cutter::write sram1k_dout_drv $scratch]]
+    set leak [vemora::characterize::leakage sram1k_dout_drv tt $netlist]
+    list [expr {[dict get $leak low] > 0}] [expr {[dict get $leak high] > [dict get $leak low]}] \
+        [expr {[dict get $leak high] < 1e-8}]
+} -result {1 1 1}
+
+test corner-1 {an unknown corner fails naming the known ones} -body {
+    refusal {vemora::characterize::corner nokit}
+} -result {2301 {ERROR 2301: corner nokit is not characterised (known: tt).}}
+
+# Commands
+
+# Runs the script and returns what it wrote to stderr
+proc capture_stderr {script} {
+    rename ::puts ::original_puts
+    set ::captured ""
+    proc ::puts {args} {
+        if {[llength $args] == 2 && [lindex $args 0] eq "stderr"} {
+            append ::captured [lindex $args 1] \n
+            return
+        }
+        ::original_puts {*}$args
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::puts {}
+        rename ::original_puts ::puts
+    }
+    return $::captured
+}
+
+proc made_up_result {cell misses} {
+    set header [vemora::liberty::read_header [vemora::characterize::macro_liberty $cell tt]]
+    set points {}
+    # made-up tables whose corners all differ, for the writer only
+    foreach t {1e-11 1e-10} row {{1 2} {3 4}} {
+        foreach c {1e-15 1e-13} value $row {
+            dict set points [vemora::characterize::key $t $c] [dict create \
+                cell_rise [expr {$value * 1e-11}] cell_fall [expr {$value * 2e-11}] \
+                rise_transition [expr {$value * 3e-11}] fall_transition [expr {$value * 4e-11}] \
+                rise_power [expr {$value * 1e-15}] fall_power [expr {$value * 2e-15}]]
+        }
+    }
+    dict create cell $cell corner tt netlist /dev/null header $header \
+        leakage {low 1e-11 high 3e-10} capacitance {rise 2e-15 fall 2.2e-15 mean 2.1e-15} \
+        area 0.2865 transitions {1e-11 1e-10} loads {1e-15 1e-13} points $points \
+        rounds 0 settle 1e-7 misses $misses
+}
+
+test command-1 {characterize_driver needs -cell and -corner, and a known cell} -body {
+    list [lindex [refusal {vemora::commands::characterize_driver -corner tt}] 0] \
+        [lindex [refusal {vemora::commands::characterize_driver -cell sram1k_dout_drv}] 0] \
+        [lindex [refusal {vemora::commands::characterize_driver -cell nokit_drv -corner tt}] 0]
+} -result {1022 1022 1005}
+
+test command-2 {write_liberty with nothing characterised fails} -setup {
+    array unset vemora::characterize::results
+} -body {
+    lindex [refusal {vemora::commands::write_liberty -corner tt [file join $scratch none.lib]}] 0
+} -result 1023
+
+test command-3 {a cell that misses the rule is left out and named; the rest is written in ns and pF} -setup {
+    array unset vemora::characterize::results
+    set vemora::characterize::results(tt,sram1k_dout_drv) [made_up_result sram1k_dout_drv {}]
+    set vemora::characterize::results(tt,sram1k_wl_drv) \
+        [made_up_result sram1k_wl_drv {{cell_rise 5e-11 5e-14 3.1 12.5}}]
+} -body {
+    set path [file join $scratch two.lib]
+    set said [capture_stderr {set written [vemora::commands::write_liberty -corner tt $path]}]
+    set tables [vemora::liberty::read_tables $path sram1k_dout_drv]
+    set rise [dict get $tables arcs Z A cell_rise]
+    list $written [regexp {sram1k_wl_drv is left out: cell_rise between grid points at slew 50p?S, load 50f?F misses by 3.1 ps \(12.5 %\)} $said] \
+        [catch {vemora::liberty::read_tables $path sram1k_wl_drv}] \
+        [lmap value [lindex [dict get $rise values] 1] {format %.6g $value}] \
+        [lmap value [dict get $rise index_2] {format %.6g $value}]
+} -cleanup {
+    array unset vemora::characterize::results
+} -result {sram1k_dout_drv 1 1 {3e-11 4e-11} {1e-15 1e-13}}
+
+test command-4 {cells with different thresholds cannot share a library} -setup {
+    array unset vemora::characterize::results
+    set vemora::characterize::results(tt,sram1k_dout_drv) [made_up_result sram1k_dout_drv {}]
+    set other [made_up_result sram1k_wl_drv {}]
+    dict set other header slew_lower_threshold_pct_rise 20.0
+    set vemora::characterize::results(tt,sram1k_wl_drv) $other
+} -body {
+    lindex [refusal {vemora::commands::write_liberty -corner tt [file join $scratch mixed.lib]}] 0
+} -cleanup {
+    array unset vemora::characterize::results
+} -result 1024
+
+file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,103 @@
+package require tcltest; namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]; package require vemora
+
+# ngspice runs and their cache stay out of the tree
+close [file tempfile scratch vemora_charge]
+file delete $scratch
+file mkdir $scratch
+set env(VEMORA_CACHE) [file join $scratch cache]
+set env(VEMORA_RUN_DIR) [file join $scratch run]
+
+proc refusal {script} {
+    catch {uplevel 1 $script} message options
+    list [lindex [dict get $options -errorcode] 1] $message
+}
+
+# Input capacitance by charge
+
+test gate-1 {a plain 2 fF capacitor in place of the cell is recovered within 0.5 %} -body {
+    set caps [vemora::charge::measure_gate_cap "Cknown a 0 2f" "2 fF capacitor"]
+    lmap edge {rise fall mean} {
+        expr {abs([dict get $caps $edge] / 2e-15 - 1.0) < 0.005}
+    }
+} -result {1 1 1}
+
+test gate-2 {a run that ngspice refuses fails naming the run} -body {
+    refusal {vemora::charge::measure_gate_cap "Xdut a 0 0 vpwr vpwr x no_such_cell" "unknown cell"}
+} -match glob -result {1624 {ERROR 1624: run gate_cap unknown cell: ngspice exited*}}
+
+test gate-3 {a leaking input never settles and fails} -body {
+    refusal {vemora::charge::measure_gate_cap "Cknown a 0 2f\nRleak a 0 1meg" "leak"}
+} -match glob -result {1712 {ERROR 1712: gate_cap leak: the rise edge has not settled*}}
+
+test gate-4 {charge of the wrong sign or none fails on either edge, a tiny right one passes} -body {
+    set good {q_rise -1e-15 q_fall 1e-15 i_rise_end 0 i_fall_end 0}
+    set results {}
+    foreach {key value} {q_rise 1e-30 q_rise 0 q_fall -1e-30 q_fall 0} {
+        lappend results [lindex [refusal {vemora::charge::edge_caps [dict replace $good $key $value] test}] 0]
+    }
+    set tiny [vemora::charge::edge_caps {q_rise -1e-30 q_fall 1e-30 i_rise_end 0 i_fall_end 0} test]
+    lappend results [format %.4g [dict get $tiny mean]]
+} -result {1711 1711 1711 1711 5.556e-31}
+
+test gate-5 {the settling limit on either edge and current sign, just past and just inside} -body {
+    # 1 fC over a 2 ns window: the limit is 1e-3 * 1e-15 / 2e-9 = 5e-10 A
+    set good {q_rise -1e-15 q_fall 1e-15 i_rise_end 0 i_fall_end 0}
+    set results {}
+    foreach key {i_rise_end i_fall_end} {
+        foreach current {5.01e-10 -5.01e-10 4.99e-10 -4.99e-10} {
+            if {[catch {vemora::charge::edge_caps [dict replace $good $key $current] test} message options]} {
+                lappend results [lindex [dict get $options -errorcode] 1]
+            } else {
+                lappend results ok
+            }
+        }
+    }
+    set results
+} -result {1712 1712 ok ok 1712 1712 ok ok}
+
+test gate-6 {rise, fall and mean from the two charges} -body {
+    set caps [vemora::charge::edge_caps {q_rise -3.6e-15 q_fall 1.8e-15 i_rise_end 0 i_fall_end 0} test]
+    lmap key {rise fall mean} {format %.6g [dict get $caps $key]}
+} -result {2e-15 1e-15 1.5e-15}
+
+# Corner and supply
+
+test gate-7 {-corner and -supply reach the deck} -body {
+    set deck [vemora::charge::gate_cap_deck "Cknown a 0 2f" "at ss" ss 0.9]
+    set default [vemora::charge::gate_cap_deck "Cknown a 0 2f" "at tt" tt 1.8]
+    list [regexp -line -inline {^Vpwr .*$} $deck] [regexp -line -inline {^Vin .*$} $deck] \
+        [expr {[lsearch -glob [split $deck \n] {.include */corners/ss.spice}] >= 0}] \
+        [regexp -line -inline {^Vin .*$} $default]
+} -result {{{Vpwr vpwr 0 0.9}} {{Vin a 0 pwl(0 0 1n 0 1.05n 0.9 3n 0.9 3.05n 0)}} 1 {{Vin a 0 pwl(0 0 1n 0 1.05n 1.8 3n 1.8 3.05n 0)}}}
+
+test gate-8 {a 2 fF capacitor at 0.9 V and the ss corner is still 2 fF within 0.5 %} -body {
+    set caps [vemora::charge::measure_gate_cap "Cknown a 0 2f" "2 fF at 0.9 V" -corner ss -supply 0.9]
+    lmap edge {rise fall mean} {
+        expr {abs([dict get $caps $edge] / 2e-15 - 1.0) < 0.005}
+    }
+} -result {1 1 1}
+
+test gate-9 {an unknown corner, a supply that is not a positive number and an unknown option fail} -body {
+    set results [list [refusal {vemora::charge::measure_gate_cap "Cknown a 0 2f" corner -corner nocorner}]]
+    foreach supply {0 -1.8 Inf NaN 1.8V {}} {
+        lappend results [refusal {vemora::charge::measure_gate_cap "Cknown a 0 2f" supply -supply $supply}]
+    }
+    lappend results [refusal {vemora::charge::measure_gate_cap "Cknown a 0 2f" option -temp 25}]
+} -match glob -result {{1612 {ERROR 1612: corner nocorner is not a section of */sky130.lib.spice.}}\
+ {1714 {ERROR 1714: supply '0' is not a positive number of volts.}}\
+ {1714 {ERROR 1714: supply '-1.8' is not a positive number of volts.}}\
+ {1714 {ERROR 1714: supply 'Inf' is not a positive number of volts.}}\
+ {1714 {ERROR 1714: supply 'NaN' is not a positive number of volts.}}\
+ {1714 {ERROR 1714: supply '1.8V' is not a positive number of volts.}}\
+ {1714 {ERROR 1714: supply '' is not a positive number of volts.}}\
+ {1002 {ERROR 1002: measure_gate_cap: unknown option -temp*}}}
+
+test gate-10 {the charges are taken over the supply given} -body {
+    set caps [vemora::charge::edge_caps {q_rise -1.8e-15 q_fall 0.9e-15 i_rise_end 0 i_fall_end 0} test 0.9]
+    lmap key {rise fall mean} {format %.6g [dict get $caps $key]}
+} -result {2e-15 1e-15 1.5e-15}
+
+file delete -force $scratch
+cleanupTests

@@ -9,21 +9,29 @@ RC-Circuit Delay Approximation Based on the First Three Moments of the Impulse
 Response" with its explicit delay formula. Every model gives delays for a
 step and for a saturated ramp, and both are compared with ngspice runs of the
 same nets. Units and thresholds come from the macro's Liberty header. The
-macro drivers and the outputs for OpenSTA and Yosys come in later parts, which
-`signoff/pending` lists. The design is in `doc/design.rst`.
+output drivers of the macros (the `dout` inverter of both installed macros and
+the wordline driver of the 1 kbyte macro) are cut from the kit's netlists,
+characterised in ngspice and written as a Liberty library at tt
+(`build/lib/tt/vemora_drivers.lib`, with a copy in `doc/samples/`). The parts
+still to come are listed in `signoff/pending`. The design is in
+`doc/design.rst`.
 
 ## Set-up
 
-The project runs on the machine as installed: tclsh 8.6 with tcllib, ngspice
-and the sky130A kit under `$PDK_ROOT`.
+The project runs on the machine as installed: tclsh 8.6 with tcllib, ngspice,
+OpenSTA (`sta`), Yosys and the sky130A kit under `$PDK_ROOT`.
 
     make study    # writes the cases if missing, compares moments, step and ramp delays with ngspice
-    make test     # unit tests, then signoff run signoff/vemora.toml
+    make library  # cuts and characterises the drivers, writes build/lib/tt/vemora_drivers.lib
+    make test     # the library, the unit tests, then signoff run signoff/vemora.toml
 
 `make test` needs `signoff`, the sign-off command installed on the machine.
-Only a last line of `SIGNOFF PASS` from it is signed off. `.ci/run` runs
-`make test` with an empty HOME, prints `signoff/pending` and ends with the
-unit tests' line `N passed, N failed`.
+It is the project's sign-off, and only a last line of `SIGNOFF PASS` from it
+is signed off. `.ci/run` runs `make test` with an empty HOME, prints
+`signoff/pending` and ends with the unit tests' line `N passed, N failed`.
+A test that fails for a known reason stays in and is listed in `tests/misses`
+with the reason. It still runs, its failure is printed and counted apart, and
+a listed test that passes again fails the run until it is taken off the list.
 
 ## Commands
 
@@ -35,6 +43,8 @@ unit tests' line `N passed, N failed`.
 | `report_moments -net NET [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | node, depth, m0 to m3; csv is in SI units with the header `node,depth,m0,m1,m2,m3` |
 | `read_liberty_header FILE` | takes the units and thresholds of FILE for every command that follows; prints them on standard error with the source of `slew_derate_from_library` |
 | `report_delays -net NET -metric elmore\|pade\|two_pole -input step\|ramp [-transition T] [-edge rise\|fall] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | delays; csv has the header `node,alpha,metric,t1,tnr,root` in seconds |
+| `characterize_driver -cell CELL -corner tt` | cuts CELL (`sram1k_dout_drv`, `sram32_dout_drv`, `sram1k_wl_drv`) into `build/tt/CELL.sp` and characterises it; prints the grid, pin capacitance and leakage on standard error |
+| `write_liberty -corner tt FILE` | writes every cell characterised at the corner; a cell that missed is left out and named |
 
 In `report_delays`, Elmore prints the single-pole root at every alpha and T_D
 itself (metric `elmore_td`) at alpha 0.5. Only the stable two-pole has t1 and
@@ -65,6 +75,8 @@ An error prints `vemora: ERROR NNNN: message` and exits non-zero.
 | `tclsh benches/explicit.tcl` | the explicit-claim figures for steps and ramps, and every model's error against ngspice |
 | `python3 scripts/hand_ramp.py` | prints the hand figures of the two-node tree under ramps that `tests/ramp.test` holds; needs mpmath, which the project's `python3` has, and is not run by the tests |
 | `ngspice -b scripts/root_tail.sp` | the second-review run on a saturated ramp at the root (case 2) |
+| `tclsh scripts/library.tcl ?CORNER?` | what `make library` runs |
+| `tclsh scripts/macro_transition.tcl` | the macro Liberty's `dout` transition against the cut driver's slew at the same loads |
 
 | variable | effect |
 |---|---|
