@@ -725,11 +725,17 @@ end of a 230 ns window rounds every rise delay to 1 ps. The reader checks
 that each delay's trig time is where the input ramp crosses its threshold.
 
 Each half window lasts the full ramp plus twelve times the slowest output
-slew of the cell, which a probe run at 1 pF and the largest input slew gives
-(114 ns for the ``dout`` drivers, 20 ns for the wordline driver). At the end
-of each half the output must be within 0.1 % of its rail and the supply
-current within 0.1 % of the half's charge (over the half) of the leakage,
-otherwise the run fails.
+slew at that load. Two probe runs at the largest input slew give that slew
+at 1 fF and at 1 pF, and loads between take it linearly (1.8 ns to 114 ns of
+settling for the ``dout`` drivers, 1.3 ns to 20 ns for the wordline driver).
+At the end of each half the output must be within 0.1 % of its rail and the
+supply current within 0.1 % of the half's charge (over the half) of the
+leakage, otherwise the run fails. The largest time step is 1/400 of the
+half, and each input edge is written as 50 collinear PWL points, which are
+all breakpoints. Before both, a 674 ps input into 1 fF inside the 114 ns
+window of 1 pF gave a rise slew 2.8 % above a run with 2 ps steps. Now the
+tables of that point and of 5 ps into 1 pF stay within 0.33 % of runs with
+steps of 2 ps and 20 ps (``tests/characterize.test``, ``steps-1``).
 
 .. list-table::
    :header-rows: 1
@@ -751,6 +757,15 @@ otherwise the run fails.
      - supply current times 1.8 V in a DC sweep with A at 0 V and 1.8 V
        (``templates/drv_leak.sp``), and the mean of the two
 
+The supply charge is not taken with ``meas integ``, which sums the saved
+points by the trapezoid rule. Over the 114 ns half of a ``dout`` driver at
+5 ps and 1 fF that lost 3 % of the rise plus fall energy (3.78 fJ against
+3.90 fJ with a 5 ns half), and the figure moved with the largest step. A
+current-controlled source instead charges a capacitor of the load plus 1 fF,
+so the simulator integrates the supply current with its own steps and
+method. Doubling the half and taking steps ten times finer then moves the
+sum by less than 0.5 % (``tests/characterize.test``, ``energy-1``).
+
 Both decks set ``gmin`` to 1e-15 S. At the default 1e-12 S the conductance
 across the junctions carried 3.3 pW, which is fifteen times the off leakage of
 the ``dout`` driver with its input low (0.225 pW).
@@ -768,7 +783,7 @@ neither edge misses). This repeats until every centre holds, with at most 16
 points an axis. A cell that still misses is left out of the library and named
 with the worst centre.
 
-On the tt run (``make library`` at the commit of this section) one round
+On the tt run (``make library`` at commit 793dde8) one round
 was enough for every cell:
 
 .. list-table::

@@ -26,14 +26,16 @@ set odd_header [dict create \
     slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
     slew_lower_threshold_pct_fall 10.0 slew_upper_threshold_pct_fall 90.0 \
     slew_derate_from_library 1.0]
-set times [dict create t0 1e-10 t1 1.01e-8 stop 2.01e-8 rise 2e-10 fall 4e-10 half 1e-8]
+set times [dict create t0 1e-10 t1 1.01e-8 stop 2.01e-8 rise 2e-10 fall 4e-10 half 1e-8 charge_cap 1e-15]
 set leakage [dict create low 1e-9 high 2e-9]
-# trig times where the input ramp crosses 40 % rising and 60 % falling
+# trig times where the input ramp crosses 40 % rising and 60 % falling; the
+# integrator of 1 fF takes -2e-15 C over the fall half and -1.9e-14 C over the rise
 set measures [dict create \
-    fall_delay 1.7e-10 fall_delay.trig 1.8e-10 fall_slew 3e-10 fall_charge -2e-15 \
+    fall_delay 1.7e-10 fall_delay.trig 1.8e-10 fall_slew 3e-10 \
     fall_end_v 5e-4 fall_end_i [expr {-2e-9 / 1.8}] \
-    rise_delay 3.4e-10 rise_delay.trig 1.026e-8 rise_slew 6e-10 rise_charge -1.9e-14 \
-    rise_end_v 1.7995 rise_end_i [expr {-1e-9 / 1.8}]]
+    rise_delay 3.4e-10 rise_delay.trig 1.026e-8 rise_slew 6e-10 \
+    rise_end_v 1.7995 rise_end_i [expr {-1e-9 / 1.8}] \
+    charge_t0 0.01 charge_t1 -1.99 charge_stop -20.99]
 
 proc point {args} {
     set values [dict merge $::measures $args]
@@ -121,7 +123,7 @@ test point-2 {the deck measures each slew between its own edge's thresholds, upp
 test point-ramp {a Liberty slew of 100 ps is a full ramp of 100 / 0.6 ps rising and 100 / 0.8 ps falling} -body {
     lassign [vemora::characterize::load_deck sram1k_dout_drv tt [cut_dout] $odd_header 1e-10 1e-14 1e-8] deck deck_times
     list [format %.6g [dict get $deck_times rise]] [format %.6g [dict get $deck_times fall]] \
-        [regexp -line {^Va a 0 pwl\(0 0 1e-10 0 2.66666667e-10 1.8 1.01e-08 1.8 1.0225e-08 0\)$} $deck]
+        [regexp -line {^Va a 0 pwl\(0 0 1e-10 0 1.03333333e-10 0.036 .* 2.66666667e-10 1.8 1.01e-08 1.8 .* 1.0225e-08 0\)$} $deck]
 } -result {1.66667e-10 1.25e-10 1}
 
 test point-deck-folder {the deck holds the cut subcircuit itself, so its text is the same from any folder} -body {
@@ -269,6 +271,53 @@ test leakage-1 {the cut dout driver leaks more with the input high than low, and
     list [expr {[dict get $leak low] > 0}] [expr {[dict get $leak high] > [dict get $leak low]}] \
         [expr {[dict get $leak high] < 1e-8}]
 } -result {1 1 1}
+
+test energy-1 {rise plus fall energy does not move with a half window twice as long and a step ten times finer} -body {
+    # a second simulation of the same cycle: 5 ps into 1 fF, where the internal
+    # energy is all there is
+    set netlist [cut_dout]
+    set header [vemora::liberty::read_header [vemora::characterize::macro_liberty sram1k_dout_drv tt]]
+    set leak [vemora::characterize::leakage sram1k_dout_drv tt $netlist]
+    set sums {}
+    foreach half {5e-9 1e-8} finer {0 1} {
+        lassign [vemora::characterize::load_deck sram1k_dout_drv tt $netlist $header 5e-12 1e-15 $half] deck times
+        if {$finer} {
+            regsub -line {^\.tran (\S+) (\S+) 0 (\S+)$} $deck {.tran \1 \2 0 5e-12} deck
+        }
+        set measures [vemora::spice::run $deck -name "energy $half"]
+        set point [vemora::characterize::load_point $measures $times $header 1.8 1e-15 $leak "energy $half"]
+        lappend sums [expr {[dict get $point rise_power] + [dict get $point fall_power]}]
+    }
+    lassign $sums short long
+    list [expr {$short > 1e-15 && $short < 1e-14}] [expr {abs($long - $short) < 0.005 * $short}]
+} -result {1 1}
+
+test steps-1 {tables of a slow input into 1 fF and a fast one into 1 pF hold against runs with small fixed steps} -body {
+    # the state as characterize::run builds it, then each point again with the
+    # largest step cut to 2 ps and 20 ps; delays and slews must agree within 1 %
+    set state [vemora::characterize::start sram32_dout_drv tt [file join $scratch steps]]
+    set problems {}
+    foreach pair {{6.735e-10 1e-15} {5e-12 1e-12}} step {2e-12 2e-11} {
+        vemora::characterize::run_points state [list $pair]
+        set ours [dict get $state points [vemora::characterize::key {*}$pair]]
+        lassign $pair transition load
+        set slowest [expr {$transition / 0.8}]
+        set half [expr {$slowest + [vemora::characterize::settle_at [dict get $state settle] $load]}]
+        lassign [vemora::characterize::load_deck sram32_dout_drv tt [dict get $state netlist] \
+            [dict get $state header] $transition $load $half] deck times
+        regsub -line {^\.tran (\S+) (\S+) 0 (\S+)$} $deck ".tran \\1 \\2 0 $step" deck
+        set measures [vemora::spice::run $deck -name "steps $pair"]
+        set fine [vemora::characterize::load_point $measures $times [dict get $state header] 1.8 $load \
+            [dict get $state leakage] "steps $pair"]
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            set error [expr {abs([dict get $ours $table] / [dict get $fine $table] - 1.0)}]
+            if {$error > 0.01} {
+                lappend problems [format "%s %s: %.3g %%" $pair $table [expr {100 * $error}]]
+            }
+        }
+    }
+    set problems
+} -result {}
 
 test corner-1 {an unknown corner fails naming the known ones} -body {
     refusal {vemora::characterize::corner nokit}

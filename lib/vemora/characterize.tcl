@@ -10,11 +10,13 @@ namespace eval vemora::characterize {
     variable rule_seconds 2e-12
     variable max_points 16
 
-    # Each half of a load run settles for this many of the cell's slowest
-    # output slews, taken from a probe run at the largest load and slew.
+    # Each half of a load run settles for this many of the slowest output
+    # slew at its load, from probe runs at the largest slew into the smallest
+    # and the largest load, taken as linear in the load between them.
     variable settle_slews 12
     variable probe_window 4e-7
     variable settle_fraction 1e-3
+    variable ramp_points 50
 
     variable corners {
         tt {section tt process 1.0 voltage 1.8 temperature 25 macro_corner TT_1p8V_25C}
@@ -109,6 +111,20 @@ proc vemora::characterize::level {fraction vdd} {
     format %.9g [expr {$fraction * $vdd}]
 }
 
+# PWL points of one straight edge. Every point is a breakpoint, so the
+# simulator takes at least ramp_points steps along the edge however long the
+# window is, and a slow input into a small load keeps its crossings.
+proc vemora::characterize::ramp_points {start duration from to} {
+    variable ramp_points
+    set points {}
+    for {set i 0} {$i <= $ramp_points} {incr i} {
+        set share [expr {double($i) / $ramp_points}]
+        lappend points [format %.9g [expr {$start + $share * $duration}]] \
+            [format %.9g [expr {$from + $share * ($to - $from)}]]
+    }
+    return $points
+}
+
 proc vemora::characterize::load_deck {cell corner netlist header transition load half} {
     set spec [corner $corner]
     set vdd [dict get $spec voltage]
@@ -121,6 +137,8 @@ proc vemora::characterize::load_deck {cell corner netlist header transition load
     set t1 [expr {$t0 + $half}]
     set stop [expr {$t1 + $half}]
     set smallest [expr {min($rise, $fall)}]
+    # about a volt on the charge integrator for any load
+    set charge_cap [expr {$load + 1e-15}]
     set values [dict create \
         cell $cell corner $corner \
         slew [format %.4g [expr {$transition * 1e12}]]ps \
@@ -128,8 +146,9 @@ proc vemora::characterize::load_deck {cell corner netlist header transition load
         temperature [dict get $spec temperature] \
         corner_lines [join [vemora::kit::corner_lines [dict get $spec section]] \n] \
         driver [netlist_text $netlist] vdd $vdd \
-        t0 [format %.9g $t0] t0_end [format %.9g [expr {$t0 + $rise}]] \
-        t1 [format %.9g $t1] t1_end [format %.9g [expr {$t1 + $fall}]] \
+        t0 [format %.9g $t0] t1 [format %.9g $t1] \
+        input [join [concat {0 0} [ramp_points $t0 $rise 0.0 $vdd] [ramp_points $t1 $fall $vdd 0.0]]] \
+        charge_cap [format %.6g $charge_cap] \
         step [format %.4g [expr {$smallest / 50.0}]] \
         stop [format %.9g $stop] \
         max_step [format %.4g [expr {$half / 400.0}]] \
@@ -141,7 +160,8 @@ proc vemora::characterize::load_deck {cell corner netlist header transition load
         t1_check [format %.9g [expr {$t1 - 1e-12}]] \
         stop_check [format %.9g [expr {$stop - 1e-12}]]]
     set deck [vemora::template::fill [file join $::vemora::root templates drv_load.sp] $values]
-    return [list $deck [dict create t0 $t0 t1 $t1 stop $stop rise $rise fall $fall half $half]]
+    return [list $deck [dict create t0 $t0 t1 $t1 stop $stop rise $rise fall $fall half $half \
+        charge_cap $charge_cap]]
 }
 
 # Tables of one run, in s and J, from its measures
@@ -175,11 +195,16 @@ proc vemora::characterize::load_point {measures times header vdd load leakage la
         fall_transition [dict get $measures fall_slew] \
         rise_transition [dict get $measures rise_slew]]
 
+    # charge into the supply over each half, from the integrator
+    set charges [dict create \
+        fall [expr {$charge_cap * ([dict get $measures charge_t1] - [dict get $measures charge_t0])}] \
+        rise [expr {$charge_cap * ([dict get $measures charge_stop] - [dict get $measures charge_t1])}]]
+
     # each half must end at its rail with only leakage left in the supply
     foreach edge {fall rise} rail [list 0.0 $vdd] state {high low} {
         set voltage [dict get $measures ${edge}_end_v]
         set current [dict get $measures ${edge}_end_i]
-        set charge [expr {abs([dict get $measures ${edge}_charge])}]
+        set charge [expr {abs([dict get $charges $edge])}]
         set leak [expr {[dict get $leakage $state] / $vdd}]
         if {abs($voltage - $rail) > $settle_fraction * $vdd
                 || abs(abs($current) - $leak) * $half > $settle_fraction * $charge} {
@@ -190,7 +215,7 @@ proc vemora::characterize::load_point {measures times header vdd load leakage la
 
     # energy from the supply, less leakage and the load's charge on the rise
     foreach edge {fall rise} state {high low} {
-        set drawn [expr {-$vdd * [dict get $measures ${edge}_charge]}]
+        set drawn [expr {-$vdd * [dict get $charges $edge]}]
         set energy [expr {$drawn - [dict get $leakage $state] * $half}]
         if {$edge eq "rise"} {
             set energy [expr {$energy - $load * $vdd * $vdd}]
@@ -215,7 +240,7 @@ proc vemora::characterize::run_points {state_var pairs} {
         }
         set slowest [expr {max([vemora::liberty::full_transition $header $transition rise],
             [vemora::liberty::full_transition $header $transition fall])}]
-        set half [expr {$slowest + $settle}]
+        set half [expr {$slowest + [settle_at $settle $load]}]
         lassign [load_deck $cell $corner $netlist $header $transition $load $half] deck times
         lappend decks $deck
         lappend names $name
@@ -233,20 +258,31 @@ proc vemora::characterize::run_points {state_var pairs} {
     }
 }
 
-# Probe at the largest slew and load: its slowest output slew sets the
-# settling time of every other run of the cell.
+# Probes at the largest slew into the smallest and the largest load. Returns
+# {load settle load settle}.
 proc vemora::characterize::settle_time {state_var} {
     upvar 1 $state_var state
     variable settle_slews
     variable probe_window
     dict with state {}
     set transition [lindex $transitions end]
-    set load [lindex $loads end]
-    lassign [load_deck $cell $corner $netlist $header $transition $load $probe_window] deck times
-    set label "drv_load $cell $corner probe"
-    set measures [vemora::spice::run $deck -name $label]
-    set point [load_point $measures $times $header $vdd $load $leakage $label]
-    expr {$settle_slews * max([dict get $point rise_transition], [dict get $point fall_transition])}
+    set result {}
+    foreach load [list [lindex $loads 0] [lindex $loads end]] {
+        lassign [load_deck $cell $corner $netlist $header $transition $load $probe_window] deck times
+        set label "drv_load $cell $corner probe [vemora::units::eng $load]F"
+        set measures [vemora::spice::run $deck -name $label]
+        set point [load_point $measures $times $header $vdd $load $leakage $label]
+        lappend result $load [expr {$settle_slews * max([dict get $point rise_transition], [dict get $point fall_transition])}]
+    }
+    return $result
+}
+
+proc vemora::characterize::settle_at {settle load} {
+    lassign $settle low_load low high_load high
+    if {$load <= $low_load} {
+        return $low
+    }
+    linear $low_load $low $high_load $high $load
 }
 
 proc vemora::characterize::leakage {cell corner netlist} {
