@@ -732,8 +732,9 @@ At the end of each half the output must be within 0.1 % of its rail and the
 supply current within 0.1 % of the half's charge (over the half) of the
 leakage, otherwise the run fails. The largest time step is 1/400 of the
 half, and each input edge is written as 50 collinear PWL points, which are
-all breakpoints. Before both, a 674 ps input into 1 fF inside the 114 ns
-window of 1 pF gave a rise slew 2.8 % above a run with 2 ps steps. Now the
+all breakpoints. Before both (commit 793dde8), a 674 ps input into 1 fF
+inside the 114 ns window of 1 pF gave a rise slew 2.8 % above a run with
+2 ps steps, and signoff's grid point there was 2.5 % off. Now the
 tables of that point and of 5 ps into 1 pF stay within 0.33 % of runs with
 steps of 2 ps and 20 ps (``tests/characterize.test``, ``steps-1``).
 
@@ -757,10 +758,10 @@ steps of 2 ps and 20 ps (``tests/characterize.test``, ``steps-1``).
      - supply current times 1.8 V in a DC sweep with A at 0 V and 1.8 V
        (``templates/drv_leak.sp``), and the mean of the two
 
-The supply charge is not taken with ``meas integ``, which sums the saved
-points by the trapezoid rule. Over the 114 ns half of a ``dout`` driver at
-5 ps and 1 fF that lost 3 % of the rise plus fall energy (3.78 fJ against
-3.90 fJ with a 5 ns half), and the figure moved with the largest step. A
+The supply charge is not taken with ``meas integ``. With the decks of
+commit 793dde8, a ``meas integ`` over the 114 ns half of a ``dout`` driver at
+5 ps and 1 fF gave a rise plus fall energy of 3.78 fJ, where a 5 ns half gave
+3.90 fJ, and the figure moved by 1 % to 3 % with the largest step. A
 current-controlled source instead charges a capacitor of the load plus 1 fF,
 so the simulator integrates the supply current with its own steps and
 method. Doubling the half and taking steps ten times finer then moves the
@@ -783,7 +784,7 @@ neither edge misses). This repeats until every centre holds, with at most 16
 points an axis. A cell that still misses is left out of the library and named
 with the worst centre.
 
-On the tt run (``make library`` at commit 793dde8) one round
+On the tt run (``make library`` at commit 59f2483) one round
 was enough for every cell:
 
 .. list-table::
@@ -864,7 +865,7 @@ The macro's dout transition
 The macro Liberty gives the ``dout`` pins a transition of 2, 5 and 16 ps at
 1.72, 6.89 and 27.56 fF, the same for every clock slew and for both edges. The
 cut driver into the same lumped loads, with input slews of 5 ps and 40 ps
-(``tclsh scripts/macro_transition.tcl``):
+(``tclsh scripts/macro_transition.tcl`` at commit 59f2483):
 
 .. list-table::
    :header-rows: 1
@@ -875,16 +876,16 @@ cut driver into the same lumped loads, with input slews of 5 ps and 40 ps
      - Cut driver fall (5 ps, 40 ps in)
    * - 1.72 fF
      - 2 ps
-     - 23.7, 28.1 ps
-     - 14.3, 18.2 ps
+     - 23.7, 27.8 ps
+     - 14.3, 18.1 ps
    * - 6.89 fF
      - 5 ps
-     - 72.8, 73.6 ps
-     - 45.5, 46.5 ps
+     - 72.8, 73.4 ps
+     - 45.6, 46.5 ps
    * - 27.56 fF
      - 16 ps
-     - 269.6, 269.1 ps
-     - 170.4, 170.3 ps
+     - 269.1, 269.2 ps
+     - 170.2, 170.4 ps
 
 The figures are those of ``sram1k_dout_drv`` against the 1 kbyte macro.
 ``sram32_dout_drv`` against ``sram_1rw1r_32_256_8_sky130`` gives the same
@@ -909,6 +910,36 @@ simulates exactly the netlist we characterised. Its ``logic``, ``liberty``
 and ``arcs`` checks judge the cells. The ``reference`` check has nothing to
 compare, because the kit ships no Liberty of these cells, and signoff says
 so (N/A). The benches below carry the checks of the wire models.
+
+At commit 59f2483 ``signoff run signoff/vemora.toml`` passed 45 of 45 arcs
+items on the three cells. Each delay and slew table was compared with
+ngspice at one grid point and one point between grid points, and the
+wordline driver's rise tables also at three sharp bends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Delay and slew items
+     - Worst relative error
+     - Worst absolute error
+   * - ``sram1k_dout_drv``
+     - 8
+     - 0.53 % (rise slew between points, 6.53 ns)
+     - 34.9 ps, the same item
+   * - ``sram32_dout_drv``
+     - 8
+     - 0.42 % (rise delay between points, 1.21 ns)
+     - 10.1 ps (rise slew between points, 2.45 ns)
+   * - ``sram1k_wl_drv``
+     - 14
+     - 1.39 % (fall slew between points, 40 ps)
+     - 0.62 ps (fall slew at a grid point, 569 ps)
+
+Pin capacitance agreed with signoff's charge runs within 0.2 %, leakage in
+both states within 0.01 % at the same ``gmin`` of 1e-15 S, and rise plus fall
+energy within 0.6 % (3.97 fJ against 3.949 fJ for the ``dout`` drivers,
+24.28 fJ against 24.23 fJ for the wordline driver, at 5 ps and 1 fF).
 
 .. list-table::
    :header-rows: 1
