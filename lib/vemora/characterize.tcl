@@ -412,13 +412,7 @@ proc vemora::characterize::refine {state_var} {
         }
         dict set state transitions $transitions
         dict set state loads $loads
-        set pairs {}
-        foreach t $transitions {
-            foreach c $loads {
-                lappend pairs [list $t $c]
-            }
-        }
-        run_points state $pairs
+        run_points state [grid_pairs $transitions $loads]
         incr rounds
     }
 }
@@ -462,24 +456,32 @@ proc vemora::characterize::start {cell corner directory} {
     return $state
 }
 
-proc vemora::characterize::run {cell corner args} {
-    variable results
-    vemora::parse_key_args characterize args keys {-directory}
-    vemora::check_argc_eq0 characterize $args
-    set directory [file join $::vemora::root build $corner]
+# The folder of -directory, or build/CORNER
+proc vemora::characterize::directory {cmd corner arguments} {
+    vemora::parse_key_args $cmd arguments keys {-directory}
+    vemora::check_argc_eq0 $cmd $arguments
     if {[info exists keys(-directory)]} {
-        set directory $keys(-directory)
+        return $keys(-directory)
     }
-    set state [start $cell $corner $directory]
-    set netlist [dict get $state netlist]
-    set capacitance [pin_capacitance $cell $corner $netlist]
+    file join $::vemora::root build $corner
+}
+
+proc vemora::characterize::grid_pairs {transitions loads} {
     set pairs {}
-    foreach t [dict get $state transitions] {
-        foreach c [dict get $state loads] {
+    foreach t $transitions {
+        foreach c $loads {
             lappend pairs [list $t $c]
         }
     }
-    run_points state $pairs
+    return $pairs
+}
+
+proc vemora::characterize::run {cell corner args} {
+    variable results
+    set state [start $cell $corner [directory characterize $corner $args]]
+    set netlist [dict get $state netlist]
+    set capacitance [pin_capacitance $cell $corner $netlist]
+    run_points state [grid_pairs [dict get $state transitions] [dict get $state loads]]
     set misses [refine state]
 
     set result [dict create cell $cell corner $corner netlist $netlist header [dict get $state header] \
@@ -493,13 +495,7 @@ proc vemora::characterize::run {cell corner args} {
 
 # Tables at the (transition, load) pairs given, each from its own run
 proc vemora::characterize::simulate {cell corner pairs args} {
-    vemora::parse_key_args simulate args keys {-directory}
-    vemora::check_argc_eq0 simulate $args
-    set directory [file join $::vemora::root build $corner]
-    if {[info exists keys(-directory)]} {
-        set directory $keys(-directory)
-    }
-    set state [start $cell $corner $directory]
+    set state [start $cell $corner [directory simulate $corner $args]]
     run_points state $pairs
     lmap pair $pairs {dict get $state points [key {*}$pair]}
 }
