@@ -73,8 +73,10 @@ First review
      - high
      - The corner section's files are included directly
        (``vemora::kit::corner_lines``).
-     - direct includes used by ``templates/gate_cap.sp`` now; the CI time with
-       transistor decks waits for ``todo:budget-transistor``
+     - direct includes in ``templates/gate_cap.sp``, ``drv_load.sp`` and
+       ``drv_leak.sp``. With the driver Liberty characterised from cold and
+       signed off, ``.ci/run`` on a fresh clone of commit 8969ddd took 148 s
+       on two cores (``taskset -c 0,1``), against the 30 minutes budgeted
    * - 8
      - A time step bounded by the smallest T_D over the whole window made RC
        decks 100 to 170 times slower.
