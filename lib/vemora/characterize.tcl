@@ -320,6 +320,27 @@ proc vemora::characterize::pin_capacitance {cell corner netlist} {
 
 # Refinement
 
+# Whether the midpoint of VALUES i and i+1 misses the rule against the line
+# between them, at any of OTHERS on the other axis. SWAPPED says that VALUES
+# are loads.
+proc vemora::characterize::edge_misses {points table values i middle others swapped} {
+    foreach other $others {
+        set along {}
+        foreach value [list [lindex $values $i] [lindex $values $i+1] $middle] {
+            if {$swapped} {
+                lappend along [dict get $points [key $other $value] $table]
+            } else {
+                lappend along [dict get $points [key $value $other] $table]
+            }
+        }
+        lassign $along low high simulated
+        if {[misses $simulated [linear [lindex $values $i] $low [lindex $values $i+1] $high $middle]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Every grid cell's centre is simulated. Where a table misses the rule
 # there, the midpoints of the cell's edges tell which axis bends, and that
 # axis gains the midpoint. A bend in neither edge splits both.
@@ -375,22 +396,13 @@ proc vemora::characterize::refine {state_var} {
             lassign $centre i j transition load
             set bends_transition 0
             set bends_load 0
+            set points [dict get $state points]
             foreach table $delay_tables {
-                foreach at [list [lindex $loads $j] [lindex $loads $j+1]] {
-                    set ends [lmap t [lrange $transitions $i $i+1] {dict get $state points [key $t $at] $table}]
-                    set simulated [dict get $state points [key $transition $at] $table]
-                    if {[misses $simulated [linear [lindex $transitions $i] [lindex $ends 0] \
-                            [lindex $transitions $i+1] [lindex $ends 1] $transition]]} {
-                        set bends_transition 1
-                    }
+                if {[edge_misses $points $table $transitions $i $transition [lrange $loads $j $j+1] 0]} {
+                    set bends_transition 1
                 }
-                foreach at [list [lindex $transitions $i] [lindex $transitions $i+1]] {
-                    set ends [lmap c [lrange $loads $j $j+1] {dict get $state points [key $at $c] $table}]
-                    set simulated [dict get $state points [key $at $load] $table]
-                    if {[misses $simulated [linear [lindex $loads $j] [lindex $ends 0] \
-                            [lindex $loads $j+1] [lindex $ends 1] $load]]} {
-                        set bends_load 1
-                    }
+                if {[edge_misses $points $table $loads $j $load [lrange $transitions $i $i+1] 1]} {
+                    set bends_load 1
                 }
             }
             if {!$bends_transition && !$bends_load} {
