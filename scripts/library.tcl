@@ -9,11 +9,9 @@ set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
 set library [file join $::vemora::root build lib $corner vemora_drivers.lib]
 
 # A cell whose run fails is left out and named, so the rest still get a library.
-set failed {}
 foreach cell [vemora::cutter::cells] {
     if {[catch {characterize_driver -cell $cell -corner $corner} message]} {
         puts stderr "vemora: $cell at $corner is left out: $message"
-        lappend failed $cell
     }
 }
 if {[catch {write_liberty -corner $corner $library} message]} {

@@ -433,22 +433,20 @@ proc vemora::characterize::refine {state_var} {
 
 proc vemora::characterize::gate_area {netlist} {
     set area 0.0
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*x} $line]} {
-            continue
-        }
-        if {![regexp -nocase {\mw=([0-9.eE+-]+)} $line -> width]
-                || ![regexp -nocase {\ml=([0-9.eE+-]+)} $line -> length]} {
-            vemora::error 2307 "$netlist: device line '$line' has no plain W and L."
+    foreach device [vemora::cutter::cut_devices $netlist [netlist_text $netlist]] {
+        set parameters [vemora::cutter::parameter_dict [dict get $device parameters]]
+        set size {}
+        foreach name {w l} {
+            if {![dict exists $parameters $name] || ![string is double -strict [dict get $parameters $name]]} {
+                vemora::error 2307 "$netlist: device [dict get $device name] has no plain W and L."
+            }
+            lappend size [dict get $parameters $name]
         }
         set count 1
-        if {[regexp -nocase {\mm=([0-9]+)} $line -> multiplier]} {
-            set count $multiplier
+        if {[dict exists $parameters m] && [string is integer -strict [dict get $parameters m]]} {
+            set count [dict get $parameters m]
         }
-        set area [expr {$area + $count * $width * $length}]
+        set area [expr {$area + $count * [lindex $size 0] * [lindex $size 1]}]
     }
     return $area
 }
