@@ -295,4 +295,48 @@ test cli-8 {the table names the units} -body {
     lindex [split [lindex [vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric two_pole -input step -alphas 0.9 -nodes u1:A"] 1] \n] 1
 } -match glob -result {u1:A * 0.9 two_pole * 187.8p * 187.8p * 187.8p}
 
+# A root that rises as 1 - e^(-t / 50 ps), written as the driven bench writes it
+close [file tempfile root_file]
+set crossings {}
+foreach level [vemora::waveform::levels] {
+    dict set crossings $level [expr {-5e-11 * log(1.0 - $level)}]
+}
+vemora::waveform::write_file $root_file $crossings "exponential root of 50 ps"
+
+test cli-wave-1 {-input waveform gives the model's crossing less the waveform's own} -body {
+    lassign [vemora_cli -c "read_spef [file join $spef_cases two_node_ohm.spef]; report_delays -net n -metric pade -input waveform -waveform $root_file -alphas {0.1 0.9} -nodes u1:A -format csv"] status output
+    set input [vemora::waveform::rebuild $crossings]
+    set nets [vemora::spef::read [file join $spef_cases two_node_ohm.spef]]
+    set tree [vemora::rctree::build [lindex $nets 0]]
+    set model [vemora::pade::model [dict get [vemora::moments::compute $tree] u1:A]]
+    lmap line [lrange [split $output \n] 1 end] {
+        lassign [split $line ,] node alpha metric t1 tnr delay
+        close_to $delay [vemora::waveform::wire_delay $model $input $alpha] 1e-9
+    }
+} -result {1 1}
+
+test cli-wave-2 {the waveform options are checked} -body {
+    set spef [file join $spef_cases two_node_ohm.spef]
+    set command "read_spef $spef; report_delays -net n -metric elmore -alphas 0.5"
+    lmap extra [list "-input waveform" "-input step -waveform $root_file" \
+            "-input waveform -waveform $root_file -transition 1e-10" "-input waveform -waveform /nonexistent.root"] {
+        lindex [vemora_cli -c "$command $extra"] 1
+    }
+} -match glob -result {{vemora: ERROR 1027:*} {vemora: ERROR 1026:*} {vemora: ERROR 1016:*} {vemora: ERROR 2408:*}}
+
+test cli-wave-3 {pade_two_pole takes Pade where it holds} -body {
+    set spef [file join $spef_cases two_node_ohm.spef]
+    set both [lindex [vemora_cli -c "read_spef $spef; report_delays -net n -metric pade_two_pole -input waveform -waveform $root_file -alphas 0.5 -nodes u1:A -format csv"] 1]
+    set pade [lindex [vemora_cli -c "read_spef $spef; report_delays -net n -metric pade -input waveform -waveform $root_file -alphas 0.5 -nodes u1:A -format csv"] 1]
+    expr {[lindex [split $both ,] end] eq [lindex [split $pade ,] end]}
+} -result 1
+test cli-wave-4 {pade_two_pole takes the two-pole root where Pade is flagged} -body {
+    set spef [file join $root tests cases line_met1.spef]
+    set pade [lindex [vemora_cli -c "read_spef $spef; report_delays -net dout0 -metric pade -input waveform -waveform $root_file -alphas 0.5 -nodes dout0:13 -format csv"] 1]
+    set both [lindex [vemora_cli -c "read_spef $spef; report_delays -net dout0 -metric pade_two_pole -input waveform -waveform $root_file -alphas 0.5 -nodes dout0:13 -format csv"] 1]
+    set two_pole [lindex [vemora_cli -c "read_spef $spef; report_delays -net dout0 -metric two_pole -input waveform -waveform $root_file -alphas 0.5 -nodes dout0:13 -format csv"] 1]
+    list [lindex [split [lindex [split $pade \n] 1] ,] end] [expr {[lindex [split $both ,] end] eq [lindex [split $two_pole ,] end]}]
+} -result {unstable 1}
+file delete $root_file
+
 cleanupTests

@@ -133,15 +133,18 @@ proc vemora::commands::report_moments {args} {
 }
 
 vemora::define_cmd_args report_delays \
-    {-net NET -metric elmore|pade|two_pole -input step|ramp [-transition T] [-edge rise|fall] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table|csv]}
+    {-net NET -metric elmore|pade|two_pole|pade_two_pole -input step|ramp|waveform [-transition T] [-edge rise|fall] [-waveform FILE] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table|csv]}
 
 # Elmore gives the single-pole root at every alpha and T_D itself at 0.5
 # (metric elmore_td). Pade and Elmore give the root only; a flagged Pade
-# node and a source node print their class in place of the root. Under a
-# ramp every figure is a delay from the ramp's own alpha crossing.
+# node and a source node print their class in place of the root.
+# pade_two_pole is Pade where its flags allow and the stable two-pole's root
+# elsewhere. Under a ramp every figure is a delay from the ramp's own alpha
+# crossing, and under a waveform (the root crossings that the driven bench
+# writes) from the waveform's own.
 proc vemora::commands::report_delays {args} {
     vemora::parse_key_args report_delays args keys \
-        {-net -metric -input -transition -edge -alphas -nodes -driver_resistance -format}
+        {-net -metric -input -transition -edge -waveform -alphas -nodes -driver_resistance -format}
     vemora::check_argc_eq0 report_delays $args
     set tree [net_tree report_delays keys]
     foreach key {-metric -input -alphas} {
@@ -150,13 +153,31 @@ proc vemora::commands::report_delays {args} {
         }
     }
     set metric $keys(-metric)
-    vemora::check_one_of report_delays -metric $metric {elmore pade two_pole}
-    vemora::check_one_of report_delays -input $keys(-input) {step ramp}
+    vemora::check_one_of report_delays -metric $metric {elmore pade two_pole pade_two_pole}
+    vemora::check_one_of report_delays -input $keys(-input) {step ramp waveform}
     set input $keys(-input)
     set transition ""
     set ramp_note ""
+    if {$input ne "waveform" && [info exists keys(-waveform)]} {
+        vemora::error 1026 "report_delays -waveform applies to -input waveform only."
+    }
     if {$input eq "ramp"} {
         lassign [ramp_transition keys] transition ramp_note
+    } elseif {$input eq "waveform"} {
+        if {![info exists keys(-waveform)]} {
+            vemora::error 1027 "report_delays -input waveform needs -waveform FILE, a file of root crossings."
+        }
+        foreach key {-transition -edge} {
+            if {[info exists keys($key)]} {
+                vemora::error 1016 "report_delays $key applies to -input ramp only."
+            }
+        }
+        set waveform [vemora::waveform::read_file $keys(-waveform)]
+        lassign [time_unit] scale unit
+        set ramp_note [format "waveform: %s, root crossings from %.6g to %.6g %s, tail time constant %.6g %s" \
+            $keys(-waveform) [expr {[dict get $waveform start] / [scale_or_one $scale]}] \
+            [expr {([dict get $waveform start] + [lindex [dict get $waveform points] end 0]) / [scale_or_one $scale]}] $unit \
+            [expr {1.0 / [dict get $waveform rate] / [scale_or_one $scale]}] $unit]
     } else {
         foreach key {-transition -edge} {
             if {[info exists keys($key)]} {
@@ -184,22 +205,33 @@ proc vemora::commands::report_delays {args} {
             }
             continue
         }
-        set model [vemora::[string map {_ {}} $metric]::model [dict get $moments $node]]
+        set model_metric $metric
+        if {$metric eq "pade_two_pole"} {
+            set model_metric pade
+            if {[dict get [vemora::pade::model [dict get $moments $node]] status] ne "ok"} {
+                set model_metric two_pole
+            }
+        }
+        set model [vemora::[string map {_ {}} $model_metric]::model [dict get $moments $node]]
         foreach alpha $alphas {
             if {[dict get $model status] ne "ok"} {
                 lappend rows [list $node $alpha $metric {} {} [dict get $model status]]
                 continue
             }
+            if {$input eq "waveform"} {
+                lappend rows [list $node $alpha $metric {} {} [vemora::waveform::wire_delay $model $waveform $alpha]]
+                continue
+            }
             if {$input eq "step"} {
                 set root [vemora::response::step_root $model $alpha]
-                set explicit [expr {$metric eq "two_pole" ? [vemora::response::explicit_step $model $alpha] : {}}]
+                set explicit [expr {$model_metric eq "two_pole" ? [vemora::response::explicit_step $model $alpha] : {}}]
                 set own 0.0
             } else {
                 set root [vemora::response::ramp_root $model $alpha $transition]
-                set explicit [expr {$metric eq "two_pole" ? [vemora::response::explicit_ramp $model $alpha $transition] : {}}]
+                set explicit [expr {$model_metric eq "two_pole" ? [vemora::response::explicit_ramp $model $alpha $transition] : {}}]
                 set own [expr {$alpha * $transition}]
             }
-            if {$metric eq "two_pole"} {
+            if {$model_metric eq "two_pole"} {
                 lappend rows [list $node $alpha $metric [expr {[dict get $explicit t1] - $own}] \
                     [expr {[dict get $explicit tnr] - $own}] [expr {$root - $own}]]
             } else {
@@ -277,6 +309,10 @@ proc vemora::commands::ramp_transition {keys_var} {
 
 # Scale and name of table times: the time_unit of the Liberty read last, or
 # seconds in engineering notation
+proc vemora::commands::scale_or_one {scale} {
+    expr {$scale eq "" ? 1.0 : $scale}
+}
+
 proc vemora::commands::time_unit {} {
     variable liberty
     if {$liberty eq ""} {
