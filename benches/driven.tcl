@@ -87,8 +87,10 @@ set cases [lsort -unique [lmap row $rows {dict get $row case}]]
 puts "# [llength $rows] node and alpha rows, [llength $cases] cases behind [join $cells {, }], both output edges"
 lassign [lindex [lsort -real -decreasing -index 0 $controls] 0] share worst_label
 puts [format "# control runs: [llength $controls], worst node crossing %.3f of its limit (%s)" $share $worst_label]
-set slews [lsort -real [lmap row $rows {dict get $row slew}]]
-puts "# root slews [ps [lindex $slews 0]] ps to [ps [lindex $slews end]] ps"
+set slews [lsort -real -index 0 -unique [lmap row $rows {list [dict get $row slew] [dict get $row case] [dict get $row edge]}]]
+lassign [lindex $slews 0] fastest fastest_case fastest_edge
+lassign [lindex $slews end] slowest slowest_case slowest_edge
+puts "# root slews [ps $fastest] ps ($fastest_case, output $fastest_edge) to [ps $slowest] ps ($slowest_case, output $slowest_edge)"
 foreach alpha [vemora::study::alphas] {
     foreach edge {fall rise} {
         set at [vemora::study::where [vemora::study::where $rows alpha $alpha] edge $edge]

@@ -6,7 +6,8 @@ Vemora tells an SRAM integrator which wire delay to trust on the nets off the
 SPEF, computes the moments of every node by path tracing, turns them into
 three delay models, and compares moments, step and ramp delays with ngspice
 runs of the same net. It also cuts the macros' own drivers out of the kit's
-netlists and writes their Liberty at tt. This document describes what is
+netlists, writes their Liberty at tt, and judges every metric on the nets as
+those drivers drive them. This document describes what is
 built now. The parts still to come are listed in ``signoff/pending`` as
 ``todo:`` rows.
 
@@ -47,6 +48,10 @@ double in SI units, and units are converted only where a file is read.
      - ``kit.tcl``, ``cutter.tcl``, ``charge.tcl``, ``characterize.tcl``
      - the cut driver subcircuit and its tables, pin capacitance, leakage and
        energy
+   * - driven nets
+     - ``senseamp.tcl``, ``driven.tcl``, ``waveform.tcl``
+     - the driver's input edge, the driven and control runs of a net, the
+       rebuilt root waveform and every model's response to it
    * - write
      - ``liberty.tcl``
      - the driver Liberty of one corner
@@ -211,7 +216,7 @@ same figures serve a rising and a falling node.
 The paper is "An Explicit RC-Circuit Delay Approximation Based on the First
 Three Moments of the Impulse Response". Its printed text garbles the second
 moment-matching equation and the numerator of p2 in section 4, so we work
-from the derivation: p2 = p1 |(m0/m1 - m1/m2) / (m1/m2 - m2/m3)|,
+from the derivation: p2 = p1 \|(m0/m1 - m1/m2) / (m1/m2 - m2/m3)\|,
 k1 = p1^2 (m0 + m1 p2) / (p1 - p2) and k2 = -p2^2 (m0 + m1 p1) / (p1 - p2).
 ``tests/models.test`` checks that these residues give back m0 and -m1 on
 every node of every case.
@@ -265,7 +270,7 @@ The claim domain
 
 The paper's section 5.1 rests on the second exponential being practically
 zero at the crossing, so we test its accuracy claim where that premise holds.
-A node is inside the domain at alpha when |k2/p2| e^(-p2 t*) <= 0.01
+A node is inside the domain at alpha when \|k2/p2\| e^(-p2 t*) <= 0.01
 (1 - alpha), with t* the model's iterated root. The domain is computed from
 the model and its root only, so a fault in t1 or tNR cannot move a node out
 of it.
@@ -303,8 +308,8 @@ RC node leads its input. tNR is one Newton step on equation 36 (equation
 counted.
 
 The claim domain under a ramp uses the second exponential's term of
-equation 36 at the root t*. That term is |k2/p2^2| e^(-p2 t*) / tt within
-the ramp and |k2/p2^2| e^(-p2 (t* - tt)) (1 - e^(-p2 tt)) / tt after it, and
+equation 36 at the root t*. That term is \|k2/p2^2\| e^(-p2 t*) / tt within
+the ramp and \|k2/p2^2\| e^(-p2 (t* - tt)) (1 - e^(-p2 tt)) / tt after it, and
 the node is inside the domain where the term is at most 0.01 (1 - alpha). As
 tt goes to 0 this is the step's domain.
 
@@ -460,10 +465,10 @@ The paper's claim recomputed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The paper says that tNR lies within a fraction of a percent of its own model's
-root. ``benches/explicit.tcl`` measures |tNR - root| / root at commit 2e75b2d
+root. ``benches/explicit.tcl`` measures \|tNR - root\| / root at commit 2e75b2d
 on the same nodes:
 
-.. list-table:: Worst |tNR - root| / root, %
+.. list-table:: Worst \|tNR - root\| / root, %
    :header-rows: 1
 
    * - alpha
@@ -497,7 +502,7 @@ the models alone. The driver pin is then a measured node, and one whose own
 capacitance is small jumps part of the way at t = 0. A node that starts past
 alpha has a delay of 0 and no relative figure, and is counted.
 
-.. list-table:: Worst |tNR - root| / root inside the domain behind Rd, %
+.. list-table:: Worst \|tNR - root\| / root inside the domain behind Rd, %
    :header-rows: 1
 
    * - Rd
@@ -575,7 +580,7 @@ study's worst at alpha 0.9.
 
 Under ramps ``benches/explicit.tcl`` gives, at the same commit:
 
-.. list-table:: Worst |tNR - root| / root under ramps, as delays, %
+.. list-table:: Worst \|tNR - root\| / root under ramps, as delays, %
    :header-rows: 1
 
    * - alpha
@@ -898,6 +903,179 @@ takes the macro's ``dout`` transition into a wire delay starts from an edge
 that is an order of magnitude too fast. This is the reason the later parts
 drive the nets with the cut driver and its own Liberty.
 
+Driven nets
+-----------
+
+Behind its own driver a net never sees a step or a clean ramp, so the wire
+metrics are judged on the waveform that the driver puts on the root. Both cut
+``dout`` drivers drive every case net at tt, and each metric carries the
+root's measured waveform to the other nodes. The worst error of each metric
+on these nets is the figure the integrators asked for.
+
+The driver's input
+~~~~~~~~~~~~~~~~~~
+
+``templates/sense_amp.sp`` runs the whole sense amplifier of the 1 kbyte
+macro (``sky130_fd_bd_sram__openram_sense_amp``) at tt, with BL at 1.8 V, BR
+100 mV lower and ``en`` rising, and measures the fall of the latch node
+``dint_bar`` between the header's slew points. ``dint_bar`` is the gate of
+the output inverter, so this is the edge the driver sees inside the macro.
+It falls with a 10 % to 90 % slew of 88.1 ps, and the same deck with half the
+time step gives 87.7 ps (``tests/senseamp.test``). The driven runs put a
+straight edge of that slew, a full ramp of 110.1 ps, on the driver input,
+rising for the output fall and falling for the output rise.
+
+The latch resolves the right way only under a fast ``en``. With the 100 mV
+split it flips the wrong way once the ``en`` edge takes 12 ps or more,
+because the output inverter's gate loads ``dint_bar`` and nothing of the
+same size loads ``dint``. The deck therefore uses a 5 ps ``en`` edge. The
+slew grows with the ``en`` edge, as the latch hangs near its balance point
+(76.1 ps at 2 ps, 88.1 ps at 5 ps, 132.7 ps at 10 ps, from
+``vemora::senseamp::input_slew tt -en_transition T`` at commit 1a565c2). A
+150 mV split resolves with a 100 ps ``en`` edge too and gives 127.1 ps there.
+The run fails if the latch ends the wrong way round, misses its rails, or if
+``dint`` ever drops below ``dint_bar`` on the way.
+
+The driven run
+~~~~~~~~~~~~~~
+
+``templates/drv_net.sp`` puts the cut driver in front of ``NAME.rc.sp`` with
+the pin loads of ``NAME.load.sp``. It records the root's crossings at every
+0.25 % of the swing from 0.25 % to 99.5 %, which includes every 1 %, and
+every other node's 10, 50 and 90 % crossings. All are trig-targ differences
+from the input's threshold crossing, whose time the reader checks, and the
+levels come from the header of the cell's own macro. One deck runs per cell,
+net and output edge, 52 in all. Its largest time step is 1/500 of the output
+slew into the net's total capacitance, taken from a lumped-load run of the
+same driver, and its window adds 30 times the net's largest Elmore delay to
+the driver's settling time at that load.
+
+Behind this driver the root is slow against the wire. Its 10 % to 90 % slew
+runs from 120 ps to 5.1 ns over the cases, while the largest wire delay is
+238 ps (``unbalanced_2``, a sink at 90 %).
+
+The rebuilt input
+~~~~~~~~~~~~~~~~~
+
+The root crossings make a piecewise-linear input. Below the first level the
+first segment runs on down to zero, and past 99.5 % the input goes on as the
+exponential through the last two levels. A pole term k / (s + p) moves
+exactly across a straight segment of start value u0, slope s and length h:
+
+    x -> x e^(-ph) + k (u0 h phi(ph) + s h^2 psi(ph))
+
+with phi(x) = (1 - e^(-x)) / x and psi(x) = (x - 1 + e^(-x)) / x^2, both by
+series below 1e-3. The tail adds the response to one exponential in the same
+way. A model's response is the sum of its pole terms and its direct share of
+the input, which is the sum of ramp responses and one exponential term in
+closed form, evaluated segment by segment. Its root at any alpha lies between
+the first breakpoint past alpha and the one before, where bracketed Newton
+finds it. ``tests/waveform.test`` holds a single pole under a two-segment
+input and under the tail against the closed form at a point in each
+segment, and a two-pole model with a negative residue against a numerical
+convolution.
+
+We first recorded the root every 1 %, as planned, and the control runs below
+failed. A chord of a concave tail lies below it, and a node whose wire delay
+is w sees the input a little late just before each breakpoint, by about
+w times the segment over twice the tail's time constant. With levels every
+1 % the control failed on 16 of the 26 nets and edges, by up to 1.57 ps at a
+90 % crossing (``tclsh scripts/control_levels.tcl 100`` at commit 1a565c2,
+in the table below). Levels every 0.25 % cut the chord error by 16, and every control
+passes.
+
+The control run
+~~~~~~~~~~~~~~~
+
+``templates/rc_wave.sp`` drives the exact ``NAME.rc.sp`` and ``NAME.load.sp``
+from an ideal source with the rebuilt input, a PWL source and an EXP source
+for the tail in series. Every node's 10, 50 and 90 % crossing must come
+within 0.5 % of its wire delay or 0.2 ps of the driven run's. A net that
+misses is an error naming the net and its worst points, never a metric miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Root levels
+     - Control runs
+     - Worst crossing
+   * - every 1 %
+     - 16 of 26 nets and edges fail, 506 crossings in all
+     - 1.57 ps against a limit of 0.28 ps, 5.6 times it (``balanced_3``,
+       output rise, ``dout0_2`` at 90 %)
+   * - every 0.25 %
+     - 26 of 26 pass behind each driver
+     - 0.84 of its limit (``unbalanced_2``, output fall)
+
+Wire metrics on the driven nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The metrics take the tree from the root with no driver resistance. The wire
+delay of a node at alpha is its alpha crossing less the root's, on both
+sides. A node whose driven wire delay is 40 ps or more is judged in percent
+against 5 %, and the others in ps against 2 ps. Four metrics are judged:
+Elmore's single pole, the two-pole Pade, the stable two-pole, and Pade with
+the stable two-pole on the nodes that Pade flags. The recommended metric is
+the one whose worst error, as a share of its bound, is least over every
+node, alpha, edge and both drivers, among the metrics that give a delay at
+every node. A tie goes to the simpler metric.
+
+Worst errors over both output edges and both drivers, 274 nodes of 13 cases
+(``signoff run signoff/vemora.toml`` at commit 1a565c2; the bench prints the
+same with each edge apart):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Metric
+     - 10 %
+     - 50 %
+     - 90 %
+   * - Elmore
+     - 37.6 %, 3.26 ps
+     - 2.16 %, 0.53 ps
+     - 13.4 %, 3.74 ps
+   * - Pade, stable nodes
+     - 0.59 %, 0.13 ps
+     - 0.013 %, 0.002 ps
+     - 0.13 %, 0.11 ps
+   * - stable two-pole
+     - 0.92 %, 3.82 ps
+     - 0.094 %, 0.31 ps
+     - 0.56 %, 2.39 ps
+   * - Pade, two-pole where flagged
+     - 0.59 %, 0.13 ps
+     - 0.013 %, 0.003 ps
+     - 0.13 %, 0.11 ps
+
+Pade flags five nodes unstable (``dout0:13`` of ``line_met1``, ``dout0:12`` of
+``line_met3``, ``dout0:4`` of ``stiff_1`` and ``stiff_2`` and ``dout0:3`` of
+``unbalanced_3``), each with moment ratios that are nearly equal, and
+leaves them without a delay. The stable two-pole is within 0.17 ps there, so
+the fallback metric takes Pade's accuracy where it holds and still answers
+everywhere. It is the recommended metric, with a worst error of 0.12 of its
+bound, and its figures are the gating ``driven_aNN_pct`` and
+``driven_aNN_ps`` rows. The stable two-pole alone misses the 2 ps bound at
+10 % and 90 %. On the sinks of ``unbalanced_1`` the driven wire delay at
+10 % is 8.57 ps, Pade gives 8.57 ps and the two-pole 12.37 ps, because its
+slow pole p1 = -m2/m3 carries a negative residue there and the root's early
+curvature weighs the unmatched m2.
+
+The saturated-ramp finding
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An STA engine hands a wire metric a saturated ramp with the root's 10 % to
+90 % slew, not the root's waveform. The same metrics under that ramp, the
+two-pole with its t1, tNR and root, are the ``sta_ramp_aNN`` rows. For the
+recommended metric the worst errors are 18.7 % and 2.18 ps at 10 %, 3.66 %
+and 0.59 ps at 50 %, and 21.0 % and 4.13 ps at 90 % (the same run). The
+two-pole's t1 and tNR agree with its root to the digits printed. The error
+belongs to the input. The ramp starts late and straight where the root rises
+slowly from the rail, and ends where the root still has an exponential tail,
+so the wire delay at 10 % and 90 % moves by a fifth, while at 50 % the ramp
+and the root cross together. An integrator who feeds this metric a saturated
+ramp of the root's slew gets errors of that size whatever the metric.
+
 Verification
 ------------
 
@@ -956,7 +1134,7 @@ energy within 0.6 % (3.97 fJ against 3.949 fJ for the ``dout`` drivers,
      - the same for m2 against the integral of t (1 - v): at most 0.5 %
    * - ``explicit_step_a10_pct``, ``_a50_``, ``_a90_``
      - ``benches/explicit.tcl``
-     - worst |tNR - root| / root of the stable two-pole over the claim
+     - worst \|tNR - root\| / root of the stable two-pole over the claim
        domain, every case node: at most 1 %
    * - ``explicit_outside_aNN_pct``
      - ``benches/explicit.tcl``
@@ -973,7 +1151,7 @@ energy within 0.6 % (3.97 fJ against 3.949 fJ for the ``dout`` drivers,
        ``stretch = true`` with 5 %
    * - ``explicit_ramp_a10_pct``, ``_a50_``, ``_a90_``
      - ``benches/explicit.tcl``
-     - worst |tNR - root| / root of the ramp delays over the claim domain,
+     - worst \|tNR - root\| / root of the ramp delays over the claim domain,
        every case node at the three transitions: at most 1 %
    * - ``explicit_ramp_outside_aNN_pct``
      - ``benches/explicit.tcl``
@@ -988,6 +1166,23 @@ energy within 0.6 % (3.97 fJ against 3.949 fJ for the ``dout`` drivers,
      - ``benches/explicit.tcl``
      - the two forms read in OpenSTA's source against the model's own root:
        printed, ``stretch = true`` with 1 %
+   * - ``driven_a10_pct``, ``_a50_``, ``_a90_``
+     - ``benches/driven.tcl``
+     - worst wire-delay error of the recommended metric under the rebuilt
+       root waveform against the driven ngspice runs, both edges, every node
+       of every case with a wire delay of 40 ps or more, behind both ``dout``
+       drivers: at most 5 %
+   * - ``driven_aNN_ps``
+     - ``benches/driven.tcl``
+     - the same over the nodes below 40 ps: at most 2 ps
+   * - ``driven_METRIC_aNN_pct``, ``driven_METRIC_aNN_ps``
+     - ``benches/driven.tcl``
+     - the same for each metric (``elmore``, ``pade``, ``twopole``,
+       ``pade_twopole``): printed, ``stretch = true``
+   * - ``sta_ramp_aNN_pct``, ``sta_ramp_aNN_ps``
+     - ``benches/driven.tcl``
+     - the recommended metric under a saturated ramp of the root's slew:
+       printed, ``stretch = true``
 
 The delay bounds of later parts are 5 % or 2 ps, split at 40 ps, and they are
 fixed. There is no wider bound for any class of arcs. A model that misses is
@@ -1019,7 +1214,7 @@ Faults planted by signoff in a copy of the project:
        equal, and the test ``fault-alpha-in-t1`` shows that nothing moves
        there.
 
-The four faults above are the specification's. Two more are ours:
+The four faults above are the specification's. Three more are ours:
 
 .. list-table::
    :header-rows: 1
@@ -1036,6 +1231,11 @@ The four faults above are the specification's. Two more are ours:
        way round
      - signoff's ``arcs`` check on the library rebuilt with the patch, and
        ``tests/characterize.test`` on the hand run (``point-tables``)
+   * - ``waveform_segment_start``
+     - carries each pole state across a segment of the rebuilt root from the
+       level at its end instead of its start
+     - ``driven_a50_ps``, and ``tests/waveform.test`` on the single pole
+       under two segments (``pwl-segment-2``)
 
 The patches are applied to a copy of the project by signoff, and by
 ``tests/explicit.test`` to a copy of the library, so the product carries no

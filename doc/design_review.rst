@@ -34,7 +34,7 @@ First review
      - high
      - One function gives t0 + alpha tt + ramp delay for the fit, the
        composition and the check.
-     - not built: ``todo:driven-nets``, with the one-load Thevenin check
+     - not built: ``todo:gate-model``, with the one-load Thevenin check
        against ngspice
    * - 3
      - Reordering the poles when p2 < p1 moved the negative residue onto p1,
@@ -60,7 +60,9 @@ First review
      - high
      - Exact fit per load, interpolated at the net's capacitance; the wire
        metric is judged on the driven net's own root waveform.
-     - not built: ``todo:drivers``, ``todo:driven-nets``
+     - the wire metric on the root's waveform: the driven bench
+       (``driven_aNN_pct`` and ``driven_aNN_ps`` on every case net behind both
+       ``dout`` drivers). The per-load fit is not built: ``todo:gate-model``
    * - 6
      - The two-pole Pade raised domain errors on a single RC.
      - medium
@@ -123,13 +125,15 @@ Second reading
      - ``scripts/root_tail.sp`` (1.34 kohm, 127 fF of met1 behind 1.4 kohm):
        exact wire delay 97.8 ps at 90 %, the same wire behind the ramp
        86.3 ps, 11.7 % low (13.2 % at 50 %). The case holds.
-     - open: ``todo:driven-nets`` carries the rule that the root waveform
-       keeps its measured tail
+     - fixed: the driven bench rebuilds the root with its measured tail and
+       reports the ramp as ``sta_ramp_aNN`` rows. Behind the ``dout``
+       drivers the ramp of the root's slew puts the recommended metric
+       21.0 % and 4.13 ps off at 90 % (``signoff run`` at commit 1a565c2)
    * - 3
      - A gate model fitted at total capacitance is compared with an engine
        that uses effective capacitance.
      - Not simulated yet, because the driver is not cut.
-     - open: ``todo:gate-model-ceff``
+     - open: ``todo:gate-model``
    * - 4
      - Running only four nets at ss and ff lets a corner pass with a failing
        net outside the subset.
@@ -141,3 +145,39 @@ Second reading
        mended or left out and listed with its error (design document,
        section Verification).
      - fixed in the design document
+
+The driven-net redesign
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - No.
+     - Case
+     - What we did
+     - Status
+   * - 10
+     - A piecewise-linear root from 5 % crossings puts the far end of a met1
+       line 12 % late at 90 % by itself.
+     - The root is recorded at every 0.25 % of the swing to 99.5 % and goes
+       on as the exponential through the last two levels; a control run of
+       the exact RC netlist under the rebuilt input must reproduce every
+       driven crossing within 0.5 % of its wire delay or 0.2 ps. Levels every
+       1 %, as planned, still failed the control on 16 of 26 nets and edges
+       behind the ``dout`` driver, by up to 1.57 ps against 0.28 ps
+       (``tclsh scripts/control_levels.tcl 100`` at commit 1a565c2).
+     - fixed: every control run passes, the worst crossing at 0.84 of its
+       limit; ``tests/driven.test`` holds the check just inside and just past
+       both limits and on the ``single`` case
+   * - 11
+     - Ceff by equal charge, or by the charge-matching fixed point, settles
+       early and overruns its iteration limit.
+     - Ceff matches the driver-pin 50 % crossing with the Thevenin taken at
+       Ceff, by a bracketed secant with a count limit.
+     - open: ``todo:gate-model``
+   * - 12
+     - The Thevenin fit has two exact solutions for crossing ratios just
+       under 1.
+     - The fit is solved on the branch tt/tau <= 7.2 only.
+     - open: ``todo:gate-model``

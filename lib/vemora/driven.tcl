@@ -335,7 +335,13 @@ proc vemora::driven::rows {checked truth input header edge cell} {
             elmore [vemora::elmore::model $node_moments] \
             pade [vemora::pade::model $node_moments] \
             two_pole [vemora::twopole::model $node_moments]]
-        foreach alpha $alphas {
+        set delays {}
+        dict for {metric model} $models {
+            if {[dict get $model status] eq "ok"} {
+                dict set delays $metric [vemora::waveform::wire_delays $model $input $alphas]
+            }
+        }
+        foreach alpha $alphas index [lsearch -all $alphas *] {
             set key [vemora::study::crossing_key $alpha]
             set measured [expr {[dict get $truth nodes $spice $key] - [vemora::waveform::crossing $input $alpha]}]
             set row [dict create cell $cell case $case edge $edge node $node spice $spice \
@@ -347,7 +353,7 @@ proc vemora::driven::rows {checked truth input header edge cell} {
                     dict set row ramp_$metric {}
                     continue
                 }
-                dict set row $metric [vemora::waveform::wire_delay $model $input $alpha]
+                dict set row $metric [lindex [dict get $delays $metric] $index]
                 dict set row ramp_$metric [vemora::study::model_delay $model $alpha $transition]
             }
             set fallback [expr {[dict get $row pade] eq "" ? "two_pole" : "pade"}]

@@ -164,24 +164,43 @@ proc vemora::waveform::terms {model} {
     list $direct [dict get $model poles] [dict get $model residues]
 }
 
-# States of the pole terms at every breakpoint: each term x obeys
-# x' = -p x + k u, so across a straight segment of value u0 and slope s it
-# moves exactly to x e^-ph + k (u0 h phi(ph) + s h^2 psi(ph)).
+# States of the pole terms at every breakpoint, one list per pole: each term
+# x obeys x' = -p x + k u, so across a straight segment of value u0 and
+# slope s it moves exactly to x e^-ph + k (u0 h phi(ph) + s h^2 psi(ph)).
+# phi and psi are written out here because this loop carries the bench.
 proc vemora::waveform::states {model input} {
+    variable series_below
     lassign [terms $model] direct poles residues
+    set segments {}
     set points [dict get $input points]
-    set states [list [lmap pole $poles {expr {0.0}}]]
-    for {set index 1} {$index < [llength $points]} {incr index} {
-        lassign [lindex $points $index-1] t0 u0
-        lassign [lindex $points $index] t1 u1
+    lassign [lindex $points 0] t0 u0
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 u1
         set h [expr {$t1 - $t0}]
-        set slope [expr {($u1 - $u0) / $h}]
-        lappend states [lmap x [lindex $states end] pole $poles residue $residues {
-            set ph [expr {$pole * $h}]
-            expr {$x * exp(-$ph) + $residue * ($u0 * $h * [phi $ph] + $slope * $h * $h * [psi $ph])}
-        }]
+        lappend segments $h $u0 [expr {($u1 - $u0) / $h}]
+        set t0 $t1
+        set u0 $u1
     }
-    return $states
+    set columns {}
+    foreach pole $poles residue $residues {
+        set x 0.0
+        set column [list $x]
+        foreach {h u0 slope} $segments {
+            set ph [expr {$pole * $h}]
+            set decay [expr {exp(-$ph)}]
+            if {$ph < $series_below} {
+                set phi [expr {1.0 - $ph / 2.0 + $ph * $ph / 6.0 - $ph * $ph * $ph / 24.0}]
+                set psi [expr {0.5 - $ph / 6.0 + $ph * $ph / 24.0 - $ph * $ph * $ph / 120.0}]
+            } else {
+                set phi [expr {(1.0 - $decay) / $ph}]
+                set psi [expr {($ph - 1.0 + $decay) / ($ph * $ph)}]
+            }
+            set x [expr {$x * $decay + $residue * $h * ($u0 * $phi + $slope * $h * $psi)}]
+            lappend column $x
+        }
+        lappend columns $column
+    }
+    return $columns
 }
 
 # Response and its slope at T (from the start), from the states at the
@@ -204,7 +223,7 @@ proc vemora::waveform::response_at {terms input states t} {
     }
     lassign [lindex $points $index] t0 u0
     set h [expr {$t - $t0}]
-    set xs [lindex $states $index]
+    set xs [lmap column $states {lindex $column $index}]
     lassign [input_at $input $t] u du
 
     set value [expr {$direct * $u}]
@@ -246,18 +265,35 @@ proc vemora::waveform::excess {terms input states alpha t} {
 # first breakpoint at or past alpha brackets it, and bracketed Newton
 # finds it inside
 proc vemora::waveform::root {model input alpha} {
-    variable bracket_doublings
-    vemora::response::check_alpha $alpha
+    lindex [roots $model $input [list $alpha]] 0
+}
+
+# Roots at several alphas from one pass over the segments
+proc vemora::waveform::roots {model input alphas} {
+    foreach alpha $alphas {
+        vemora::response::check_alpha $alpha
+    }
     set terms [terms $model]
     set states [states $model $input]
+    lmap alpha $alphas {
+        expr {[dict get $input start] + [local_root $model $terms $input $states $alpha]}
+    }
+}
+
+proc vemora::waveform::local_root {model terms input states alpha} {
+    variable bracket_doublings
     set points [dict get $input points]
 
     set direct [lindex $terms 0]
     set low 0.0
     set high {}
-    foreach point [lrange $points 1 end] xs [lrange $states 1 end] {
-        lassign $point t u
-        if {$direct * $u + [tcl::mathop::+ {*}$xs] >= $alpha} {
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points $index] t u
+        set value [expr {$direct * $u}]
+        foreach column $states {
+            set value [expr {$value + [lindex $column $index]}]
+        }
+        if {$value >= $alpha} {
             set high $t
             break
         }
@@ -276,15 +312,20 @@ proc vemora::waveform::root {model input alpha} {
             }
         }
     }
-    set t [vemora::response::bracketed_newton \
+    vemora::response::bracketed_newton \
         [list [namespace current]::excess $terms $input $states $alpha] \
-        $low $high [expr {0.5 * ($low + $high)}] "response to the rebuilt input at alpha $alpha"]
-    expr {[dict get $input start] + $t}
+        $low $high [expr {0.5 * ($low + $high)}] "response to the rebuilt input at alpha $alpha"
 }
 
 # Wire delay of a model: its alpha crossing less the input's own
 proc vemora::waveform::wire_delay {model input alpha} {
-    expr {[root $model $input $alpha] - [crossing $input $alpha]}
+    lindex [wire_delays $model $input [list $alpha]] 0
+}
+
+proc vemora::waveform::wire_delays {model input alphas} {
+    lmap time [roots $model $input $alphas] alpha $alphas {
+        expr {$time - [crossing $input $alpha]}
+    }
 }
 
 # Crossing files: a line of level and time (s) for each level

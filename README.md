@@ -12,7 +12,11 @@ same nets. Units and thresholds come from the macro's Liberty header. The
 output drivers of the macros (the `dout` inverter of both installed macros and
 the wordline driver of the 1 kbyte macro) are cut from the kit's netlists,
 characterised in ngspice and written as a Liberty library at tt
-(`build/lib/tt/vemora_drivers.lib`, with a copy in `doc/samples/`). The parts
+(`build/lib/tt/vemora_drivers.lib`, with a copy in `doc/samples/`). The two
+`dout` drivers then drive every case net, with the edge that the macro's
+sense amplifier puts on their input, and every metric is judged on the root's
+measured waveform against those driven runs. Padé, with the stable two-pole on
+the nodes Padé flags, is the metric recommended on these nets. The parts
 still to come are listed in `signoff/pending`. The design is in
 `doc/design.rst`.
 
@@ -42,7 +46,7 @@ a listed test that passes again fails the run until it is taken off the list.
 | `read_spef [-verbose] FILE` | adds every net of FILE; prints one summary line on standard error, and with `-verbose` every grounded coupling capacitor |
 | `report_moments -net NET [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | node, depth, m0 to m3; csv is in SI units with the header `node,depth,m0,m1,m2,m3` |
 | `read_liberty_header FILE` | takes the units and thresholds of FILE for every command that follows; prints them on standard error with the source of `slew_derate_from_library` |
-| `report_delays -net NET -metric elmore\|pade\|two_pole -input step\|ramp [-transition T] [-edge rise\|fall] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | delays; csv has the header `node,alpha,metric,t1,tnr,root` in seconds |
+| `report_delays -net NET -metric elmore\|pade\|two_pole\|pade_two_pole -input step\|ramp\|waveform [-transition T] [-edge rise\|fall] [-waveform FILE] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | delays; csv has the header `node,alpha,metric,t1,tnr,root` in seconds |
 | `characterize_driver -cell CELL -corner tt` | cuts CELL (`sram1k_dout_drv`, `sram32_dout_drv`, `sram1k_wl_drv`) into `build/tt/CELL.sp` and characterises it; prints the grid, pin capacitance and leakage on standard error |
 | `write_liberty -corner tt FILE` | writes every cell characterised at the corner; a cell that missed is left out and named |
 
@@ -51,6 +55,13 @@ itself (metric `elmore_td`) at alpha 0.5. Only the stable two-pole has t1 and
 tnr. A Padé node flagged `unstable` or `oscillatory`, and a source node with
 no resistance to the ideal source, print that word in place of the root.
 Under a ramp every figure is the node's alpha crossing less the ramp's own.
+`pade_two_pole` is Padé where its flags allow and the stable two-pole
+elsewhere. `-input waveform` reads a file of root crossings (a line of level
+and time in seconds for every 0.25 % of the swing up to 99.5 %, as the driven
+bench writes them to `build/driven/tt/CELL/NAME.EDGE.root`) and gives each
+node's crossing less the waveform's own, the wire delay behind that driver:
+
+    bin/vemora -c "read_spef tests/cases/unbalanced_1.spef; report_delays -net dout0 -metric pade_two_pole -input waveform -waveform build/driven/tt/sram1k_dout_drv/unbalanced_1.fall.root -alphas {0.1 0.5 0.9} -nodes u1:A"
 
 After `read_liberty_header`, `-transition` is a Liberty transition in the
 header's `time_unit`, measured between the slew thresholds of `-edge`, and
@@ -73,6 +84,8 @@ An error prints `vemora: ERROR NNNN: message` and exits non-zero.
 | `make bench` | moments of a 10,000-node tree against one ngspice step run of it |
 | `tclsh benches/moments.tcl` | the moment figures that signoff judges |
 | `tclsh benches/explicit.tcl` | the explicit-claim figures for steps and ramps, and every model's error against ngspice |
+| `tclsh benches/driven.tcl` | the sense-amplifier edge, the driven and control runs of every case net behind both `dout` drivers, and every metric's wire-delay error on them, with the recommended metric |
+| `tclsh scripts/control_levels.tcl ?STEP?` | the control runs with the root recorded every STEP ten-thousandths of the swing (25 in the bench, 100 for every 1 %) |
 | `python3 scripts/hand_ramp.py` | prints the hand figures of the two-node tree under ramps that `tests/ramp.test` holds; needs mpmath, which the project's `python3` has, and is not run by the tests |
 | `ngspice -b scripts/root_tail.sp` | the second-review run on a saturated ramp at the root (case 2) |
 | `tclsh scripts/library.tcl ?CORNER?` | what `make library` runs |
