@@ -91,6 +91,11 @@ set slews [lsort -real -index 0 -unique [lmap row $rows {list [dict get $row sle
 lassign [lindex $slews 0] fastest fastest_case fastest_edge
 lassign [lindex $slews end] slowest slowest_case slowest_edge
 puts "# root slews [ps $fastest] ps ($fastest_case, output $fastest_edge) to [ps $slowest] ps ($slowest_case, output $slowest_edge)"
+set longest [lindex [lsort -real -decreasing -index 0 [lmap row $rows {
+    list [dict get $row measured] [dict get $row case] [dict get $row node] [dict get $row alpha] [dict get $row edge]
+}]] 0]
+lassign $longest wire case node alpha edge
+puts "# largest driven wire delay [ps $wire] ps ($case $node at [tag $alpha], output $edge)"
 foreach alpha [vemora::study::alphas] {
     foreach edge {fall rise} {
         set at [vemora::study::where [vemora::study::where $rows alpha $alpha] edge $edge]

@@ -951,8 +951,9 @@ same driver, and its window adds 30 times the net's largest Elmore delay to
 the driver's settling time at that load.
 
 Behind this driver the root is slow against the wire. Its 10 % to 90 % slew
-runs from 120 ps to 5.1 ns over the cases, while the largest wire delay is
-238 ps (``unbalanced_2``, a sink at 90 %).
+runs from 120 ps (``line_met1``) to 5.1 ns (``balanced_3``) over the cases,
+while the largest wire delay is 238 ps (a sink of ``unbalanced_2`` at 90 %),
+in the bench run quoted below.
 
 The rebuilt input
 ~~~~~~~~~~~~~~~~~
@@ -980,7 +981,7 @@ failed. A chord of a concave tail lies below it, and a node whose wire delay
 is w sees the input a little late just before each breakpoint, by about
 w times the segment over twice the tail's time constant. With levels every
 1 % the control failed on 16 of the 26 nets and edges, by up to 1.57 ps at a
-90 % crossing (``tclsh scripts/control_levels.tcl 100`` at commit 1a565c2,
+90 % crossing (``tclsh scripts/control_levels.tcl 100`` at commit 318c348,
 in the table below). Levels every 0.25 % cut the chord error by 16, and every control
 passes.
 
@@ -1021,8 +1022,8 @@ node, alpha, edge and both drivers, among the metrics that give a delay at
 every node. A tie goes to the simpler metric.
 
 Worst errors over both output edges and both drivers, 274 nodes of 13 cases
-(``signoff run signoff/vemora.toml`` at commit 1a565c2; the bench prints the
-same with each edge apart):
+(``tclsh benches/driven.tcl`` at commit 318c348, which prints each edge
+apart as well):
 
 .. list-table::
    :header-rows: 1

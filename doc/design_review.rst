@@ -128,7 +128,7 @@ Second reading
      - fixed: the driven bench rebuilds the root with its measured tail and
        reports the ramp as ``sta_ramp_aNN`` rows. Behind the ``dout``
        drivers the ramp of the root's slew puts the recommended metric
-       21.0 % and 4.13 ps off at 90 % (``signoff run`` at commit 1a565c2)
+       21.0 % and 4.13 ps off at 90 % (``tclsh benches/driven.tcl`` at commit 318c348)
    * - 3
      - A gate model fitted at total capacitance is compared with an engine
        that uses effective capacitance.
@@ -166,7 +166,7 @@ The driven-net redesign
        driven crossing within 0.5 % of its wire delay or 0.2 ps. Levels every
        1 %, as planned, still failed the control on 16 of 26 nets and edges
        behind the ``dout`` driver, by up to 1.57 ps against 0.28 ps
-       (``tclsh scripts/control_levels.tcl 100`` at commit 1a565c2).
+       (``tclsh scripts/control_levels.tcl 100`` at commit 318c348).
      - fixed: every control run passes, the worst crossing at 0.84 of its
        limit; ``tests/driven.test`` holds the check just inside and just past
        both limits and on the ``single`` case

@@ -187,6 +187,20 @@ test results-trig {a crossing not taken from the input's threshold crossing fail
     lindex [refusal {vemora::driven::net_results $results $timing probe}] 0
 } -result 2502
 
+test results-no-trig {a crossing without its trig time fails} -body {
+    set rc [vemora::rcnet::read_rc [file join $single_folder single.rc.sp] [file join $single_folder single.load.sp]]
+    set timing [dict create rc $rc start 1.5e-10]
+    lindex [refusal {vemora::driven::net_results [dict create root_0025 1e-11] $timing probe}] 0
+} -result 2501
+
+test control-results-origin {a control crossing not taken from the rebuilt input's origin fails} -body {
+    set rc [vemora::rcnet::read_rc [file join $single_folder single.rc.sp] [file join $single_folder single.load.sp]]
+    set results [dict create c10_u1_a 1e-12 c10_u1_a.trig 2e-11 c50_u1_a 2e-12 c50_u1_a.trig 2e-11 \
+        c90_u1_a 3e-12 c90_u1_a.trig 2e-11]
+    list [dict get [vemora::driven::control_results $results $rc 2e-11 probe] u1_a t50] \
+        [lindex [refusal {vemora::driven::control_results $results $rc 3e-11 probe}] 0]
+} -result {2e-12 2504}
+
 file delete -force $scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests
