@@ -1022,7 +1022,7 @@ node, alpha, edge and both drivers, among the metrics that give a delay at
 every node. A tie goes to the simpler metric.
 
 Worst errors over both output edges and both drivers, 274 nodes of 13 cases
-(``tclsh benches/driven.tcl`` at commit 318c348, which prints each edge
+(``tclsh benches/driven.tcl`` at commit 5b9be39, which prints each edge
 apart as well):
 
 .. list-table::

@@ -128,7 +128,7 @@ Second reading
      - fixed: the driven bench rebuilds the root with its measured tail and
        reports the ramp as ``sta_ramp_aNN`` rows. Behind the ``dout``
        drivers the ramp of the root's slew puts the recommended metric
-       21.0 % and 4.13 ps off at 90 % (``tclsh benches/driven.tcl`` at commit 318c348)
+       21.0 % and 4.13 ps off at 90 % (``tclsh benches/driven.tcl`` at commit 5b9be39)
    * - 3
      - A gate model fitted at total capacitance is compared with an engine
        that uses effective capacitance.
