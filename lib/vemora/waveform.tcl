@@ -77,6 +77,21 @@ proc vemora::waveform::rebuild {crossings} {
     dict create start $start points $points rate $rate levels $levels times $times
 }
 
+# Index of the last breakpoint at or before T, by bisection
+proc vemora::waveform::point_before {points t} {
+    set low 0
+    set high [llength $points]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $points $middle 0] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
 # Input value and slope at T, counted from the start
 proc vemora::waveform::input_at {input t} {
     set points [dict get $input points]
@@ -88,18 +103,9 @@ proc vemora::waveform::input_at {input t} {
         set share [expr {(1.0 - $last_level) * exp(-[dict get $input rate] * ($t - $last_time))}]
         return [list [expr {1.0 - $share}] [expr {[dict get $input rate] * $share}]]
     }
-    set low 0
-    set high [expr {[llength $points] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $points $middle 0] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    set low [point_before $points $t]
     lassign [lindex $points $low] t0 v0
-    lassign [lindex $points $high] t1 v1
+    lassign [lindex $points $low+1] t1 v1
     set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
     list [expr {$v0 + $slope * ($t - $t0)}] $slope
 }
@@ -211,16 +217,7 @@ proc vemora::waveform::response_at {terms input states t} {
     if {$t <= 0} {
         return {0.0 0.0}
     }
-    set index 0
-    set high [llength $points]
-    while {$high - $index > 1} {
-        set middle [expr {($index + $high) / 2}]
-        if {[lindex $points $middle 0] <= $t} {
-            set index $middle
-        } else {
-            set high $middle
-        }
-    }
+    set index [point_before $points $t]
     lassign [lindex $points $index] t0 u0
     set h [expr {$t - $t0}]
     set xs [lmap column $states {lindex $column $index}]
