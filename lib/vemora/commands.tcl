@@ -174,10 +174,11 @@ proc vemora::commands::report_delays {args} {
         }
         set waveform [vemora::waveform::read_file $keys(-waveform)]
         lassign [time_unit] scale unit
+        set divisor [expr {$scale eq "" ? 1.0 : $scale}]
         set ramp_note [format "waveform: %s, root crossings from %.6g to %.6g %s, tail time constant %.6g %s" \
-            $keys(-waveform) [expr {[dict get $waveform start] / [scale_or_one $scale]}] \
-            [expr {([dict get $waveform start] + [lindex [dict get $waveform points] end 0]) / [scale_or_one $scale]}] $unit \
-            [expr {1.0 / [dict get $waveform rate] / [scale_or_one $scale]}] $unit]
+            $keys(-waveform) [expr {[dict get $waveform start] / $divisor}] \
+            [expr {([dict get $waveform start] + [lindex [dict get $waveform points] end 0]) / $divisor}] $unit \
+            [expr {1.0 / [dict get $waveform rate] / $divisor}] $unit]
     } else {
         foreach key {-transition -edge} {
             if {[info exists keys($key)]} {
@@ -213,13 +214,16 @@ proc vemora::commands::report_delays {args} {
             }
         }
         set model [vemora::[string map {_ {}} $model_metric]::model [dict get $moments $node]]
-        foreach alpha $alphas {
+        if {$input eq "waveform" && [dict get $model status] eq "ok"} {
+            set wire_delays [vemora::waveform::wire_delays $model $waveform $alphas]
+        }
+        foreach alpha $alphas index [lsearch -all $alphas *] {
             if {[dict get $model status] ne "ok"} {
                 lappend rows [list $node $alpha $metric {} {} [dict get $model status]]
                 continue
             }
             if {$input eq "waveform"} {
-                lappend rows [list $node $alpha $metric {} {} [vemora::waveform::wire_delay $model $waveform $alpha]]
+                lappend rows [list $node $alpha $metric {} {} [lindex $wire_delays $index]]
                 continue
             }
             if {$input eq "step"} {
@@ -309,10 +313,6 @@ proc vemora::commands::ramp_transition {keys_var} {
 
 # Scale and name of table times: the time_unit of the Liberty read last, or
 # seconds in engineering notation
-proc vemora::commands::scale_or_one {scale} {
-    expr {$scale eq "" ? 1.0 : $scale}
-}
-
 proc vemora::commands::time_unit {} {
     variable liberty
     if {$liberty eq ""} {

@@ -34,6 +34,11 @@ proc vemora::driven::level_name {level} {
     format root_%04d [expr {round(10000 * $level)}]
 }
 
+# Node voltage at LEVEL of the swing on an output EDGE
+proc vemora::driven::edge_voltage {edge level vdd} {
+    format %.9g [expr {$edge eq "rise" ? $level * $vdd : (1.0 - $level) * $vdd}]
+}
+
 proc vemora::driven::input_edge {edge} {
     vemora::liberty::check_edge $edge
     expr {$edge eq "fall" ? "rise" : "fall"}
@@ -86,16 +91,14 @@ proc vemora::driven::net_deck {cell corner netlist header base edge transition l
     foreach level [vemora::waveform::levels] {
         set name [level_name $level]
         vemora::truth::claim_names taken $root $rc_path [list $name]
-        set voltage [expr {$edge eq "rise" ? $level * $vdd : (1.0 - $level) * $vdd}]
-        lappend measures ".meas tran $name $trig targ v($root) val=[format %.9g $voltage] $edge=1"
+        lappend measures ".meas tran $name $trig targ v($root) val=[edge_voltage $edge $level $vdd] $edge=1"
     }
     foreach node [vemora::truth::measured_nodes $rc] {
         set name [vemora::rcnet::node_name $node]
         vemora::truth::claim_names taken $node $rc_path [list d10_$name d50_$name d90_$name]
         foreach percent {10 50 90} {
-            set level [expr {$percent / 100.0}]
-            set voltage [expr {$edge eq "rise" ? $level * $vdd : (1.0 - $level) * $vdd}]
-            lappend measures ".meas tran d${percent}_$name $trig targ v($node) val=[format %.9g $voltage] $edge=1"
+            set voltage [edge_voltage $edge [expr {$percent / 100.0}] $vdd]
+            lappend measures ".meas tran d${percent}_$name $trig targ v($node) val=$voltage $edge=1"
         }
     }
 
@@ -315,9 +318,9 @@ proc vemora::driven::recommend {scores order} {
 # wire delay and each metric's, under the rebuilt input and under a
 # saturated ramp of the root's own slew
 proc vemora::driven::rows {checked truth input header edge cell} {
-    variable metrics
     dict with checked {}
     set alphas [vemora::study::alphas]
+    set own [lmap alpha $alphas {vemora::waveform::crossing $input $alpha}]
 
     # the root's slew between the header's slew points of this edge
     lassign [vemora::liberty::thresholds $header $edge] input_share output lower upper
@@ -338,12 +341,14 @@ proc vemora::driven::rows {checked truth input header edge cell} {
         set delays {}
         dict for {metric model} $models {
             if {[dict get $model status] eq "ok"} {
-                dict set delays $metric [vemora::waveform::wire_delays $model $input $alphas]
+                dict set delays $metric [lmap time [vemora::waveform::roots $model $input $alphas] crossing $own {
+                    expr {$time - $crossing}
+                }]
             }
         }
         foreach alpha $alphas index [lsearch -all $alphas *] {
             set key [vemora::study::crossing_key $alpha]
-            set measured [expr {[dict get $truth nodes $spice $key] - [vemora::waveform::crossing $input $alpha]}]
+            set measured [expr {[dict get $truth nodes $spice $key] - [lindex $own $index]}]
             set row [dict create cell $cell case $case edge $edge node $node spice $spice \
                 alpha $alpha measured $measured slew $slew transition $transition]
             foreach metric {elmore pade two_pole} {
