@@ -45,9 +45,26 @@ if {[catch {
         [file join $root build driven $corner]]
     set rows [dict get $study rows]
     set controls [dict get $study control]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
     lassign [vemora::driven::recommend [vemora::driven::scores $rows] [dict keys $names]] best best_share
+
+    # gate model: the Thevenin at each net's Ceff, the tree behind Rd by the
+    # recommended metric
+    set gate_rows {}
+    foreach cell [lsort -unique [lmap item [dict get $study truths] {lindex $item 0}]] {
+        set result [vemora::characterize::run $cell $corner]
+        set header($cell) [dict get $result header]
+        foreach edge {fall rise} {
+            set tables($cell,$edge) [vemora::gate::table $result $edge]
+        }
+    }
+    foreach item [dict get $study truths] {
+        lassign $item cell base edge truth
+        set slew [vemora::liberty::slew $header($cell) $transition [vemora::driven::input_edge $edge]]
+        lappend gate_rows {*}[vemora::gate::rows $tables($cell,$edge) $slew $base $truth $best]
+    }
+    set verdicts [vemora::gate::verdicts $gate_rows $corner]
+    set stale [vemora::gate::stale_verdicts $verdicts $corner]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set figures {}
     foreach alpha [vemora::study::alphas] {
         set at [vemora::study::where $rows alpha $alpha]
@@ -66,6 +83,11 @@ if {[catch {
                 if {$summary ne ""} {
                     lappend figures driven_${name}_[tag $alpha]_$kind [lindex $summary 0]
                 }
+            }
+            set summary [vemora::driven::summary \
+                [vemora::driven::errors [vemora::study::where $gate_rows alpha $alpha] gate] $kind]
+            if {$summary ne ""} {
+                lappend figures gate_model_[tag $alpha]_$kind [lindex $summary 0]
             }
         }
     }
@@ -107,4 +129,39 @@ foreach alpha [vemora::study::alphas] {
         }
     }
 }
+
+# gate model
+puts "# gate model: Thevenin per load at each net's Ceff, the tree behind Rd by $best; delays from the driver input's threshold crossing, [llength $gate_rows] rows at the driver pin and every measured node"
+set nets [lsort -unique -index 0 [lmap row $gate_rows {
+    list "[dict get $row cell] [dict get $row case] [dict get $row edge]" [dict get $row ceff] [dict get $row total]
+}]]
+set ratios [lmap net $nets {expr {[lindex $net 1] / [lindex $net 2]}}]
+set least [lindex [lsort -real -index 0 [lmap net $nets ratio $ratios {list $ratio [lindex $net 0]}]] 0]
+puts [format "# Ceff / total over %d nets and edges: least %.3f (%s), median %.3f, greatest %.3f" \
+    [llength $nets] {*}$least [vemora::study::median $ratios] [tcl::mathfunc::max {*}$ratios]]
+foreach alpha [vemora::study::alphas] {
+    foreach edge {fall rise} {
+        set at [vemora::study::where [vemora::study::where $gate_rows alpha $alpha] edge $edge]
+        foreach pin {1 0} place {"driver pin" sinks} {
+            puts "# [tag $alpha] output $edge gate_model $place: [summary_words [vemora::study::where $at pin $pin] gate]"
+        }
+        set worst [lindex [lsort -real -decreasing -index 0 [lmap row $at {
+            list [lindex [vemora::driven::judge [dict get $row measured] [expr {[dict get $row gate] - [dict get $row measured]}]] 2] \
+                [dict get $row case] [dict get $row node] [dict get $row measured] [dict get $row gate]
+        }]] 0]
+        lassign $worst share case node measured gate
+        puts [format "# [tag $alpha] output $edge gate_model worst: %s %s, ngspice %s ps, model %s ps, %.3f of its bound" \
+            $case $node [ps $measured] [ps $gate] $share]
+    }
+}
+foreach {key verdict} $verdicts {
+    puts "# gate model verdict $key: $verdict"
+}
 puts [format "# %.1f s" $seconds]
+
+# report_delays -driver prints what gate.tcl lists as passing, so a list
+# that this run contradicts fails the bench after its figures
+if {[llength $stale]} {
+    puts stderr "driven bench: the gate model verdicts listed in lib/vemora/gate.tcl differ from this run: [join $stale {; }]"
+    exit 1
+}

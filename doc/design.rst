@@ -52,6 +52,10 @@ double in SI units, and units are converted only where a file is read.
      - ``senseamp.tcl``, ``driven.tcl``, ``waveform.tcl``
      - the driver's input edge, the driven and control runs of a net, the
        rebuilt root waveform and every model's response to it
+   * - gate model
+     - ``gate.tcl``
+     - the Thevenin tables of a driver, the pi model and Ceff of a net, and
+       the driver-plus-net delay of every node
    * - write
      - ``liberty.tcl``
      - the driver Liberty of one corner
@@ -1077,6 +1081,117 @@ so the wire delay at 10 % and 90 % moves by a fifth, while at 50 % the ramp
 and the root cross together. An integrator who feeds this metric a saturated
 ramp of the root's slew gets errors of that size whatever the metric.
 
+The gate model
+~~~~~~~~~~~~~~
+
+An integrator's STA also models the driver, as a ramp behind a resistance,
+and adds the wire metric behind it. The delay it reports at a sink is what
+the integrator adds to the macro's clock-to-out, so we judge that sum against
+the driven runs, at the driver pin and at every other node.
+
+The model is a saturated ramp that starts t0 after the driver input's
+threshold crossing and lasts tt, behind a resistance Rd. It is fitted at every
+point of the driver's Liberty grid, from the lumped-load runs that make the
+tables. ``templates/drv_load.sp`` records each output edge's 10, 50 and 90 %
+crossings of the swing, counted from the input's threshold crossing. For a
+ramp behind tau = Rd C the ratio (t90 - t50)/(t50 - t10) depends on tt/tau
+alone. It stays at 2.738 up to tt/tau = 0.2146, because the 10 % crossing
+comes after the ramp's end there and the three crossings only shift
+together. From there it falls one-to-one to 0.950 at 7.2 and rises back
+towards 1 beyond. The fit bisects on the falling branch from 0.2146 to 7.2
+only, so a step-like edge takes tt = 0.2146 tau with t0 moved to match.
+Then tau follows from t90 - t10, t0 from t50, and Rd is tau over the load. A
+ratio outside 0.950 to 2.738 takes the least-squares t0 and tau on the
+branch, with tt/tau found by golden section, and the largest misfit of the
+three crossings is its residual. On the ``dout`` drivers at tt, 38 of the 96 grid points of
+the fall table and 27 of the rise table take this closest fit, with residuals
+up to 20.0 ps and 11.9 ps. All of them are inputs of 41.6 ps or slower into
+51.8 fF or less, where the output follows the inverter's own S-shaped
+transfer. No net of the cases looks up a cell that holds one.
+
+t0, tt and Rd are interpolated bilinearly over input transition and load. A
+point outside the grid is an error, never an extrapolation. The net enters as
+the pi model of its driving-point admittance (O'Brien and Savarino). With
+y1 = sum C, y2 = sum C m1 and y3 = sum C m2 over the net's nodes, from the
+moments at zero driver resistance,
+
+    C2 = y2^2 / y3,  R = -y3^2 / y2^3,  C1 = y1 - C2
+
+and a net with no resistance has C1 equal to its total. Ceff is the lumped
+load whose driver-pin 50 % crossing, behind the Thevenin looked up at that
+load, equals the crossing of the same Thevenin into the pi. We find it by a
+secant with the Illinois step between the pi's C1, raised to the grid's
+smallest load, and the total. It stops once the bracket is narrower than
+1e-4 of the total, and an unbracketed or unclosed search after 60 steps is
+an error naming the net. Over the 52 nets and edges Ceff runs from 0.862 of
+the total (``unbalanced_2``, output fall) to 0.995, with a median of 0.978
+(the bench run below).
+
+The driver-plus-net delay of a node is then
+
+    t0 + alpha tt + ramp delay of the tree behind Rd
+
+with the ramp delay taken by the recommended metric from the ramp's own alpha
+crossing. ``vemora::gate::delay`` is this one function for the fit, the
+composition and the checks, and ``report_delays -driver CELL`` prints it per
+node.
+
+Worst and median error against the driven runs, over both ``dout`` drivers,
+the driver pin (26 rows an alpha) and the other 274 nodes (548 rows), in
+percent of the driven delay (``tclsh benches/driven.tcl`` at commit
+COMMIT_GATE):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Alpha
+     - Output
+     - Driver pin
+     - Other nodes
+   * - 10 %
+     - fall
+     - 31.0 %, median 5.6 %
+     - 25.8 %, median 4.4 %
+   * - 10 %
+     - rise
+     - 25.0 %, median 3.8 %
+     - 24.7 %, median 2.9 %
+   * - 50 %
+     - fall
+     - 1.51 %, median 0.56 %
+     - 1.45 %, median 0.49 %
+   * - 50 %
+     - rise
+     - 1.22 %, median 0.15 %
+     - 1.24 %, median 0.12 %
+   * - 90 %
+     - fall
+     - 4.86 %, median 1.16 %
+     - 4.84 %, median 1.13 %
+   * - 90 %
+     - rise
+     - 2.08 %, median 0.51 %
+     - 2.08 %, median 0.50 %
+
+Only ``line_met1`` at 10 % on the output fall has delays below 40 ps. They
+are within 1.02 ps. The gate model is late at 10 % on every net that
+shields part of its capacitance, most of all on ``balanced_3`` (the driver
+pin crosses at 194.3 ps, the model at 254.5 ps) and on ``unbalanced_2``. In
+saturation the transistor is close to a current source, so its current first
+charges the near capacitance and the pin leaves the rail sooner than behind
+a fixed 2.1 kohm. The fit holds a lumped load's three crossings exactly and
+Ceff holds the 50 % crossing, so the difference shows at 10 % and, less, at
+90 %.
+
+The 50 % and 90 % rows meet 5 % and gate (``gate_model_a50_pct``,
+``gate_model_a90_pct``), and so does the 2 ps row at 10 %. The 10 % percent row
+misses, so it is printed as a finding, and both ``dout`` drivers' gate models
+are left out at alpha 0.1 and listed in ``signoff/pending`` with that error.
+The verdict of each driver, corner and alpha is listed in ``gate.tcl``, and
+``report_delays -driver`` prints only the alphas that pass. The bench fails
+where the list and its own run disagree. The wordline driver has no driven
+nets yet, so its gate model is not judged and every alpha of it is left out.
+
 Verification
 ------------
 
@@ -1184,6 +1299,20 @@ energy within 0.6 % (3.97 fJ against 3.949 fJ for the ``dout`` drivers,
      - ``benches/driven.tcl``
      - the recommended metric under a saturated ramp of the root's slew:
        printed, ``stretch = true``
+   * - ``gate_model_a50_pct``, ``_a90_``
+     - ``benches/driven.tcl``
+     - worst error of the driver-plus-net delay (Thevenin per load at the
+       net's Ceff, the tree behind Rd by the recommended metric) against the
+       driven ngspice runs, from the input's threshold crossing, at the
+       driver pin and every node of every case, both edges, behind both
+       ``dout`` drivers: at most 5 %
+   * - ``gate_model_a10_ps``
+     - ``benches/driven.tcl``
+     - the same at 10 % over the delays below 40 ps: at most 2 ps
+   * - ``gate_model_a10_pct``
+     - ``benches/driven.tcl``
+     - the same at 10 % over the delays of 40 ps or more: printed,
+       ``stretch = true``, and the gate model is left out at 0.1
 
 The delay bounds of later parts are 5 % or 2 ps, split at 40 ps, and they are
 fixed. There is no wider bound for any class of arcs. A model that misses is
@@ -1215,7 +1344,7 @@ Faults planted by signoff in a copy of the project:
        equal, and the test ``fault-alpha-in-t1`` shows that nothing moves
        there.
 
-The four faults above are the specification's. Three more are ours:
+The four faults above are the specification's. Four more are ours:
 
 .. list-table::
    :header-rows: 1
@@ -1237,6 +1366,11 @@ The four faults above are the specification's. Three more are ours:
        level at its end instead of its start
      - ``driven_a50_ps``, and ``tests/waveform.test`` on the single pole
        under two segments (``pwl-segment-2``)
+   * - ``gate_table_edge_swapped``
+     - fits the gate model table of each output edge to the other edge's
+       crossings
+     - ``gate_model_a50_pct``, and ``tests/gate_spice.test`` on the fitted
+       ramps of the driver's own runs (``gate-spice-fitted-1``)
 
 The patches are applied to a copy of the project by signoff, and by
 ``tests/explicit.test`` to a copy of the library, so the product carries no

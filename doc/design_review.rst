@@ -34,8 +34,10 @@ First review
      - high
      - One function gives t0 + alpha tt + ramp delay for the fit, the
        composition and the check.
-     - not built: ``todo:gate-model``, with the one-load Thevenin check
-       against ngspice
+     - fixed: ``vemora::gate::delay`` serves the fit, the composition and
+       the checks; ``tests/gate_spice.test`` holds it against ngspice of the
+       ramp behind Rd into one lumped load at 0.1, 0.5 and 0.9, and the fitted
+       ramps of the driver's own runs against those runs
    * - 3
      - Reordering the poles when p2 < p1 moved the negative residue onto p1,
        left tNR 27.5 % low and undid the ``poles_swapped`` fault.
@@ -62,7 +64,8 @@ First review
        metric is judged on the driven net's own root waveform.
      - the wire metric on the root's waveform: the driven bench
        (``driven_aNN_pct`` and ``driven_aNN_ps`` on every case net behind both
-       ``dout`` drivers). The per-load fit is not built: ``todo:gate-model``
+       ``dout`` drivers), and the per-load fit at the net's Ceff: the
+       ``gate_model_aNN`` rows of the same bench
    * - 6
      - The two-pole Pade raised domain errors on a single RC.
      - medium
@@ -132,8 +135,11 @@ Second reading
    * - 3
      - A gate model fitted at total capacitance is compared with an engine
        that uses effective capacitance.
-     - Not simulated yet, because the driver is not cut.
-     - open: ``todo:gate-model``
+     - The gate model is looked up at each net's Ceff, 0.862 to 0.995 of the
+       total over the 52 nets and edges (``tclsh benches/driven.tcl`` at
+       commit COMMIT_GATE).
+     - fixed: ``gate_model_a50_pct`` and ``_a90_`` gate at 5 %; at 10 % the
+       model misses (31.0 %) and is left out and listed
    * - 4
      - Running only four nets at ss and ff lets a corner pass with a failing
        net outside the subset.
@@ -175,9 +181,24 @@ The driven-net redesign
        early and overruns its iteration limit.
      - Ceff matches the driver-pin 50 % crossing with the Thevenin taken at
        Ceff, by a bracketed secant with a count limit.
-     - open: ``todo:gate-model``
+     - fixed: ngspice of the Thevenin into the pi and into Ceff cross 50 %
+       together behind 1.4 and 4.7 kohm, and Ceff behind 4.7 kohm is
+       120.42 fF (``tests/gate_spice.test``); ``tests/gate.test`` holds the
+       step limit just past and the refusals
    * - 12
      - The Thevenin fit has two exact solutions for crossing ratios just
        under 1.
      - The fit is solved on the branch tt/tau <= 7.2 only.
-     - open: ``todo:gate-model``
+     - fixed: ``tests/gate.test`` fits ratios of 0.97, 0.99 and 1.00 on the
+       one branch, and below 0.950 the closest fit with its residual
+   * - 13
+     - The gate model is late at 10 % wherever the net shields part of its
+       capacitance, by up to 31.0 % at the driver pin of ``balanced_3``
+       (194.3 ps in ngspice, 254.5 ps in the model), because the transistor
+       in saturation charges the near capacitance faster than a ramp behind
+       a fixed Rd.
+     - Measured on every case net behind both ``dout`` drivers; the 10 %
+       percent row is a finding, and ``report_delays -driver`` leaves alpha
+       0.1 out for these drivers.
+     - open: ``gate-model:sram1k_dout_drv:tt:a10`` and
+       ``gate-model:sram32_dout_drv:tt:a10`` in ``signoff/pending``

@@ -35,7 +35,11 @@ set measures [dict create \
     fall_end_v 5e-4 fall_end_i [expr {-2e-9 / 1.8}] \
     rise_delay 3.4e-10 rise_delay.trig 1.026e-8 rise_slew 6e-10 \
     rise_end_v 1.7995 rise_end_i [expr {-1e-9 / 1.8}] \
-    charge_t0 0.01 charge_t1 -1.99 charge_stop -20.99]
+    charge_t0 0.01 charge_t1 -1.99 charge_stop -20.99 \
+    fall_t10 1.1e-10 fall_t10.trig 1.8e-10 fall_t50 1.6e-10 fall_t50.trig 1.8e-10 \
+    fall_t90 2.7e-10 fall_t90.trig 1.8e-10 \
+    rise_t10 2.1e-10 rise_t10.trig 1.026e-8 rise_t50 3.5e-10 rise_t50.trig 1.026e-8 \
+    rise_t90 6.9e-10 rise_t90.trig 1.026e-8]
 
 proc point {args} {
     set values [dict merge $::measures $args]
@@ -139,6 +143,29 @@ test point-trig {a delay that does not start at the input's own threshold crossi
         [lindex [refusal {point rise_delay.trig [expr {1.01e-8 + 0.6 * 4e-10}]}] 0] \
         [lindex [refusal {point fall_delay.trig {}}] 0]
 } -result {0 2308 2308 2308}
+
+test point-crossings {the deck measures each edge at 10, 50 and 90 % of the swing from the other edge's input threshold} -body {
+    lassign [vemora::characterize::load_deck sram1k_dout_drv tt [cut_dout] $odd_header 1e-10 1e-14 1e-8] deck deck_times
+    # the fall passes 1.62, 0.9 and 0.18 V; the rise 0.18, 0.9 and 1.62 V,
+    # whatever the header's delay and slew points
+    set found {}
+    foreach edge {fall rise} trig {{val=0.72 rise=1} {val=1.08 fall=1}} volts {{1.62 0.9 0.18} {0.18 0.9 1.62}} {
+        foreach percent {10 50 90} value $volts {
+            lappend found [regexp -line "^\\.meas tran ${edge}_t$percent trig v\\(a\\) [string map {. \\.} $trig] targ v\\(z\\) val=[string map {. \\.} $value] $edge=1\$" $deck]
+        }
+    }
+    set found
+} -result {1 1 1 1 1 1}
+
+test point-crossings-values {the crossings of one run, in order, each edge its own} -body {
+    set values [point]
+    list [dict get $values fall_crossings] [dict get $values rise_crossings]
+} -result {{1.1e-10 1.6e-10 2.7e-10} {2.1e-10 3.5e-10 6.9e-10}}
+
+test point-crossings-trig {a crossing that does not start at the input's threshold, or is no number, fails} -body {
+    list [lindex [refusal {point rise_t90.trig 1.8e-10}] 0] [lindex [refusal {point fall_t10 nan}] 0] \
+        [lindex [refusal {point fall_t50 {}}] 0]
+} -result {2308 2308 2308}
 
 test point-tables {tables of one run from its measures} -body {
     set values [point]

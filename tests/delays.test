@@ -339,4 +339,48 @@ test cli-wave-4 {pade_two_pole takes the two-pole root where Pade is flagged} -b
 } -result {unstable 1}
 file delete $root_file
 
+# Driver-plus-net delays behind the gate model
+
+set single [file join $root tests cases single.spef]
+set driver_command "read_spef $single; report_delays -net dout0 -metric pade_two_pole -driver sram1k_dout_drv -edge fall"
+
+test cli-driver-1 {-driver prints the gate model's driver-plus-net delay at 0.5 and 0.9 and leaves 0.1 out} -body {
+    lassign [vemora_cli -c "$driver_command -transition 88.08e-12 -alphas {0.1 0.5 0.9} -nodes u1:A -format csv"] status output
+    set result [vemora::characterize::run sram1k_dout_drv tt]
+    set table [vemora::gate::table $result fall]
+    set tree [vemora::rctree::build [lindex [vemora::spef::read $single] 0]]
+    set expected [dict get [vemora::gate::net_delays $table 88.08e-12 $tree dout0 pade_two_pole {0.1 0.5 0.9} u1:A] rows]
+    list $status [lmap line [lrange [split $output \n] 1 end] row $expected {
+        lassign [split $line ,] node alpha metric t1 tnr delay
+        expr {$alpha == 0.1 ? $delay : [close_to $delay [lindex $row 2]]}
+    }]
+} -result {0 {left_out 1 1}}
+
+test cli-driver-2 {the table names the Thevenin at Ceff and why alpha 0.1 is left out} -body {
+    set lines [split [lindex [vemora_cli -c "$driver_command -transition 88.08e-12 -alphas {0.1 0.5} -nodes u1:A"] 1] \n]
+    lrange $lines 0 1
+} -match glob -result {{driver: sram1k_dout_drv at tt, output fall, input transition 88.08ps: Ceff *F of 37.23fF, t0 *s, tt *s, Rd *ohm; delays from the input's threshold crossing} {left out at alpha 0.1: the gate model misses its bound on the driven nets, 31.0 % *}}
+
+test cli-driver-3 {-transition in the time unit of the Liberty read gives the same delays} -body {
+    set seconds [lindex [vemora_cli -c "$driver_command -transition 88.08e-12 -alphas 0.5 -nodes u1:A -format csv"] 1]
+    set nanoseconds [lindex [vemora_cli -c "read_liberty_header $macro_lib; $driver_command -transition 0.08808 -alphas 0.5 -nodes u1:A -format csv"] 1]
+    list [expr {$seconds eq ""}] [close_to [lindex [split $seconds ,] end] [lindex [split $nanoseconds ,] end]]
+} -result {0 1}
+
+test cli-driver-4 {a driver whose gate model was never judged on driven nets leaves every alpha out} -body {
+    set output [lindex [vemora_cli -c "read_spef $single; report_delays -net dout0 -metric pade_two_pole -driver sram1k_wl_drv -edge rise -transition 1.2e-10 -alphas {0.1 0.5 0.9} -nodes u1:A -format csv"] 1]
+    lmap line [lrange [split $output \n] 1 end] {lindex [split $line ,] end}
+} -result {left_out left_out left_out}
+
+test cli-driver-5 {the -driver options are checked} -body {
+    set base_command "$driver_command -transition 88.08e-12 -alphas 0.5"
+    lmap command [list "$base_command -input step" "$base_command -driver_resistance 100" \
+            "$base_command -waveform x.root" \
+            "read_spef $single; report_delays -net dout0 -metric pade -driver sram1k_dout_drv -transition 1e-10 -alphas 0.5" \
+            "read_spef $single; report_delays -net dout0 -metric pade -input step -corner tt -alphas 0.5" \
+            "$driver_command -transition 0 -alphas 0.5" "$driver_command -transition 5e-9 -alphas 0.5"] {
+        lindex [vemora_cli -c $command] 1
+    }
+} -match glob -result {{vemora: ERROR 1028:*} {vemora: ERROR 1028:*} {vemora: ERROR 1028:*} {vemora: ERROR 1029:*} {vemora: ERROR 1028:*} {vemora: ERROR 1019:*} {vemora: ERROR 2709:*}}
+
 cleanupTests

@@ -157,6 +157,8 @@ proc vemora::characterize::load_deck {cell corner netlist header transition load
         fall_lower [level $fall_lower $vdd] \
         rise_upper [level $rise_upper $vdd] rise_delay [level $rise_out $vdd] \
         rise_lower [level $rise_lower $vdd] \
+        fall_10 [level 0.9 $vdd] fall_50 [level 0.5 $vdd] fall_90 [level 0.1 $vdd] \
+        rise_10 [level 0.1 $vdd] rise_50 [level 0.5 $vdd] rise_90 [level 0.9 $vdd] \
         t1_check [format %.9g [expr {$t1 - 1e-12}]] \
         stop_check [format %.9g [expr {$stop - 1e-12}]]]
     set deck [vemora::template::fill [file join $::vemora::root templates drv_load.sp] $values]
@@ -174,8 +176,13 @@ proc vemora::characterize::load_point {measures times header vdd load leakage la
     # The output falls when the input rises, so cell_fall starts at the rise
     # threshold. Each delay must start where the input ramp crosses it, within
     # the six digits ngspice prints.
-    set starts [dict create fall_delay [expr {$t0 + $rise_in * $rise}] \
-        rise_delay [expr {$t1 + (1.0 - $fall_in) * $fall}]]
+    set fall_start [expr {$t0 + $rise_in * $rise}]
+    set rise_start [expr {$t1 + (1.0 - $fall_in) * $fall}]
+    set starts {}
+    foreach name {delay t10 t50 t90} {
+        dict set starts fall_$name $fall_start
+        dict set starts rise_$name $rise_start
+    }
     dict for {name start} $starts {
         if {![dict exists $measures $name.trig]} {
             vemora::error 2308 "$label: measure $name has no trig time."
@@ -194,6 +201,19 @@ proc vemora::characterize::load_point {measures times header vdd load leakage la
         cell_rise [dict get $measures rise_delay] \
         fall_transition [dict get $measures fall_slew] \
         rise_transition [dict get $measures rise_slew]]
+
+    # the 10, 50 and 90 % crossings of the swing from the input's threshold
+    # crossing, for the gate model's fit
+    foreach edge {fall rise} {
+        dict set point ${edge}_crossings [lmap percent {10 50 90} {
+            set name ${edge}_t$percent
+            set value [dict get $measures $name]
+            if {![string is double -strict $value] || $value != $value} {
+                vemora::error 2308 "$label: measure $name is '$value', which is no number."
+            }
+            set value
+        }]
+    }
 
     # charge into the supply over each half, from the integrator
     set charges [dict create \

@@ -133,7 +133,7 @@ proc vemora::commands::report_moments {args} {
 }
 
 vemora::define_cmd_args report_delays \
-    {-net NET -metric elmore|pade|two_pole|pade_two_pole -input step|ramp|waveform [-transition T] [-edge rise|fall] [-waveform FILE] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table|csv]}
+    {-net NET -metric elmore|pade|two_pole|pade_two_pole -input step|ramp|waveform|-driver CELL [-corner CORNER] [-transition T] [-edge rise|fall] [-waveform FILE] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table|csv]}
 
 # Elmore gives the single-pole root at every alpha and T_D itself at 0.5
 # (metric elmore_td). Pade and Elmore give the root only; a flagged Pade
@@ -141,12 +141,19 @@ vemora::define_cmd_args report_delays \
 # pade_two_pole is Pade where its flags allow and the stable two-pole's root
 # elsewhere. Under a ramp every figure is a delay from the ramp's own alpha
 # crossing, and under a waveform (the root crossings that the driven bench
-# writes) from the waveform's own.
+# writes) from the waveform's own. With -driver the figure is the
+# driver-plus-net delay from the driver input's threshold crossing.
 proc vemora::commands::report_delays {args} {
     vemora::parse_key_args report_delays args keys \
-        {-net -metric -input -transition -edge -waveform -alphas -nodes -driver_resistance -format}
+        {-net -metric -input -transition -edge -waveform -alphas -nodes -driver_resistance -format -driver -corner}
     vemora::check_argc_eq0 report_delays $args
     set tree [net_tree report_delays keys]
+    if {[info exists keys(-driver)]} {
+        return [report_driver_delays $tree keys]
+    }
+    if {[info exists keys(-corner)]} {
+        vemora::error 1028 "report_delays -corner applies to -driver only."
+    }
     foreach key {-metric -input -alphas} {
         if {![info exists keys($key)]} {
             vemora::error 1014 "report_delays needs $key (usage: [vemora::cmd_usage report_delays])."
@@ -265,6 +272,99 @@ proc vemora::commands::report_delays {args} {
             lassign $row node alpha name t1 tnr root
             lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" $node $alpha $name \
                 [table_cell $t1 $scale] [table_cell $tnr $scale] [table_cell $root $scale]]
+        }
+    }
+    puts [join $lines \n]
+    return
+}
+
+# Driver-plus-net delays behind the gate model of -driver at -corner (tt
+# unless given): -edge is the driver's output edge and -transition its
+# input's Liberty transition, in the time_unit of the Liberty read last or
+# in seconds. An alpha where the gate model misses or was never judged
+# against driven runs prints left_out, with the reason in a note.
+proc vemora::commands::report_driver_delays {tree keys_var} {
+    variable liberty
+    upvar 1 $keys_var keys
+    foreach key {-input -waveform -driver_resistance} {
+        if {[info exists keys($key)]} {
+            vemora::error 1028 "report_delays $key does not apply with -driver, whose gate model drives the net."
+        }
+    }
+    foreach key {-metric -edge -transition -alphas} {
+        if {![info exists keys($key)]} {
+            vemora::error 1029 "report_delays -driver needs $key (usage: [vemora::cmd_usage report_delays])."
+        }
+    }
+    set metric $keys(-metric)
+    vemora::check_one_of report_delays -metric $metric {elmore pade two_pole pade_two_pole}
+    set edge $keys(-edge)
+    vemora::check_one_of report_delays -edge $edge {rise fall}
+    set value $keys(-transition)
+    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        vemora::error 1019 "report_delays -transition must be a positive number, not '$value'."
+    }
+    set alphas $keys(-alphas)
+    if {[llength $alphas] == 0} {
+        vemora::error 1017 "report_delays -alphas is empty."
+    }
+    foreach alpha $alphas {
+        vemora::response::check_alpha $alpha
+    }
+    set format [lindex [report_options report_delays keys] 0]
+    set nodes [node_list report_delays $tree keys]
+    set cell $keys(-driver)
+    set corner [expr {[info exists keys(-corner)] ? $keys(-corner) : "tt"}]
+
+    # the input slew as the driver's own tables index it
+    set result [vemora::characterize::run $cell $corner]
+    set header [dict get $result header]
+    set in_edge [vemora::driven::input_edge $edge]
+    if {$liberty eq ""} {
+        set slew [expr {double($value)}]
+    } else {
+        set slew [vemora::liberty::convert_slew $liberty $header \
+            [expr {$value * [vemora::liberty::unit $liberty time_unit]}] $in_edge]
+    }
+    set table [vemora::gate::table $result $edge]
+    set delays [vemora::gate::net_delays $table $slew $tree [dict get $tree name] $metric $alphas $nodes]
+
+    set notes {}
+    foreach alpha $alphas {
+        lassign [vemora::gate::verdict $cell $corner $alpha] word reason
+        set shown($alpha) [expr {$word eq "pass"}]
+        if {$word eq "miss"} {
+            lappend notes "left out at alpha $alpha: the gate model misses its bound on the driven nets, $reason"
+        } elseif {$word ne "pass"} {
+            lappend notes "left out at alpha $alpha: the gate model of $cell at $corner has not been judged against driven nets"
+        }
+    }
+    set rows [lmap row [dict get $delays rows] {
+        lassign $row node alpha delay
+        list $node $alpha $metric {} {} [expr {$shown($alpha) ? $delay : "left_out"}]
+    }]
+
+    set lines {}
+    if {$format eq "csv"} {
+        lappend lines "node,alpha,metric,t1,tnr,root"
+        foreach row $rows {
+            lassign $row node alpha name t1 tnr delay
+            lappend lines [join [list [csv_field $node] $alpha $name {} {} [number $delay %.12g]] ,]
+        }
+    } else {
+        lassign [time_unit] scale unit
+        set thevenin [dict get $delays thevenin]
+        lappend lines [format "driver: %s at %s, output %s, input transition %s: Ceff %s of %s, t0 %s, tt %s, Rd %s; delays from the input's threshold crossing" \
+            $cell $corner $edge [vemora::units::eng $slew]s [vemora::units::eng [dict get $delays ceff]]F \
+            [vemora::units::eng [dict get $delays pi total]]F [vemora::units::eng [dict get $thevenin t0]]s \
+            [vemora::units::eng [dict get $thevenin tt]]s [vemora::units::eng [dict get $thevenin rd]]ohm]
+        lappend lines {*}$notes
+        set width [node_width $nodes]
+        lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" node alpha metric "t1 ($unit)" "tnr ($unit)" "root ($unit)"]
+        foreach row $rows {
+            lassign $row node alpha name t1 tnr delay
+            lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" $node $alpha $name {} {} \
+                [table_cell $delay $scale]]
         }
     }
     puts [join $lines \n]

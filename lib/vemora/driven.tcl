@@ -417,8 +417,9 @@ proc vemora::driven::scores {rows} {
 # The driven and control runs of every case in FOLDER behind each cell, with
 # a straight input edge of full TRANSITION. Root crossings are written to
 # DIRECTORY/CELL/CASE.EDGE.root. Returns the rows of every cell, case and
-# edge under rows, and the control runs' worst share of their limit under
-# control, as {share label} for each net and edge.
+# edge under rows, the control runs' worst share of their limit under
+# control, as {share label} for each net and edge, and the driven crossings
+# under truths, as {cell base edge truth}.
 proc vemora::driven::run {folder corner transition directory} {
     variable cells
     variable edges
@@ -474,6 +475,7 @@ proc vemora::driven::run {folder corner transition directory} {
 
     set rows {}
     set shares {}
+    set truths {}
     foreach item $driven control $controls label $control_labels {
         lassign $item cell base edge truth input offset rc
         set again [control_results $control $rc $offset $label]
@@ -482,6 +484,7 @@ proc vemora::driven::run {folder corner transition directory} {
         lappend shares [list [control_share $points] $label]
         set checked [vemora::study::case_tree $base $truth]
         lappend rows {*}[rows $checked $truth $input $header($cell) $edge $cell]
+        lappend truths [list $cell $base $edge $truth]
     }
-    dict create rows $rows control $shares
+    dict create rows $rows control $shares truths $truths
 }

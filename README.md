@@ -16,7 +16,10 @@ characterised in ngspice and written as a Liberty library at tt
 `dout` drivers then drive every case net, with the edge that the macro's
 sense amplifier puts on their input, and every metric is judged on the root's
 measured waveform against those driven runs. Padé, with the stable two-pole on
-the nodes Padé flags, is the metric recommended on these nets. The parts
+the nodes Padé flags, is the metric recommended on these nets. The drivers
+also get a gate model, a ramp behind a resistance fitted at every load of
+their grid and taken at each net's effective capacitance, and its
+driver-plus-net delay is judged against the same runs. The parts
 still to come are listed in `signoff/pending`. The design is in
 `doc/design.rst`.
 
@@ -47,6 +50,7 @@ a listed test that passes again fails the run until it is taken off the list.
 | `report_moments -net NET [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | node, depth, m0 to m3; csv is in SI units with the header `node,depth,m0,m1,m2,m3` |
 | `read_liberty_header FILE` | takes the units and thresholds of FILE for every command that follows; prints them on standard error with the source of `slew_derate_from_library` |
 | `report_delays -net NET -metric elmore\|pade\|two_pole\|pade_two_pole -input step\|ramp\|waveform [-transition T] [-edge rise\|fall] [-waveform FILE] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | delays; csv has the header `node,alpha,metric,t1,tnr,root` in seconds |
+| `report_delays -net NET -metric METRIC -driver CELL [-corner tt] -edge rise\|fall -transition T -alphas LIST [-nodes LIST] [-format table\|csv]` | driver-plus-net delays behind CELL's gate model, from its input's threshold crossing |
 | `characterize_driver -cell CELL -corner tt` | cuts CELL (`sram1k_dout_drv`, `sram32_dout_drv`, `sram1k_wl_drv`) into `build/tt/CELL.sp` and characterises it; prints the grid, pin capacitance and leakage on standard error |
 | `write_liberty -corner tt FILE` | writes every cell characterised at the corner; a cell that missed is left out and named |
 
@@ -73,6 +77,22 @@ output is in SI units either way.
 
     bin/vemora -c "read_liberty_header $PDK_ROOT/sky130A/libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib; read_spef tests/cases/stiff_1.spef; report_delays -net dout0 -metric two_pole -input ramp -transition 0.1 -edge rise -alphas {0.1 0.5 0.9}"
 
+With `-driver CELL`, the net is driven by the gate model of CELL at the corner
+(tt unless `-corner` is given): a ramp behind a resistance, looked up at the
+net's effective capacitance from the fits of the cell's lumped-load runs. The
+cell is characterised first, from the ngspice cache where it holds the runs.
+`-edge` is the driver's output edge and `-transition` its input's Liberty
+transition, in the header's `time_unit` after `read_liberty_header` and in
+seconds otherwise. Each figure is the node's crossing counted from the
+driver input's threshold crossing. The table's first line gives Ceff, the
+total capacitance, t0, tt and Rd. An alpha where the driver's gate model
+misses its bound on the driven nets, or where it was never judged on them,
+prints `left_out`, with the reason on a line of its own. At tt the `dout`
+drivers print 0.5 and 0.9 and leave 0.1 out, and the wordline driver leaves
+every alpha out.
+
+    bin/vemora -c "read_spef tests/cases/unbalanced_1.spef; report_delays -net dout0 -metric pade_two_pole -driver sram1k_dout_drv -edge fall -transition 88.08e-12 -alphas {0.1 0.5 0.9} -nodes u1:A"
+
 `bin/vemora` runs a command script, `-c "commands"`, or an interactive shell.
 An error prints `vemora: ERROR NNNN: message` and exits non-zero.
 
@@ -84,7 +104,7 @@ An error prints `vemora: ERROR NNNN: message` and exits non-zero.
 | `make bench` | moments of a 10,000-node tree against one ngspice step run of it |
 | `tclsh benches/moments.tcl` | the moment figures that signoff judges |
 | `tclsh benches/explicit.tcl` | the explicit-claim figures for steps and ramps, and every model's error against ngspice |
-| `tclsh benches/driven.tcl` | the sense-amplifier edge, the driven and control runs of every case net behind both `dout` drivers, and every metric's wire-delay error on them, with the recommended metric |
+| `tclsh benches/driven.tcl` | the sense-amplifier edge, the driven and control runs of every case net behind both `dout` drivers, every metric's wire-delay error on them, with the recommended metric, and the gate model's driver-plus-net error |
 | `tclsh scripts/control_levels.tcl ?STEP?` | the control runs with the root recorded every STEP ten-thousandths of the swing (25 in the bench, 100 for every 1 %) |
 | `python3 scripts/hand_ramp.py` | prints the hand figures of the two-node tree under ramps that `tests/ramp.test` holds; needs mpmath, which the project's `python3` has, and is not run by the tests |
 | `ngspice -b scripts/root_tail.sp` | the second-review run on a saturated ramp at the root (case 2) |
