@@ -1139,7 +1139,7 @@ node.
 Worst and median error against the driven runs, over both ``dout`` drivers,
 the driver pin (26 rows an alpha) and the other 274 nodes (548 rows), in
 percent of the driven delay (``tclsh benches/driven.tcl`` at commit
-COMMIT_GATE):
+a76418f):
 
 .. list-table::
    :header-rows: 1

@@ -137,7 +137,7 @@ Second reading
        that uses effective capacitance.
      - The gate model is looked up at each net's Ceff, 0.862 to 0.995 of the
        total over the 52 nets and edges (``tclsh benches/driven.tcl`` at
-       commit COMMIT_GATE).
+       commit a76418f).
      - fixed: ``gate_model_a50_pct`` and ``_a90_`` gate at 5 %; at 10 % the
        model misses (31.0 %) and is left out and listed
    * - 4
