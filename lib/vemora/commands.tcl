@@ -193,13 +193,7 @@ proc vemora::commands::report_delays {args} {
             }
         }
     }
-    set alphas $keys(-alphas)
-    if {[llength $alphas] == 0} {
-        vemora::error 1017 "report_delays -alphas is empty."
-    }
-    foreach alpha $alphas {
-        vemora::response::check_alpha $alpha
-    }
+    set alphas [alpha_list $keys(-alphas)]
     lassign [report_options report_delays keys] format driver_resistance
     set nodes [node_list report_delays $tree keys]
 
@@ -254,6 +248,23 @@ proc vemora::commands::report_delays {args} {
         }
     }
 
+    puts [delay_lines $rows $format $nodes [expr {$ramp_note eq "" ? {} : [list $ramp_note]}]]
+    return
+}
+
+proc vemora::commands::alpha_list {alphas} {
+    if {[llength $alphas] == 0} {
+        vemora::error 1017 "report_delays -alphas is empty."
+    }
+    foreach alpha $alphas {
+        vemora::response::check_alpha $alpha
+    }
+    return $alphas
+}
+
+# Rows {node alpha metric t1 tnr root} as csv in seconds, or as a table in
+# the Liberty time unit under the NOTES
+proc vemora::commands::delay_lines {rows format nodes notes} {
     set lines {}
     if {$format eq "csv"} {
         lappend lines "node,alpha,metric,t1,tnr,root"
@@ -261,21 +272,18 @@ proc vemora::commands::report_delays {args} {
             lassign $row node alpha name t1 tnr root
             lappend lines [join [list [csv_field $node] $alpha $name [number $t1 %.12g] [number $tnr %.12g] [number $root %.12g]] ,]
         }
-    } else {
-        if {$ramp_note ne ""} {
-            lappend lines $ramp_note
-        }
-        lassign [time_unit] scale unit
-        set width [node_width $nodes]
-        lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" node alpha metric "t1 ($unit)" "tnr ($unit)" "root ($unit)"]
-        foreach row $rows {
-            lassign $row node alpha name t1 tnr root
-            lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" $node $alpha $name \
-                [table_cell $t1 $scale] [table_cell $tnr $scale] [table_cell $root $scale]]
-        }
+        return [join $lines \n]
     }
-    puts [join $lines \n]
-    return
+    lappend lines {*}$notes
+    lassign [time_unit] scale unit
+    set width [node_width $nodes]
+    lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" node alpha metric "t1 ($unit)" "tnr ($unit)" "root ($unit)"]
+    foreach row $rows {
+        lassign $row node alpha name t1 tnr root
+        lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" $node $alpha $name \
+            [table_cell $t1 $scale] [table_cell $tnr $scale] [table_cell $root $scale]]
+    }
+    join $lines \n
 }
 
 # Driver-plus-net delays behind the gate model of -driver at -corner (tt
@@ -304,13 +312,7 @@ proc vemora::commands::report_driver_delays {tree keys_var} {
     if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
         vemora::error 1019 "report_delays -transition must be a positive number, not '$value'."
     }
-    set alphas $keys(-alphas)
-    if {[llength $alphas] == 0} {
-        vemora::error 1017 "report_delays -alphas is empty."
-    }
-    foreach alpha $alphas {
-        vemora::response::check_alpha $alpha
-    }
+    set alphas [alpha_list $keys(-alphas)]
     set format [lindex [report_options report_delays keys] 0]
     set nodes [node_list report_delays $tree keys]
     set cell $keys(-driver)
@@ -344,30 +346,12 @@ proc vemora::commands::report_driver_delays {tree keys_var} {
         list $node $alpha $metric {} {} [expr {$shown($alpha) ? $delay : "left_out"}]
     }]
 
-    set lines {}
-    if {$format eq "csv"} {
-        lappend lines "node,alpha,metric,t1,tnr,root"
-        foreach row $rows {
-            lassign $row node alpha name t1 tnr delay
-            lappend lines [join [list [csv_field $node] $alpha $name {} {} [number $delay %.12g]] ,]
-        }
-    } else {
-        lassign [time_unit] scale unit
-        set thevenin [dict get $delays thevenin]
-        lappend lines [format "driver: %s at %s, output %s, input transition %s: Ceff %s of %s, t0 %s, tt %s, Rd %s; delays from the input's threshold crossing" \
-            $cell $corner $edge [vemora::units::eng $slew]s [vemora::units::eng [dict get $delays ceff]]F \
-            [vemora::units::eng [dict get $delays pi total]]F [vemora::units::eng [dict get $thevenin t0]]s \
-            [vemora::units::eng [dict get $thevenin tt]]s [vemora::units::eng [dict get $thevenin rd]]ohm]
-        lappend lines {*}$notes
-        set width [node_width $nodes]
-        lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" node alpha metric "t1 ($unit)" "tnr ($unit)" "root ($unit)"]
-        foreach row $rows {
-            lassign $row node alpha name t1 tnr delay
-            lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" $node $alpha $name {} {} \
-                [table_cell $delay $scale]]
-        }
-    }
-    puts [join $lines \n]
+    set thevenin [dict get $delays thevenin]
+    set notes [linsert $notes 0 [format "driver: %s at %s, output %s, input transition %s: Ceff %s of %s, t0 %s, tt %s, Rd %s; delays from the input's threshold crossing" \
+        $cell $corner $edge [vemora::units::eng $slew]s [vemora::units::eng [dict get $delays ceff]]F \
+        [vemora::units::eng [dict get $delays pi total]]F [vemora::units::eng [dict get $thevenin t0]]s \
+        [vemora::units::eng [dict get $thevenin tt]]s [vemora::units::eng [dict get $thevenin rd]]ohm]]
+    puts [delay_lines $rows $format $nodes $notes]
     return
 }
 

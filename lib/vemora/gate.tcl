@@ -373,6 +373,7 @@ proc vemora::gate::ceff {table transition pi name} {
     variable ceff_steps
     set total [dict get $pi total]
     set smallest [lindex [dict get $table loads] 0]
+    # no shielding: Ceff is the total, which must still lie on the grid
     if {[dict get $pi r] == 0 || [dict get $pi c2] == 0} {
         lookup $table $transition $total
         return [list $total 0]
