@@ -1188,8 +1188,9 @@ The 50 % and 90 % rows meet 5 % and gate (``gate_model_a50_pct``,
 misses, so it is printed as a finding, and both ``dout`` drivers' gate models
 are left out at alpha 0.1 and listed in ``signoff/pending`` with that error.
 The verdict of each driver, corner and alpha is listed in ``gate.tcl``, and
-``report_delays -driver`` prints only the alphas that pass. The bench fails
-where the list and its own run disagree. The wordline driver has no driven
+``report_delays -driver`` prints only the alphas that pass. The bench counts
+the listed verdicts that its own run contradicts or does not judge, and the
+row ``gate_model_verdicts_changed`` must be 0. The wordline driver has no driven
 nets yet, so its gate model is not judged and every alpha of it is left out.
 
 Verification
@@ -1313,6 +1314,10 @@ energy within 0.6 % (3.97 fJ against 3.949 fJ for the ``dout`` drivers,
      - ``benches/driven.tcl``
      - the same at 10 % over the delays of 40 ps or more: printed,
        ``stretch = true``, and the gate model is left out at 0.1
+   * - ``gate_model_verdicts_changed``
+     - ``benches/driven.tcl``
+     - listed verdicts of ``gate.tcl`` that the run contradicts or does not
+       judge: 0
 
 The delay bounds of later parts are 5 % or 2 ps, split at 40 ps, and they are
 fixed. There is no wider bound for any class of arcs. A model that misses is

@@ -18,8 +18,9 @@ namespace eval vemora::gate {
 
     # Each driver's gate model at each corner and alpha against the driven
     # ngspice runs of every case net, both output edges, as the driven bench
-    # measures it; the bench fails where this list and its run differ.
-    # report_delays -driver prints an alpha only where it passes.
+    # measures it; the bench counts the entries its run contradicts, and
+    # that count gates. report_delays -driver prints an alpha only where it
+    # passes.
     variable listed {
         {sram1k_dout_drv tt 0.1} {miss {31.0 % at the driver pin of balanced_3, output fall (ngspice 194.3 ps, model 254.5 ps)}}
         {sram1k_dout_drv tt 0.5} {pass {1.51 % at the driver pin of unbalanced_2, output fall}}
