@@ -146,7 +146,7 @@ puts [format "# Ceff / total over %d nets and edges: least %.3f (%s), median %.3
 foreach alpha [vemora::study::alphas] {
     foreach edge {fall rise} {
         set at [vemora::study::where [vemora::study::where $gate_rows alpha $alpha] edge $edge]
-        foreach pin {1 0} place {"driver pin" sinks} {
+        foreach pin {1 0} place {"driver pin" "other nodes"} {
             puts "# [tag $alpha] output $edge gate_model $place: [summary_words [vemora::study::where $at pin $pin] gate]"
         }
         set worst [lindex [lsort -real -decreasing -index 0 [lmap row $at {
