@@ -58,9 +58,9 @@ if {[catch {
         }
     }
     foreach item [dict get $study truths] {
-        lassign $item cell base edge truth
+        lassign $item cell base edge truth checked root_input
         set slew [vemora::liberty::slew $header($cell) $transition [vemora::driven::input_edge $edge]]
-        lappend gate_rows {*}[vemora::gate::rows $tables($cell,$edge) $slew $base $truth $best]
+        lappend gate_rows {*}[vemora::gate::rows $tables($cell,$edge) $slew $checked $truth $root_input $best]
     }
     set verdicts [vemora::gate::verdicts $gate_rows $corner]
     set stale [vemora::gate::stale_verdicts $verdicts $corner]

@@ -419,7 +419,8 @@ proc vemora::driven::scores {rows} {
 # DIRECTORY/CELL/CASE.EDGE.root. Returns the rows of every cell, case and
 # edge under rows, the control runs' worst share of their limit under
 # control, as {share label} for each net and edge, and the driven crossings
-# under truths, as {cell base edge truth}.
+# under truths, as {cell base edge truth checked input} with the checked
+# case tree and the rebuilt root waveform.
 proc vemora::driven::run {folder corner transition directory} {
     variable cells
     variable edges
@@ -484,7 +485,7 @@ proc vemora::driven::run {folder corner transition directory} {
         lappend shares [list [control_share $points] $label]
         set checked [vemora::study::case_tree $base $truth]
         lappend rows {*}[rows $checked $truth $input $header($cell) $edge $cell]
-        lappend truths [list $cell $base $edge $truth]
+        lappend truths [list $cell $base $edge $truth $checked $input]
     }
     dict create rows $rows control $shares truths $truths
 }

@@ -9,6 +9,7 @@ namespace eval vemora::gate {
     # falling branch, so a step-like edge takes tt/tau = 0.212, not 0.
     variable branch_end 7.2
     variable branch_start {}
+    variable branch_ratios {}
     variable flat_ratio 1e-9
     variable fit_steps 200
     variable fit_tolerance 1e-13
@@ -120,6 +121,16 @@ proc vemora::gate::branch_start {} {
     return $branch_start
 }
 
+# The ratio at the branch's start and end, {high low}, taken once
+proc vemora::gate::branch_ratios {} {
+    variable branch_end
+    variable branch_ratios
+    if {$branch_ratios eq ""} {
+        set branch_ratios [list [ratio [branch_start]] [ratio $branch_end]]
+    }
+    return $branch_ratios
+}
+
 proc vemora::gate::ratio {x} {
     lassign [shapes $x] g10 g50 g90
     expr {($g90 - $g50) / ($g50 - $g10)}
@@ -172,8 +183,7 @@ proc vemora::gate::fit {crossings load {label fit}} {
     }
     set ratio [expr {($t90 - $t50) / ($t50 - $t10)}]
     set start [branch_start]
-    set high_ratio [ratio $start]
-    set low_ratio [ratio $branch_end]
+    lassign [branch_ratios] high_ratio low_ratio
 
     # a ratio at the flat top to within rounding is the branch's start
     if {$ratio > $high_ratio && $ratio <= $high_ratio * (1.0 + $flat_ratio)} {
@@ -458,20 +468,19 @@ proc vemora::gate::net_delays {table transition tree name metric alphas nodes} {
 
 # Bench rows
 
-# Rows of one case net BASE and output EDGE behind the driver of TABLE:
-# at the driver pin and every measured node, at each alpha, the driven
-# ngspice crossing from the input's threshold (TRUTH, as driven::net_results
-# gives it) against the driver-plus-net delay with METRIC. TRANSITION is
-# the driver input's Liberty transition.
-proc vemora::gate::rows {table transition base truth metric} {
-    set case [file tail $base]
+# Rows of one case net for the output edge of TABLE: at the driver pin and
+# every measured node, at each alpha, the driven ngspice crossing from the
+# input's threshold (TRUTH, as driven::net_results gives it, with INPUT its
+# rebuilt root) against the driver-plus-net delay with METRIC. CHECKED is
+# the case tree as study::case_tree gives it, and TRANSITION the driver
+# input's Liberty transition.
+proc vemora::gate::rows {table transition checked truth input metric} {
+    set case [dict get $checked case]
     set edge [dict get $table edge]
-    set checked [vemora::study::case_tree $base $truth]
     set tree [dict get $checked tree]
     set root [dict get $tree root]
     set nodes [concat [list $root] [vemora::study::measured $tree [dict get $checked sources]]]
     set alphas [vemora::study::alphas]
-    set input [vemora::waveform::rebuild [dict get $truth root]]
     set result [net_delays $table $transition $tree $case $metric $alphas $nodes]
     set common [dict create cell [dict get $table cell] case $case edge $edge \
         ceff [dict get $result ceff] total [dict get $result pi total] \
