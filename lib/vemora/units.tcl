@@ -8,6 +8,16 @@ namespace eval vemora::units {
         R_UNIT {OHM 1.0 KOHM 1e3}
         L_UNIT {HENRY 1.0 MH 1e-3 UH 1e-6}
     }
+
+    # Tcl's own double parser also takes Inf, NaN, 0x64 and 1e400 (as Inf),
+    # so numbers from files and the command line must match this first.
+    variable decimal_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+}
+
+# 1 where TEXT is a plain decimal number that reads as a finite double
+proc vemora::units::is_decimal {text} {
+    variable decimal_re
+    expr {[regexp $decimal_re $text] && abs(double($text)) < Inf}
 }
 
 # SI value of one header unit, for example "T_UNIT 1 PS" -> 1e-12
