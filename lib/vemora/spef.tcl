@@ -6,15 +6,30 @@ namespace eval vemora::spef {
 
 # Reads FILE and returns a list of net dicts ready for vemora::rctree::build.
 proc vemora::spef::read {path} {
+    if {[file isdirectory $path]} {
+        vemora::error 1222 "$path is a folder, not a SPEF file."
+    }
     if {![file readable $path]} {
         vemora::error 1201 "cannot read SPEF file $path."
     }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    if {[catch {
+        set channel [open $path r]
+        try {
+            set text [::read $channel]
+        } finally {
+            close $channel
+        }
+    } reason]} {
+        vemora::error 1201 "cannot read SPEF file $path: $reason."
+    }
 
-    set state [dict create file $path tokens [tokenize $text] pos 0 \
-        divider / delimiter : name_map {} units {} notes {}]
+    set tokens [tokenize $text]
+    if {[lindex $tokens 0] ne "*SPEF"} {
+        vemora::error 1221 "$path is not a SPEF file, because it does not begin with *SPEF."
+    }
+
+    set state [dict create file $path tokens $tokens pos 0 line 0 \
+        divider / delimiter : name_map {} units {} d_nets {}]
     set nets {}
     parse_header state
     while {![at_end $state]} {
@@ -27,9 +42,11 @@ proc vemora::spef::read {path} {
             }
             *D_NET { lappend nets [parse_d_net state] }
             *R_NET - *D_PNET - *R_PNET - *DEFINE - *PDEFINE {
+                next_token state
                 fail $state 1202 "$token is not supported by this reader"
             }
             default {
+                next_token state
                 fail $state 1203 "unexpected '$token' between sections"
             }
         }
@@ -66,23 +83,18 @@ proc vemora::spef::peek {state} {
     lindex [dict get $state tokens] [dict get $state pos]
 }
 
-proc vemora::spef::line {state} {
-    set tokens [dict get $state tokens]
-    set pos [dict get $state pos]
-    if {$pos + 1 < [llength $tokens]} {
-        return [lindex $tokens $pos+1]
-    }
-    return [lindex $tokens end]
-}
-
+# The state keeps the line of the token read last, so an error names the
+# line of the token at fault and not of the one after it.
 proc vemora::spef::next_token {state_var} {
     upvar 1 $state_var state
     if {[at_end $state]} {
-        fail $state 1205 "file ends early"
+        fail_at_end $state 1205 "file ends early"
     }
-    set token [peek $state]
-    dict incr state pos 2
-    return $token
+    set pos [dict get $state pos]
+    set tokens [dict get $state tokens]
+    dict set state line [lindex $tokens $pos+1]
+    dict set state pos [expr {$pos + 2}]
+    return [lindex $tokens $pos]
 }
 
 proc vemora::spef::is_keyword {token} {
@@ -97,15 +109,23 @@ proc vemora::spef::skip_to_keyword {state_var} {
     }
 }
 
-proc vemora::spef::fail {state code message} {
-    set where [dict get $state file]
+# Fails at LINE, by default the line of the token read last
+proc vemora::spef::fail {state code message {line ""}} {
+    if {$line eq ""} {
+        set line [dict get $state line]
+    }
+    vemora::error $code "[dict get $state file]:$line: [in_net $state $message]."
+}
+
+proc vemora::spef::fail_at_end {state code message} {
+    vemora::error $code "[dict get $state file]: [in_net $state $message] (at end of file)."
+}
+
+proc vemora::spef::in_net {state message} {
     if {[dict exists $state net]} {
-        set message "net [dict get $state net]: $message"
+        return "net [dict get $state net]: $message"
     }
-    if {[at_end $state]} {
-        vemora::error $code "$where: $message (at end of file)."
-    }
-    vemora::error $code "$where:[line $state]: $message."
+    return $message
 }
 
 # Header
@@ -134,10 +154,15 @@ proc vemora::spef::parse_header {state_var} {
         } elseif {$token in {*T_UNIT *C_UNIT *R_UNIT *L_UNIT}} {
             next_token state
             set number [next_token state]
+            set number_line [dict get $state line]
             set unit [next_token state]
             set keyword [string range $token 1 end]
-            if {[catch {vemora::units::spef_scale $keyword $number $unit} scale]} {
-                fail $state 1206 [string trimright [regsub {^ERROR \d+: } $scale {}] .]
+            if {[catch {vemora::units::spef_scale $keyword $number $unit} scale options]} {
+                set line [dict get $state line]
+                if {[lindex [dict get $options -errorcode] 1] == 1103} {
+                    set line $number_line
+                }
+                fail $state 1206 [string trimright [regsub {^ERROR \d+: } $scale {}] .] $line
             }
             dict set state units $keyword $scale
         } else {
@@ -168,7 +193,8 @@ proc vemora::spef::unescape {name} {
 }
 
 # Expands a *NAME_MAP reference: *12 -> name, *12:3 -> name:3
-proc vemora::spef::resolve {state name} {
+proc vemora::spef::resolve {state_var name} {
+    upvar 1 $state_var state
     set name [unescape $name]
     if {[regexp {^(\*[0-9]+)(.*)$} $name -> index rest]} {
         if {![dict exists $state name_map $index]} {
@@ -179,24 +205,47 @@ proc vemora::spef::resolve {state name} {
     return $name
 }
 
-# A value, or the typical member of a min:typ:max triplet
-proc vemora::spef::value {state token what} {
-    set parts [split $token :]
-    if {[llength $parts] == 3} {
-        set token [lindex $parts 1]
+# A value times SCALE, or the typical member of a min:typ:max triplet.
+# Every member of a triplet must be a finite decimal, not the typical alone.
+proc vemora::spef::value {state_var token what {scale 1.0}} {
+    upvar 1 $state_var state
+    set members [split $token :]
+    if {[llength $members] != 3} {
+        set members [list $token]
     }
-    if {![string is double -strict $token] || $token != $token} {
-        fail $state 1210 "$what '$token' is not a number"
+    set decimals {}
+    foreach member $members {
+        # Leading zeros go first, because Tcl reads 010 as octal 8 and refuses 09.
+        set decimal [regsub {^([-+]?)0+(?=[0-9])} $member {\1}]
+        if {[vemora::units::is_decimal $decimal]} {
+            lappend decimals $decimal
+        } elseif {[llength $members] == 3} {
+            fail $state 1210 "$what '$token' holds '$member', which is not a finite decimal number"
+        } else {
+            fail $state 1210 "$what '$token' is not a finite decimal number"
+        }
     }
-    return $token
+    if {[llength $decimals] == 3} {
+        set typical [lindex $decimals 1]
+    } else {
+        set typical [lindex $decimals 0]
+    }
+    set result [expr {$typical * $scale}]
+    if {abs($result) == Inf} {
+        fail $state 1210 "$what '$token' is out of range"
+    }
+    return $result
 }
 
+# Tells a *CAP value from a node name. A word that begins like a number, or
+# that Tcl reads as one (Inf, NaN), is taken as a value, so a garbled value
+# such as 0x64 is refused by value and never read as a node of another net.
 proc vemora::spef::is_value {token} {
-    set parts [split $token :]
-    if {[llength $parts] == 3} {
-        set token [lindex $parts 1]
+    set members [split $token :]
+    if {[llength $members] == 3} {
+        set token [lindex $members 1]
     }
-    string is double -strict $token
+    expr {[regexp {^[-+.0-9]} $token] || [string is double -strict $token]}
 }
 
 proc vemora::spef::parse_d_net {state_var} {
@@ -205,9 +254,14 @@ proc vemora::spef::parse_d_net {state_var} {
     set r_unit [dict get $state units R_UNIT]
 
     next_token state
-    set net [resolve $state [next_token state]]
+    set line [dict get $state line]
+    set net [resolve state [next_token state]]
+    if {[dict exists $state d_nets $net]} {
+        vemora::error 1220 "[dict get $state file]: net $net has two *D_NET sections, on lines [dict get $state d_nets $net] and $line."
+    }
+    dict set state d_nets $net $line
     dict set state net $net
-    set total [expr {[value $state [next_token state] "total capacitance"] * $c_unit}]
+    set total [value state [next_token state] "total capacitance" $c_unit]
     if {![at_end $state] && [peek $state] eq "*V"} {
         next_token state
         next_token state
@@ -220,7 +274,7 @@ proc vemora::spef::parse_d_net {state_var} {
     set seen {}
     while 1 {
         if {[at_end $state]} {
-            fail $state 1211 "truncated, no *END"
+            fail_at_end $state 1211 "truncated, no *END"
         }
         set section [next_token state]
         switch -- $section {
@@ -236,14 +290,15 @@ proc vemora::spef::parse_d_net {state_var} {
                 lappend seen cap
                 while {![at_end $state] && [string is integer -strict [peek $state]]} {
                     set id [next_token state]
-                    set first [resolve $state [entry_token state *CAP $id]]
+                    set id_line [dict get $state line]
+                    set first [resolve state [entry_token state *CAP $id]]
                     set token [entry_token state *CAP $id]
                     if {[is_value $token]} {
-                        lappend caps [list $id $first [expr {[value $state $token "capacitance $id"] * $c_unit}]]
+                        lappend caps [list $id $first [value state $token "capacitance $id" $c_unit]]
                     } else {
-                        set second [resolve $state $token]
-                        set farads [expr {[value $state [entry_token state *CAP $id] "capacitance $id"] * $c_unit}]
-                        lappend couplings [list $id $first $second $farads]
+                        set second [resolve state $token]
+                        set farads [value state [entry_token state *CAP $id] "capacitance $id" $c_unit]
+                        lappend couplings [list $id $first $second $farads $id_line]
                     }
                 }
             }
@@ -252,9 +307,9 @@ proc vemora::spef::parse_d_net {state_var} {
                 lappend seen res
                 while {![at_end $state] && [string is integer -strict [peek $state]]} {
                     set id [next_token state]
-                    set first [resolve $state [entry_token state *RES $id]]
-                    set second [resolve $state [entry_token state *RES $id]]
-                    set ohms [expr {[value $state [entry_token state *RES $id] "resistance $id"] * $r_unit}]
+                    set first [resolve state [entry_token state *RES $id]]
+                    set second [resolve state [entry_token state *RES $id]]
+                    set ohms [value state [entry_token state *RES $id] "resistance $id" $r_unit]
                     if {$ohms <= 0} {
                         fail $state 1213 "resistor $id between $first and $second has value $ohms ohm, which is not positive"
                     }
@@ -274,7 +329,7 @@ proc vemora::spef::parse_d_net {state_var} {
     }
     dict unset state net
 
-    return [assemble $state $net $total $pins $caps $couplings $resistors]
+    return [assemble $state $net $line $total $pins $caps $couplings $resistors]
 }
 
 proc vemora::spef::entry_token {state_var section id} {
@@ -289,7 +344,7 @@ proc vemora::spef::entry_token {state_var section id} {
 proc vemora::spef::parse_conn_entry {state_var c_unit} {
     upvar 1 $state_var state
     set kind [next_token state]
-    set name [resolve $state [entry_token state *CONN $kind]]
+    set name [resolve state [entry_token state *CONN $kind]]
     if {$kind eq "*N"} {
         skip_conn_attributes state $c_unit
         return {}
@@ -313,17 +368,17 @@ proc vemora::spef::skip_conn_attributes {state_var c_unit} {
         switch -- [peek $state] {
             *C {
                 next_token state
-                value $state [entry_token state *CONN *C] "coordinate"
-                value $state [entry_token state *CONN *C] "coordinate"
+                value state [entry_token state *CONN *C] "coordinate"
+                value state [entry_token state *CONN *C] "coordinate"
             }
             *L {
                 next_token state
-                set load [expr {[value $state [entry_token state *CONN *L] "pin load"] * $c_unit}]
+                set load [value state [entry_token state *CONN *L] "pin load" $c_unit]
             }
             *S {
                 next_token state
-                value $state [entry_token state *CONN *S] "slew"
-                value $state [entry_token state *CONN *S] "slew"
+                value state [entry_token state *CONN *S] "slew"
+                value state [entry_token state *CONN *S] "slew"
             }
             *D {
                 next_token state
@@ -338,7 +393,7 @@ proc vemora::spef::skip_conn_attributes {state_var c_unit} {
 }
 
 # Grounds coupling capacitors at this net's end and hands the parts to rctree.
-proc vemora::spef::assemble {state net total pins caps couplings resistors} {
+proc vemora::spef::assemble {state net line total pins caps couplings resistors} {
     set delimiter [dict get $state delimiter]
     set own {}
     foreach pin $pins {
@@ -354,11 +409,11 @@ proc vemora::spef::assemble {state net total pins caps couplings resistors} {
 
     set notes {}
     foreach coupling $couplings {
-        lassign $coupling id first second farads
+        lassign $coupling id first second farads id_line
         set first_own [expr {[dict exists $own $first] || [string first $net$delimiter $first] == 0}]
         set second_own [expr {[dict exists $own $second] || [string first $net$delimiter $second] == 0}]
         if {$first_own && $second_own} {
-            vemora::error 1218 "[dict get $state file]: net $net: coupling capacitor $id joins two of its own nodes, $first and $second."
+            vemora::error 1218 "[dict get $state file]:$id_line: net $net: coupling capacitor $id joins two of its own nodes, $first and $second."
         } elseif {$first_own} {
             lappend caps [list $id $first $farads]
             set other $second
@@ -366,7 +421,7 @@ proc vemora::spef::assemble {state net total pins caps couplings resistors} {
             lappend caps [list $id $second $farads]
             set other $first
         } else {
-            vemora::error 1219 "[dict get $state file]: net $net: coupling capacitor $id joins $first and $second, neither of which is on the net."
+            vemora::error 1219 "[dict get $state file]:$id_line: net $net: coupling capacitor $id joins $first and $second, neither of which is on the net."
         }
         # NET:INDEX is an internal node of another net; INSTANCE:PIN is a cell
         # pin, and this section does not say which net it is on.
@@ -387,6 +442,6 @@ proc vemora::spef::assemble {state net total pins caps couplings resistors} {
         lappend notes [format "*D_NET total %.6g F differs from the sum of *CAP %.6g F" $total $wire_total]
     }
 
-    return [dict create name $net file [dict get $state file] total $total \
+    return [dict create name $net file [dict get $state file] line $line total $total \
         pins $pins caps $caps resistors $resistors notes $notes]
 }

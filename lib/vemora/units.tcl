@@ -17,7 +17,16 @@ namespace eval vemora::units {
 # 1 where TEXT is a plain decimal number that reads as a finite double
 proc vemora::units::is_decimal {text} {
     variable decimal_re
-    expr {[regexp $decimal_re $text] && abs(double($text)) < Inf}
+    if {![regexp $decimal_re $text]} {
+        return 0
+    }
+    expr {abs([decimal $text]) < Inf}
+}
+
+# TEXT, a plain decimal, as a double. Tcl 8.6 takes a leading zero for an
+# octal prefix (010 is 8, 09 an error), so leading zeros are dropped first.
+proc vemora::units::decimal {text} {
+    expr {double([regsub {^([-+]?)0+(?=[0-9])} $text {\1}])}
 }
 
 # SI value of one header unit, for example "T_UNIT 1 PS" -> 1e-12
@@ -30,10 +39,16 @@ proc vemora::units::spef_scale {keyword number unit} {
     if {![dict exists $words $unit]} {
         vemora::error 1102 "*$keyword unit '$unit' is not one of [join [dict keys $words] {, }]."
     }
-    if {![string is double -strict $number] || $number <= 0} {
-        vemora::error 1103 "*$keyword multiplier '$number' is not a positive number."
+    # Leading zeros go first, because Tcl reads 010 as octal 8 and refuses 09.
+    set decimal [regsub {^([-+]?)0+(?=[0-9])} $number {\1}]
+    if {![is_decimal $decimal] || $decimal <= 0} {
+        vemora::error 1103 "*$keyword multiplier '$number' is not a positive finite decimal."
     }
-    return [expr {$number * [dict get $words $unit]}]
+    set scale [expr {$decimal * [dict get $words $unit]}]
+    if {$scale == Inf} {
+        vemora::error 1103 "*$keyword $number $unit is out of range."
+    }
+    return $scale
 }
 
 # Engineering notation for tables, e.g. 1.234e-11 s -> "12.34p"

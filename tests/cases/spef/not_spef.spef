@@ -1,0 +1,3 @@
+* sky130 inverter deck
+.subckt inv A Y VPWR VGND
+.ends
