@@ -228,6 +228,84 @@ test flags-7 {garbled moments fail} -body {
     vemora::twopole::model {1.0 -1.0 abc -2.5}
 } -returnCodes error -match glob -result {ERROR 1402:*}
 
+# where the moments come from: net NET node NODE after the moments
+test origin-1 {a node with m1 = 0 is named, and the message says no charge flows} -body {
+    vemora::pade::model {1.0 0.0 0.0 0.0} net stub node s:1
+} -returnCodes error -result {ERROR 1402: net stub node s:1: m1 is 0, so no charge flows through any resistance between the node and its source, and the node follows the source exactly. It has no delay model.}
+
+test origin-2 {the same through the two-pole model, ratios and ratio_steps} -body {
+    lmap command {vemora::twopole::model vemora::moments::ratios vemora::moments::ratio_steps} {
+        catch {$command {1.0 0.0 0.0 0.0} net stub node s:1} message
+        string match {ERROR 1402: net stub node s:1: m1 is 0,*} $message
+    }
+} -result {1 1 1}
+
+test origin-3 {Elmore names the node too} -body {
+    vemora::elmore::model {1.0 0.0 0.0 0.0} net stub node s:1
+} -returnCodes error -result {ERROR 1901: net stub node s:1: m1 is 0, so no charge flows through any resistance between the node and its source, and the node follows the source exactly. It has no Elmore delay.}
+
+test origin-4 {without a net and node the message starts at the moments} -body {
+    list [catch {vemora::pade::model {1.0 0.0 0.0 0.0}} message] $message
+} -result {1 {ERROR 1402: m1 is 0, so no charge flows through any resistance between the node and its source, and the node follows the source exactly. It has no delay model.}}
+
+test origin-5 {a zero later moment names its ratio} -body {
+    vemora::moments::ratios {1.0 -1.0 0.0 -2.0} node n:1
+} -returnCodes error -result {ERROR 1402: node n:1: moments {1.0 -1.0 0.0 -2.0} have m2 = 0, so the ratio m1/m2 is undefined and the node has no delay model.}
+
+test origin-6 {a garbled, missing or infinite term fails} -body {
+    lmap moments {{1.0 -1.0 abc -2.5} {1.0 -1.0 2.0} {1.0 -1.0 2.0 -Inf} {1.0 NaN 2.0 -2.5}} {
+        catch {vemora::moments::ratios $moments net n node x} message
+        regexp {^ERROR 1402: net n node x: moments \{[^\}]*\} have m[123] = '[^']*', not a finite number\.$} $message
+    }
+} -result {1 1 1 1}
+
+test origin-7 {a garbled origin fails} -body {
+    lmap origin {{net} {net n node} {wire n} {net n net m}} {
+        catch {vemora::twopole::model [moments_of $two_node u1:A] {*}$origin} message
+        string match {ERROR 1403: *} $message
+    }
+} -result {1 1 1 1}
+
+test origin-8 {the net and node reach the other model errors} -body {
+    list [catch {vemora::pade::model {1.0 -1.0 2.0 2.5} net n node x} pade] $pade \
+        [catch {vemora::twopole::model {1.0 -1.0 2.0 2.5} net n node x} twopole] $twopole
+} -match glob -result {1 {ERROR 1911: net n node x: moments *} 1 {ERROR 1921: net n node x: moments *}}
+
+test origin-9 {Elmore: a positive or garbled m1 fails} -body {
+    lmap moments {{1.0 1e-30} {1.0 abc} {1.0}} {
+        catch {vemora::elmore::model $moments net n node x} message
+        string match {ERROR 1901: net n node x: m1 = * is not a negative number, so the node has no Elmore delay.} $message
+    }
+} -result {1 1 1}
+
+test origin-13 {Elmore: a zero or garbled m0 fails} -body {
+    lmap moments {{0.0 -1.0} {abc -1.0} {Inf -1.0}} {
+        catch {vemora::elmore::model $moments} message
+        string match {ERROR 1901: m0 = * is not a positive number, so the node has no Elmore delay.} $message
+    }
+} -result {1 1 1}
+
+test origin-10 {the smallest negative m1 has an Elmore delay} -body {
+    dict get [vemora::elmore::model {1.0 -1e-300} net n node x] td
+} -result 1e-300
+
+test origin-11 {the models give the same results with the origin as without} -body {
+    set moments [moments_of $two_node u1:A]
+    lmap metric {elmore pade twopole} {
+        expr {[vemora::${metric}::model $moments] eq [vemora::${metric}::model $moments net n node u1:A]}
+    }
+} -result {1 1 1}
+
+# a stub of 70 ohm with no capacitance behind the loaded n:1 of the two-node tree
+test origin-12 {a stub behind a loaded node has its parent's models} -body {
+    set net [lindex [vemora::spef::read $two_node] 0]
+    dict lappend net resistors {3 n:1 s:2 70.0}
+    set moments [vemora::moments::compute [vemora::rctree::build $net]]
+    lmap metric {elmore pade twopole} {
+        expr {[vemora::${metric}::model [dict get $moments s:2] net n node s:2] eq [vemora::${metric}::model [dict get $moments n:1]]}
+    }
+} -result {1 1 1}
+
 # p2 < p1 and clamped t1 on the stiff case
 set stiff [file join $root tests cases stiff_1.spef]
 

@@ -67,6 +67,17 @@ test bad-driver-resistance {a negative driver resistance fails} -body {
     vemora::moments::compute [two_node two_node_ohm] -driver_resistance -1
 } -returnCodes error -match glob -result {ERROR 1401:*}
 
+test bad-driver-resistance-2 {a driver resistance that is not a finite decimal fails} -body {
+    lmap rd {NaN Inf 0x64 {} 1k} {
+        catch {vemora::moments::compute [two_node two_node_ohm] -driver_resistance $rd} message
+        string match "ERROR 1401: driver resistance '$rd' is not a finite non-negative number." $message
+    }
+} -result {1 1 1 1 1}
+
+test bad-loads {a pin load switch other than 0 or 1 fails} -body {
+    vemora::moments::compute [two_node two_node_ohm] -loads yes
+} -returnCodes error -result {ERROR 1307: pin load switch 'yes' is not 0 or 1.}
+
 # source nodes: the root and a node behind a short
 proc short_tree {} {
     vemora::rctree::build [dict create name s pins {{d:Z O 0.0} {u:A I 2e-15}} \
@@ -88,6 +99,115 @@ test source-class-2 {a driver resistance leaves no source node} -body {
     set moments [vemora::moments::compute $tree -driver_resistance 10.0]
     list [vemora::rctree::source_nodes $tree 10.0] [expr {[lindex [dict get $moments d:Z] 1] < 0}]
 } -result {{} 1}
+
+# Nodes that no charge flows through. The stub net: s:1 and s:3 hang off the
+# driver pin on 50 and 30 ohm with no capacitance, s:2 hangs on 70 ohm behind
+# the loaded n:1, and u2:A is 40 ohm off the driver with a 3 fF pin load only.
+proc stub_tree {} {
+    vemora::rctree::build [dict create name stub \
+        pins {{drv:Z O 0.0} {u1:A I 5e-15} {u2:A I 3e-15}} \
+        caps {{1 n:1 10e-15} {2 u1:A 20e-15}} \
+        resistors {{1 drv:Z n:1 1000.0} {2 n:1 u1:A 2000.0} {3 drv:Z s:1 50.0} \
+            {4 n:1 s:2 70.0} {5 s:1 s:3 30.0} {6 drv:Z u2:A 40.0}}]
+}
+
+# every capacitance 0, with a short to z:0
+proc zero_tree {} {
+    vemora::rctree::build [dict create name zero pins {{drv:Z O 0.0} {u1:A I 0.0}} \
+        caps {{1 z:1 0.0} {2 u1:A 0.0}} \
+        resistors {{1 drv:Z z:0 0.0} {2 z:0 z:1 1000.0} {3 z:1 u1:A 2000.0}}]
+}
+
+proc classes {tree args} {
+    lmap node [dict get $tree order] {
+        list $node [vemora::rctree::source_class $tree $node {*}$args]
+    }
+}
+
+proc all_zero {values} {
+    expr {[lindex $values 1] == 0 && [lindex $values 2] == 0 && [lindex $values 3] == 0}
+}
+
+test no-charge-1 {a stub off the driver pin with no capacitance follows its source} -body {
+    set tree [stub_tree]
+    set moments [vemora::moments::compute $tree]
+    list [vemora::rctree::source_nodes $tree] [classes $tree] \
+        [all_zero [dict get $moments s:1]] [all_zero [dict get $moments s:3]]
+} -result {{drv:Z s:1 s:3} {{drv:Z source} {n:1 {}} {s:1 no_charge} {u2:A {}} {u1:A {}} {s:2 {}} {s:3 no_charge}} 1 1}
+
+test no-charge-2 {a stub behind a loaded node has its parent's moments and is measured} -body {
+    set tree [stub_tree]
+    set moments [vemora::moments::compute $tree]
+    list [vemora::rctree::source_class $tree s:2] \
+        [expr {[dict get $moments s:2] eq [dict get $moments n:1]}] \
+        [expr {[lindex [dict get $moments s:2] 1] < 0}]
+} -result {{} 1 1}
+
+test no-charge-3 {behind a driver resistance the stubs off the driver pin carry the root's moments} -body {
+    set tree [stub_tree]
+    set moments [vemora::moments::compute $tree -driver_resistance 100.0]
+    list [vemora::rctree::source_nodes $tree 100.0] [classes $tree 100.0] \
+        [expr {[dict get $moments s:1] eq [dict get $moments drv:Z]}] \
+        [expr {[lindex [dict get $moments s:3] 1] < 0}]
+} -result {{} {{drv:Z {}} {n:1 {}} {s:1 {}} {u2:A {}} {u1:A {}} {s:2 {}} {s:3 {}}} 1 1}
+
+test no-charge-4 {a stub whose only capacitance is a pin load carries no charge without the loads} -body {
+    set tree [stub_tree]
+    set with [vemora::moments::compute $tree]
+    set without [vemora::moments::compute $tree -loads 0]
+    list [vemora::rctree::source_nodes $tree 0.0 1] [vemora::rctree::source_nodes $tree 0.0 0] \
+        [vemora::rctree::source_class $tree u2:A 0.0 0] \
+        [expr {[lindex [dict get $with u2:A] 1] < 0}] [all_zero [dict get $without u2:A]]
+} -result {{drv:Z s:1 s:3} {drv:Z s:1 u2:A s:3} no_charge 1 1}
+
+test no-charge-5 {a net with no capacitance: the root and the short are source nodes, the rest carry no charge} -body {
+    set tree [zero_tree]
+    set moments [vemora::moments::compute $tree]
+    list [vemora::rctree::source_nodes $tree] [classes $tree] \
+        [lmap node [dict get $tree order] {all_zero [dict get $moments $node]}]
+} -result {{drv:Z z:0 z:1 u1:A} {{drv:Z source} {z:0 source} {z:1 no_charge} {u1:A no_charge}} {1 1 1 1}}
+
+test no-charge-6 {the same net behind a driver resistance: every node carries no charge} -body {
+    set tree [zero_tree]
+    set moments [vemora::moments::compute $tree -driver_resistance 500.0]
+    list [vemora::rctree::source_nodes $tree 500.0] [classes $tree 500.0] \
+        [lmap node [dict get $tree order] {all_zero [dict get $moments $node]}]
+} -result {{drv:Z z:0 z:1 u1:A} {{drv:Z no_charge} {z:0 no_charge} {z:1 no_charge} {u1:A no_charge}} {1 1 1 1}}
+
+# Over the case nets and the stub nets, with and without a driver resistance
+# and pin loads: a source node has moments of exactly 0 and every other node
+# has m1 < 0. The case nets themselves hold no node that carries no charge,
+# as the study pairs its source nodes with the shorts of the RC netlists.
+test no-charge-7 {source nodes have zero moments and all others m1 < 0, on every case net} -body {
+    set trees [list stub [stub_tree] zero [zero_tree] short [short_tree]]
+    foreach path [glob -directory [file join $root tests cases] *.spef] {
+        lappend trees [file tail $path] [vemora::rctree::build [lindex [vemora::spef::read $path] 0]]
+    }
+    set misses {}
+    set count 0
+    set case_no_charge {}
+    foreach {label tree} $trees {
+        foreach rd {0.0 500.0} {
+            foreach loads {0 1} {
+                set moments [vemora::moments::compute $tree -driver_resistance $rd -loads $loads]
+                set sources [vemora::rctree::source_nodes $tree $rd $loads]
+                dict for {node values} $moments {
+                    incr count
+                    set class [vemora::rctree::source_class $tree $node $rd $loads]
+                    if {($node in $sources) != ($class ne "")} {
+                        lappend misses "$label $node rd $rd loads $loads: class '$class'"
+                    } elseif {$node in $sources ? ![all_zero $values] : !([lindex $values 1] < 0)} {
+                        lappend misses "$label $node rd $rd loads $loads: $values"
+                    }
+                    if {$class eq "no_charge" && [string match *.spef $label]} {
+                        lappend case_no_charge "$label $node rd $rd loads $loads"
+                    }
+                }
+            }
+        }
+    }
+    list [expr {[llength $trees] / 2 > 15 && $count > 1000}] $misses $case_no_charge
+} -result {1 {} {}}
 
 # A second computation: m_k = -Rs C m_(k-1), with Rs(i,j) the resistance the
 # paths to i and j share. Quadratic, so only for small trees.

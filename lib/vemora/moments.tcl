@@ -9,8 +9,8 @@ namespace eval vemora::moments {}
 proc vemora::moments::compute {tree args} {
     set options [dict merge {-driver_resistance 0.0 -loads 1} $args]
     set driver_resistance [dict get $options -driver_resistance]
-    if {![string is double -strict $driver_resistance] || $driver_resistance < 0} {
-        vemora::error 1401 "driver resistance '$driver_resistance' is not a non-negative number."
+    if {![vemora::rctree::finite_non_negative $driver_resistance]} {
+        vemora::error 1401 "driver resistance '$driver_resistance' is not a finite non-negative number."
     }
     set caps [vemora::rctree::node_caps $tree [dict get $options -loads]]
     set order [dict get $tree order]
@@ -54,12 +54,59 @@ proc vemora::moments::compute {tree args} {
     return $result
 }
 
-# Successive moment ratios m0/m1, m1/m2, m2/m3 of a node behind resistance
-proc vemora::moments::ratios {moments} {
+# Where a node's moments come from, for error messages. ORIGIN is empty or
+# a list of keys net and node with their values, each at most once; the
+# result is the message prefix, such as "net n node n:1: ".
+proc vemora::moments::origin {origin} {
+    if {[llength $origin] % 2 != 0} {
+        vemora::error 1403 "moment origin {$origin} is not a list of net NET node NODE."
+    }
+    set given [dict create]
+    foreach {key value} $origin {
+        if {$key ni {net node} || [dict exists $given $key]} {
+            vemora::error 1403 "moment origin {$origin} is not a list of net NET node NODE."
+        }
+        dict set given $key $value
+    }
+    set words {}
+    foreach key {net node} {
+        if {[dict exists $given $key]} {
+            lappend words $key [dict get $given $key]
+        }
+    }
+    if {[llength $words] == 0} {
+        return ""
+    }
+    return "[join $words { }]: "
+}
+
+# The m1 = 0 explanation shared with the Elmore model. The node then has no
+# resistance to its source, or none that any capacitance lies behind.
+proc vemora::moments::no_charge_text {} {
+    return "m1 is 0, so no charge flows through any resistance between the node and its source, and the node follows the source exactly."
+}
+
+proc vemora::moments::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
+}
+
+# Successive moment ratios m0/m1, m1/m2, m2/m3 of a node behind resistance.
+# Every model takes an optional origin after the moments (net NET node NODE)
+# that its errors then name.
+proc vemora::moments::ratios {moments args} {
+    set at [origin $args]
     lassign $moments m0 m1 m2 m3
-    foreach value [list $m1 $m2 $m3] {
-        if {![string is double -strict $value] || $value == 0 || $value != $value} {
-            vemora::error 1402 "moments {$moments} have a zero or missing term, so the node has no resistance to its source and no model."
+    foreach value [list $m0 $m1 $m2 $m3] k {0 1 2 3} {
+        if {![finite $value]} {
+            vemora::error 1402 "${at}moments {$moments} have m$k = '$value', not a finite number."
+        }
+    }
+    if {$m1 == 0} {
+        vemora::error 1402 "$at[no_charge_text] It has no delay model."
+    }
+    foreach value [list $m2 $m3] k {2 3} {
+        if {$value == 0} {
+            vemora::error 1402 "${at}moments {$moments} have m$k = 0, so the ratio m[expr {$k - 1}]/m$k is undefined and the node has no delay model."
         }
     }
     list [expr {double($m0) / $m1}] [expr {double($m1) / $m2}] [expr {double($m2) / $m3}]
@@ -69,9 +116,9 @@ proc vemora::moments::ratios {moments} {
 # the two ratios agree within a relative 1e-9. A single RC gives equal
 # ratios, and so does any node whose response is one pole to working
 # precision.
-proc vemora::moments::ratio_steps {moments} {
+proc vemora::moments::ratio_steps {moments args} {
     variable ratio_tolerance
-    lassign [ratios $moments] r0 r1 r2
+    lassign [ratios $moments {*}$args] r0 r1 r2
     set steps {}
     foreach {a b} [list $r0 $r1 $r1 $r2] {
         lappend steps [expr {$b - $a}] [expr {abs($b - $a) <= $ratio_tolerance * max(abs($a), abs($b))}]

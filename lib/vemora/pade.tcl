@@ -4,10 +4,12 @@ namespace eval vemora::pade {}
 
 # Denominator 1 + d1 s + d2 s^2 from the 2x2 moment system, numerator
 # b0 + b1 s. The status is unstable when d2 < 0 and oscillatory when
-# d1^2 < 4 d2; such a model has no delay.
-proc vemora::pade::model {moments} {
+# d1^2 < 4 d2; such a model has no delay. ARGS is the optional origin of
+# the moments (net NET node NODE) that errors name.
+proc vemora::pade::model {moments args} {
+    set at [vemora::moments::origin $args]
     lassign $moments m0 m1 m2 m3
-    lassign [vemora::moments::ratio_steps $moments] step1 equal1 step2 equal2
+    lassign [vemora::moments::ratio_steps $moments {*}$args] step1 equal1 step2 equal2
 
     # equal ratios: one pole at m0/m1
     if {$equal1 && $equal2} {
@@ -42,8 +44,8 @@ proc vemora::pade::model {moments} {
     set b0 [expr {double($m0)}]
     set b1 [expr {$m1 + $d1 * $m0}]
     if {$ratio_stable != ($d2 > 0)} {
-        vemora::error 1911 [format "moments {%s}: the ratio test says %s but d2 = %.6g." \
-            $moments [expr {$ratio_stable ? "stable" : "unstable"}] $d2]
+        vemora::error 1911 [format "%smoments {%s}: the ratio test says %s but d2 = %.6g." \
+            $at $moments [expr {$ratio_stable ? "stable" : "unstable"}] $d2]
     }
     set model [dict create metric pade order 2 d1 $d1 d2 $d2 b0 $b0 b1 $b1 poles {} residues {}]
     if {!$ratio_stable} {
@@ -59,7 +61,7 @@ proc vemora::pade::model {moments} {
     set poles [list [expr {($d1 - $root) / (2.0 * $d2)}] [expr {($d1 + $root) / (2.0 * $d2)}]]
     foreach pole $poles {
         if {!($pole > 0)} {
-            vemora::error 1912 [format "moments {%s}: d1 = %.6g and d2 = %.6g pass the ratio test but give the pole %.6g." $moments $d1 $d2 $pole]
+            vemora::error 1912 [format "%smoments {%s}: d1 = %.6g and d2 = %.6g pass the ratio test but give the pole %.6g." $at $moments $d1 $d2 $pole]
         }
     }
     set residues {}

@@ -3,10 +3,12 @@
 namespace eval vemora::rctree {}
 
 # NET is a dict with name, pins {{name direction load}...}, caps {{id node F}...}
-# and resistors {{id a b ohm}...}. A resistor of exactly 0 ohm is a short; the
-# SPEF reader never passes one, but trees built in code may.
+# and resistors {{id a b ohm}...}, and may have file and line. A resistor of
+# exactly 0 ohm is a short; the SPEF reader never passes one, but trees built
+# in code may.
 proc vemora::rctree::build {net} {
     set name [dict get $net name]
+    set at [where $net]
 
     # driver
     set drivers {}
@@ -16,10 +18,14 @@ proc vemora::rctree::build {net} {
         }
     }
     if {[llength $drivers] == 0} {
-        vemora::error 1301 "net $name has no driver pin in *CONN."
+        set pins [lmap pin [dict get $net pins] {format "%s (%s)" [lindex $pin 0] [lindex $pin 1]}]
+        if {[llength $pins] == 0} {
+            vemora::error 1301 "net $name has no driver pin in *CONN, as it has no pins at all$at."
+        }
+        vemora::error 1301 "net $name has no driver pin in *CONN, as none of [join $pins {, }] has direction O or B$at."
     }
     if {[llength $drivers] > 1} {
-        vemora::error 1302 "net $name has more than one driver: [join $drivers {, }]."
+        vemora::error 1302 "net $name has more than one driver: [join $drivers {, }]$at."
     }
     set root [lindex $drivers 0]
 
@@ -28,15 +34,15 @@ proc vemora::rctree::build {net} {
     set seen_pairs {}
     foreach resistor [dict get $net resistors] {
         lassign $resistor id a b ohms
-        if {$ohms < 0 || $ohms != $ohms} {
-            vemora::error 1303 "net $name: resistor $id between $a and $b has negative value $ohms ohm."
+        if {![finite_non_negative $ohms]} {
+            vemora::error 1303 "net $name: resistor $id between $a and $b has value $ohms ohm, not a finite non-negative number$at."
         }
         if {$a eq $b} {
-            vemora::error 1304 "net $name: resistor $id joins node $a to itself, a loop."
+            vemora::error 1304 "net $name: resistor $id joins node $a to itself, a loop$at."
         }
         set pair [lsort [list $a $b]]
         if {[dict exists $seen_pairs $pair]} {
-            vemora::error 1304 "net $name: resistors [dict get $seen_pairs $pair] and $id both join $a and $b, a loop."
+            vemora::error 1304 "net $name: resistors [dict get $seen_pairs $pair] and $id both join $a and $b, a loop$at."
         }
         dict set seen_pairs $pair $id
         dict lappend adjacent $a [list $b $ohms $id]
@@ -58,7 +64,7 @@ proc vemora::rctree::build {net} {
                 continue
             }
             if {[dict exists $parent $next]} {
-                vemora::error 1304 "net $name: resistor $id closes a loop between $node and $next."
+                vemora::error 1304 "net $name: resistor $id closes a loop between $node and $next$at."
             }
             dict set parent $next $node
             dict set resistance $next $ohms
@@ -90,7 +96,7 @@ proc vemora::rctree::build {net} {
         }
     }
     if {[llength $floating] > 0} {
-        vemora::error 1305 "net $name: no resistor path from the driver $root reaches [join [lsort $floating] {, }]."
+        vemora::error 1305 "net $name: no resistor path from the driver $root reaches [join [lsort $floating] {, }]$at."
     }
 
     # capacitance, wire and pin load apart
@@ -102,13 +108,16 @@ proc vemora::rctree::build {net} {
     }
     foreach cap [dict get $net caps] {
         lassign $cap id node farads
-        if {$farads < 0 || $farads != $farads} {
-            vemora::error 1306 "net $name: capacitor $id at $node has negative value $farads F."
+        if {![finite_non_negative $farads]} {
+            vemora::error 1306 "net $name: capacitor $id at $node has value $farads F, not a finite non-negative number$at."
         }
         dict set wire $node [expr {[dict get $wire $node] + $farads}]
     }
     foreach pin [dict get $net pins] {
         lassign $pin node direction farads
+        if {![finite_non_negative $farads]} {
+            vemora::error 1306 "net $name: pin $node has load $farads F, not a finite non-negative number$at."
+        }
         dict set load $node [expr {[dict get $load $node] + $farads}]
     }
 
@@ -121,8 +130,30 @@ proc vemora::rctree::build {net} {
         wire_cap $wire pin_load $load notes $notes]
 }
 
+# " (FILE)" or " (FILE:LINE)" to close a message about NET, empty when the
+# net was built in code
+proc vemora::rctree::where {net} {
+    if {![dict exists $net file]} {
+        return ""
+    }
+    if {[dict exists $net line]} {
+        return " ([dict get $net file]:[dict get $net line])"
+    }
+    return " ([dict get $net file])"
+}
+
+# Tcl reads a leading 0 as an octal prefix (010 is 8, 09 fails), so such a
+# value is refused rather than read as another number.
+proc vemora::rctree::finite_non_negative {value} {
+    expr {![regexp {^[-+]?0[0-9]} $value] && [string is double -strict $value]
+        && [vemora::units::is_decimal $value] && $value >= 0}
+}
+
 # Node capacitance: wire plus, unless told otherwise, the receiver pin loads
 proc vemora::rctree::node_caps {tree {with_loads 1}} {
+    if {$with_loads ni {0 1}} {
+        vemora::error 1307 "pin load switch '$with_loads' is not 0 or 1."
+    }
     set caps [dict create]
     dict for {node farads} [dict get $tree wire_cap] {
         if {$with_loads} {
@@ -133,14 +164,72 @@ proc vemora::rctree::node_caps {tree {with_loads 1}} {
     return $caps
 }
 
-# Nodes with no resistance between them and an ideal source
-proc vemora::rctree::source_nodes {tree {driver_resistance 0.0}} {
-    set nodes {}
-    if {$driver_resistance > 0} {
-        return $nodes
+# Class of every node, in tree order: source where no resistance lies between
+# the node and the ideal source, no_charge where there is resistance but none
+# of it has capacitance below it, and empty otherwise. A no_charge node
+# follows its source exactly and has moments of exactly 0, so it has no delay
+# model.
+#
+# The test is R times the capacitance below, the very product the moments
+# sum for m1, so a node is classed exactly where its m1 is 0.
+proc vemora::rctree::source_classes {tree {driver_resistance 0.0} {with_loads 1}} {
+    if {![finite_non_negative $driver_resistance]} {
+        vemora::error 1308 "driver resistance '$driver_resistance' is not a finite non-negative number."
     }
-    foreach node [dict get $tree order] {
-        if {[dict get $tree path $node] == 0} {
+    set caps [node_caps $tree $with_loads]
+    set order [dict get $tree order]
+    set parent [dict get $tree parent]
+    set resistance [dict get $tree resistance]
+
+    # capacitance below every node
+    foreach node $order {
+        set below($node) [dict get $caps $node]
+    }
+    foreach node [lreverse $order] {
+        set up [dict get $parent $node]
+        if {$up ne ""} {
+            set below($up) [expr {$below($up) + $below($node)}]
+        }
+    }
+
+    # resistance and charge on the way from the ideal source
+    set classes [dict create]
+    foreach node $order {
+        set up [dict get $parent $node]
+        if {$up eq ""} {
+            set resistive($node) [expr {$driver_resistance > 0}]
+            set charged($node) [expr {$driver_resistance * $below($node) > 0}]
+        } else {
+            set ohms [dict get $resistance $node]
+            set resistive($node) [expr {$resistive($up) || $ohms > 0}]
+            set charged($node) [expr {$charged($up) || $ohms * $below($node) > 0}]
+        }
+        if {!$resistive($node)} {
+            dict set classes $node source
+        } elseif {!$charged($node)} {
+            dict set classes $node no_charge
+        } else {
+            dict set classes $node ""
+        }
+    }
+    return $classes
+}
+
+# One node's class. Every call walks the whole tree, so a loop over the
+# nodes takes source_classes once instead.
+proc vemora::rctree::source_class {tree node {driver_resistance 0.0} {with_loads 1}} {
+    set classes [source_classes $tree $driver_resistance $with_loads]
+    if {![dict exists $classes $node]} {
+        vemora::error 1309 "net [dict get $tree name] has no node $node."
+    }
+    dict get $classes $node
+}
+
+# Nodes that follow the ideal source exactly, both classes above, in tree order
+proc vemora::rctree::source_nodes {tree {driver_resistance 0.0} {with_loads 1}} {
+    set nodes {}
+    dict for {node class} [source_classes $tree $driver_resistance $with_loads] {
+        if {$class ne ""} {
             lappend nodes $node
         }
     }

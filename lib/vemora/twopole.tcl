@@ -5,13 +5,15 @@ namespace eval vemora::twopole {}
 # p1 = -m2/m3 always and p2 from the ratio steps, with residues matched to
 # m0 and m1 (the paper's section 4). p2 < p1 is flagged and never reordered:
 # on far trunk nodes it comes with a small negative k2, and an exchange would
-# move that residue onto the pole the explicit formula relies on.
-proc vemora::twopole::model {moments} {
+# move that residue onto the pole the explicit formula relies on. ARGS is
+# the optional origin of the moments (net NET node NODE) that errors name.
+proc vemora::twopole::model {moments args} {
+    set at [vemora::moments::origin $args]
     lassign $moments m0 m1 m2 m3
-    lassign [vemora::moments::ratio_steps $moments] step1 equal1 step2 equal2
+    lassign [vemora::moments::ratio_steps $moments {*}$args] step1 equal1 step2 equal2
     set p1 [expr {-double($m2) / $m3}]
     if {!($p1 > 0) || $p1 == Inf} {
-        vemora::error 1921 "moments {$moments} give p1 = -m2/m3 = $p1, not a positive pole."
+        vemora::error 1921 "${at}moments {$moments} give p1 = -m2/m3 = $p1, not a positive pole."
     }
     set model [dict create metric two_pole status ok p2_below_p1 0]
 
@@ -29,7 +31,7 @@ proc vemora::twopole::model {moments} {
     }
     set p2 [expr {$p1 * abs($step1 / $step2)}]
     if {abs($p1 - $p2) <= 1e-9 * $p1} {
-        vemora::error 1923 "moments {$moments}: p2 equals p1 within 1e-9, so the residues are undefined."
+        vemora::error 1923 "${at}moments {$moments}: p2 equals p1 within 1e-9, so the residues are undefined."
     }
     set k1 [expr {$p1 * $p1 * ($m0 + $m1 * $p2) / ($p1 - $p2)}]
     set k2 [expr {-$p2 * $p2 * ($m0 + $m1 * $p1) / ($p1 - $p2)}]
