@@ -97,6 +97,13 @@ dict for {factor alphas} $hand {
         test hand-ramp-root-$tag "the ramp root of the hand node, tt = $factor T_D, alpha $alpha" -body {
             close_to [expr {[vemora::response::ramp_root $model $alpha $tt] - $own}] [expr {$crossing - $own}]
         } -result 1
+
+        test hand-ramp-delay-$tag "the delay, d1 and dnr of the hand node, tt = $factor T_D, alpha $alpha" -body {
+            set explicit [vemora::response::explicit_ramp $model $alpha $tt]
+            list [close_to [vemora::response::ramp_delay $model $alpha $tt] [expr {$crossing - $own}]] \
+                [close_to [dict get $explicit d1] [expr {$t1 - $own}]] \
+                [close_to [dict get $explicit dnr] [expr {$tnr - $own}]]
+        } -result {1 1 1}
     }
 }
 
@@ -207,7 +214,7 @@ test ramp-limit {a ramp root that needs more Newton steps than the limit fails} 
 } -match glob -result {ERROR 2004:*did not converge in 1 iterations*}
 
 test ramp-bracket {a bracket that needs more doublings than the limit fails} -body {
-    # the single pole is at 0.57 at tt + 1/p for tt = 1 ns, so 0.9 needs two doublings
+    # the single pole is at 0.77 at tt + 1/p for tt = 1 ns, so 0.9 needs one doubling
     set saved $vemora::response::bracket_doublings
     set vemora::response::bracket_doublings 0
     set short [catch {vemora::response::ramp_root $single 0.9 1e-9} message]
@@ -288,6 +295,149 @@ test ramp-flipped-slope {the step with the slope's second term turned over, hand
     set early [vemora::study::explicit_ramp_figures $model 0.1 [expr {2 * 85e-12}]]
     lappend result [dict get $early flipped_tnr]
 } -result {1 1 {}}
+
+# Delays from the ramp's own crossing, solved as delays
+set test_models [list $single $model $overshoot [dict create metric test status ok poles {1e9 2e9} residues {-0.05e9 2.1e9}] \
+    [dict create metric test status ok poles {1e9 1e11} residues {0.05e9 0.95e11}]]
+
+proc elmore_of {model} {
+    set sum 0.0
+    foreach pole [dict get $model poles] residue [dict get $model residues] {
+        set sum [expr {$sum + $residue / ($pole * $pole)}]
+    }
+    return $sum
+}
+
+test ramp-delay-short {the delay is the ramp root less alpha tt on short ramps of every test model} -body {
+    set bad {}
+    foreach test_model $test_models {
+        set elmore [elmore_of $test_model]
+        foreach factor {1e-3 0.2 2 12} {
+            set tt [expr {$factor * $elmore}]
+            foreach alpha {0.1 0.5 0.9} {
+                set delay [vemora::response::ramp_delay $test_model $alpha $tt]
+                set old [expr {[vemora::response::ramp_root $test_model $alpha $tt] - $alpha * $tt}]
+                if {![close_to $delay $old]} {
+                    lappend bad "[dict get $test_model poles] $factor $alpha: $delay $old"
+                }
+            }
+        }
+    }
+    return $bad
+} -result {}
+
+# One pole of tau = 1 ns under a ramp of 3 tau. The literals are
+# tau (1 + W0(-e^(-alpha tt / tau - 1))) up to the ramp's end and
+# (1 - alpha) tt + tau ln(tau (1 - e^(-tt / tau)) / ((1 - alpha) tt)) after
+# it, to 50 digits.
+test ramp-delay-single-1 {one pole under a ramp of 3 tau: delay, d1 and dnr against the closed form and the root} -body {
+    set tt 3e-9
+    set result {}
+    foreach alpha {0.1 0.5 0.9} expected {5.8888688613542366333e-10 9.1020292977618376855e-10 1.4529036233832344061e-9} {
+        set explicit [vemora::response::explicit_ramp $single $alpha $tt]
+        set delay [vemora::response::ramp_delay $single $alpha $tt]
+        lappend result [dict get $explicit region] [close_to $delay $expected] \
+            [close_to $delay [expr {[vemora::response::ramp_root $single $alpha $tt] - $alpha * $tt}]] \
+            [close_to [dict get $explicit d1] $expected] [close_to [dict get $explicit dnr] $expected]
+    }
+    return $result
+} -result {ramp 1 1 1 1 ramp 1 1 1 1 settle 1 1 1 1}
+
+test ramp-delay-single-2 {one pole under ramps of 1e3 and 1e6 tau lags by tau} -body {
+    set result {}
+    foreach factor {1e3 1e6} {
+        set tt [expr {$factor * 1e-9}]
+        foreach alpha {0.1 0.5 0.9} {
+            set explicit [vemora::response::explicit_ramp $single $alpha $tt]
+            lappend result [close_to [vemora::response::ramp_delay $single $alpha $tt] 1e-9 1e-6] \
+                [close_to [dict get $explicit d1] 1e-9 1e-6] [close_to [dict get $explicit dnr] 1e-9 1e-6]
+        }
+    }
+    return $result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# The hand node's Elmore delay is R1 (C1 + C2) + R2 C2 = 85 ps.
+set hand_elmore [expr {1e3 * (10e-15 + 25e-15) + 2e3 * 25e-15}]
+
+test ramp-delay-long {the hand node under ramps of 1e3 and 1e6 T_D lags by its Elmore delay} -body {
+    set result {}
+    foreach factor {1e3 1e6} {
+        set tt [expr {$factor * $hand_elmore}]
+        foreach alpha {0.1 0.5 0.9} {
+            set explicit [vemora::response::explicit_ramp $model $alpha $tt]
+            lappend result [dict get $explicit region] [close_to [vemora::response::ramp_delay $model $alpha $tt] $hand_elmore 1e-6] \
+                [close_to [dict get $explicit d1] $hand_elmore 1e-6] [close_to [dict get $explicit dnr] $hand_elmore 1e-6]
+        }
+    }
+    return $result
+} -result {ramp 1 1 1 ramp 1 1 1 ramp 1 1 1 ramp 1 1 1 ramp 1 1 1 ramp 1 1 1}
+
+test ramp-delay-1e300 {a ramp of 1e300 s still lags by the Elmore delay, never by 0} -body {
+    set explicit [vemora::response::explicit_ramp $model 0.5 1e300]
+    list [close_to [vemora::response::ramp_delay $model 0.5 1e300] $hand_elmore 1e-6] \
+        [close_to [dict get $explicit d1] $hand_elmore 1e-6] [close_to [dict get $explicit dnr] $hand_elmore 1e-6] \
+        [close_to [vemora::response::ramp_delay $single 0.9 1e300] 1e-9 1e-6]
+} -result {1 1 1 1}
+
+test ramp-delay-flags {a clamped or rootless t1 is a delay of 0 from the ramp's own crossing} -body {
+    set fast [lindex $test_models end]
+    set clamped [vemora::response::explicit_ramp $fast 0.5 1e-12]
+    set rootless [vemora::response::explicit_ramp $overshoot 0.1 [expr {$edge_tt * (1 - 1e-6)}]]
+    list [dict get $clamped clamped] [dict get $clamped d1] [dict get $rootless noroot] [dict get $rootless d1]
+} -result {1 0.0 1 0.0}
+
+test ramp-delay-limit {a delay that needs more Newton steps than the limit fails} -body {
+    set saved $vemora::response::root_iterations
+    set vemora::response::root_iterations 1
+    catch {vemora::response::ramp_delay $model 0.5 170e-12} message
+    set vemora::response::root_iterations $saved
+    return $message
+} -match glob -result {ERROR 2004:*ramp delay at alpha 0.5 did not converge in 1 iterations*}
+
+test ramp-delay-bracket {a delay bracket that needs more doublings than the limit fails} -body {
+    # the single pole is at 0.77 at tt + 1/p for tt = 1 ns, so 0.9 needs one doubling
+    set saved $vemora::response::bracket_doublings
+    set vemora::response::bracket_doublings 0
+    set short [catch {vemora::response::ramp_delay $single 0.9 1e-9} message]
+    set vemora::response::bracket_doublings 1
+    set enough [catch {vemora::response::ramp_delay $single 0.9 1e-9}]
+    set vemora::response::bracket_doublings $saved
+    list $short $enough $message
+} -match glob -result {1 0 {ERROR 2003:*}}
+
+test ramp-delay-garbled {a flagged model, a negative pole or a bad alpha has no delay} -body {
+    lmap command [list [list $model 1.0 1e-9] [list $model x 1e-9] \
+            [list [vemora::pade::model {1.0 -1.0 2.0 -2.5}] 0.5 1e-9] \
+            [list [dict create metric test status ok poles {-1e9} residues {-1e9}] 0.5 1e-9]] {
+        catch {vemora::response::ramp_delay {*}$command} message
+        string range $message 0 9
+    }
+} -result {{ERROR 2001} {ERROR 2001} {ERROR 2002} {ERROR 2005}}
+
+# 2^1022 s is the longest ramp taken
+set longest [expr {2.0 ** 1022}]
+
+test ramp-transition-longest {a ramp of 2^1022 s lags by the Elmore delay, and the next double up is refused} -body {
+    set past [expr {$longest * (1 + 2.0 ** -52)}]
+    set explicit [vemora::response::explicit_ramp $model 0.5 $longest]
+    list [close_to [vemora::response::ramp_delay $model 0.5 $longest] $hand_elmore 1e-6] \
+        [close_to [dict get $explicit dnr] $hand_elmore 1e-6] \
+        {*}[lmap command {ramp_delay explicit_ramp ramp_root} {
+            catch {vemora::response::$command $model 0.5 $past} message
+            string range $message 0 9
+        }] [string match "*transition 4.49423283715579*e+307 s*" $message]
+} -result {1 1 {ERROR 2008} {ERROR 2008} {ERROR 2008} 1}
+
+test ramp-transition-garbled {Inf, NaN, a hex number, 1e400, an underflow, 0, text or nothing is no transition} -body {
+    set codes {}
+    foreach tt {Inf -Inf NaN 0x10 1e400 1e-400 0 -1e-12 x {}} {
+        foreach command {ramp_delay explicit_ramp ramp_root} {
+            catch {vemora::response::$command $single 0.5 $tt} message
+            lappend codes [string range $message 0 9]
+        }
+    }
+    lsort -unique $codes
+} -result {{ERROR 2006}}
 
 # alphas from the Liberty headers
 set kit_lib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]

@@ -166,6 +166,7 @@ proc vemora::response::in_claim_domain {model alpha root} {
 
 namespace eval vemora::response {
     variable halley_steps 6
+    variable max_transition [expr {2.0 ** 1022}]
 }
 
 # e^x - 1 without the loss of digits near x = 0 (Kahan's form)
@@ -180,10 +181,29 @@ proc vemora::response::expm1 {x} {
     expr {($u - 1.0) * $x / log($u)}
 }
 
+# A root bracket that has doubled once ends near 2 tt, and a bisection adds
+# its two ends, so sums up to 3 tt occur, while ramp_value and ramp_slope
+# divide by tt. Up to 2^1022 s the sums stay finite and 1/tt stays a normal
+# double, so we refuse longer ramps.
 proc vemora::response::check_transition {transition} {
-    if {![string is double -strict $transition] || !($transition > 0 && $transition < Inf)} {
+    variable max_transition
+    if {![vemora::units::is_decimal $transition] || !($transition > 0)} {
         vemora::error 2006 "ramp transition '$transition' is not a positive number of seconds."
     }
+    if {$transition > $max_transition} {
+        vemora::error 2008 "ramp transition $transition s is longer than [format %.6g $max_transition] s (2^1022), past which the ramp arithmetic overflows."
+    }
+}
+
+# How far the node lags its ramp at t up to tt, in seconds: the integral
+# of 1 - y over [0, t], sum k/p^2 (1 - e^(-p t)). It tends to the Elmore
+# delay and is written with expm1 so that a short t keeps its digits.
+proc vemora::response::ramp_lag {model t} {
+    set lag 0.0
+    foreach pole [dict get $model poles] residue [dict get $model residues] {
+        set lag [expr {$lag - $residue / ($pole * $pole) * [expm1 [expr {-$pole * $t}]]}]
+    }
+    return $lag
 }
 
 # The node voltage under a unit ramp of transition tt, the paper's
@@ -194,11 +214,7 @@ proc vemora::response::ramp_value {model transition t} {
         return 0.0
     }
     if {$t <= $transition} {
-        set value [expr {double($t)}]
-        foreach pole [dict get $model poles] residue [dict get $model residues] {
-            set value [expr {$value + $residue / ($pole * $pole) * [expm1 [expr {-$pole * $t}]]}]
-        }
-        return [expr {$value / $transition}]
+        return [expr {($t - [ramp_lag $model $t]) / $transition}]
     }
     set value [expr {double($transition)}]
     foreach pole [dict get $model poles] residue [dict get $model residues] {
@@ -233,8 +249,8 @@ proc vemora::response::ramp_slope {model transition t} {
 }
 
 # Newton steps on a rising response inside the bracket [low, high], with
-# bisection where a step would leave it. EVALUATE T returns y(T) - alpha and
-# the slope.
+# bisection where a step would leave it. EVALUATE T returns y(T) - alpha, or
+# a positive multiple of it, and its slope.
 proc vemora::response::bracketed_newton {evaluate low high t what} {
     variable root_tolerance
     variable root_iterations
@@ -246,12 +262,12 @@ proc vemora::response::bracketed_newton {evaluate low high t what} {
             set high $t
         }
         set next [expr {$slope > 0 ? $t - $excess / $slope : $low}]
-        if {abs($next - $t) <= $root_tolerance * $t} {
+        if {abs($next - $t) <= $root_tolerance * abs($t)} {
             return $next
         }
         if {!($next > $low && $next < $high)} {
             set next [expr {0.5 * ($low + $high)}]
-            if {$high - $low <= $root_tolerance * $next} {
+            if {$high - $low <= $root_tolerance * abs($next)} {
                 return $next
             }
         }
@@ -295,6 +311,68 @@ proc vemora::response::ramp_root {model alpha transition} {
         0.0 $high $t "ramp root at alpha $alpha"
 }
 
+# tt (y - alpha) and its slope at the delay d from the ramp's own crossing,
+# t = alpha tt + d. Up to the ramp's end this is d less the lag, and after
+# it the settling form of ramp_value with t - tt = d - (1 - alpha) tt.
+# Neither form subtracts alpha tt from a time, so d keeps its digits however
+# long the ramp is.
+proc vemora::response::delay_excess {model alpha transition delay} {
+    set rest [expr {(1.0 - $alpha) * $transition}]
+    if {$delay <= $rest} {
+        set t [expr {$alpha * $transition + $delay}]
+        set excess [expr {$delay - [ramp_lag $model $t]}]
+        set slope 1.0
+        foreach pole [dict get $model poles] residue [dict get $model residues] {
+            set slope [expr {$slope - $residue / $pole * exp(-$pole * $t)}]
+        }
+        return [list $excess $slope]
+    }
+
+    set after [expr {$delay - $rest}]
+    set excess $rest
+    set slope 0.0
+    foreach pole [dict get $model poles] residue [dict get $model residues] {
+        set scale [expr {exp(-$pole * $after) * [expm1 [expr {-$pole * $transition}]]}]
+        set excess [expr {$excess + $residue / ($pole * $pole) * $scale}]
+        set slope [expr {$slope - $residue / $pole * $scale}]
+    }
+    list $excess $slope
+}
+
+# The delay from the ramp's own alpha crossing to the node's, solved for
+# the delay itself. It agrees with ramp_root less alpha tt on a short ramp
+# and tends to the Elmore delay on a long one.
+proc vemora::response::ramp_delay {model alpha transition} {
+    variable bracket_doublings
+    check_alpha $alpha
+    check_model $model
+    check_transition $transition
+    set poles [dict get $model poles]
+    set crossing [expr {$alpha * $transition}]
+
+    # bracket from the ramp's start, doubled in time as ramp_root does
+    set low [expr {-$crossing}]
+    set high [expr {(1.0 - $alpha) * $transition + 1.0 / [tcl::mathfunc::min {*}$poles]}]
+    set doublings 0
+    while {[lindex [delay_excess $model $alpha $transition $high] 0] < 0} {
+        set high [expr {2.0 * $high + $crossing}]
+        if {[incr doublings] > $bracket_doublings} {
+            vemora::error 2003 "the ramp response does not reach $alpha within [expr {$crossing + $high}] s."
+        }
+    }
+
+    # start from the model's Elmore delay
+    set delay 0.0
+    foreach pole $poles residue [dict get $model residues] {
+        set delay [expr {$delay + $residue / ($pole * $pole)}]
+    }
+    if {!($delay > $low && $delay < $high)} {
+        set delay [expr {0.5 * ($low + $high)}]
+    }
+    bracketed_newton [list [namespace current]::delay_excess $model $alpha $transition] \
+        $low $high $delay "ramp delay at alpha $alpha"
+}
+
 # Principal branch of the Lambert W function from -1/e up, by a fixed count
 # of Halley steps. Near the branch point the start is the series in
 # sqrt(2 (e x + 1)), up to 0 it is x itself, and above 0 Winitzki's
@@ -336,7 +414,9 @@ proc vemora::response::lambert_w0 {x} {
 # is one Newton step on equation 36 (equation 39). Where a e^(p1 t') = t'
 # has no real root (p1 a > 1/e) t1 is the ramp's own crossing and the node
 # is flagged (noroot 1). A t1 before the ramp's own crossing is clamped to
-# it, since no RC node leads its input.
+# it, since no RC node leads its input. d1 and dnr are the same two figures
+# as delays from the ramp's own crossing. They are worked out as delays, so
+# a long ramp does not cancel them away.
 proc vemora::response::explicit_ramp {model alpha transition} {
     check_alpha $alpha
     check_model $model
@@ -346,42 +426,42 @@ proc vemora::response::explicit_ramp {model alpha transition} {
     set a2 [expr {$k2 / ($p2 * $p2)}]
     set crossing [expr {$alpha * $transition}]
 
-    # first order
+    # first order, with t0 less the crossing taken as a1 + a2
     set clamped 0
     set noroot 0
-    set t1 ""
+    set d1 ""
     if {[ramp_value $model $transition $transition] >= $alpha} {
         set region ramp
-        set t0 [expr {$crossing + $a1 + $a2}]
-        set x [expr {$p1 * $a1 * exp(-$p1 * $t0)}]
+        set x [expr {$p1 * $a1 * exp(-$p1 * ($crossing + $a1 + $a2))}]
         if {$x > exp(-1.0)} {
-            set t1 $crossing
+            set d1 0.0
             set noroot 1
         } else {
-            set t1 [expr {$t0 + [lambert_w0 [expr {-$x}]] / $p1}]
+            set d1 [expr {$a1 + $a2 + [lambert_w0 [expr {-$x}]] / $p1}]
         }
     } else {
         set region settle
         # equation 38 in logarithms, so that e^(p1 tt) cannot overflow
         if {$k1 > 0} {
-            set t1 [expr {$transition + (log(-[expm1 [expr {-$p1 * $transition}]])
+            set d1 [expr {(1.0 - $alpha) * $transition + (log(-[expm1 [expr {-$p1 * $transition}]])
                 + log($k1 / ((1.0 - $alpha) * $p1 * $p1 * $transition))) / $p1}]
         }
     }
-    if {$t1 eq "" || $t1 < $crossing} {
-        set t1 $crossing
+    if {$d1 eq "" || $d1 < 0} {
+        set d1 0.0
         set clamped [expr {!$noroot}]
     }
 
     # one Newton-Raphson step
-    set slope [ramp_slope $model $transition $t1]
-    set tnr $t1
+    lassign [delay_excess $model $alpha $transition $d1] excess slope
+    set dnr $d1
     set stepped 0
     if {$slope > 0} {
-        set tnr [expr {$t1 - ([ramp_value $model $transition $t1] - $alpha) / $slope}]
+        set dnr [expr {$d1 - $excess / $slope}]
         set stepped 1
     }
-    dict create t1 $t1 clamped $clamped noroot $noroot region $region tnr $tnr stepped $stepped
+    dict create t1 [expr {$crossing + $d1}] d1 $d1 clamped $clamped noroot $noroot region $region \
+        tnr [expr {$crossing + $dnr}] dnr $dnr stepped $stepped
 }
 
 # The claim domain under a ramp: the second exponential's term of equation
