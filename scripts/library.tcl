@@ -5,8 +5,18 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require vemora
 namespace import vemora::commands::*
 
+if {[llength $argv] > 1} {
+    puts stderr "usage: tclsh scripts/library.tcl ?CORNER?"
+    exit 2
+}
 set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
 set library [file join $::vemora::root build lib $corner vemora_drivers.lib]
+
+# An unknown corner would otherwise fail once for every cell.
+if {[catch {vemora::characterize::corner $corner} message]} {
+    puts stderr "vemora: $message"
+    exit 1
+}
 
 # A cell whose run fails is left out and named, so the rest still get a library.
 foreach cell [vemora::cutter::cells] {

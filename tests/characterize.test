@@ -432,6 +432,93 @@ test command-4 {cells with different thresholds cannot share a library} -setup {
     array unset vemora::characterize::results
 } -result 1024
 
+test command-corner {characterize_driver and write_liberty name the known corners for an unknown one} -body {
+    list [refusal {vemora::commands::characterize_driver -cell sram1k_dout_drv -corner nokit_corner}] \
+        [refusal {vemora::commands::write_liberty -corner nokit_corner [file join $scratch nokit.lib]}]
+} -result {{2301 {ERROR 2301: corner nokit_corner is not characterised (known: tt).}} {2301 {ERROR 2301: corner nokit_corner is not characterised (known: tt).}}}
+
+# Progress
+
+proc refine_said {formula transitions loads} {
+    set state [dict create cell nokit_drv corner tt transitions $transitions loads $loads points {}]
+    with_formula $formula {
+        vemora::characterize::run_points state [vemora::characterize::grid_pairs $transitions $loads]
+        set said [capture_stderr {vemora::characterize::refine state 1}]
+    }
+    return $said
+}
+
+test refine-progress-1 {with progress each round names what it added and ran, and the last check says the rule holds} -body {
+    # the formula of refine-1: round 1 runs 3 centres and 4 edge midpoints and
+    # adds 3.5e-10; round 2 runs 2 new centres and 4 edge midpoints and adds
+    # 3.25e-10 and 3.75e-10; the check runs the 4 new centres
+    refine_said {1e-11 + 4e9 * max(0.0, $t - 3e-10) ** 2 + 1e2 * $c} {1e-10 2e-10 3e-10 4e-10} {1e-15 1e-14}
+} -result {vemora: nokit_drv at tt: refinement round 1: 1 slew and 0 loads added, 7 runs
+vemora: nokit_drv at tt: refinement round 2: 2 slews and 0 loads added, 6 runs
+vemora: nokit_drv at tt: refinement holds the rule after 2 rounds, 4 runs in the last check
+}
+
+test refine-progress-2 {with progress a stop at the point limit says so} -body {
+    set saved $vemora::characterize::max_points
+    set vemora::characterize::max_points 6
+    try {
+        lindex [split [string trimright [refine_said {$t < 3.3e-10 ? 1e-11 : 1e-10} {1e-10 2e-10 4e-10} {1e-15 1e-14}] \n] \n] end
+    } finally {
+        set vemora::characterize::max_points $saved
+    }
+} -match regexp -result {^vemora: nokit_drv at tt: refinement stops at the limit of 6 points an axis with 1 grid cell missing the rule, \d+ runs in this round$}
+
+test progress-1 {-progress 1 prints the grid as the cell starts and a line per refinement round} -body {
+    set said [capture_stderr {
+        set result [vemora::characterize::run sram1k_dout_drv tt -directory [file join $scratch progress] -progress 1]
+    }]
+    set lines [split [string trimright $said \n] \n]
+    set runs 0
+    set rounds {}
+    set last {}
+    foreach line $lines {
+        if {[regexp {^vemora: sram1k_dout_drv at tt: (\d+) slews x (\d+) loads, (\d+) runs before refinement$} $line \
+                -> slews loads count]} {
+            lappend last start [expr {$slews * $loads == $count}]
+        } elseif {[regexp {^vemora: sram1k_dout_drv at tt: refinement round (\d+): \d+ slews? and \d+ loads? added, (\d+) runs?$} $line \
+                -> round count]} {
+            lappend rounds $round
+        } elseif {[regexp {^vemora: sram1k_dout_drv at tt: refinement holds the rule after (\d+) rounds?, (\d+) runs? in the last check$} $line \
+                -> round count]} {
+            lappend last done [expr {$round == [dict get $result rounds]}]
+        } else {
+            lappend last "other: $line"
+            continue
+        }
+        incr runs $count
+    }
+    set expected_rounds {}
+    for {set round 1} {$round <= [dict get $result rounds]} {incr round} {
+        lappend expected_rounds $round
+    }
+    # every table point is counted once, on the line of the step that ran it
+    list $last [expr {$rounds eq $expected_rounds}] [expr {$runs == [dict size [dict get $result points]]}] \
+        [dict get $result misses]
+} -result {{start 1 done 1} 1 1 {}}
+
+test progress-2 {without -progress, or with -progress 0, a run prints nothing} -body {
+    list [capture_stderr {vemora::characterize::run sram1k_dout_drv tt -directory [file join $scratch progress]}] \
+        [capture_stderr {vemora::characterize::run sram1k_dout_drv tt -directory [file join $scratch progress] -progress 0}]
+} -result {{} {}}
+
+test progress-3 {a garbled, empty or missing -progress fails, as does an unknown option} -body {
+    list [lindex [refusal {vemora::characterize::run sram1k_dout_drv tt -progress yes}] 0] \
+        [lindex [refusal {vemora::characterize::run sram1k_dout_drv tt -progress {}}] 0] \
+        [lindex [refusal {vemora::characterize::run sram1k_dout_drv tt -progress}] 0] \
+        [lindex [refusal {vemora::characterize::run sram1k_dout_drv tt -progres 1}] 0] \
+        [lindex [refusal {vemora::characterize::simulate sram1k_dout_drv tt {} -progress 2}] 0]
+} -result {1005 1005 1001 1002 1005}
+
+test progress-corner {an unknown corner fails before any progress line} -body {
+    set said [capture_stderr {set refused [refusal {vemora::characterize::run sram1k_dout_drv nokit_corner -progress 1}]}]
+    list $refused $said
+} -result {{2301 {ERROR 2301: corner nokit_corner is not characterised (known: tt).}} {}}
+
 file delete -force $scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests

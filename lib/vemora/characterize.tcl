@@ -363,13 +363,15 @@ proc vemora::characterize::edge_misses {points table values i middle others swap
 
 # Every grid cell's centre is simulated. Where a table misses the rule
 # there, the midpoints of the cell's edges tell which axis bends, and that
-# axis gains the midpoint. A bend in neither edge splits both.
-proc vemora::characterize::refine {state_var} {
+# axis gains the midpoint. A bend in neither edge splits both. With PROGRESS
+# each round prints a line.
+proc vemora::characterize::refine {state_var {progress 0}} {
     upvar 1 $state_var state
     variable delay_tables
     variable max_points
     set rounds 0
     while 1 {
+        set before [dict size [dict get $state points]]
         set transitions [dict get $state transitions]
         set loads [dict get $state loads]
         set grid [list $transitions $loads]
@@ -398,6 +400,10 @@ proc vemora::characterize::refine {state_var} {
         }
         if {[llength $failing] == 0} {
             dict set state rounds $rounds
+            if {$progress} {
+                say $state "refinement holds the rule after [count $rounds round],\
+                    [count [runs_since $state $before] run] in the last check"
+            }
             return {}
         }
 
@@ -440,13 +446,36 @@ proc vemora::characterize::refine {state_var} {
         set loads [lsort -real [concat $loads $new_loads]]
         if {[llength $transitions] > $max_points || [llength $loads] > $max_points} {
             dict set state rounds $rounds
+            if {$progress} {
+                say $state "refinement stops at the limit of $max_points points an axis with\
+                    [count [llength $failing] {grid cell}] missing the rule,\
+                    [count [runs_since $state $before] run] in this round"
+            }
             return $worst
         }
         dict set state transitions $transitions
         dict set state loads $loads
         run_points state [grid_pairs $transitions $loads]
         incr rounds
+        if {$progress} {
+            say $state "refinement round $rounds: [count [llength $new_transitions] slew] and\
+                [count [llength $new_loads] load] added, [count [runs_since $state $before] run]"
+        }
     }
+}
+
+# Progress lines
+
+proc vemora::characterize::say {state text} {
+    puts stderr "vemora: [dict get $state cell] at [dict get $state corner]: $text"
+}
+
+proc vemora::characterize::count {number noun} {
+    expr {$number == 1 ? "1 $noun" : "$number ${noun}s"}
+}
+
+proc vemora::characterize::runs_since {state before} {
+    expr {[dict size [dict get $state points]] - $before}
 }
 
 # Characterisation of one cell
@@ -486,14 +515,23 @@ proc vemora::characterize::start {cell corner directory} {
     return $state
 }
 
-# The folder of -directory, or build/CORNER
-proc vemora::characterize::directory {cmd corner arguments} {
-    vemora::parse_key_args $cmd arguments keys {-directory}
+vemora::define_cmd_args vemora::characterize::run {CELL CORNER [-directory DIRECTORY] [-progress 0|1]}
+vemora::define_cmd_args vemora::characterize::simulate {CELL CORNER PAIRS [-directory DIRECTORY] [-progress 0|1]}
+
+# The folder of -directory (build/CORNER unless given) and -progress (0
+# unless given)
+proc vemora::characterize::options {cmd corner arguments} {
+    vemora::parse_key_args $cmd arguments keys {-directory -progress}
     vemora::check_argc_eq0 $cmd $arguments
+    set options [dict create directory [file join $::vemora::root build $corner] progress 0]
     if {[info exists keys(-directory)]} {
-        return $keys(-directory)
+        dict set options directory $keys(-directory)
     }
-    file join $::vemora::root build $corner
+    if {[info exists keys(-progress)]} {
+        vemora::check_one_of $cmd -progress $keys(-progress) {0 1}
+        dict set options progress $keys(-progress)
+    }
+    return $options
 }
 
 proc vemora::characterize::grid_pairs {transitions loads} {
@@ -508,11 +546,21 @@ proc vemora::characterize::grid_pairs {transitions loads} {
 
 proc vemora::characterize::run {cell corner args} {
     variable results
-    set state [start $cell $corner [directory characterize $corner $args]]
+    variable transitions
+    variable loads
+    set options [options vemora::characterize::run $corner $args]
+    set progress [dict get $options progress]
+    corner $corner
+    if {$progress} {
+        say [dict create cell $cell corner $corner] [format "%d slews x %d loads, %s before refinement" \
+            [llength $transitions] [llength $loads] [count [expr {[llength $transitions] * [llength $loads]}] run]]
+    }
+
+    set state [start $cell $corner [dict get $options directory]]
     set netlist [dict get $state netlist]
     set capacitance [pin_capacitance $cell $corner $netlist]
     run_points state [grid_pairs [dict get $state transitions] [dict get $state loads]]
-    set misses [refine state]
+    set misses [refine state $progress]
 
     set result [dict create cell $cell corner $corner netlist $netlist header [dict get $state header] \
         leakage [dict get $state leakage] capacitance $capacitance area [gate_area $netlist] \
@@ -525,7 +573,12 @@ proc vemora::characterize::run {cell corner args} {
 
 # Tables at the (transition, load) pairs given, each from its own run
 proc vemora::characterize::simulate {cell corner pairs args} {
-    set state [start $cell $corner [directory simulate $corner $args]]
+    set options [options vemora::characterize::simulate $corner $args]
+    corner $corner
+    if {[dict get $options progress]} {
+        say [dict create cell $cell corner $corner] "[count [llength $pairs] run] at the pairs given"
+    }
+    set state [start $cell $corner [dict get $options directory]]
     run_points state $pairs
     lmap pair $pairs {dict get $state points [key {*}$pair]}
 }

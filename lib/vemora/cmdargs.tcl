@@ -83,3 +83,31 @@ proc vemora::check_nonnegative_float {cmd key value} {
         vemora::error 1006 "$cmd $key must be a non-negative number, not '$value'."
     }
 }
+
+# help reads the argument table and the exports when it runs, because
+# commands.tcl is sourced after this file.
+namespace eval vemora::commands {
+    namespace export help
+}
+
+vemora::define_cmd_args help {[PATTERN]}
+
+proc vemora::commands::help {args} {
+    if {[llength $args] > 1} {
+        vemora::error 1003 "help: unexpected argument [lindex $args 1] (usage: [vemora::cmd_usage help])."
+    }
+    set pattern [expr {[llength $args] ? [lindex $args 0] : "*"}]
+
+    # the exported user commands
+    set names {}
+    foreach export [namespace eval ::vemora::commands {namespace export}] {
+        foreach command [info commands ::vemora::commands::$export] {
+            lappend names [namespace tail $command]
+        }
+    }
+    set names [lsort -unique [lsearch -all -inline -glob $names $pattern]]
+    if {[llength $names] == 0} {
+        vemora::error 1035 "help: no command matches '$pattern'."
+    }
+    puts [join [lmap name $names {vemora::cmd_usage $name}] \n]
+}

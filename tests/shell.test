@@ -1,0 +1,184 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require vemora
+source [file join $root tests launcher.tcl]
+
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
+set env(VEMORA_RUN_DIR) [file join $scratch run]
+
+set single [file join $root tests cases single.spef]
+
+# Runs bin/vemora on a pseudo-terminal made by script(1), with TEXT typed in;
+# returns the exit status and everything the terminal showed
+proc on_terminal {text} {
+    set command [list [info nameofexecutable] [file join $::root bin vemora]]
+    set status [catch {exec script -qec [join $command] /dev/null << $text} output]
+    list $status [string map {\r {}} $output]
+}
+
+# Status, standard output and standard error of bin/vemora with TEXT piped in
+proc piped {text} {
+    lassign [vemora_split << $text] status output diagnostics
+    regsub {\n?child process exited abnormally$} $output {} output
+    list $status $output $diagnostics
+}
+
+# Standard output of SCRIPT run in this interpreter
+proc capture_stdout {script} {
+    rename ::puts ::original_puts
+    set ::captured ""
+    proc ::puts {args} {
+        if {[llength $args] == 1} {
+            append ::captured [lindex $args 0] \n
+            return
+        }
+        ::original_puts {*}$args
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::puts {}
+        rename ::original_puts ::puts
+    }
+    return $::captured
+}
+
+proc refusal {script} {
+    catch {uplevel 1 $script} message options
+    list [lindex [dict get $options -errorcode] 1] $message
+}
+
+# Piped input
+
+test pipe-1 {piped commands stop at the first error, which goes to stderr with exit status 1} -body {
+    piped "puts first\nreport_moments -net nokit_net\nputs after\n"
+} -result {1 first {vemora: ERROR 1013: report_moments: net nokit_net has not been read.}}
+
+test pipe-2 {a Tcl error without a number stops piped input as ERROR 1000} -body {
+    piped "nokit_command\nputs after\n"
+} -result {1 {} {vemora: ERROR 1000: invalid command name "nokit_command"}}
+
+test pipe-3 {an unclosed brace at the end of piped input is an error naming its first line} -body {
+    piped "puts first\nputs \{unclosed\nputs more\n"
+} -result {1 first {vemora: ERROR 1036: standard input ends inside an unfinished command, which starts on line 2.}}
+
+test pipe-4 {a last line without a newline still runs, and a bare open bracket there fails} -body {
+    list [piped "puts first\nputs last"] [lindex [piped "puts \[string cat a"] 2]
+} -result {{0 {first
+last} {}} {vemora: ERROR 1036: standard input ends inside an unfinished command, which starts on line 1.}}
+
+test pipe-5 {piped commands print no prompt, and a command may span lines} -body {
+    piped "foreach x {1 2} {\n    puts \$x\n}\nstring cat a b\n"
+} -result {0 {1
+2
+ab} {}}
+
+test pipe-6 {empty piped input exits 0 with nothing printed} -body {
+    piped ""
+} -result {0 {} {}}
+
+# Terminal
+
+test terminal-1 {a terminal session prompts and goes on after an error} -body {
+    lassign [on_terminal "report_moments -net nokit_net\nputs after\n"] status output
+    list $status [regexp {vemora> } $output] \
+        [regexp {vemora: ERROR 1013: report_moments: net nokit_net has not been read\.} $output] \
+        [regexp -line {^(vemora> )?after$} $output]
+} -result {0 1 1 1}
+
+test terminal-2 {a terminal session that ends inside a command fails} -body {
+    lassign [on_terminal "puts \{unclosed\n"] status output
+    list $status [regexp {vemora: ERROR 1036: standard input ends inside an unfinished command, which starts on line 1\.} $output]
+} -result {1 1}
+
+# help
+
+test help-1 {help lists every user command with its arguments, sorted, one a line} -body {
+    set lines [split [string trimright [capture_stdout {vemora::commands::help}] \n] \n]
+    set names [lmap line $lines {lindex $line 0}]
+    list [expr {$names eq [lsort $names]}] \
+        [expr {[llength $names] == [llength [lsort -unique $names]]}] \
+        [lsearch -inline $lines {write_liberty *}] [lsearch -inline $lines {help *}] \
+        [lsearch -inline $lines {characterize_driver *}] \
+        [expr {"read_spef" in $names && "report_delays" in $names && "report_moments" in $names}]
+} -result {1 1 {write_liberty -corner CORNER FILE} {help [PATTERN]} {characterize_driver -cell CELL -corner CORNER} 1}
+
+test help-2 {a glob pattern keeps the matching commands only} -body {
+    set lines [split [string trimright [capture_stdout {vemora::commands::help report_*}] \n] \n]
+    lmap line $lines {lindex $line 0}
+} -result {report_delays report_moments}
+
+test help-3 {internal procedures with argument lists are not listed} -body {
+    set text [capture_stdout {vemora::commands::help}]
+    list [info exists vemora::cmd_args(vemora::cutter::cut)] [string match *cutter* $text]
+} -result {1 0}
+
+test help-4 {an unmatched pattern fails naming it} -body {
+    refusal {vemora::commands::help nokit_*}
+} -result {1035 {ERROR 1035: help: no command matches 'nokit_*'.}}
+
+test help-5 {more than one pattern fails} -body {
+    refusal {vemora::commands::help read_* report_*}
+} -result {1003 {ERROR 1003: help: unexpected argument report_* (usage: help [PATTERN]).}}
+
+test help-6 {help reads the table when it runs, so a command defined later is listed} -setup {
+    namespace eval vemora::commands {namespace export nokit_probe}
+    proc vemora::commands::nokit_probe {args} {}
+    vemora::define_cmd_args nokit_probe {-net NET}
+} -body {
+    capture_stdout {vemora::commands::help nokit_*}
+} -cleanup {
+    rename vemora::commands::nokit_probe {}
+    unset vemora::cmd_args(nokit_probe)
+} -result "nokit_probe -net NET\n"
+
+test help-7 {bin/vemora -h, -help and --help print the list and exit 0} -body {
+    set listed [lindex [vemora_split -c help] 1]
+    lmap option {-h -help --help} {
+        lassign [vemora_split $option] status output diagnostics
+        list $status [expr {$output eq "usage: vemora ?SCRIPT? | vemora -c \"COMMANDS\" | vemora -h\n$listed"}] $diagnostics
+    }
+} -result {{0 1 {}} {0 1 {}} {0 1 {}}}
+
+test help-8 {help is there in the shell, and an unmatched pattern exits 1} -body {
+    list [lindex [vemora_split -c "help read_spef"] 1] [vemora_cli -c "help nokit_*"]
+} -result {{read_spef [-verbose] FILE} {1 {vemora: ERROR 1035: help: no command matches 'nokit_*'.}}}
+
+# Unknown corners from the command line
+
+set nokit_corner {ERROR 2301: corner nokit_corner is not characterised (known: tt).}
+
+test corner-cli-1 {characterize_driver -corner names the known corners} -body {
+    vemora_cli -c "characterize_driver -cell sram1k_dout_drv -corner nokit_corner"
+} -result [list 1 "vemora: $nokit_corner"]
+
+test corner-cli-2 {write_liberty -corner names the known corners} -body {
+    vemora_cli -c "write_liberty -corner nokit_corner [file join $scratch nokit.lib]"
+} -result [list 1 "vemora: $nokit_corner"]
+
+test corner-cli-3 {report_delays -driver -corner names the known corners} -body {
+    vemora_cli -c "read_spef $single; report_delays -net dout0 -metric pade_two_pole -driver sram1k_dout_drv -edge fall -transition 88.08e-12 -alphas 0.5 -corner nokit_corner"
+} -result [list 1 "vemora: $nokit_corner"]
+
+test corner-cli-4 {piped characterize_driver with an unknown corner stops there} -body {
+    piped "characterize_driver -cell sram1k_dout_drv -corner nokit_corner\nputs after\n"
+} -result [list 1 {} "vemora: $nokit_corner"]
+
+test corner-library {scripts/library.tcl with an unknown corner fails once, before any cell} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root scripts library.tcl] nokit_corner} output]
+    list $status $output
+} -result [list 1 "vemora: $nokit_corner"]
+
+test usage-library {scripts/library.tcl takes one corner at most} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root scripts library.tcl] nokit_corner nokit_corner} output]
+    list $status $output
+} -result {1 {usage: tclsh scripts/library.tcl ?CORNER?}}
+
+file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
