@@ -106,4 +106,229 @@ test cases-2 {an empty folder fails} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {ERROR 1802:*}
 
+# The report, over a copy of two small cases run in ngspice here
+
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
+set env(VEMORA_RUN_DIR) [file join $scratch run]
+set env(VEMORA_CACHE) [file join $scratch cache]
+
+set report_folder [file join $scratch cases]
+set report_cases {single unbalanced_3}
+file mkdir $report_folder
+foreach name $report_cases {
+    foreach part {.spef .rc.sp .load.sp} {
+        file copy [file join $root tests cases $name$part] $report_folder
+    }
+}
+
+set studies {}
+proc studies {} {
+    global studies report_folder
+    if {$studies eq ""} {
+        set studies [list [vemora::study::use_macro] \
+            [vemora::study::moment_study $report_folder] \
+            [vemora::study::delay_study $report_folder] \
+            [vemora::study::ramp_study $report_folder]]
+    }
+    return $studies
+}
+
+set named {metric pade_two_pole share 0.125 corner tt cells {sram1k_dout_drv sram32_dout_drv}}
+set unnamed {metric {} reason {ERROR 1620: ngspice is not on PATH.} corner tt}
+
+proc report {{recommendation {}}} {
+    if {$recommendation eq ""} {
+        set recommendation $::named
+    }
+    vemora::study::report {*}[studies] $recommendation
+}
+
+proc tables {blocks} {
+    lmap block $blocks {expr {[llength [dict get $block table]] ? $block : [continue]}}
+}
+
+proc key_terms {block} {
+    set terms {}
+    foreach entry [dict get $block key] {
+        lappend terms {*}[lindex $entry 0]
+    }
+    return $terms
+}
+
+# Words a table prints that its key does not name. Numbers and case names
+# are data, every other word must be a key term.
+proc unexplained {block} {
+    set terms [lsort -unique [key_terms $block]]
+    set terms [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} $terms]
+    set left {}
+    foreach line [dict get $block table] {
+        set words [lmap word [regexp -all -inline {\S+} $line] {
+            expr {[string is double -strict $word] || $word in $::report_cases ? [continue] : $word}
+        }]
+        set text " [join $words] "
+        set before {}
+        while {$text ne $before} {
+            set before $text
+            foreach term $terms {
+                set text [string map [list " $term " " "] $text]
+            }
+        }
+        lappend left {*}[regexp -all -inline {\S+} $text]
+    }
+    lsort -unique $left
+}
+
+# the paper's sections by equation number
+set paper_sections {2 1 7 3 8 11 3.1 12 16 3.2 17 22 4 23 28 5.1 29 35 5.2 36 39}
+proc paper_section {number} {
+    foreach {section first last} $::paper_sections {
+        if {$number >= $first && $number <= $last} {
+            return $section
+        }
+    }
+    return none
+}
+
+test key-1 {every table has a key} -body {
+    lmap block [tables [report]] {expr {[llength [dict get $block key]] ? [continue] : [dict get $block title]}}
+} -result {}
+
+test key-2 {the key of every table names each word the table prints} -body {
+    lmap block [tables [report]] {
+        set words [unexplained $block]
+        expr {[llength $words] ? [list [dict get $block title] $words] : [continue]}
+    }
+} -result {}
+
+test key-3 {the claim tables name their code words} -body {
+    set terms {}
+    foreach block [tables [report]] {
+        lappend terms {*}[key_terms $block]
+    }
+    lmap word {clamped {no step} {no root} {ramp reg} inside outside -} {expr {$word in $terms ? [continue] : $word}}
+} -result {}
+
+test key-4 {the key check sees a word no key names} -body {
+    unexplained [vemora::study::block title [list "metric   gremlin 0.5"] {{metric {the delay model}}}]
+} -result gremlin
+
+test alpha-1 {every alpha heading names the worst and the median beneath it} -body {
+    set headings 0
+    set missing {}
+    foreach block [tables [report]] {
+        set lines [dict get $block table]
+        foreach line $lines next [lrange $lines 1 end] {
+            set count [regexp -all {alpha [0-9.]+} $line]
+            if {$count == 0} {
+                continue
+            }
+            incr headings
+            if {[regexp -all {\mworst\M} $next] != $count || [regexp -all {\mmedian\M} $next] != $count} {
+                lappend missing [dict get $block title]
+            }
+        }
+    }
+    list [expr {$headings == 2 + [llength $vemora::study::metrics] + [llength $vemora::study::ramp_factors]}] $missing
+} -result {1 {}}
+
+test cite-1 {every equation the report names gives its section of the paper} -body {
+    set text [regsub -all {\s+} [vemora::study::report_text [report]] " "]
+    set found 0
+    set wrong {}
+    foreach {match numbers section} [regexp -all -inline \
+            {[Ee]quations? ([0-9]+(?:(?:, | and | to )[0-9]+)*)(?: \(\[1\] section ([0-9.]+)\))?} $text] {
+        incr found
+        foreach number [regexp -all -inline {[0-9]+} $numbers] {
+            if {[paper_section $number] ne $section} {
+                lappend wrong $match
+            }
+        }
+    }
+    list [expr {$found > 0}] [lsort -unique $wrong]
+} -result {1 {}}
+
+test cite-2 {the paper's title is given once, as reference [1]} -body {
+    set text [regsub -all {\s+} [vemora::study::report_text [report]] " "]
+    set title "An Explicit RC-Circuit Delay Approximation Based on the First Three Moments of the Impulse Response"
+    list [regexp -all -- $title $text] [regexp -- " References \\\[1\\\] \[^\\\[\]*$title" $text]
+} -result {1 1}
+
+test cite-3 {one equation and a pair in one section} -body {
+    list [vemora::study::cite 36] [vemora::study::cite 34 35] [vemora::study::cite 1] [vemora::study::cite 39]
+} -result {{equation 36 ([1] section 5.2)} {equations 34 and 35 ([1] section 5.1)} {equation 1 ([1] section 2)} {equation 39 ([1] section 5.2)}}
+
+test cite-4 {equations just past the paper's first and last fail} -body {
+    list [catch {vemora::study::cite 0} zero] $zero [catch {vemora::study::cite 40} forty] $forty
+} -match glob -result {1 {ERROR 1817:*} 1 {ERROR 1817:*}}
+
+test cite-5 {a garbled or missing equation number fails} -body {
+    set codes [lmap number {x 36.0 036 {} -1} {
+        catch {vemora::study::cite $number} message
+        lindex $message 1
+    }]
+    catch {vemora::study::cite} message
+    lappend codes [lindex $message 1]
+} -result {1817: 1817: 1817: 1817: 1817: 1817:}
+
+test cite-6 {equations of two sections are cited one at a time} -body {
+    vemora::study::cite 35 36
+} -returnCodes error -match glob -result {ERROR 1818:*}
+
+test recommend-1 {the report names the recommended metric and its share of the bound} -body {
+    set text [vemora::study::report_text [report]]
+    list [regexp -line {^Recommended metric: pade_two_pole\M} $text] [regexp {\m0\.125 of its bound} $text] \
+        [regexp {none named yet} $text]
+} -result {1 1 0}
+
+test recommend-2 {without the driven runs none is named, and the report says why} -body {
+    set text [vemora::study::report_text [report $unnamed]]
+    list [regexp -line {^Recommended metric: none named yet} $text] [regexp {ERROR 1620: ngspice is not on PATH} $text] \
+        [regexp {pade_two_pole} $text]
+} -result {1 1 0}
+
+test recommend-3 {a recommendation without a metric, with a garbled share or an unknown metric fails} -body {
+    lmap recommendation [list {corner tt} [dict replace $named share abc] [dict replace $named share Inf] \
+            [dict replace $named metric nokit_metric] [dict remove $unnamed reason]] {
+        catch {vemora::study::report {*}[studies] $recommendation} message
+        lindex $message 1
+    }
+} -result {1819: 1819: 1819: 1819: 1819:}
+
+test recommend-4 {with no ngspice to run the driven decks, none is named and the reason is kept} -body {
+    set fake [file join $scratch no_ngspice]
+    set env(VEMORA_NGSPICE) $fake
+    try {
+        set result [vemora::study::recommendation $report_folder tt [file join $scratch driven]]
+    } finally {
+        unset env(VEMORA_NGSPICE)
+    }
+    list [dict get $result metric] [string match "ERROR 1620:*" [dict get $result reason]]
+} -result {{} 1}
+
+test recommend-5 {an unknown corner fails and is not taken for missing runs} -body {
+    vemora::study::recommendation $report_folder nokit [file join $scratch driven]
+} -returnCodes error -match glob -result {ERROR 2301:*}
+
+test recommend-6 {a share of 0 is printed, one just below it fails} -body {
+    set text [vemora::study::report_text [report [dict replace $named share 0]]]
+    list [regexp {\m0\.000 of its bound} $text] \
+        [catch {report [dict replace $named share -0.001]} message] [lindex $message 1]
+} -result {1 1 1819:}
+
+test recommend-7 {a folder without cases fails and is not taken for missing runs} -setup {
+    set folder [file join $scratch no_cases]
+    file mkdir $folder
+} -body {
+    vemora::study::recommendation $folder tt [file join $scratch driven]
+} -returnCodes error -match glob -result {ERROR 1802:*}
+
+test recommend-8 {the driven runs of a real case name one of the driven metrics} -body {
+    set result [vemora::study::recommendation $report_folder tt [file join $scratch driven]]
+    list [expr {[dict get $result metric] in $vemora::driven::metrics}] \
+        [string is double -strict [dict get $result share]] [dict get $result cells]
+} -result {1 1 {sram1k_dout_drv sram32_dout_drv}}
+
+file delete -force $scratch
 cleanupTests

@@ -192,7 +192,7 @@ proc vemora::study::model_delay {model alpha transition} {
     if {$transition eq ""} {
         return [vemora::response::step_root $model $alpha]
     }
-    expr {[vemora::response::ramp_root $model $alpha $transition] - $alpha * $transition}
+    vemora::response::ramp_delay $model $alpha $transition
 }
 
 # An ngspice ramp crossing as a delay from the ramp's own crossing
@@ -339,10 +339,10 @@ proc vemora::study::explicit_ramp_figures {model alpha transition} {
     set own [expr {$alpha * $transition}]
     set root [vemora::response::ramp_root $model $alpha $transition]
     set explicit [vemora::response::explicit_ramp $model $alpha $transition]
-    set figures [dict create two_pole [expr {$root - $own}] \
-        t1 [expr {[dict get $explicit t1] - $own}] clamped [dict get $explicit clamped] \
+    set figures [dict create two_pole [vemora::response::ramp_delay $model $alpha $transition] \
+        t1 [dict get $explicit d1] clamped [dict get $explicit clamped] \
         noroot [dict get $explicit noroot] region [dict get $explicit region] \
-        tnr [expr {[dict get $explicit tnr] - $own}] stepped [dict get $explicit stepped] \
+        tnr [dict get $explicit dnr] stepped [dict get $explicit stepped] \
         claim_share [vemora::response::ramp_claim_share $model $alpha $transition $root] \
         in_domain [vemora::response::in_ramp_claim_domain $model $alpha $transition $root] \
         at_start [expr {$root <= $own}] explicit_pct {} p1_form {} p1_form_pct {} \
@@ -431,4 +431,467 @@ proc vemora::study::ramp_study {folder} {
         }
     }
     return [dict create rows $rows left_out $left_out cases [llength $cases]]
+}
+
+# Report
+
+namespace eval vemora::study {
+    # The paper, cited as [1], and its sections by first and last equation
+    variable paper_authors {B. Tutuianu, F. Dartu and L. Pileggi}
+    variable paper_title {An Explicit RC-Circuit Delay Approximation Based on the First Three Moments of the Impulse Response}
+    variable paper_sections {2 1 7 3 8 11 3.1 12 16 3.2 17 22 4 23 28 5.1 29 35 5.2 36 39}
+
+    variable titles {
+        elmore_td "T_D itself (alpha 0.5 only)"
+        elmore    "single pole with time constant T_D"
+        pade      "two-pole Pade root (stable nodes)"
+        two_pole  "stable two-pole root"
+        tnr       "stable two-pole, explicit tNR"
+    }
+
+    # key lines wrap at this width
+    variable key_width 100
+}
+
+# One or more equations of the paper, with their section, for example
+# "equations 34 and 35 ([1] section 5.1)"
+proc vemora::study::cite {args} {
+    variable paper_sections
+    if {[llength $args] == 0} {
+        vemora::error 1817 "no equation of \[1\] to cite."
+    }
+    set sections {}
+    foreach number $args {
+        set section {}
+        if {[regexp {^[1-9][0-9]*$} $number]} {
+            foreach {name first last} $paper_sections {
+                if {$number >= $first && $number <= $last} {
+                    set section $name
+                }
+            }
+        }
+        if {$section eq ""} {
+            vemora::error 1817 "'$number' is not an equation of \[1\], which numbers them 1 to [lindex $paper_sections end]."
+        }
+        lappend sections $section
+    }
+    set sections [lsort -unique $sections]
+    if {[llength $sections] > 1} {
+        vemora::error 1818 "equations [join $args {, }] lie in sections [join $sections { and }] of \[1\] and are cited one at a time."
+    }
+    if {[llength $args] == 1} {
+        set words "equation $args"
+    } else {
+        set words "equations [join [lrange $args 0 end-1] {, }] and [lindex $args end]"
+    }
+    return "$words (\[1\] section $sections)"
+}
+
+# A block of the report: title lines, then the table and its key, if any.
+# KEY is a list of {terms meaning}.
+proc vemora::study::block {title {table {}} {key {}}} {
+    dict create title $title table $table key $key
+}
+
+proc vemora::study::report_text {blocks} {
+    variable key_width
+    set parts {}
+    foreach block $blocks {
+        set lines [dict get $block title]
+        if {[llength [dict get $block table]] > 0} {
+            lappend lines "" {*}[dict get $block table]
+        }
+        foreach entry [dict get $block key] {
+            lassign $entry terms meaning
+            lappend lines {*}[wrap "  [join $terms {, }]: $meaning" $key_width "    "]
+        }
+        lappend parts [join $lines \n]
+    }
+    return "[join $parts \n\n]\n"
+}
+
+# TEXT in lines of at most WIDTH where the words allow, the later ones
+# starting with INDENT. A short group in parentheses, such as a citation,
+# stays on one line.
+proc vemora::study::wrap {text width indent} {
+    regexp {^(\s*)(.*)$} $text -> lead rest
+    set words [regexp -all -inline {\S+} $rest]
+    set units {}
+    for {set index 0} {$index < [llength $words]} {incr index} {
+        set word [lindex $words $index]
+        if {[string index $word 0] eq "(" && [string index $word end] ne ")"} {
+            set close [lsearch -regexp -start $index $words {\)[^a-z]*$}]
+            if {$close > $index} {
+                set group [join [lrange $words $index $close]]
+                if {[string length $group] <= 24} {
+                    set word $group
+                    set index $close
+                }
+            }
+        }
+        lappend units $word
+    }
+
+    set lines {}
+    set line $lead
+    set fresh 1
+    foreach unit $units {
+        if {!$fresh && [string length "$line $unit"] > $width} {
+            lappend lines $line
+            set line $indent$unit
+            continue
+        }
+        set line [expr {$fresh ? "$line$unit" : "$line $unit"}]
+        set fresh 0
+    }
+    lappend lines $line
+    return $lines
+}
+
+# Rows whose KEY is the string VALUE
+proc vemora::study::matching {rows key value} {
+    lmap row $rows {expr {[dict get $row $key] eq $value ? $row : [continue]}}
+}
+
+# Worst and median of KEY over the rows that have it, or - for none
+proc vemora::study::cell {rows key} {
+    set measured [having $rows $key]
+    if {[llength $measured] == 0} {
+        return [format "%19s" -]
+    }
+    format "%9.3g %9.3g" [dict get [worst $measured $key] $key] \
+        [median [lmap row $measured {dict get $row $key}]]
+}
+
+# The worst KEY of ROWS to three digits, or - for no rows
+proc vemora::study::worst_figure {rows key} {
+    if {[llength $rows] == 0} {
+        return -
+    }
+    format %.3g [dict get [worst $rows $key] $key]
+}
+
+# Column headings of a metric table: FIRST, nodes, then each alpha over its
+# worst and median
+proc vemora::study::metric_heading {first} {
+    set header [format "%-10s %6s" $first nodes]
+    set below [format "%-10s %6s" "" ""]
+    foreach alpha [alphas] {
+        append header [format " %19s" "alpha $alpha"]
+        append below [format " %9s %9s" worst median]
+    }
+    list $header $below
+}
+
+# Worst and median error of every metric at every alpha
+proc vemora::study::metric_lines {rows} {
+    variable metrics
+    set lines [metric_heading metric]
+    foreach metric $metrics {
+        set line [format "%-10s %6d" $metric [llength [having [where $rows alpha 0.5] ${metric}_pct]]]
+        foreach alpha [alphas] {
+            append line " " [cell [where $rows alpha $alpha] ${metric}_pct]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Key entries shared by the tables with alpha headings
+proc vemora::study::alpha_key {} {
+    list \
+        {alpha {the crossing as a share of the swing, with the worst and the median error at it beneath}} \
+        {{worst median} {the largest and the middle relative error over the nodes, %}} \
+        {- {no figure at that alpha}}
+}
+
+# The driven bench's recommended metric, from its runs (through the ngspice
+# cache) and its rule. Returns metric, share, corner and cells, or an empty
+# metric with the reason the runs could not be had. A wrong corner or
+# folder is the caller's error and fails.
+proc vemora::study::recommendation {folder corner directory} {
+    vemora::characterize::corner $corner
+    cases $folder
+    if {[catch {
+        set input [vemora::senseamp::input_slew $corner]
+        set driven [vemora::driven::run $folder $corner [dict get $input full_transition] $directory]
+        set rows [dict get $driven rows]
+        lassign [vemora::driven::recommend [vemora::driven::scores $rows] $vemora::driven::metrics] metric share
+    } message]} {
+        return [dict create metric {} reason $message corner $corner]
+    }
+    dict create metric $metric share $share corner $corner \
+        cells [lsort -unique [lmap row $rows {dict get $row cell}]]
+}
+
+proc vemora::study::recommendation_block {recommendation} {
+    variable key_width
+    if {![dict exists $recommendation metric]} {
+        vemora::error 1819 "the recommendation {$recommendation} has no metric entry."
+    }
+    set metric [dict get $recommendation metric]
+    set bench "tclsh benches/driven.tcl"
+    if {$metric eq ""} {
+        if {![dict exists $recommendation reason] || [string trim [dict get $recommendation reason]] eq ""} {
+            vemora::error 1819 "the recommendation names no metric and gives no reason."
+        }
+        set text "The metric is chosen on the driven nets behind the macro's dout drivers ($bench),\
+            and those runs could not be had here."
+        return [block [list "Recommended metric: none named yet" {*}[wrap "  $text" $key_width "  "] \
+            "  [dict get $recommendation reason]"]]
+    }
+
+    if {$metric ni $vemora::driven::metrics} {
+        vemora::error 1819 "the recommended metric '$metric' is not a driven metric ([join $vemora::driven::metrics {, }])."
+    }
+    foreach field {share corner cells} {
+        if {![dict exists $recommendation $field]} {
+            vemora::error 1819 "the recommendation of $metric has no $field."
+        }
+    }
+    set share [dict get $recommendation share]
+    if {![vemora::units::is_decimal $share] || $share < 0} {
+        vemora::error 1819 "the recommendation of $metric has the share '$share', not a finite number of at least 0."
+    }
+    set bound [format "%g %% at a wire delay of %g ps or more, else %g ps" \
+        [expr {100.0 * $vemora::driven::bound_fraction}] [expr {1e12 * $vemora::driven::split_seconds}] \
+        [expr {1e12 * $vemora::driven::bound_seconds}]]
+    set text [format "Its worst wire-delay error on the driven nets (%s, behind %s) is %.3f of its bound (%s),\
+        the least of the metrics with a delay at every node. %s chooses it by the same rule and prints its figures.\
+        The tables below take an ideal source and choose nothing." \
+        [dict get $recommendation corner] [join [dict get $recommendation cells] " and "] $share $bound $bench]
+    block [list "Recommended metric: $metric" {*}[wrap "  $text" $key_width "  "]]
+}
+
+# The report of the moment, step delay and ramp studies as blocks, with
+# MACRO the Liberty header of the macro in use and RECOMMENDATION as
+# returned by recommendation
+proc vemora::study::report {macro study delays ramps recommendation} {
+    variable paper_authors
+    variable paper_title
+    set blocks [list [block [list "Alphas [alphas] are the slew and delay points of [dict get $macro library]"]]]
+    lappend blocks [block [list References "  \[1\] $paper_authors," "      \"$paper_title\""]]
+    lappend blocks [recommendation_block $recommendation]
+    lappend blocks {*}[moment_blocks $study]
+    lappend blocks {*}[step_blocks [dict get $delays rows]]
+    lappend blocks {*}[ramp_blocks [dict get $ramps rows]]
+    return $blocks
+}
+
+proc vemora::study::moment_blocks {study} {
+    set rows [dict get $study rows]
+    set blocks {}
+
+    # by case
+    set lines [list [format "%-14s %6s %10s %10s %10s %10s" case nodes "m1 worst" "m1 median" "m2 worst" "m2 median"]]
+    set names {}
+    foreach row $rows {
+        if {[dict get $row case] ni $names} {
+            lappend names [dict get $row case]
+        }
+    }
+    foreach name [concat $names all] {
+        set group [expr {$name eq "all" ? $rows : [matching $rows case $name]}]
+        lappend lines [format "%-14s %6d %10.3g %10.3g %10.3g %10.3g" $name [llength $group] \
+            [dict get [worst $group m1_pct] m1_pct] \
+            [median [lmap row $group {dict get $row m1_pct}]] \
+            [dict get [worst $group m2_pct] m2_pct] \
+            [median [lmap row $group {dict get $row m2_pct}]]]
+    }
+    lappend blocks [block {"Moments against the ngspice step integrals (relative error, %)"} $lines {
+        {case {the case net}}
+        {all {every case together}}
+        {nodes {measured nodes, the source nodes left out}}
+        {m1 {the first moment, as -m1, against the area above the ngspice step response, the integral of 1 - v}}
+        {m2 {the second moment against the integral of t (1 - v)}}
+        {{worst median} {the largest and the middle relative error over the nodes, %}}
+    }]
+
+    # by depth
+    set lines [list [format "%-6s %6s %10s %10s" depth nodes "m1 worst" "m2 worst"]]
+    foreach depth [lsort -integer -unique [lmap row $rows {dict get $row depth}]] {
+        set group [matching $rows depth $depth]
+        lappend lines [format "%-6d %6d %10.3g %10.3g" $depth [llength $group] \
+            [dict get [worst $group m1_pct] m1_pct] \
+            [dict get [worst $group m2_pct] m2_pct]]
+    }
+    lappend blocks [block {"By node depth (resistors from the driver)"} $lines {
+        {depth {resistors between the node and the driver}}
+        {nodes {measured nodes at that depth}}
+        {{m1 m2} {the first and second moments against ngspice, as above}}
+        {worst {the largest relative error over the nodes, %}}
+    }]
+
+    set left_out [dict get $study left_out]
+    set lines [list "Left out (source nodes, no resistance to the ideal source): [llength $left_out]"]
+    foreach item $left_out {
+        lappend lines "  [join $item { }]"
+    }
+    lappend blocks [block $lines]
+    return $blocks
+}
+
+proc vemora::study::step_blocks {rows} {
+    variable metrics
+    variable titles
+    set alphas [alphas]
+    set blocks {}
+
+    set models [list \
+        [list elmore_td "the Elmore delay T_D of [cite 1] as the 50 % delay, so alpha 0.5 only"] \
+        {elmore {a single pole with time constant T_D}} \
+        {pade {the root of the two-pole Pade ([1] section 3.1), on its stable nodes only}} \
+        [list two_pole "the root of the stable two-pole of [cite 26 27 28]"] \
+        [list tnr "the stable two-pole's explicit delay, t1 and one Newton step, [cite 34 35]"]]
+    set key [concat {{metric {the delay model of the row}}} \
+        {{nodes {measured nodes with a figure at alpha 0.5}}} [alpha_key] $models]
+    lappend blocks [block {"Step delays against the ngspice crossings (relative error, %, worst and median)"} \
+        [metric_lines $rows] $key]
+
+    set key [concat {{depth {resistors between the node and the driver}}} \
+        {{nodes {measured nodes at that depth}}} [alpha_key]]
+    foreach metric $metrics {
+        set lines [metric_heading depth]
+        foreach depth [lsort -integer -unique [lmap row $rows {dict get $row depth}]] {
+            set group [where $rows depth $depth]
+            set line [format "%-10s %6d" "depth $depth" [llength [where $group alpha 0.5]]]
+            foreach alpha $alphas {
+                append line " " [cell [where $group alpha $alpha] ${metric}_pct]
+            }
+            lappend lines $line
+        }
+        lappend blocks [block [list "[dict get $titles $metric], by node depth"] $lines $key]
+    }
+
+    # the explicit claim
+    set lines [list [format "%-6s %8s %10s %8s %10s %8s %10s" alpha inside worst outside worst clamped "no step"]]
+    foreach alpha $alphas {
+        set at [where $rows alpha $alpha]
+        set inside [where $at in_domain 1]
+        set outside [where $at in_domain 0]
+        lappend lines [format "%-6s %8d %10s %8d %10s %8d %10d" $alpha \
+            [llength $inside] [worst_figure $inside explicit_pct] \
+            [llength $outside] [worst_figure $outside explicit_pct] \
+            [llength [where $at clamped 1]] [llength [where $at stepped 0]]]
+    }
+    lappend blocks [block {"The explicit claim: |tNR - root| / root of the stable two-pole (%)"} $lines [list \
+        {alpha {the crossing as a share of the swing}} \
+        [list {inside outside} [format "nodes inside and outside the claim domain, where |k2/p2| e^(-p2 t) at the model's own root t is at most %g (1 - alpha)" $vemora::response::claim_share]] \
+        {worst {the largest |tNR - root| / root of the nodes counted to its left, %}} \
+        [list clamped "nodes whose t1 of [cite 34] is clamped to 0, because the logarithm's argument is not positive or t1 comes out negative"] \
+        [list {{no step}} "nodes whose slope at t1 is not positive, so tNR stays at t1 without the Newton step of [cite 35]"] \
+        {- {no node to take the worst of}}]]
+
+    # model classes
+    set nodes [where $rows alpha 0.5]
+    set classes [list \
+        "Pade unstable" [llength [matching $nodes pade_status unstable]] \
+        "Pade oscillatory" [llength [matching $nodes pade_status oscillatory]] \
+        "Pade with one pole (equal ratios)" [llength [where $nodes pade_order 1]] \
+        "two-pole with one pole" [llength [where $nodes twopole_order 1]] \
+        "two-pole with p2 < p1 (not reordered)" [llength [where $nodes p2_below_p1 1]]]
+    set lines [lmap {label count} $classes {format "  %-40s %5d" $label $count}]
+    lappend blocks [block [list "Model classes over [llength $nodes] measured nodes"] $lines [list \
+        [list {{Pade unstable}} "the moment ratios are not monotonic (d2 < 0, [cite 15 16]), so one Pade pole is positive and the Pade gives no delay"] \
+        {{{Pade oscillatory}} {the Pade poles are complex (d1^2 < 4 d2), and the Pade gives no delay}} \
+        {{{Pade with one pole (equal ratios)}} {m0/m1, m1/m2 and m2/m3 are equal within rounding, as on a single RC, and the Pade keeps the pole -m0/m1}} \
+        {{{two-pole with one pole}} {the stable two-pole keeps p1 alone with k2 = 0, on equal ratios or where p2 comes out 0}} \
+        [list {{two-pole with p2 < p1 (not reordered)}} "[cite 26] gives a second pole below the first. The poles are kept in that order, because an exchange moves the negative residue onto the pole the explicit formula divides by."]]]
+    return $blocks
+}
+
+proc vemora::study::ramp_blocks {rows} {
+    variable ramp_factors
+    variable key_width
+    set alphas [alphas]
+    set blocks {}
+
+    set models [list {elmore_td elmore pade two_pole tnr} \
+        "the models of the step delays under the saturated ramp of [cite 36], each delay taken from the ramp's own alpha crossing. tnr takes t1 and its Newton step from [cite 37 38 39]."]
+    set key [concat {{metric {the delay model of the row}}} \
+        {{nodes {node ramps with a figure at alpha 0.5, every measured node at each transition}}} \
+        [alpha_key] [list $models]]
+    lappend blocks [block {"Ramp delays against the ngspice crossings, all transitions (relative error, %, worst and median)"} \
+        [metric_lines $rows] $key]
+    set key [concat {{metric {the delay model of the row}}} \
+        {{nodes {measured nodes with a figure at alpha 0.5}}} [alpha_key] \
+        {{{elmore_td elmore pade two_pole tnr} {as in the table of all transitions}}}]
+    foreach factor $ramp_factors {
+        lappend blocks [block [list "Ramps of $factor times the case's largest Elmore delay"] \
+            [metric_lines [where $rows factor $factor]] $key]
+    }
+
+    # the explicit claim
+    set lines [list [format "%-6s %8s %10s %8s %10s %8s %8s %8s %8s" alpha inside worst outside worst clamped "no root" "no step" "ramp reg"]]
+    foreach alpha $alphas {
+        set at [where $rows alpha $alpha]
+        set inside [having [where $at in_domain 1] explicit_pct]
+        set outside [having [where $at in_domain 0] explicit_pct]
+        lappend lines [format "%-6s %8d %10s %8d %10s %8d %8d %8d %8d" $alpha \
+            [llength $inside] [worst_figure $inside explicit_pct] \
+            [llength $outside] [worst_figure $outside explicit_pct] \
+            [llength [where $at clamped 1]] [llength [where $at noroot 1]] \
+            [llength [where $at stepped 0]] [llength [where $at region ramp]]]
+    }
+    lappend blocks [block {"The explicit claim under ramps: |tNR - root| / root of the stable two-pole, as delays (%)"} $lines [list \
+        {alpha {the crossing as a share of the swing}} \
+        [list {inside outside} [format "node ramps inside and outside the claim domain, where the second exponential's term of %s at the model's own root is at most %g (1 - alpha)" [cite 36] $vemora::response::claim_share]] \
+        {worst {the largest |tNR - root| / root of the node ramps counted to its left, as delays, %}} \
+        {clamped {node ramps whose t1 falls before the ramp's own crossing and is moved to it}} \
+        [list {{no root}} "node ramps within the ramp where [cite 37] has no real root (p1 a > 1/e), so t1 is the ramp's own crossing"] \
+        {{{no step}} {node ramps whose slope at t1 is not positive, so tNR stays at t1}} \
+        [list {{ramp reg}} "node ramps in the ramp region, where the model reaches alpha before the ramp ends and the first line of [cite 36] holds"] \
+        {- {no node ramp to take the worst of}}]]
+
+    set ramp_key {
+        {factor {the ramp's transition time as a multiple of the case's largest Elmore delay}}
+        {alpha {the crossing as a share of the swing}}
+    }
+
+    # OpenSTA's form within the ramp
+    set lines [list [format "%-8s %-6s %6s %10s %10s" factor alpha nodes worst median]]
+    foreach factor $ramp_factors {
+        foreach alpha $alphas {
+            set group [having [where [where $rows factor $factor] alpha $alpha] p1_form_pct]
+            if {[llength $group] == 0} {
+                lappend lines [format "%-8s %-6s %6d %10s %10s" $factor $alpha 0 - -]
+                continue
+            }
+            lappend lines [format "%-8s %-6s %6d %10.3g %10.3g" $factor $alpha [llength $group] \
+                [dict get [worst $group p1_form_pct] p1_form_pct] \
+                [median [lmap row $group {dict get $row p1_form_pct}]]]
+        }
+    }
+    set title "[string toupper [cite 36] 0 0] with p1 in the second exponential (the dmp_ceff_two_pole form),\
+        against the model's own ramp root, nodes whose crossing falls within the ramp (relative error of the delay, %)"
+    lappend blocks [block [wrap $title $key_width ""] $lines [concat $ramp_key {
+        {nodes {nodes whose model crosses alpha within the ramp}}
+        {{worst median} {the largest and the middle relative error of the p1 form's delay against the model's own ramp root, %}}
+        {- {no node}}
+    }]]
+
+    # OpenSTA's form after the ramp
+    set lines [list [format "%-8s %-6s %6s %10s %10s %10s %10s" factor alpha nodes "worst" median "tNR worst" "tNR median"]]
+    foreach factor $ramp_factors {
+        foreach alpha $alphas {
+            set group [having [where [where $rows factor $factor] alpha $alpha] flipped_pct]
+            if {[llength $group] == 0} {
+                lappend lines [format "%-8s %-6s %6d %10s %10s %10s %10s" $factor $alpha 0 - - - -]
+                continue
+            }
+            lappend lines [format "%-8s %-6s %6d %10.3g %10.3g %10.3g %10.3g" $factor $alpha [llength $group] \
+                [dict get [worst $group flipped_pct] flipped_pct] \
+                [median [lmap row $group {dict get $row flipped_pct}]] \
+                [dict get [worst $group explicit_pct] explicit_pct] \
+                [median [lmap row $group {dict get $row explicit_pct}]]]
+        }
+    }
+    set title "After the ramp: one Newton step from [cite 38] with the sign of the slope's second term\
+        turned over (as in dmp_ceff_two_pole), beside the correct tNR, against the model's own root (%)"
+    lappend blocks [block [wrap $title $key_width ""] $lines [concat $ramp_key [list \
+        {nodes {nodes crossing after the ramp whose t1 is not clamped and whose turned-over slope at t1 is positive}} \
+        {{worst median} {the largest and the middle relative error of the turned-over step against the model's own root, %}} \
+        [list {{tNR worst} {tNR median}} "the same for the correct tNR of [cite 39]"] \
+        {- {no node}}]]]
+    return $blocks
 }
