@@ -88,10 +88,25 @@ coupling capacitor lands, and compares m1 and m2 of the three-sink net
 with OpenROAD 26Q2.
 
 The driver is the one ``*I`` pin of direction ``O`` (or ``B``), or a ``*P``
-port of direction ``I``. A net is refused, with an error that names the net
-and the nodes, when it has a loop, a node no resistor reaches, a resistor of
-zero or negative value, no driver or a second one, an unknown unit, or a
-garbled or truncated section.
+port of direction ``I``. A net is refused, with an error that names the file,
+the net and the nodes, when it has a loop, a node no resistor reaches, a
+resistor of zero or negative value, no driver or a second one, an unknown
+unit, or a garbled or truncated section. An error about a token names the
+line of that token.
+
+``read_spef`` adds a file's nets only after every net of the file has read
+and built, so a file that fails leaves the session as it was, and the nets
+read before it still answer. A second ``*D_NET`` of the same net in one file
+is an error naming both lines. A net read again from another file replaces
+the first, with a note on standard error naming both files. A file that does
+not begin with ``*SPEF`` (an empty or binary file, for example) and a folder
+are refused as such.
+
+Numbers must be plain decimals, in SPEF as on the command line. Tcl's own
+parser also takes ``Inf``, ``NaN``, hexadecimal (``0x64`` would be 100 ohm)
+and ``1e400`` (as infinity), and it reads ``010`` as octal 8, so
+``vemora::units::is_decimal`` is asked first and leading zeros are dropped.
+A value whose product with its unit overflows is refused where it is read.
 
 Receiver pin loads
 ~~~~~~~~~~~~~~~~~~
@@ -118,6 +133,19 @@ only by a 0 ohm short) has m1 = m2 = m3 = 0 and follows the source exactly.
 Such source nodes get no ngspice measure and no relative error, and the study
 lists them as left out. The SPEF reader refuses a zero resistor, so shorts
 come only from trees built in code.
+
+A node behind resistance that no charge flows through follows its source
+exactly too. That is a node where no resistor on its path from the ideal
+source (the driver resistance included) has any capacitance below it, for
+example a 50 ohm stub off the driver pin with nothing behind it, or any node
+of a net with no capacitance at all. Path tracing gives it m1 = 0 exactly, and
+no model has a pole there. ``vemora::rctree::source_classes`` classes it
+``no_charge``, ``source_nodes`` counts it with the source nodes, so
+``report_delays`` prints ``source`` for it and goes on with the rest of the
+net, and ``report_moments`` marks it. A stub behind a node that carries
+current is not such a node, and it takes the moments of that node. No case
+net has a no-charge node. A model asked for one anyway fails with an error
+naming the net and the node.
 
 Units and thresholds
 --------------------
@@ -290,6 +318,15 @@ figure is a delay, the node's alpha crossing less the ramp's own crossing
 alpha tt, as OpenSTA reports wire delays. The root is the same bracketed
 Newton search as for the step, on equation 36, with the bracket starting at
 tt plus 1/p of the slowest pole.
+
+The delay itself is solved for, not taken as a difference of two times.
+Within the ramp it is d = sum (k/p^2) (1 - e^(-p (alpha tt + d))), so on a
+slow ramp it tends to the Elmore delay -m1 and keeps its digits. Taken as a
+difference, every digit is lost once tt is many orders above the Elmore delay,
+and ``-transition 1e300`` used to print 0 for every model. ``d1`` and ``dnr``
+of the explicit delay are offsets from the crossing in the same way. A full
+ramp longer than 2^1022 s is refused, because the bracket and the bisection
+add times up to about 3 tt.
 
 The explicit delay first picks the region by comparing y(tt) with alpha.
 

@@ -2,7 +2,8 @@
 
 # status, standard output and standard error
 proc vemora_split {args} {
-    set errors [file join [tcltest::temporaryDirectory] stderr.txt]
+    # a file of its own, since test files run side by side in one folder
+    close [file tempfile errors]
     set status [catch {exec [info nameofexecutable] [file join $::root bin vemora] {*}$args 2>$errors} output]
     set fd [open $errors]
     set diagnostics [string trim [read $fd]]

@@ -3,6 +3,9 @@
 namespace eval vemora::commands {
     variable nets
     array set nets {}
+    # the SPEF file each net was read from
+    variable net_files
+    array set net_files {}
     # header of the Liberty read last; empty until one is read
     variable liberty {}
     namespace export read_spef read_liberty_header report_moments report_delays \
@@ -12,23 +15,28 @@ namespace eval vemora::commands {
 vemora::define_cmd_args read_spef {[-verbose] FILE}
 
 # Notes go to standard error, so a report that follows stays clean. A read
-# prints one summary line; -verbose adds every note of every net.
+# prints one summary line; -verbose adds every note of every net. A file's
+# nets are taken only once all of them have read and built, so a file that
+# fails leaves the session as it was.
 proc vemora::commands::read_spef {args} {
     variable nets
+    variable net_files
     vemora::parse_key_args read_spef args keys {} flags {-verbose}
     vemora::check_argc_eq1 read_spef $args
     set path [lindex $args 0]
+    set trees [lmap net [vemora::spef::read $path] {vemora::rctree::build $net}]
+
     set names {}
     set grounded 0
     set grounded_nets 0
     set other_notes 0
-    foreach net [vemora::spef::read $path] {
-        set tree [vemora::rctree::build $net]
+    foreach tree $trees {
         set name [dict get $tree name]
         if {[info exists nets($name)]} {
-            vemora::warn 1010 "net $name read again from $path, replacing the earlier one."
+            puts stderr "vemora: note: net $name from $path replaces the one read from $net_files($name)"
         }
         set nets($name) $tree
+        set net_files($name) $path
         set coupling 0
         foreach note [dict get $tree notes] {
             if {[string match "coupling capacitor *" $note]} {
@@ -102,7 +110,6 @@ proc vemora::commands::report_moments {args} {
     set nodes [node_list report_moments $tree keys]
 
     set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
-    set sources [vemora::rctree::source_nodes $tree $driver_resistance]
     set lines {}
     if {$format eq "csv"} {
         lappend lines "node,depth,m0,m1,m2,m3"
@@ -114,15 +121,23 @@ proc vemora::commands::report_moments {args} {
                 [expr {$m0 + 0.0}] [expr {$m1 + 0.0}] [expr {$m2 + 0.0}] [expr {$m3 + 0.0}]]
         }
     } else {
+        set classes [vemora::rctree::source_classes $tree $driver_resistance]
+        # moments of order k in the k-th power of the Liberty time_unit
+        lassign [time_unit] scale unit
+        if {$scale eq ""} {
+            set scale 1.0
+        }
         set width [node_width $nodes]
-        lappend lines [format "%-${width}s %5s %4s %12s %12s %12s" node depth m0 "m1 (s)" "m2 (s2)" "m3 (s3)"]
+        lappend lines [format "%-${width}s %5s %4s %12s %12s %12s" node depth m0 \
+            "m1 ($unit)" "m2 (${unit}2)" "m3 (${unit}3)"]
         foreach node $nodes {
             lassign [dict get $moments $node] m0 m1 m2 m3
             set line [format "%-${width}s %5d %4.3g %12.5e %12.5e %12.5e" \
-                $node [dict get $tree depth $node] \
-                [expr {$m0 + 0.0}] [expr {$m1 + 0.0}] [expr {$m2 + 0.0}] [expr {$m3 + 0.0}]]
-            if {$node in $sources} {
-                append line "  source node, left out"
+                $node [dict get $tree depth $node] [expr {$m0 + 0.0}] \
+                [expr {$m1 / $scale + 0.0}] [expr {$m2 / $scale ** 2 + 0.0}] [expr {$m3 / $scale ** 3 + 0.0}]]
+            switch -- [dict get $classes $node] {
+                source { append line "  source node, left out" }
+                no_charge { append line "  no charge flows, follows its source, left out" }
             }
             lappend lines $line
         }
@@ -207,14 +222,15 @@ proc vemora::commands::report_delays {args} {
             }
             continue
         }
+        set origin [list net [dict get $tree name] node $node]
         set model_metric $metric
         if {$metric eq "pade_two_pole"} {
             set model_metric pade
-            if {[dict get [vemora::pade::model [dict get $moments $node]] status] ne "ok"} {
+            if {[dict get [vemora::pade::model [dict get $moments $node] {*}$origin] status] ne "ok"} {
                 set model_metric two_pole
             }
         }
-        set model [vemora::[string map {_ {}} $model_metric]::model [dict get $moments $node]]
+        set model [vemora::[string map {_ {}} $model_metric]::model [dict get $moments $node] {*}$origin]
         if {$input eq "waveform" && [dict get $model status] eq "ok"} {
             set wire_delays [vemora::waveform::wire_delays $model $waveform $alphas]
         }
@@ -227,20 +243,25 @@ proc vemora::commands::report_delays {args} {
                 lappend rows [list $node $alpha $metric {} {} [lindex $wire_delays $index]]
                 continue
             }
+            # a ramp's delays are taken from its own crossing directly, since
+            # a difference of two times would lose every digit on a slow ramp
             if {$input eq "step"} {
                 set root [vemora::response::step_root $model $alpha]
-                set explicit [expr {$model_metric eq "two_pole" ? [vemora::response::explicit_step $model $alpha] : {}}]
-                set own 0.0
+                if {$model_metric eq "two_pole"} {
+                    set explicit [vemora::response::explicit_step $model $alpha]
+                    lassign [list [dict get $explicit t1] [dict get $explicit tnr]] first stepped
+                }
             } else {
-                set root [vemora::response::ramp_root $model $alpha $transition]
-                set explicit [expr {$model_metric eq "two_pole" ? [vemora::response::explicit_ramp $model $alpha $transition] : {}}]
-                set own [expr {$alpha * $transition}]
+                set root [vemora::response::ramp_delay $model $alpha $transition]
+                if {$model_metric eq "two_pole"} {
+                    set explicit [vemora::response::explicit_ramp $model $alpha $transition]
+                    lassign [list [dict get $explicit d1] [dict get $explicit dnr]] first stepped
+                }
             }
             if {$model_metric eq "two_pole"} {
-                lappend rows [list $node $alpha $metric [expr {[dict get $explicit t1] - $own}] \
-                    [expr {[dict get $explicit tnr] - $own}] [expr {$root - $own}]]
+                lappend rows [list $node $alpha $metric $first $stepped $root]
             } else {
-                lappend rows [list $node $alpha $metric {} {} [expr {$root - $own}]]
+                lappend rows [list $node $alpha $metric {} {} $root]
             }
             if {$metric eq "elmore" && $alpha == 0.5} {
                 lappend rows [list $node $alpha elmore_td {} {} [dict get $model td]]
@@ -253,13 +274,27 @@ proc vemora::commands::report_delays {args} {
 }
 
 proc vemora::commands::alpha_list {alphas} {
+    if {![string is list $alphas]} {
+        vemora::error 1030 "report_delays -alphas '$alphas' is not a Tcl list (check its braces and quotes)."
+    }
     if {[llength $alphas] == 0} {
         vemora::error 1017 "report_delays -alphas is empty."
     }
     foreach alpha $alphas {
-        vemora::response::check_alpha $alpha
+        if {![vemora::units::is_decimal $alpha]} {
+            vemora::error 1031 "report_delays -alphas: '$alpha' is not a decimal number."
+        }
+        vemora::response::check_alpha [vemora::units::decimal $alpha]
     }
-    return $alphas
+    lmap alpha $alphas {vemora::units::decimal $alpha}
+}
+
+# -transition as a positive decimal number
+proc vemora::commands::transition_value {value} {
+    if {![vemora::units::is_decimal $value] || !([vemora::units::decimal $value] > 0)} {
+        vemora::error 1019 "report_delays -transition must be a positive decimal number, not '$value'."
+    }
+    vemora::units::decimal $value
 }
 
 # Rows {node alpha metric t1 tnr root} as csv in seconds, or as a table in
@@ -308,10 +343,7 @@ proc vemora::commands::report_driver_delays {tree keys_var} {
     vemora::check_one_of report_delays -metric $metric {elmore pade two_pole pade_two_pole}
     set edge $keys(-edge)
     vemora::check_one_of report_delays -edge $edge {rise fall}
-    set value $keys(-transition)
-    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
-        vemora::error 1019 "report_delays -transition must be a positive number, not '$value'."
-    }
+    set value [transition_value $keys(-transition)]
     set alphas [alpha_list $keys(-alphas)]
     set format [lindex [report_options report_delays keys] 0]
     set nodes [node_list report_delays $tree keys]
@@ -319,7 +351,7 @@ proc vemora::commands::report_driver_delays {tree keys_var} {
     set corner [expr {[info exists keys(-corner)] ? $keys(-corner) : "tt"}]
 
     # the input slew as the driver's own tables index it
-    set result [vemora::characterize::run $cell $corner]
+    set result [vemora::characterize::run $cell $corner -progress 1]
     set header [dict get $result header]
     set in_edge [vemora::driven::input_edge $edge]
     if {$liberty eq ""} {
@@ -366,15 +398,13 @@ proc vemora::commands::ramp_transition {keys_var} {
     if {![info exists keys(-transition)]} {
         vemora::error 1018 "report_delays -input ramp needs -transition T."
     }
-    set value $keys(-transition)
-    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
-        vemora::error 1019 "report_delays -transition must be a positive number, not '$value'."
-    }
+    set value [transition_value $keys(-transition)]
     if {$liberty eq ""} {
         if {[info exists keys(-edge)]} {
             vemora::error 1020 "report_delays -edge needs the slew thresholds of a Liberty header (read_liberty_header)."
         }
-        return [list [expr {double($value)}] "ramp: full transition [vemora::units::eng $value]s, no Liberty header read"]
+        vemora::response::check_transition $value
+        return [list $value "ramp: full transition [vemora::units::eng $value]s, no Liberty header read"]
     }
     if {![info exists keys(-edge)]} {
         vemora::error 1021 "report_delays -input ramp needs -edge rise|fall to take the slew thresholds of [dict get $liberty library]."
@@ -383,6 +413,7 @@ proc vemora::commands::ramp_transition {keys_var} {
     vemora::check_one_of report_delays -edge $edge {rise fall}
     set slew [expr {$value * [vemora::liberty::unit $liberty time_unit]}]
     set full [vemora::liberty::full_transition $liberty $slew $edge]
+    vemora::response::check_transition $full
     lassign [vemora::liberty::thresholds $liberty $edge] input output lower upper
     if {[dict get $liberty slew_derate_source] eq "read"} {
         set derate "slew_derate_from_library [format %g [dict get $liberty slew_derate_from_library]]"
@@ -418,7 +449,10 @@ proc vemora::commands::report_options {cmd keys_var} {
     set driver_resistance 0.0
     if {[info exists keys(-driver_resistance)]} {
         set driver_resistance $keys(-driver_resistance)
-        vemora::check_nonnegative_float $cmd -driver_resistance $driver_resistance
+        if {![vemora::units::is_decimal $driver_resistance] || [vemora::units::decimal $driver_resistance] < 0} {
+            vemora::error 1006 "$cmd -driver_resistance must be a non-negative decimal number, not '$driver_resistance'."
+        }
+        set driver_resistance [vemora::units::decimal $driver_resistance]
         variable liberty
         if {$liberty ne ""} {
             set driver_resistance [expr {$driver_resistance * [vemora::liberty::unit $liberty resistance_unit]}]
@@ -432,6 +466,9 @@ proc vemora::commands::node_list {cmd tree keys_var} {
     upvar 1 $keys_var keys
     if {![info exists keys(-nodes)]} {
         return [dict get $tree order]
+    }
+    if {![string is list $keys(-nodes)]} {
+        vemora::error 1030 "$cmd -nodes '$keys(-nodes)' is not a Tcl list (check its braces and quotes)."
     }
     set nodes {}
     foreach node $keys(-nodes) {
@@ -509,7 +546,7 @@ proc vemora::commands::characterize_driver {args} {
     }
     set cell $keys(-cell)
     vemora::check_one_of characterize_driver -cell $cell [vemora::cutter::cells]
-    set result [vemora::characterize::run $cell $keys(-corner)]
+    set result [vemora::characterize::run $cell $keys(-corner) -progress 1]
 
     set capacitance [dict get $result capacitance]
     set leakage [dict get $result leakage]

@@ -365,8 +365,8 @@ proc vemora::driven::rows {checked truth input header edge cell} {
             dict set row pade_two_pole [dict get $row $fallback]
             dict set row ramp_pade_two_pole [dict get $row ramp_$fallback]
             set explicit [vemora::response::explicit_ramp [dict get $models two_pole] $alpha $transition]
-            dict set row ramp_t1 [expr {[dict get $explicit t1] - $alpha * $transition}]
-            dict set row ramp_tnr [expr {[dict get $explicit tnr] - $alpha * $transition}]
+            dict set row ramp_t1 [dict get $explicit d1]
+            dict set row ramp_tnr [dict get $explicit dnr]
             lappend rows $row
         }
     }

@@ -338,8 +338,11 @@ proc vemora::waveform::write_file {path crossings title} {
 }
 
 proc vemora::waveform::read_file {path} {
-    if {![file isfile $path]} {
-        vemora::error 2408 "root crossing file $path does not exist."
+    if {[file isdirectory $path]} {
+        vemora::error 2408 "root crossing file $path is a folder."
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        vemora::error 2408 "cannot read root crossing file $path."
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -353,8 +356,8 @@ proc vemora::waveform::read_file {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
-                || ![string is double -strict [lindex $words 1]]} {
+        if {[llength $words] != 2 || ![vemora::units::is_decimal [lindex $words 0]]
+                || ![vemora::units::is_decimal [lindex $words 1]]} {
             vemora::error 2409 "$path line $number is not a level and a time: '$line'."
         }
         lassign $words level time

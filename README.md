@@ -28,7 +28,7 @@ still to come are listed in `signoff/pending`. The design is in
 The project runs on the machine as installed: tclsh 8.6 with tcllib, ngspice,
 OpenSTA (`sta`), Yosys and the sky130A kit under `$PDK_ROOT`.
 
-    make study    # writes the cases if missing, compares moments, step and ramp delays with ngspice
+    make study    # writes the cases if missing, compares moments, step and ramp delays with ngspice, and names the driven bench's recommended metric
     make library  # cuts and characterises the drivers, writes build/lib/tt/vemora_drivers.lib
     make test     # the library, the unit tests, then signoff run signoff/vemora.toml
 
@@ -46,18 +46,22 @@ a listed test that passes again fails the run until it is taken off the list.
 
 | command | action |
 |---|---|
-| `read_spef [-verbose] FILE` | adds every net of FILE; prints one summary line on standard error, and with `-verbose` every grounded coupling capacitor |
-| `report_moments -net NET [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | node, depth, m0 to m3; csv is in SI units with the header `node,depth,m0,m1,m2,m3` |
+| `read_spef [-verbose] FILE` | adds every net of FILE once the whole file has read and built, so a file that fails adds nothing; prints one summary line on standard error, and with `-verbose` every grounded coupling capacitor |
+| `report_moments -net NET [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | node, depth, m0 to m3; the table is in the `time_unit` of the Liberty header read (seconds if none), and csv is in SI units with the header `node,depth,m0,m1,m2,m3` |
 | `read_liberty_header FILE` | takes the units and thresholds of FILE for every command that follows; prints them on standard error with the source of `slew_derate_from_library` |
 | `report_delays -net NET -metric elmore\|pade\|two_pole\|pade_two_pole -input step\|ramp\|waveform [-transition T] [-edge rise\|fall] [-waveform FILE] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | delays; csv has the header `node,alpha,metric,t1,tnr,root` in seconds |
 | `report_delays -net NET -metric METRIC -driver CELL [-corner tt] -edge rise\|fall -transition T -alphas LIST [-nodes LIST] [-format table\|csv]` | driver-plus-net delays behind CELL's gate model, from its input's threshold crossing |
-| `characterize_driver -cell CELL -corner tt` | cuts CELL (`sram1k_dout_drv`, `sram32_dout_drv`, `sram1k_wl_drv`) into `build/tt/CELL.sp` and characterises it; prints the grid, pin capacitance and leakage on standard error |
+| `characterize_driver -cell CELL -corner tt` | cuts CELL (`sram1k_dout_drv`, `sram32_dout_drv`, `sram1k_wl_drv`) into `build/tt/CELL.sp` and characterises it; prints a line per refinement round as it goes, then the grid, pin capacitance and leakage, on standard error |
 | `write_liberty -corner tt FILE` | writes every cell characterised at the corner; a cell that missed is left out and named |
+| `help [PATTERN]` | lists the commands matching PATTERN (all if none) with their arguments |
 
 In `report_delays`, Elmore prints the single-pole root at every alpha and T_D
 itself (metric `elmore_td`) at alpha 0.5. Only the stable two-pole has t1 and
-tnr. A Padé node flagged `unstable` or `oscillatory`, and a source node with
-no resistance to the ideal source, print that word in place of the root.
+tnr. A Padé node flagged `unstable` or `oscillatory` prints that word in place
+of the root. A source node prints `source`: that is a node with no resistance
+to the ideal source, or one that no charge flows through (a stub with no
+capacitance behind it, or any node of a net with no capacitance), which
+follows its source exactly. `report_moments` marks both kinds.
 Under a ramp every figure is the node's alpha crossing less the ramp's own.
 `pade_two_pole` is Padé where its flags allow and the stable two-pole
 elsewhere. `-input waveform` reads a file of root crossings (a line of level
@@ -93,8 +97,18 @@ every alpha out.
 
     bin/vemora -c "read_spef tests/cases/unbalanced_1.spef; report_delays -net dout0 -metric pade_two_pole -driver sram1k_dout_drv -edge fall -transition 88.08e-12 -alphas {0.1 0.5 0.9} -nodes u1:A"
 
-`bin/vemora` runs a command script, `-c "commands"`, or an interactive shell.
-An error prints `vemora: ERROR NNNN: message` and exits non-zero.
+`bin/vemora` runs a command script, `-c "commands"`, commands piped into it,
+or an interactive shell, and `bin/vemora -h` prints the same list as `help`.
+An error prints `vemora: ERROR NNNN: message`. A script, `-c` and piped
+commands stop there and exit non-zero, as does input that ends inside an
+unfinished command. An interactive shell goes on after an error.
+
+Numbers in SPEF files and on the command line must be plain decimals. Tcl
+itself would also take `Inf`, `NaN`, hexadecimal such as `0x64` and a value
+such as `1e400` that overflows, so these are refused where they are read, and
+a leading zero is not an octal prefix. A ramp's delays are computed from its
+own alpha crossing directly, so a slow ramp gives the Elmore delay rather than
+zero. A full ramp longer than 2^1022 s is refused.
 
 ## Other scripts
 
