@@ -389,6 +389,18 @@ includes and the ngspice version line. A run is written to a temporary folder
 and renamed into place only when it succeeded, so a killed run leaves no
 entry.
 
+Every deck is counted before anything runs or is looked up in the cache. The
+count is the ``.tran`` stop time over the largest time step ngspice may take
+(TMAX, or else the smaller of TSTEP and a fiftieth of the span), or the points
+of a ``.dc`` sweep. A deck past 300,000 is refused with an error naming it,
+and so is a deck with no analysis, a garbled one or a ``.control`` block. Our
+largest deck counts 63,667 (a Thevenin deck of ``tests/gate_spice.test``). The
+limit is a count, never seconds. It cannot see a deck whose window and steps
+are both sized from a wrong delay, so the step and ramp decks also check that
+no Elmore delay of the net exceeds its total resistance times its total
+capacitance. A mutant that divided where the Elmore delay multiplies sized a
+deck that ran for more than fifteen minutes; it is now refused at once.
+
 The ramp deck ``rc_ramp.sp`` drives the same netlist with a PWL source
 from 0 V at t = 0 to 1 V at tt, with every capacitor at 0 V through ``uic``.
 Both corners of the PWL source are breakpoints, so t = tt is a time point.
@@ -1386,7 +1398,7 @@ Faults planted by signoff in a copy of the project:
        equal, and the test ``fault-alpha-in-t1`` shows that nothing moves
        there.
 
-The four faults above are the specification's. Four more are ours:
+The four faults above are the specification's. Five more are ours:
 
 .. list-table::
    :header-rows: 1
@@ -1413,6 +1425,11 @@ The four faults above are the specification's. Four more are ours:
        crossings
      - ``gate_model_a50_pct``, and ``tests/gate_spice.test`` on the fitted
        ramps of the driver's own runs (``gate-spice-fitted-1``)
+   * - ``elmore_step_divided``
+     - divides the resistance by the capacitance below it in the Elmore delay
+       that sizes the RC decks
+     - ``tests/truth.test`` on the single RC (``truth-step-2``), refused by
+       the Elmore bound before any deck runs
 
 The patches are applied to a copy of the project by signoff, and by
 ``tests/explicit.test`` to a copy of the library, so the product carries no

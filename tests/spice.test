@@ -186,6 +186,165 @@ test spice-run-all-3 {names must match the decks one to one} -body {
     vemora::spice::run_all [list [rc_deck "names" 1k]] -names {a b}
 } -returnCodes error -result {ERROR 1628: run_all got 1 decks and 2 names.}
 
+# Step count
+
+proc tran_deck {title tran {extra ""}} {
+    return "$title\nR1 in out 1k\nC1 out 0 100f\nVin in 0 dc 1\n$tran\n.meas tran t50 when v(out)=0.5 cross=1\n$extra.end\n"
+}
+
+# A stand-in that leaves a mark when it is started at all, -v included
+proc marking_ngspice {name} {
+    set mark [file join $::scratch $name.started]
+    file delete $mark
+    set path [write_file $name.sh "#!/bin/sh\ntouch $mark\nif \[ \"\$1\" = -v \]; then\n  echo '** ngspice-0 : $name'\n  exit 0\nfi\necho 't50 = 6.9e-11'\n"]
+    file attributes $path -permissions 0755
+    return [list $path $mark]
+}
+
+# Status and message of a batch, whether ngspice started and whether a run folder was made
+proc refusal {decks args} {
+    lassign [marking_ngspice refused] program mark
+    set folder [file join $::env(VEMORA_RUN_DIR) p[pid]]
+    file delete -force $folder
+    with_env VEMORA_NGSPICE $program {
+        set status [catch {vemora::spice::run_all $decks {*}$args} message]
+    }
+    list $status $message [file exists $mark] [file exists $folder]
+}
+
+test spice-steps-1 {the count is the stop time over TMAX, or over the smaller of TSTEP and a fiftieth of the span} -body {
+    lmap tran {
+        {.tran 1p 2n 0 5p uic}
+        {.tran 1p 2n 0 5p}
+        {.tran 1p 2n}
+        {.tran 1n 2n}
+        {.tran 1p 2n 1n}
+        {.tran 10p 2n 1.8n}
+        {.tran 1p 2n 1n 20p}
+    } {
+        vemora::spice::step_count [tran_deck "count" $tran] count
+    }
+} -result {400.0 400.0 2000.0 50.0 2000.0 500.0 100.0}
+
+test spice-steps-2 {SPICE suffixes in either case, a unit s behind them and continuation lines} -body {
+    lmap tran {
+        {.TRAN 1PS 2NS 0 5ps UIC}
+        {.tran 1e-12 2e-9 0 5e-12}
+        {.tran 0.001n .002u 0 5000f}
+        {.tran 1u 1meg 0 1k}
+        {.tran 1u 1MEG 0 1K}
+        {.tran 1m 1 0 1ms}
+        {.tran 1n 1g 0 1meg}
+        {.tran 1n 1t 0 1g}
+        "  .tran 1p 2n\n+ 0 5p\n+ uic"
+        {.tran 1p 2n 0 5p $ ends at 2 ns}
+        {.tran 1p 2n 0 5p ; ends at 2 ns}
+    } {
+        vemora::spice::step_count [tran_deck "suffix" $tran] suffix
+    }
+} -result {400.0 400.0 400.0 1000.0 1000.0 1000.0 1000.0 1000.0 400.0 400.0 400.0}
+
+test spice-steps-3 {a deck without .tran or .dc is refused before ngspice starts, naming its title and label} -body {
+    refusal [list [rc_deck "first" 1k] "* no analysis\nR1 in out 1k\nC1 out 0 100f\n.end\n"] -names {good bare}
+} -result {1 {ERROR 1639: run bare (deck '* no analysis') has no .tran or .dc line.} 0 0}
+
+test spice-steps-4 {a garbled .tran is refused with what is wrong} -body {
+    lmap tran {
+        {.tran 1p}
+        {.tran 1p 2n 0 5p 7p}
+        {.tran 1p 2n uic 0}
+        {.tran 1p 2n 0 5p uic uic}
+        {.tran 1x 2n}
+        {.tran 1a 2n}
+        {.tran 1mil 2n}
+        {.tran 1p two}
+        {.tran 1p 0x64}
+        {.tran 1p Inf}
+        {.tran 1p NaN}
+        {.tran 1p 1e400}
+        {.tran 1p 1e300t}
+        {.tran 0 2n}
+        {.tran -1p 2n}
+        {.tran 1p 0}
+        {.tran 1p 2n 0 0}
+        {.tran 1p 2n 0 -5p}
+        {.tran 1p 2n -1n}
+        {.tran 1p 2n 2n}
+        {.tran 1p 2n 3n}
+    } {
+        catch {vemora::spice::step_count [tran_deck "* garbled" $tran] bad} message
+        set message
+    }
+} -result {{ERROR 1639: run bad (deck '* garbled'): '.tran 1p' is not .tran TSTEP TSTOP ?TSTART ?TMAX?? ?uic?.} {ERROR 1639: run bad (deck '* garbled'): '.tran 1p 2n 0 5p 7p' is not .tran TSTEP TSTOP ?TSTART ?TMAX?? ?uic?.} {ERROR 1639: run bad (deck '* garbled'): '.tran 1p 2n uic 0' is not .tran TSTEP TSTOP ?TSTART ?TMAX?? ?uic?.} {ERROR 1639: run bad (deck '* garbled'): '.tran 1p 2n 0 5p uic uic' is not .tran TSTEP TSTOP ?TSTART ?TMAX?? ?uic?.} {ERROR 1639: run bad (deck '* garbled'): .tran value '1x' is not a SPICE number.} {ERROR 1639: run bad (deck '* garbled'): .tran value '1a' is not a SPICE number.} {ERROR 1639: run bad (deck '* garbled'): .tran value '1mil' is not a SPICE number.} {ERROR 1639: run bad (deck '* garbled'): .tran value 'two' is not a SPICE number.} {ERROR 1639: run bad (deck '* garbled'): .tran value '0x64' is not a SPICE number.} {ERROR 1639: run bad (deck '* garbled'): .tran value 'Inf' is not a SPICE number.} {ERROR 1639: run bad (deck '* garbled'): .tran value 'NaN' is not a SPICE number.} {ERROR 1639: run bad (deck '* garbled'): .tran value '1e400' is not a SPICE number.} {ERROR 1639: run bad (deck '* garbled'): .tran value '1e300t' is not a SPICE number.} {ERROR 1639: run bad (deck '* garbled'): .tran TSTEP 0 is not positive.} {ERROR 1639: run bad (deck '* garbled'): .tran TSTEP -1p is not positive.} {ERROR 1639: run bad (deck '* garbled'): .tran TSTOP 0 is not positive.} {ERROR 1639: run bad (deck '* garbled'): .tran TMAX 0 is not positive.} {ERROR 1639: run bad (deck '* garbled'): .tran TMAX -5p is not positive.} {ERROR 1639: run bad (deck '* garbled'): .tran TSTART -1n is negative.} {ERROR 1639: run bad (deck '* garbled'): .tran TSTART 2n is not below TSTOP 2n.} {ERROR 1639: run bad (deck '* garbled'): .tran TSTART 3n is not below TSTOP 2n.}}
+
+test spice-steps-5 {two .tran lines, or a .tran beside a .dc, are refused} -body {
+    lmap extra [list ".tran 1p 4n\n" ".dc Vin 0 1 0.5\n"] {
+        catch {vemora::spice::step_count [tran_deck "* twice" {.tran 1p 2n} $extra] twice} message
+        set message
+    }
+} -result {{ERROR 1639: run twice (deck '* twice') has 2 .tran lines.} {ERROR 1639: run twice (deck '* twice') has both a .tran and a .dc line.}}
+
+test spice-steps-6 {a .tran field left unfilled in a template is refused} -body {
+    refusal [list [tran_deck "* rc_step: {title}" {.tran {tstep} {window} 0 {max_step} uic}]] -names {step}
+} -result {1 {ERROR 1639: run step (deck '* rc_step: {title}'): .tran field {tstep} is left unfilled.} 0 0}
+
+test spice-steps-7 {a .dc sweep counts its points, and a garbled one is refused} -body {
+    set counts [lmap dc {
+        {.dc Va 0 1.8 1.8}
+        {.DC Va 1.8 0 -0.2}
+        {.dc V1 0 1 0.1 V2 0 2 1}
+        {.dc temp -40 125 5}
+    } {
+        vemora::spice::step_count "* sweep\nVa a 0 0\nV1 b 0 0\nV2 c 0 0\n$dc\n.end\n" sweep
+    }]
+    set errors [lmap dc {
+        {.dc Va 0 1.8}
+        {.dc Va 0 1.8 1.8 V2 0}
+        {.dc Va 0 {vdd} {vdd}}
+        {.dc Va 0 1.8 0}
+        {.dc Va 0 1.8 -0.1}
+        {.dc Va 0 1.8 x}
+    } {
+        catch {vemora::spice::step_count "* sweep\nVa a 0 0\n$dc\n.end\n" sweep} message
+        set message
+    }]
+    list $counts $errors
+} -result {{2.0 10.0 33.0 34.0} {{ERROR 1639: run sweep (deck '* sweep'): '.dc Va 0 1.8' is not .dc SOURCE START STOP STEP ?SOURCE2 START2 STOP2 STEP2?.} {ERROR 1639: run sweep (deck '* sweep'): '.dc Va 0 1.8 1.8 V2 0' is not .dc SOURCE START STOP STEP ?SOURCE2 START2 STOP2 STEP2?.} {ERROR 1639: run sweep (deck '* sweep'): .dc field {vdd} is left unfilled.} {ERROR 1639: run sweep (deck '* sweep'): .dc sweep of Va from 0 to 1.8 by 0 never ends.} {ERROR 1639: run sweep (deck '* sweep'): .dc sweep of Va from 0 to 1.8 by -0.1 never ends.} {ERROR 1639: run sweep (deck '* sweep'): .dc value 'x' is not a SPICE number.}}}
+
+test spice-steps-8 {a deck with a .control block is refused, because its analyses are not counted} -body {
+    refusal [list [tran_deck "* controlled" {.tran 1p 2n} ".control\ntran 1f 1\n.endc\n"]]
+} -result {1 {ERROR 1639: run * controlled (deck '* controlled') has a .control block, whose analyses are not counted.} 0 0}
+
+test spice-steps-9 {a count of exactly the limit runs and one step past it is refused before ngspice starts} -body {
+    set limit $vemora::spice::step_limit
+    set inside [tran_deck "* inside" ".tran 1p ${limit}p 0 1p uic"]
+    set past [tran_deck "* past" ".tran 1p [expr {$limit + 1}]p 0 1p uic"]
+    lassign [marking_ngspice inside] program mark
+    with_env VEMORA_NGSPICE $program {
+        set ran [vemora::spice::run_all [list $inside]]
+    }
+    list [expr {[vemora::spice::step_count $inside inside] == $limit}] $ran [file exists $mark] \
+        [string map [list $limit LIMIT [expr {$limit + 1}] LIMIT+1] [refusal [list $inside $past] -names {inside past}]]
+} -result {1 {{t50 6.9e-11}} 1 {1 {ERROR 1629: run past (deck '* past'): .tran spans LIMIT+1 of its largest time steps, past the limit of LIMIT.} 0 0}}
+
+test spice-steps-11 {a .dc sweep of exactly the limit in points passes and one point more is refused} -body {
+    set limit $vemora::spice::step_limit
+    set inside "* sweep inside\nVa a 0 0\n.dc Va 1 $limit 1\n.end\n"
+    set past "* sweep past\nVa a 0 0\n.dc Va 0 $limit 1\n.end\n"
+    list [expr {[vemora::spice::check_steps $inside inside] == $limit}] \
+        [string map [list $limit LIMIT [expr {$limit + 1}] LIMIT+1] [refusal [list $inside $past] -names {inside past}]]
+} -result {1 {1 {ERROR 1629: run past (deck '* sweep past'): .dc sweeps LIMIT+1 points, past the limit of LIMIT.} 0 0}}
+
+test spice-steps-10 {a deck past the limit is refused even with a cache entry} -body {
+    set deck [tran_deck "* cached" ".tran 1p [expr {10 * $vemora::spice::step_limit}]p 0 1p uic"]
+    lassign [marking_ngspice refused] program
+    with_env VEMORA_NGSPICE $program {
+        set key [vemora::spice::cache_key $deck]
+    }
+    write_file cache/$key/results "t50 6.9e-11\n"
+    lrange [refusal [list $deck] -names {cached}] 0 1
+} -match glob -result {1 {ERROR 1629: run cached (deck '* cached'): .tran spans * of its largest time steps, past the limit of *.}}
+
 # Cache key
 
 test spice-key-1 {a new content and size of an included file changes the key} -body {

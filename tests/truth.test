@@ -112,6 +112,48 @@ test truth-step-8 {a net with no resistance behind its driver has nothing to mea
     vemora::truth::step_deck $path $empty
 } -returnCodes error -match glob -result {ERROR 1630: RC netlist *shorted.rc.sp has no node behind a resistance*}
 
+# Elmore delays against the tree's R C bound. Two nodes: a behind 1 kohm
+# with 1 fF, b behind a further 2 kohm with 2 fF; R C = 3 kohm x 3 fF = 9 ps.
+set bound_rc [dict create driver d nodes {d a b} source_nodes d \
+    resistors {{R1 d a 1000.0} {R2 a b 2000.0}} capacitors {{C1 a 1e-15} {C2 b 2e-15}}]
+
+test truth-elmore-1 {the Elmore delays of a tree lie within its total R times total C} -body {
+    set delays [vemora::rcnet::elmore $bound_rc]
+    vemora::truth::check_elmore $bound_rc bound $delays
+    list [format %.4g [dict get $delays a]] [format %.4g [dict get $delays b]]
+} -result {3e-12 7e-12}
+
+test truth-elmore-2 {a delay at the bound is taken, one just past it fails, whichever node holds it} -body {
+    set result [list [catch {vemora::truth::check_elmore $bound_rc bound {a 9e-12 b 1e-12}}]]
+    foreach delays {{a 9.0001e-12 b 1e-12} {a 1e-12 b 9.0001e-12}} {
+        catch {vemora::truth::check_elmore $bound_rc bound $delays} message
+        lappend result $message
+    }
+    return $result
+} -match glob -result {0 {ERROR 1640: RC netlist bound: the Elmore delay of node a, 9.0001e-12 s,*9e-12 s.} {ERROR 1640: RC netlist bound: the Elmore delay of node b, 9.0001e-12 s,*}}
+
+test truth-elmore-3 {a negative or garbled delay fails} -body {
+    lmap delays {{a -1e-15} {a NaN} {a x}} {
+        catch {vemora::truth::check_elmore $bound_rc bound $delays} message
+        string range $message 0 9
+    }
+} -result {{ERROR 1640} {ERROR 1640} {ERROR 1640}}
+
+test truth-elmore-4 {the Elmore delay divided in place of multiplied is refused before any deck runs} -body {
+    # tests/faults/elmore_step_divided.patch on a copy of the library
+    set copy [file join $scratch patched_elmore]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root lib] $copy
+    exec patch -p1 -s -d $copy < [file join $root tests faults elmore_step_divided.patch]
+    set script [write_file patched_elmore/run.tcl [join [list \
+        [list lappend auto_path [file join $copy lib]] {package require vemora} \
+        [list catch [list vemora::truth::step_deck $single_rc $single_load] message] {puts $message}] \n]]
+    set output [exec [info nameofexecutable] $script]
+    file delete -force $copy
+    return $output
+} -match glob -result {ERROR 1640: RC netlist *single_rc.rc.sp: the Elmore delay of node *}
+
 # RC ramp truth
 
 set single [file join $root tests cases single.rc.sp]

@@ -9,6 +9,8 @@ namespace eval vemora::spice {
     array set versions {}
     variable batch_count 0
     variable store_count 0
+    # about 4.7 times the largest count of our own decks (63667, a thevenin deck of tests/gate_spice.test)
+    variable step_limit 300000
 }
 
 # Executable, jobs and folders
@@ -258,6 +260,148 @@ proc vemora::spice::cache_store {key deck log results} {
     }
 }
 
+# Step count
+
+# One SPICE value of an analysis line. A suffix other than a scale, with or
+# without a unit s, is refused, because rcnet::parse_value would read it
+# as 1 or as the scale of its first letter (1mil is 25.4u to ngspice).
+proc vemora::spice::analysis_value {text analysis where} {
+    if {[regexp {^\{[a-z_][a-z0-9_]*\}$} $text]} {
+        vemora::error 1639 "$where: .$analysis field $text is left unfilled."
+    }
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([A-Za-z]*)$} $text -> number suffix]
+            || ![vemora::units::is_decimal $number]
+            || ![regexp -nocase {^(meg|[fpnumkgt])?s?$} $suffix]} {
+        vemora::error 1639 "$where: .$analysis value '$text' is not a SPICE number."
+    }
+    set value [vemora::rcnet::parse_value $text]
+    if {!(abs($value) < Inf)} {
+        vemora::error 1639 "$where: .$analysis value '$text' is not a SPICE number."
+    }
+    return $value
+}
+
+# Time steps of the deck's .tran, or points of its .dc sweep. The .tran
+# count is TSTOP over the largest step ngspice may take, which is TMAX or
+# else the smaller of TSTEP and (TSTOP - TSTART) / 50 (ngspice traninit.c).
+# We count from 0 and not from TSTART, because ngspice steps through the
+# time before TSTART as well and only keeps no output there.
+proc vemora::spice::step_count {deck label} {
+    set title [string trim [lindex [split $deck \n] 0]]
+    set where "run $label (deck '$title')"
+
+    # continuation lines and inline comments
+    set lines {}
+    foreach line [lrange [split $deck \n] 1 end] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    set analyses {tran {} dc {}}
+    foreach line $lines {
+        regsub {[ \t][$;].*$} $line {} line
+        set words [regexp -all -inline {\S+} $line]
+        set command [string tolower [lindex $words 0]]
+        if {$command eq ".control"} {
+            vemora::error 1639 "$where has a .control block, whose analyses are not counted."
+        }
+        if {$command in {.tran .dc}} {
+            dict lappend analyses [string range $command 1 end] $words
+        }
+    }
+    set trans [llength [dict get $analyses tran]]
+    set sweeps [llength [dict get $analyses dc]]
+    if {$trans == 0 && $sweeps == 0} {
+        vemora::error 1639 "$where has no .tran or .dc line."
+    }
+    if {$trans > 0 && $sweeps > 0} {
+        vemora::error 1639 "$where has both a .tran and a .dc line."
+    }
+    if {$trans > 1} {
+        vemora::error 1639 "$where has $trans .tran lines."
+    }
+    if {$sweeps > 1} {
+        vemora::error 1639 "$where has $sweeps .dc lines."
+    }
+
+    if {$trans == 1} {
+        set words [lindex [dict get $analyses tran] 0]
+        set values [lrange $words 1 end]
+        if {[string equal -nocase [lindex $values end] uic]} {
+            set values [lrange $values 0 end-1]
+        }
+        if {[llength $values] < 2 || [llength $values] > 4 || [lsearch -exact -nocase $values uic] >= 0} {
+            vemora::error 1639 "$where: '[join $words]' is not .tran TSTEP TSTOP ?TSTART ?TMAX?? ?uic?."
+        }
+        foreach name {TSTEP TSTOP TSTART TMAX} text $values {
+            if {$text ne ""} {
+                set value($name) [analysis_value $text tran $where]
+                set given($name) $text
+            }
+        }
+        foreach name {TSTEP TSTOP TMAX} {
+            if {[info exists value($name)] && $value($name) <= 0} {
+                vemora::error 1639 "$where: .tran $name $given($name) is not positive."
+            }
+        }
+        set start 0.0
+        if {[info exists value(TSTART)]} {
+            set start $value(TSTART)
+            if {$start < 0} {
+                vemora::error 1639 "$where: .tran TSTART $given(TSTART) is negative."
+            }
+            if {$start >= $value(TSTOP)} {
+                vemora::error 1639 "$where: .tran TSTART $given(TSTART) is not below TSTOP $given(TSTOP)."
+            }
+        }
+        if {[info exists value(TMAX)]} {
+            set largest $value(TMAX)
+        } else {
+            set largest [expr {min($value(TSTEP), ($value(TSTOP) - $start) / 50.0)}]
+        }
+        set count [expr {$value(TSTOP) / $largest}]
+    } else {
+        set words [lindex [dict get $analyses dc] 0]
+        set sweep [lrange $words 1 end]
+        if {[llength $sweep] != 4 && [llength $sweep] != 8} {
+            vemora::error 1639 "$where: '[join $words]' is not .dc SOURCE START STOP STEP ?SOURCE2 START2 STOP2 STEP2?."
+        }
+        set count 1.0
+        foreach {source first last step} $sweep {
+            set from [analysis_value $first dc $where]
+            set to [analysis_value $last dc $where]
+            set by [analysis_value $step dc $where]
+            if {$by == 0 || ($to - $from) / $by < 0} {
+                vemora::error 1639 "$where: .dc sweep of $source from $first to $last by $step never ends."
+            }
+            # the last point is kept when rounding leaves it a hair short
+            set count [expr {$count * (floor(($to - $from) / $by * (1 + 1e-9)) + 1)}]
+        }
+    }
+
+    # Round off the last bits of the SPICE values, so a deck of exactly the
+    # limit is not refused.
+    return [expr {double([format %.9g $count])}]
+}
+
+proc vemora::spice::check_steps {deck label} {
+    variable step_limit
+    set count [step_count $deck $label]
+    if {$count > $step_limit} {
+        set title [string trim [lindex [split $deck \n] 0]]
+        set count [format %.9g $count]
+        if {[regexp -line -nocase {^[ \t]*\.tran\M} $deck]} {
+            set what ".tran spans $count of its largest time steps"
+        } else {
+            set what ".dc sweeps $count points"
+        }
+        vemora::error 1629 "run $label (deck '$title'): $what, past the limit of $step_limit."
+    }
+    return $count
+}
+
 # Runner
 
 proc vemora::spice::run {deck args} {
@@ -282,17 +426,27 @@ proc vemora::spice::run_all {decks args} {
         vemora::error 1628 "run_all got [llength $decks] decks and [llength $labels] names."
     }
 
-    set program [executable]
-    set batch [namespace current]::batch[incr batch_count]
-    upvar #0 $batch state
-    array set state {queue {} running 0 error {} event 0}
-
+    # Every deck is counted before anything runs or is looked up, so a
+    # batch with one runaway deck starts no ngspice at all.
+    set names {}
     set index 0
     foreach deck $decks {
         set label [lindex $labels $index]
         if {$label eq ""} {
             set label [string trim [lindex [split $deck \n] 0]]
         }
+        check_steps $deck $label
+        lappend names $label
+        incr index
+    }
+
+    set program [executable]
+    set batch [namespace current]::batch[incr batch_count]
+    upvar #0 $batch state
+    array set state {queue {} running 0 error {} event 0}
+
+    set index 0
+    foreach deck $decks label $names {
         set key [cache_key $deck]
         if {[cache_lookup $key results]} {
             set state(result,$index) $results

@@ -9,9 +9,11 @@ namespace eval vemora::truth {
 
 # Largest and smallest nonzero Elmore delay
 proc vemora::truth::elmore_range {rc name} {
+    set delays [vemora::rcnet::elmore $rc]
+    check_elmore $rc $name $delays
     set largest 0.0
     set smallest Inf
-    dict for {node delay} [vemora::rcnet::elmore $rc] {
+    dict for {node delay} $delays {
         if {$delay > 0} {
             set largest [expr {max($largest, $delay)}]
             set smallest [expr {min($smallest, $delay)}]
@@ -21,6 +23,26 @@ proc vemora::truth::elmore_range {rc name} {
         vemora::error 1630 "RC netlist $name has no node behind a resistance, nothing to measure."
     }
     return [list $largest $smallest]
+}
+
+# No Elmore delay of a tree exceeds its total resistance times its total
+# capacitance. The decks take their window and steps from these delays, so
+# one above that bound would size a deck that ngspice never finishes.
+proc vemora::truth::check_elmore {rc name delays} {
+    set ohms 0.0
+    foreach resistor [dict get $rc resistors] {
+        set ohms [expr {$ohms + [lindex $resistor 3]}]
+    }
+    set farads 0.0
+    foreach capacitor [dict get $rc capacitors] {
+        set farads [expr {$farads + [lindex $capacitor 2]}]
+    }
+    set bound [expr {$ohms * $farads * (1 + 1e-9)}]
+    dict for {node delay} $delays {
+        if {!($delay >= 0 && $delay <= $bound)} {
+            vemora::error 1640 "RC netlist $name: the Elmore delay of node $node, $delay s, is not between 0 and the total resistance times the total capacitance, [format %.6g $bound] s."
+        }
+    }
 }
 
 proc vemora::truth::largest_elmore {rc} {
