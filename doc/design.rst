@@ -398,8 +398,9 @@ largest deck counts 63,667 (a Thevenin deck of ``tests/gate_spice.test``). The
 limit is a count, never seconds. It cannot see a deck whose window and steps
 are both sized from a wrong delay, so the step and ramp decks also check that
 no Elmore delay of the net exceeds its total resistance times its total
-capacitance. A mutant that divided where the Elmore delay multiplies sized a
-deck that ran for more than fifteen minutes; it is now refused at once.
+capacitance. With a mutant that divides where the Elmore delay multiplies,
+``tests/truth.test`` was still inside one ngspice run after 600 s. With the
+check it ends in under a second, every such deck refused.
 
 The ramp deck ``rc_ramp.sp`` drives the same netlist with a PWL source
 from 0 V at t = 0 to 1 V at tt, with every capacitor at 0 V through ``uic``.

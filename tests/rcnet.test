@@ -39,6 +39,12 @@ test rcnet-value-2 {garbled values are refused} -body {
     }
 } -result {1 1 1 1 1 0}
 
+test rcnet-value-3 {a leading zero is no octal prefix, mil is a thousandth of an inch, and overflow is refused} -body {
+    list [format %.6g [vemora::rcnet::parse_value 010]] [format %.6g [vemora::rcnet::parse_value 09p]] \
+        [format %.6g [vemora::rcnet::parse_value 2mil]] [catch {vemora::rcnet::parse_value 1e400}] \
+        [catch {vemora::rcnet::parse_value 1e305meg}] [catch {vemora::rcnet::parse_value 0x64}]
+} -result {10 9e-12 5.08e-05 1 1 1}
+
 # RC netlists
 
 test rcnet-read-1 {values of every notation come out in SI} -body {

@@ -18,6 +18,8 @@ proc vemora::rcnet::parse_value {text} {
     set scale 1.0
     if {[string match meg* $suffix]} {
         set scale 1e6
+    } elseif {[string match mil* $suffix]} {
+        set scale 25.4e-6
     } else {
         switch -- [string index $suffix 0] {
             f {set scale 1e-15}
@@ -30,7 +32,11 @@ proc vemora::rcnet::parse_value {text} {
             t {set scale 1e12}
         }
     }
-    return [expr {double($number) * $scale}]
+    set value [expr {[vemora::units::decimal $number] * $scale}]
+    if {!(abs($value) < Inf)} {
+        return -code error "'$text' is not a finite SPICE value"
+    }
+    return $value
 }
 
 # RC netlist reader

@@ -263,8 +263,8 @@ proc vemora::spice::cache_store {key deck log results} {
 # Step count
 
 # One SPICE value of an analysis line. A suffix other than a scale, with or
-# without a unit s, is refused, because rcnet::parse_value would read it
-# as 1 or as the scale of its first letter (1mil is 25.4u to ngspice).
+# without a unit s, is refused, because rcnet::parse_value would read any
+# other word as 1 or as the scale of its first letter.
 proc vemora::spice::analysis_value {text analysis where} {
     if {[regexp {^\{[a-z_][a-z0-9_]*\}$} $text]} {
         vemora::error 1639 "$where: .$analysis field $text is left unfilled."
@@ -274,8 +274,7 @@ proc vemora::spice::analysis_value {text analysis where} {
             || ![regexp -nocase {^(meg|[fpnumkgt])?s?$} $suffix]} {
         vemora::error 1639 "$where: .$analysis value '$text' is not a SPICE number."
     }
-    set value [vemora::rcnet::parse_value $text]
-    if {!(abs($value) < Inf)} {
+    if {[catch {vemora::rcnet::parse_value $text} value]} {
         vemora::error 1639 "$where: .$analysis value '$text' is not a SPICE number."
     }
     return $value
