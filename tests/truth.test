@@ -504,4 +504,6 @@ test truth-ramp-30 {a batch mixing transitions returns its results in deck order
 } -result {{6.8e-10 1.39622e-12 4.25e-11 2.79244e-10 1.7e-10} {drv_z sram0_dout0_0_ drv_z sram0_dout0_0_ drv_z} 1 5}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
