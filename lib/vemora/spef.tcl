@@ -215,10 +215,8 @@ proc vemora::spef::value {state_var token what {scale 1.0}} {
     }
     set decimals {}
     foreach member $members {
-        # Leading zeros go first, because Tcl reads 010 as octal 8 and refuses 09.
-        set decimal [regsub {^([-+]?)0+(?=[0-9])} $member {\1}]
-        if {[vemora::units::is_decimal $decimal]} {
-            lappend decimals $decimal
+        if {[vemora::units::is_decimal $member]} {
+            lappend decimals [vemora::units::decimal $member]
         } elseif {[llength $members] == 3} {
             fail $state 1210 "$what '$token' holds '$member', which is not a finite decimal number"
         } else {

@@ -39,12 +39,10 @@ proc vemora::units::spef_scale {keyword number unit} {
     if {![dict exists $words $unit]} {
         vemora::error 1102 "*$keyword unit '$unit' is not one of [join [dict keys $words] {, }]."
     }
-    # Leading zeros go first, because Tcl reads 010 as octal 8 and refuses 09.
-    set decimal [regsub {^([-+]?)0+(?=[0-9])} $number {\1}]
-    if {![is_decimal $decimal] || $decimal <= 0} {
+    if {![is_decimal $number] || [decimal $number] <= 0} {
         vemora::error 1103 "*$keyword multiplier '$number' is not a positive finite decimal."
     }
-    set scale [expr {$decimal * [dict get $words $unit]}]
+    set scale [expr {[decimal $number] * [dict get $words $unit]}]
     if {$scale == Inf} {
         vemora::error 1103 "*$keyword $number $unit is out of range."
     }
