@@ -116,6 +116,17 @@ test charge-5 {a net with no capacitance at all is every node a source, with and
     }
 } -result {source source}
 
+test charge-6 {behind a driver a net with no capacitance fails, naming the net} -body {
+    set file [file join $spef_cases cmd_no_cap.spef]
+    lindex [vemora_cli -c "read_spef $file; report_delays -net n -driver sram1k_dout_drv -metric elmore -edge fall -transition 1e-10 -alphas 0.5"] 1
+} -result {vemora: ERROR 2710: net n has a total capacitance of 0.0 F, so it has no pi model and no driver delay.}
+
+test charge-7 {behind a driver the zero-capacitance stub follows the driver pin} -body {
+    set file [file join $spef_cases cmd_stub.spef]
+    set fields [last_fields [lindex [vemora_cli -c "read_spef $file; report_delays -net n -driver sram1k_dout_drv -metric pade_two_pole -edge fall -transition 1e-10 -alphas {0.5 0.9} -format csv"] 1]]
+    expr {[dict get $fields n:2] eq [dict get $fields drv:Z]}
+} -result 1
+
 # slow ramps
 proc elmore_delays {extra} {
     set output [lindex [vemora_cli -c "read_spef $::two_node; report_moments -net n $extra -format csv"] 1]

@@ -352,13 +352,13 @@ proc vemora::gate::pi_model {tree} {
         set y3 [expr {$y3 + $farads * $m2}]
     }
     if {!($y1 > 0)} {
-        vemora::error 2710 "the net has a total capacitance of $y1 F, so it has no pi model."
+        vemora::error 2710 "net [dict get $tree name] has a total capacitance of $y1 F, so it has no pi model and no driver delay."
     }
     if {$y2 == 0} {
         return [dict create c1 $y1 r 0.0 c2 0.0 total $y1 y1 $y1 y2 $y2 y3 $y3]
     }
     if {!($y2 < 0 && $y3 > 0)} {
-        vemora::error 2710 "admittance moments $y1, $y2, $y3 are not those of an RC net."
+        vemora::error 2710 "net [dict get $tree name]: admittance moments $y1, $y2, $y3 are not those of an RC net."
     }
     set c2 [expr {$y2 * $y2 / $y3}]
     set r [expr {-$y3 * $y3 / ($y2 * $y2 * $y2)}]
