@@ -78,10 +78,12 @@ proc vemora::check_one_of {cmd key value choices} {
     }
 }
 
+# VALUE as a double, once it is a non-negative plain decimal
 proc vemora::check_nonnegative_float {cmd key value} {
-    if {![string is double -strict $value] || $value < 0 || $value != $value} {
-        vemora::error 1006 "$cmd $key must be a non-negative number, not '$value'."
+    if {![vemora::units::is_decimal $value] || [vemora::units::decimal $value] < 0} {
+        vemora::error 1006 "$cmd $key must be a non-negative decimal number, not '$value'."
     }
+    vemora::units::decimal $value
 }
 
 # help reads the argument table and the exports when it runs, because

@@ -448,11 +448,7 @@ proc vemora::commands::report_options {cmd keys_var} {
     }
     set driver_resistance 0.0
     if {[info exists keys(-driver_resistance)]} {
-        set driver_resistance $keys(-driver_resistance)
-        if {![vemora::units::is_decimal $driver_resistance] || [vemora::units::decimal $driver_resistance] < 0} {
-            vemora::error 1006 "$cmd -driver_resistance must be a non-negative decimal number, not '$driver_resistance'."
-        }
-        set driver_resistance [vemora::units::decimal $driver_resistance]
+        set driver_resistance [vemora::check_nonnegative_float $cmd -driver_resistance $keys(-driver_resistance)]
         variable liberty
         if {$liberty ne ""} {
             set driver_resistance [expr {$driver_resistance * [vemora::liberty::unit $liberty resistance_unit]}]

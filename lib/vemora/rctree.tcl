@@ -145,8 +145,7 @@ proc vemora::rctree::where {net} {
 # Tcl reads a leading 0 as an octal prefix (010 is 8, 09 fails), so such a
 # value is refused rather than read as another number.
 proc vemora::rctree::finite_non_negative {value} {
-    expr {![regexp {^[-+]?0[0-9]} $value] && [string is double -strict $value]
-        && [vemora::units::is_decimal $value] && $value >= 0}
+    expr {![regexp {^[-+]?0[0-9]} $value] && [vemora::units::is_decimal $value] && $value >= 0}
 }
 
 # Node capacitance: wire plus, unless told otherwise, the receiver pin loads
