@@ -62,8 +62,18 @@ if {[catch {
         set slew [vemora::liberty::slew $header($cell) $transition [vemora::driven::input_edge $edge]]
         lappend gate_rows {*}[vemora::gate::rows $tables($cell,$edge) $slew $checked $truth $root_input $best]
     }
+    lappend gate_rows {*}[vemora::gate::slew_rows $gate_rows]
     set verdicts [vemora::gate::verdicts $gate_rows $corner]
     set stale [vemora::gate::stale_verdicts $verdicts $corner]
+
+    # a driver listed as missing leaves the gating rows as a whole
+    set held_rows [vemora::gate::held_rows $gate_rows $corner]
+    set left_out [lmap cell [lsort -unique [lmap row $gate_rows {dict get $row cell}]] {
+        expr {[lindex [vemora::gate::driver_verdict $cell $corner] 0] eq "miss" ? $cell : [continue]}
+    }]
+    if {[llength $held_rows] == 0} {
+        error "every driver's gate model is left out at $corner, so no gate_model row has a point"
+    }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set figures {}
     foreach alpha [vemora::study::alphas] {
@@ -85,12 +95,27 @@ if {[catch {
                 }
             }
             set summary [vemora::driven::summary \
-                [vemora::driven::errors [vemora::study::where $gate_rows alpha $alpha] gate] $kind]
+                [vemora::driven::errors [vemora::study::where $held_rows quantity [tag $alpha]] gate] $kind]
             if {$summary ne ""} {
                 lappend figures gate_model_[tag $alpha]_$kind [lindex $summary 0]
             }
         }
     }
+
+    # The delay at 50 %, the 90 % crossing and the transition gate at
+    # 5 % alone, so a point below 40 ps would have no row to hold it.
+    foreach quantity {a50 a90 slew} {
+        set errors [vemora::driven::errors [vemora::study::where $held_rows quantity $quantity] gate]
+        if {[vemora::driven::summary $errors ps] ne ""} {
+            error "gate model $quantity has points below 40 ps, which no gating row holds"
+        }
+    }
+    set summary [vemora::driven::summary \
+        [vemora::driven::errors [vemora::study::where $held_rows quantity slew] gate] pct]
+    if {$summary eq ""} {
+        error "no gate model transition was judged"
+    }
+    lappend figures gate_model_slew_pct [lindex $summary 0]
 
     # report_delays -driver prints what gate.tcl lists as passing, so every
     # listed verdict must be this run's own
@@ -135,7 +160,7 @@ foreach alpha [vemora::study::alphas] {
 }
 
 # gate model
-puts "# gate model: Thevenin per load at each net's Ceff, the tree behind Rd by $best; delays from the driver input's threshold crossing, [llength $gate_rows] rows at the driver pin and every measured node"
+puts "# gate model: Thevenin per load at each net's Ceff, the tree behind Rd by $best; delays from the driver input's threshold crossing, [llength $gate_rows] rows (crossings at each alpha and the 10 % to 90 % transition) at the driver pin and every measured node"
 set nets [lsort -unique -index 0 [lmap row $gate_rows {
     list "[dict get $row cell] [dict get $row case] [dict get $row edge]" [dict get $row ceff] [dict get $row total]
 }]]
@@ -143,18 +168,22 @@ set ratios [lmap net $nets {expr {[lindex $net 1] / [lindex $net 2]}}]
 set least [lindex [lsort -real -index 0 [lmap net $nets ratio $ratios {list $ratio [lindex $net 0]}]] 0]
 puts [format "# Ceff / total over %d nets and edges: least %.3f (%s), median %.3f, greatest %.3f" \
     [llength $nets] {*}$least [vemora::study::median $ratios] [tcl::mathfunc::max {*}$ratios]]
-foreach alpha [vemora::study::alphas] {
+foreach cell $left_out {
+    puts "# gate model of $cell at $corner left out of the gate_model rows: [lindex [vemora::gate::driver_verdict $cell $corner] 1]"
+}
+foreach quantity [concat [lmap alpha [vemora::study::alphas] {tag $alpha}] slew] {
     foreach edge {fall rise} {
-        set at [vemora::study::where [vemora::study::where $gate_rows alpha $alpha] edge $edge]
+        set at [vemora::study::where [vemora::study::where $gate_rows quantity $quantity] edge $edge]
+        puts "# $quantity output $edge gate_model every point: [summary_words $at gate]"
         foreach pin {1 0} place {"driver pin" "other nodes"} {
-            puts "# [tag $alpha] output $edge gate_model $place: [summary_words [vemora::study::where $at pin $pin] gate]"
+            puts "# $quantity output $edge gate_model $place: [summary_words [vemora::study::where $at pin $pin] gate]"
         }
         set worst [lindex [lsort -real -decreasing -index 0 [lmap row $at {
             list [lindex [vemora::driven::judge [dict get $row measured] [expr {[dict get $row gate] - [dict get $row measured]}]] 2] \
                 [dict get $row case] [dict get $row node] [dict get $row measured] [dict get $row gate]
         }]] 0]
         lassign $worst share case node measured gate
-        puts [format "# [tag $alpha] output $edge gate_model worst: %s %s, ngspice %s ps, model %s ps, %.3f of its bound" \
+        puts [format "# $quantity output $edge gate_model worst: %s %s, ngspice %s ps, model %s ps, %.3f of its bound" \
             $case $node [ps $measured] [ps $gate] $share]
     }
 }

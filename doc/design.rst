@@ -92,7 +92,11 @@ port of direction ``I``. A net is refused, with an error that names the file,
 the net and the nodes, when it has a loop, a node no resistor reaches, a
 resistor of zero or negative value, no driver or a second one, an unknown
 unit, or a garbled or truncated section. An error about a token names the
-line of that token.
+line of that token. A ``*CAP`` or ``*RES`` entry is read from its own line,
+as every extractor here writes it, so an entry with a field missing is named
+at that line with the field it lacks (error 1216), never at the token read
+next. A negative capacitor or ``*L`` pin load is named at its line with its
+value as written, in the file's ``*C_UNIT`` (error 1223).
 
 ``read_spef`` adds a file's nets only after every net of the file has read
 and built, so a file that fails leaves the session as it was, and the nets
@@ -106,7 +110,10 @@ Numbers must be plain decimals, in SPEF as on the command line. Tcl's own
 parser also takes ``Inf``, ``NaN``, hexadecimal (``0x64`` would be 100 ohm)
 and ``1e400`` (as infinity), and it reads ``010`` as octal 8, so
 ``vemora::units::is_decimal`` is asked first and leading zeros are dropped.
-A value whose product with its unit overflows is refused where it is read.
+The same rule holds for trees built in code and for a driver resistance
+handed to the moment pass. A value whose product with its unit overflows is
+refused where it is read, and so is one that underflows to zero, such as a
+root crossing at ``1e-400``.
 
 Receiver pin loads
 ~~~~~~~~~~~~~~~~~~
@@ -211,7 +218,12 @@ After ``read_liberty_header`` the command line is in the header's units.
 ``report_delays -input ramp -transition T -edge rise`` takes T as a Liberty
 transition in ``time_unit`` between that edge's slew thresholds, and the
 table prints the full ramp it used and every time in ``time_unit``.
-``-driver_resistance`` is in ``resistance_unit``. With no header read,
+``-driver_resistance`` is in ``resistance_unit``. A driver resistance R is
+refused (error 1032) where R times the net's total capacitance, plus its
+largest Elmore delay, passes 1e75 s. Every moment of order k is bounded by
+that time to the power k, and Padé multiplies two moments, so 1e75 keeps
+each product near 1e300, below the largest double. The moment pass checks
+the same bound itself (error 1404). With no header read,
 ``-transition`` is the full ramp in seconds. The csv output is in SI units
 either way.
 
@@ -1222,6 +1234,14 @@ a76418f):
      - rise
      - 2.08 %, median 0.51 %
      - 2.08 %, median 0.50 %
+   * - 10 % to 90 % transition
+     - fall
+     - 3.61 %, median 0.91 %
+     - 3.56 %, median 1.04 %
+   * - 10 % to 90 % transition
+     - rise
+     - 1.14 %, median 0.28 %
+     - 1.14 %, median 0.33 %
 
 Only ``line_met1`` at 10 % on the output fall has delays below 40 ps. They
 are within 1.02 ps. The gate model is late at 10 % on every net that
@@ -1233,15 +1253,138 @@ a fixed 2.1 kohm. The fit holds a lumped load's three crossings exactly and
 Ceff holds the 50 % crossing, so the difference shows at 10 % and, less, at
 90 %.
 
-The 50 % and 90 % rows meet 5 % and gate (``gate_model_a50_pct``,
-``gate_model_a90_pct``), and so does the 2 ps row at 10 %. The 10 % percent row
-misses, so it is printed as a finding, and both ``dout`` drivers' gate models
-are left out at alpha 0.1 and listed in ``signoff/pending`` with that error.
-The verdict of each driver, corner and alpha is listed in ``gate.tcl``, and
-``report_delays -driver`` prints only the alphas that pass. The bench counts
-the listed verdicts that its own run contradicts or does not judge, and the
-row ``gate_model_verdicts_changed`` must be 0. The wordline driver has no driven
-nets yet, so its gate model is not judged and every alpha of it is left out.
+The gate model is held as a Liberty arc is held, on what an STA engine takes
+from it at the macro header's thresholds: the delay at 50 %, the 90 %
+crossing and the transition from 10 % to 90 %, at the driver pin and at every
+node. The transition of a node is its 90 % crossing less its 10 % crossing,
+in the model and in the driven run alike. Each must be within 5 % at every
+point (``gate_model_a50_pct``, ``gate_model_a90_pct``,
+``gate_model_slew_pct``). None of these figures is below 40 ps on the
+cases, and the bench fails if one is, because no 2 ps row holds them. The
+10 % crossing on its own is not an output of the model (next section). Its
+percent row is a finding, its 2 ps row gates, and both ``dout`` drivers
+stand in ``signoff/pending`` as ``gate-model:CELL:tt:a10`` with its error.
+
+A driver and corner leave as a whole. A miss of any gating quantity at any
+point takes that driver's gate model at that corner out: ``report_delays
+-driver`` refuses it (error 2716), its rows leave the bench's ``gate_model``
+rows and every later driven and dcalc set, and it stands in
+``signoff/pending`` as ``gate-model:CELL:CORNER`` with the measured error.
+The driver's Liberty is a different model, held by signoff on its own
+tables, and stays written. We list the verdict of every driver, corner and
+quantity (``a10``, ``a50``, ``a90``, ``slew``) in ``gate.tcl``. Both
+``report_delays -driver`` and the bench's choice of rows follow that list
+and never the run, so a regression cannot take itself out of the gate. The
+bench counts the listed verdicts that its own run contradicts or does not
+judge, and ``gate_model_verdicts_changed`` must be 0. ``tests/gate.test``
+plants a transition that tips past its bound at one point and shows the
+whole driver leave (``verdicts-driver-tips``), and checks that
+``signoff/pending`` holds exactly the listed misses
+(``pending-gate-model``). The wordline driver has no driven nets yet, so
+its gate model is not judged and ``report_delays -driver`` refuses it
+(error 2717).
+
+``report_delays -driver`` prints the delay at 0.5 and 0.9, and each node's
+transition from 10 % to 90 % beside them in the header's time unit. Alpha
+0.1 prints ``left_out`` with the measured error, and any other alpha prints
+``left_out`` because the model is not held there.
+
+The 10 % crossing
+~~~~~~~~~~~~~~~~~
+
+The 10 % crossing on its own is not an output of the gate model. Early in
+the edge the driver's output transistor is in saturation and behaves much
+like a current source. On a net that shields part of its capacitance it
+charges the near capacitance first, and the pin leaves the rail sooner than
+a ramp behind a fixed Rd allows. Nothing in the model holds that part of the
+edge, since the fit matches a lumped load and Ceff matches the pin's 50 %
+crossing. So the model is late at 10 % on every shielded net.
+
+We measured two cheaper mends behind ``sram1k_dout_drv`` at tt against the
+driven runs' driver-pin crossing at 10 %. Mend (a) matches Ceff at the 10 %
+crossing in place of 50 %, that is, the lumped load whose pin crosses 10 %
+with the pi, each behind the Thevenin looked up at that load. Behind one
+Thevenin the pin's 10 % crossing into the pi lies between those into C1 and
+into the total on both edges (``tests/gate_a10.test`` holds this on
+``balanced_1`` and ``balanced_3``), and the search found its bracket on
+every net below. Mend (b) takes the 10 % crossing straight from the
+characterised lumped-load runs, interpolated at the load that has drawn the
+same charge from the pin as the pi by the time the pin reaches 10 %, both
+behind the Thevenin at the 50 % Ceff. The pi then holds C1 times 0.1 plus C2
+times its far node's voltage, so that load is C1 + 10 C2 v2. The figures
+below are from ``tclsh scripts/a10_mends.tcl`` at commit 3cbd086, in ps from
+the input's threshold crossing, each with its error against ngspice and the
+Ceff it used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Output
+     - ngspice
+     - Model
+     - Mend (a)
+     - Mend (b)
+   * - ``balanced_3``
+     - fall
+     - 194.3
+     - 254.5, +31.0 %, 477.3 fF
+     - 252.2, +29.8 %, 360.7 fF
+     - 256.5, +32.0 %, 367.7 fF
+   * - ``balanced_3``
+     - rise
+     - 288.7
+     - 341.0, +18.1 %, 484.0 fF
+     - 351.4, +21.7 %, 403.4 fF
+     - 352.2, +22.0 %, 404.5 fF
+   * - ``unbalanced_2``
+     - fall
+     - 85.7
+     - 107.8, +25.9 %, 195.0 fF
+     - 105.9, +23.6 %, 122.6 fF
+     - 112.2, +30.9 %, 132.9 fF
+   * - ``unbalanced_2``
+     - rise
+     - 114.0
+     - 142.4, +25.0 %, 201.4 fF
+     - 147.4, +29.4 %, 145.5 fF
+     - 152.2, +33.5 %, 151.6 fF
+   * - ``single``
+     - fall
+     - 41.3
+     - 43.7, +5.8 %, 34.0 fF
+     - 41.8, +1.2 %, 23.8 fF
+     - 42.3, +2.4 %, 24.5 fF
+   * - ``single``
+     - rise
+     - 49.4
+     - 52.1, +5.5 %, 34.6 fF
+     - 52.0, +5.2 %, 27.3 fF
+     - 52.1, +5.4 %, 27.6 fF
+
+Neither mend comes near the bound on the two shielded nets, and on the rise
+both make the model later. On those nets mend (a) lowers Ceff by 17 % to
+37 % and moves the pin by only 2 ps to 10 ps, because a ramp behind Rd into
+the pi is itself late, whichever load the Thevenin is taken at. Mend (b)'s
+load comes out close to mend (a)'s, since a lumped load that crosses 10 %
+with the pi under the same source has drawn nearly the same charge, so it
+gains nothing either. Only ``single``, where the pi is a single RC, gets
+within 5 % on the fall.
+
+Mend (a) agrees with the figures of the plan (Vemora architecture, section
+Driven nets). Mend (b) differs from them. The plan puts the charge-matched
+Ceff of ``balanced_3`` (output fall) at 309.3 fF and the crossing at
+220.7 ps, 13.6 % late, has the two shielded nets 13.6 % to 19.3 % late on
+both edges and ``single`` 10 % early. The run above gives 367.7 fF and
+256.5 ps, 32.0 % late, the shielded nets 22.0 % to 33.5 % late, and
+``single`` late on both edges.
+
+The next step is a driver model that carries the early part of the edge,
+either a current-source model of the output or Ceff taken per voltage region
+as OpenSTA's CCS calculator builds it, so that the first region sees mostly
+the near capacitance. Either belongs with the current-source models of a
+later release. Until then the 10 % row stays a finding and
+``gate-model:CELL:CORNER:a10`` stays in ``signoff/pending``.
 
 Verification
 ------------
@@ -1357,17 +1500,23 @@ energy within 0.6 % (3.97 fJ against 3.949 fJ for the ``dout`` drivers,
        driven ngspice runs, from the input's threshold crossing, at the
        driver pin and every node of every case, both edges, behind both
        ``dout`` drivers: at most 5 %
+   * - ``gate_model_slew_pct``
+     - ``benches/driven.tcl``
+     - the same for the transition from 10 % to 90 %: at most 5 %
    * - ``gate_model_a10_ps``
      - ``benches/driven.tcl``
      - the same at 10 % over the delays below 40 ps: at most 2 ps
    * - ``gate_model_a10_pct``
      - ``benches/driven.tcl``
      - the same at 10 % over the delays of 40 ps or more: printed,
-       ``stretch = true``, and the gate model is left out at 0.1
+       ``stretch = true``, and alpha 0.1 prints ``left_out``
    * - ``gate_model_verdicts_changed``
      - ``benches/driven.tcl``
      - listed verdicts of ``gate.tcl`` that the run contradicts or does not
        judge: 0
+
+The ``gate_model`` rows leave out a driver and corner listed as missing, and
+such a driver stands in ``signoff/pending`` in their place.
 
 The delay bounds of later parts are 5 % or 2 ps, split at 40 ps, and they are
 fixed. There is no wider bound for any class of arcs. A model that misses is
@@ -1399,7 +1548,7 @@ Faults planted by signoff in a copy of the project:
        equal, and the test ``fault-alpha-in-t1`` shows that nothing moves
        there.
 
-The four faults above are the specification's. Five more are ours:
+The four faults above are the specification's. Six more are ours:
 
 .. list-table::
    :header-rows: 1
@@ -1426,6 +1575,10 @@ The four faults above are the specification's. Five more are ours:
        crossings
      - ``gate_model_a50_pct``, and ``tests/gate_spice.test`` on the fitted
        ramps of the driver's own runs (``gate-spice-fitted-1``)
+   * - ``gate_tau_upper_span``
+     - divides the crossings' 10 % to 90 % span by the shape's 50 % to 90 %
+       span in the exact fit, so every Thevenin ramp is stretched
+     - ``gate_model_slew_pct``
    * - ``elmore_step_divided``
      - divides the resistance by the capacitance below it in the Elmore delay
        that sizes the RC decks

@@ -202,3 +202,51 @@ The driven-net redesign
        0.1 out for these drivers.
      - open: ``gate-model:sram1k_dout_drv:tt:a10`` and
        ``gate-model:sram32_dout_drv:tt:a10`` in ``signoff/pending``
+
+The gate model's exclusion
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Leaving out one alpha of a gate model that misses let an accuracy gate
+       pass CI. At tt the model missed at 10 % by 31.0 % (254.5 ps against
+       194.3 ps at the driver pin of ``balanced_3``, output fall) while its
+       driver and corner stayed in, and a miss at 50 % or 90 % would have
+       kept the cell while dropping its dcalc rows.
+     - high
+     - The gate model is held as a Liberty arc is held, on the delay at 50 %,
+       the 90 % crossing and the 10 % to 90 % transition at every point. A
+       driver and corner that miss any of them lose the gate model as a
+       whole and stand in ``signoff/pending`` as
+       ``gate-model:CELL:CORNER``.
+     - the driven bench's rows ``gate_model_a50_pct``,
+       ``gate_model_a90_pct``, ``gate_model_slew_pct`` and
+       ``gate_model_verdicts_changed``, and ``tests/gate.test``
+       (verdicts-driver-tips, a verdict that tips at one point)
+   * - 22
+     - The plan gave no bracket for a Ceff matched at the 10 % crossing, as
+       its reason for leaving that crossing out. The bracket exists on both
+       edges. The scratch run that found none had failed at 90 %, where the
+       pi crosses later than its own total.
+     - medium
+     - Both cheaper mends were measured, Ceff matched at 10 % and the
+       lumped-load table's 10 % crossing at the Ceff that holds the pi's
+       charge at that crossing. On ``balanced_3`` (output fall) they give
+       252.2 ps at 360.7 fF and 256.5 ps at 367.7 fF against 194.3 ps in
+       ngspice, so the 10 % crossing stays out of the gate model until a
+       current-source or per-region driver model. The second mend differs
+       from the plan's 309.3 fF and 220.7 ps (design document, section The
+       10 % crossing).
+     - ``tests/gate_a10.test`` (a10-bracket-balanced_1-fall and -rise,
+       a10-bracket-balanced_3-fall and -rise, with a10-bracket-planted and
+       a10-bracket-strict showing the order check can fail), and
+       ``tclsh scripts/a10_mends.tcl`` at commit 3cbd086 on ``balanced_3``,
+       ``unbalanced_2`` and ``single``, both edges

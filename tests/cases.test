@@ -288,4 +288,6 @@ test cases-10 {the same seed builds the same nets, another seed others} -body {
 } -result {1 0}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

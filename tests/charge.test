@@ -100,4 +100,6 @@ test gate-10 {the charges are taken over the supply given} -body {
 } -result {2e-15 1e-15 1.5e-15}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

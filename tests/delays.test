@@ -359,18 +359,66 @@ test cli-driver-1 {-driver prints the gate model's driver-plus-net delay at 0.5 
 test cli-driver-2 {the table names the Thevenin at Ceff and why alpha 0.1 is left out} -body {
     set lines [split [lindex [vemora_cli -c "$driver_command -transition 88.08e-12 -alphas {0.1 0.5} -nodes u1:A"] 1] \n]
     lrange $lines 0 1
-} -match glob -result {{driver: sram1k_dout_drv at tt, output fall, input transition 88.08ps: Ceff *F of 37.23fF, t0 *s, tt *s, Rd *ohm; delays from the input's threshold crossing} {left out at alpha 0.1: the gate model misses its bound on the driven nets, 31.0 % *}}
+} -match glob -result {{driver: sram1k_dout_drv at tt, output fall, input transition 88.08ps: Ceff *F of 37.23fF, t0 *s, tt *s, Rd *ohm; delays from the input's threshold crossing, transitions from 10 % to 90 %} {left out at alpha 0.1: the 10 % crossing is not an output of the gate model, and it misses its bound on the driven nets, 31.0 % *}}
 
 test cli-driver-3 {-transition in the time unit of the Liberty read gives the same delays} -body {
     set seconds [lindex [vemora_cli -c "$driver_command -transition 88.08e-12 -alphas 0.5 -nodes u1:A -format csv"] 1]
     set nanoseconds [lindex [vemora_cli -c "read_liberty_header $macro_lib; $driver_command -transition 0.08808 -alphas 0.5 -nodes u1:A -format csv"] 1]
-    list [expr {$seconds eq ""}] [close_to [lindex [split $seconds ,] end] [lindex [split $nanoseconds ,] end]]
+    set last_seconds [lindex [split $seconds \n] end]
+    set last_nanoseconds [lindex [split $nanoseconds \n] end]
+    list [expr {$seconds eq ""}] [close_to [lindex [split $last_seconds ,] 5] [lindex [split $last_nanoseconds ,] 5]]
 } -result {0 1}
 
-test cli-driver-4 {a driver whose gate model was never judged on driven nets leaves every alpha out} -body {
-    set output [lindex [vemora_cli -c "read_spef $single; report_delays -net dout0 -metric pade_two_pole -driver sram1k_wl_drv -edge rise -transition 1.2e-10 -alphas {0.1 0.5 0.9} -nodes u1:A -format csv"] 1]
-    lmap line [lrange [split $output \n] 1 end] {lindex [split $line ,] end}
-} -result {left_out left_out left_out}
+test cli-driver-4 {a driver whose gate model was never judged on driven nets is refused} -body {
+    vemora_cli -c "read_spef $single; report_delays -net dout0 -metric pade_two_pole -driver sram1k_wl_drv -edge rise -transition 1.2e-10 -alphas {0.1 0.5 0.9} -nodes u1:A -format csv"
+} -match glob -result {1 {vemora: ERROR 2717: the gate model of sram1k_wl_drv at tt is left out: it has not been judged against driven nets.}}
+
+test cli-driver-transition {each row carries its node's 10 % to 90 % transition, the model's 90 % crossing less its 10 %, in the header's time unit} -body {
+    set csv [lindex [vemora_cli -c "$driver_command -transition 88.08e-12 -alphas {0.5 0.9} -nodes {sram0:dout0\[0\] u1:A} -format csv"] 1]
+    set table [lindex [vemora_cli -c "read_liberty_header $macro_lib; $driver_command -transition 0.08808 -alphas 0.5 -nodes u1:A"] 1]
+    set result [vemora::characterize::run sram1k_dout_drv tt]
+    set gate_table [vemora::gate::table $result fall]
+    set tree [vemora::rctree::build [lindex [vemora::spef::read $single] 0]]
+    set expected [dict get [vemora::gate::net_delays $gate_table 88.08e-12 $tree dout0 pade_two_pole {0.1 0.9} {sram0:dout0[0] u1:A}] rows]
+    set by_hand {}
+    foreach {low high} $expected {
+        lappend by_hand [lindex $low 0] [expr {[lindex $high 2] - [lindex $low 2]}]
+    }
+    set lines [split $csv \n]
+    set heading [lindex $lines 0]
+    set checks {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] node alpha metric t1 tnr delay transition
+        lappend checks [close_to $transition [dict get $by_hand $node] 1e-9]
+    }
+    set table_lines [split $table \n]
+    set last [lindex $table_lines end]
+    list $heading $checks [string match "*transition (ns)*" [lindex $table_lines end-1]] \
+        [close_to [lindex $last end] [expr {1e9 * [dict get $by_hand u1:A]}] 1e-5] \
+        [expr {[dict get $by_hand u1:A] > [dict get $by_hand sram0:dout0\[0\]]}]
+} -result {node,alpha,metric,t1,tnr,root,transition {1 1 1 1} 1 1 1}
+
+test cli-driver-other-alpha {an alpha other than 0.1, 0.5 and 0.9 is left out as not held} -body {
+    set output [lindex [vemora_cli -c "$driver_command -transition 88.08e-12 -alphas {0.3 0.5} -nodes u1:A"] 1]
+    list [string match "*left out at alpha 0.3: the gate model of sram1k_dout_drv at tt is held at alpha 0.5 and 0.9 and on the 10 % to 90 % transition only*" $output] \
+        [llength [regexp -all -inline {left_out} $output]]
+} -result {1 1}
+
+test cli-driver-left-out {a driver and corner listed as missing at one quantity are refused as a whole, naming the miss} -setup {
+    set kept $vemora::gate::listed
+    vemora::commands::read_spef $single
+} -body {
+    set vemora::gate::listed [dict replace $kept {sram1k_dout_drv tt slew} {miss {5.01 % at the driver pin of planted_1, output fall}}]
+    catch {vemora::commands::report_delays -net dout0 -metric pade_two_pole -driver sram1k_dout_drv -edge rise \
+        -transition 88.08e-12 -alphas 0.5} message options
+    set refused [list [dict get $options -errorcode] $message]
+    set vemora::gate::listed $kept
+    set other [catch {vemora::commands::report_delays -net dout0 -metric pade_two_pole -driver sram32_dout_drv -edge rise \
+        -transition 88.08e-12 -alphas 0.5 -nodes u1:A -format csv}]
+    list $refused $other
+} -cleanup {
+    set vemora::gate::listed $kept
+} -result {{{VEMORA 2716} {ERROR 2716: the gate model of sram1k_dout_drv at tt is left out: it misses its bound on the driven nets (slew 5.01 % at the driver pin of planted_1, output fall).}} 0}
 
 test cli-driver-5 {the -driver options are checked} -body {
     set base_command "$driver_command -transition 88.08e-12 -alphas 0.5"
@@ -383,4 +431,6 @@ test cli-driver-5 {the -driver options are checked} -body {
     }
 } -match glob -result {{vemora: ERROR 1028:*} {vemora: ERROR 1028:*} {vemora: ERROR 1028:*} {vemora: ERROR 1029:*} {vemora: ERROR 1028:*} {vemora: ERROR 1019:*} {vemora: ERROR 2709:*}}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

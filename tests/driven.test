@@ -108,6 +108,31 @@ test fallback-row {the fallback metric takes Pade where it holds and the two-pol
     }
 } -result {elmore {4.000 1} pade {0.040 0} two_pole {2.000 1} pade_two_pole {0.250 1}}
 
+# Lumped-load runs that size the driven decks
+
+set macro_header [vemora::liberty::read_header [file join $env(PDK_ROOT) sky130A libs.ref sky130_sram_macros lib sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib]]
+
+test lumped-slews {a straight edge of 110.1 ps is handed to the load runs as its 10 to 90 % slew of 88.08 ps, on both edges and every load} -body {
+    set slews [vemora::driven::lumped_slews $macro_header 110.1e-12 {37.2e-15 514.2e-15}]
+    list [lsort [dict keys $slews]] [lsort -unique [lmap {key slew} $slews {format %.4g [expr {1e12 * $slew}]}]] \
+        [lsort -unique [lmap {key slew} $slews {
+            set edge [vemora::driven::input_edge [lindex [split $key ,] 0]]
+            format %.4g [expr {1e12 * [vemora::liberty::full_transition $macro_header $slew $edge]}]
+        }]]
+} -result {{fall,37.2e-15 fall,514.2e-15 rise,37.2e-15 rise,514.2e-15} 88.08 110.1}
+
+test lumped-slews-thresholds {a header with 20 to 80 % slews hands over 60 % of the edge} -body {
+    set header [dict merge $macro_header [dict create slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
+        slew_lower_threshold_pct_fall 20.0 slew_upper_threshold_pct_fall 80.0]]
+    format %.4g [expr {1e12 * [dict get [vemora::driven::lumped_slews $header 110.1e-12 1e-13] rise,1e-13]}]
+} -result 66.06
+
+test lumped-slews-garbled {a transition that is not a non-negative number fails} -body {
+    lmap transition {-1e-12 x {}} {
+        lindex [refusal {vemora::driven::lumped_slews $macro_header $transition 1e-13}] 0
+    }
+} -result {2117 2117 2117}
+
 # A real net: single behind the 1 kbyte dout driver
 
 set single_folder [file join $scratch cases]

@@ -7,7 +7,9 @@ package require vemora
 set spef_cases [file join $root tests cases spef]
 
 proc refusal {script} {
-    catch {uplevel 1 $script} message options
+    if {![catch {uplevel 1 $script} message options]} {
+        return [list NONE $message]
+    }
     list [lindex [dict get $options -errorcode] 1] $message
 }
 
@@ -413,21 +415,22 @@ test ceff-step-limit {one step short of a search's count fails naming the net; i
 
 # Verdicts
 
-proc gate_row {cell case alpha measured gate} {
-    dict create cell $cell case $case edge fall node u1:A alpha $alpha measured $measured gate $gate
+proc gate_row {cell case alpha measured gate {node u1:A} {edge fall}} {
+    dict create cell $cell case $case edge $edge node $node pin 0 alpha $alpha \
+        quantity [vemora::gate::quantity $alpha] measured $measured gate $gate
 }
 
-test verdicts-worst {the worst share of a cell and alpha wins whichever row comes first} -body {
+test verdicts-worst {the worst share of a cell and quantity wins whichever row comes first} -body {
     set mild [gate_row sram32_dout_drv mild_1 0.5 100e-12 102e-12]
     set harsh [gate_row sram32_dout_drv harsh_2 0.5 100e-12 96e-12]
     set other [gate_row sram32_dout_drv mild_1 0.9 100e-12 101e-12]
     lmap rows [list [list $harsh $mild $other] [list $mild $other $harsh]] {
         set verdicts [vemora::gate::verdicts $rows tt]
-        list [dict keys $verdicts] [lindex [dict get $verdicts {sram32_dout_drv tt 0.5}] 0] \
-            [string match "*at harsh_2 u1:A*" [lindex [dict get $verdicts {sram32_dout_drv tt 0.5}] 1]] \
-            [string match "*at mild_1 u1:A*" [lindex [dict get $verdicts {sram32_dout_drv tt 0.9}] 1]]
+        list [dict keys $verdicts] [lindex [dict get $verdicts {sram32_dout_drv tt a50}] 0] \
+            [string match "*at harsh_2 u1:A*" [lindex [dict get $verdicts {sram32_dout_drv tt a50}] 1]] \
+            [string match "*at mild_1 u1:A*" [lindex [dict get $verdicts {sram32_dout_drv tt a90}] 1]]
     }
-} -result {{{{sram32_dout_drv tt 0.5} {sram32_dout_drv tt 0.9}} pass 1 1} {{{sram32_dout_drv tt 0.5} {sram32_dout_drv tt 0.9}} pass 1 1}}
+} -result {{{{sram32_dout_drv tt a50} {sram32_dout_drv tt a90}} pass 1 1} {{{sram32_dout_drv tt a50} {sram32_dout_drv tt a90}} pass 1 1}}
 
 test verdicts-bounds {5 % above 40 ps and 2 ps below it, each side of the bound} -body {
     set rows {}
@@ -436,27 +439,167 @@ test verdicts-bounds {5 % above 40 ps and 2 ps below it, each side of the bound}
         lappend rows [gate_row $cell c_1 0.5 $measured [expr {$measured + $error}]]
     }
     dict map {key verdict} [vemora::gate::verdicts $rows ss] {lindex $verdict 0}
-} -result {{long_early ss 0.5} miss {long_miss ss 0.5} miss {long_pass ss 0.5} pass {short_miss ss 0.5} miss {short_pass ss 0.5} pass}
+} -result {{long_early ss a50} miss {long_miss ss a50} miss {long_pass ss a50} pass {short_miss ss a50} miss {short_pass ss a50} pass}
 
 test verdicts-stale {a word that differs, an unlisted key and a listed key not judged are stale} -setup {
     set kept $vemora::gate::listed
     set vemora::gate::listed {
-        {sram32_dout_drv tt 0.5} {pass {}}
-        {sram32_dout_drv tt 0.9} {miss {}}
-        {sram32_dout_drv tt 0.1} {miss {}}
-        {sram32_dout_drv ss 0.5} {pass {}}
+        {sram32_dout_drv tt a50} {pass {}}
+        {sram32_dout_drv tt a90} {miss {}}
+        {sram32_dout_drv tt a10} {miss {}}
+        {sram32_dout_drv ss a50} {pass {}}
     }
 } -body {
     set verdicts [dict create \
-        {sram32_dout_drv tt 0.5} {pass {}} \
-        {sram32_dout_drv tt 0.9} {pass {}} \
-        {sram1k_dout_drv tt 0.5} {pass {}}]
+        {sram32_dout_drv tt a50} {pass {}} \
+        {sram32_dout_drv tt a90} {pass {}} \
+        {sram1k_dout_drv tt a50} {pass {}}]
     set stale [vemora::gate::stale_verdicts $verdicts tt]
     list [llength $stale] [lmap line $stale {lrange $line 0 2}] \
-        [vemora::gate::verdict sram32_dout_drv tt 0.50] [vemora::gate::verdict sram32_dout_drv ff 0.5]
+        [vemora::gate::verdict sram32_dout_drv tt a50] [vemora::gate::verdict sram32_dout_drv ff a50]
 } -cleanup {
     set vemora::gate::listed $kept
-} -result {3 {{sram32_dout_drv tt 0.9} {sram1k_dout_drv tt 0.5} {sram32_dout_drv tt 0.1}} {pass {}} {unjudged {}}}
+} -result {3 {{sram32_dout_drv tt a90} {sram1k_dout_drv tt a50} {sram32_dout_drv tt a10}} {pass {}} {unjudged {}}}
+
+# Transitions
+
+test slew-rows-hand {the transition is the 90 % crossing less the 10 % one, measured and modelled, per node} -body {
+    set rows [list [gate_row drv c_1 0.1 20e-12 22e-12] [gate_row drv c_1 0.5 60e-12 61e-12] \
+        [gate_row drv c_1 0.9 150e-12 149e-12] \
+        [gate_row drv c_1 0.9 300e-12 310e-12 u2:A] [gate_row drv c_1 0.1 100e-12 101e-12 u2:A]]
+    lmap row [vemora::gate::slew_rows $rows] {
+        list [dict get $row node] [dict get $row quantity] [format %.4g [expr {1e12 * [dict get $row measured]}]] \
+            [format %.4g [expr {1e12 * [dict get $row gate]}]]
+    }
+} -result {{u1:A slew 130 127} {u2:A slew 200 209}}
+
+test slew-rows-edges {the two edges of one node are two transitions} -body {
+    set rows [list [gate_row drv c_1 0.1 20e-12 22e-12 u1:A fall] [gate_row drv c_1 0.9 150e-12 149e-12 u1:A fall] \
+        [gate_row drv c_1 0.1 30e-12 31e-12 u1:A rise] [gate_row drv c_1 0.9 90e-12 95e-12 u1:A rise]]
+    lmap row [vemora::gate::slew_rows $rows] {
+        list [dict get $row edge] [format %.4g [expr {1e12 * [dict get $row measured]}]]
+    }
+} -result {{fall 130} {rise 60}}
+
+test slew-rows-refusals {a node without its 10 % or 90 % row, or with a transition that is not positive, fails} -body {
+    set alone [list [gate_row drv c_1 0.9 150e-12 149e-12]]
+    set low [list [gate_row drv c_1 0.1 20e-12 22e-12]]
+    set backwards [list [gate_row drv c_1 0.1 20e-12 22e-12] [gate_row drv c_1 0.9 15e-12 149e-12]]
+    set garbled [list [gate_row drv c_1 0.1 20e-12 22e-12] [gate_row drv c_1 0.9 x 149e-12]]
+    lmap rows [list $alone $low $backwards $garbled] {
+        lindex [refusal {vemora::gate::slew_rows $rows}] 0
+    }
+} -result {2715 2715 2715 2715}
+
+test verdicts-slew {the transition is judged as its own quantity at 5 % from 40 ps} -body {
+    set rows [vemora::gate::slew_rows [list [gate_row drv c_1 0.1 20e-12 20e-12] [gate_row drv c_1 0.9 120e-12 125.01e-12]]]
+    set passing [vemora::gate::slew_rows [list [gate_row drv c_1 0.1 20e-12 20e-12] [gate_row drv c_1 0.9 120e-12 124.99e-12]]]
+    list [lindex [dict get [vemora::gate::verdicts $rows tt] {drv tt slew}] 0] \
+        [lindex [dict get [vemora::gate::verdicts $passing tt] {drv tt slew}] 0] \
+        [string match "*transition ngspice 100.00 ps, model 105.01 ps*" [lindex [dict get [vemora::gate::verdicts $rows tt] {drv tt slew}] 1]]
+} -result {miss pass 1}
+
+# The driver and corner as a whole
+
+# Rows of two drivers on one node, every quantity within its bound, with
+# the transition of drv_b's driver pin moved by SLEW_ERROR on a 200 ps edge
+proc two_drivers {slew_error} {
+    set rows {}
+    foreach cell {drv_a drv_b} {
+        lappend rows [gate_row $cell c_1 0.1 20e-12 20.5e-12] [gate_row $cell c_1 0.5 100e-12 101e-12]
+        set late [expr {$cell eq "drv_b" ? $slew_error : 0.0}]
+        lappend rows [gate_row $cell c_1 0.9 220e-12 [expr {220.5e-12 + $late}]]
+    }
+    concat $rows [vemora::gate::slew_rows $rows]
+}
+
+test verdicts-driver-tips {a transition that tips past its bound at one point takes the whole driver and corner out, and just inside it stays} -setup {
+    set kept $vemora::gate::listed
+} -body {
+    set result {}
+    foreach error {10.05e-12 9.95e-12} {
+        set rows [two_drivers $error]
+        set vemora::gate::listed [vemora::gate::verdicts $rows tt]
+        set held [vemora::gate::held_rows $rows tt]
+        lappend result [lindex [vemora::gate::driver_verdict drv_b tt] 0] \
+            [lindex [vemora::gate::driver_verdict drv_a tt] 0] \
+            [lsort -unique [lmap row $held {dict get $row cell}]] [llength $held] \
+            [lindex [refusal {vemora::gate::check_driver drv_b tt}] 0]
+    }
+    return $result
+} -cleanup {
+    set vemora::gate::listed $kept
+} -result {miss pass drv_a 4 2716 pass pass {drv_a drv_b} 8 NONE}
+
+test driver-verdict-order {any gating quantity that misses takes the driver out, in either order, and names each miss} -setup {
+    set kept $vemora::gate::listed
+} -body {
+    set result {}
+    foreach listed [list \
+            {{d tt a50} {miss {6 %}} {d tt a90} {pass {}} {d tt slew} {pass {}} {d tt a10} {pass {}}} \
+            {{d tt slew} {miss {7 %}} {d tt a90} {pass {}} {d tt a50} {pass {}}} \
+            {{d tt a50} {miss {6 %}} {d tt a90} {pass {}} {d tt slew} {miss {7 %}}} \
+            {{d tt a50} {pass {}} {d tt a90} {pass {}} {d tt slew} {pass {}} {d tt a10} {miss {31 %}}} \
+            {{d tt a50} {pass {}} {d tt a90} {pass {}}}] {
+        set vemora::gate::listed $listed
+        lappend result [vemora::gate::driver_verdict d tt]
+    }
+    return $result
+} -cleanup {
+    set vemora::gate::listed $kept
+} -result {{miss {a50 6 %}} {miss {slew 7 %}} {miss {a50 6 %; slew 7 %}} {pass {}} {unjudged {}}}
+
+test check-driver {a driver never judged, or judged at another corner, is refused with its own error} -body {
+    list [lindex [refusal {vemora::gate::check_driver sram1k_wl_drv tt}] 0] \
+        [lindex [refusal {vemora::gate::check_driver sram1k_dout_drv nokit}] 0] \
+        [lindex [refusal {vemora::gate::check_driver sram1k_dout_drv tt}] 0]
+} -result {2717 2717 NONE}
+
+# The pending list holds gate-model:CELL:CORNER for every driver and corner
+# listed as missing, and gate-model:CELL:CORNER:a10 for every 10 % miss,
+# and no gate-model row for anything else
+proc pending_keys {path} {
+    set channel [open $path]
+    set keys {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(gate-model:\S+)\s+(.*)$} $line -> key reason]} {
+            lappend keys $key $reason
+        }
+    }
+    close $channel
+    return $keys
+}
+
+test pending-gate-model {signoff/pending lists exactly the gate-model misses of lib/vemora/gate.tcl, with their errors} -body {
+    set expected {}
+    set drivers [lsort -unique [lmap key [dict keys $vemora::gate::listed] {lrange $key 0 1}]]
+    foreach driver $drivers {
+        lassign $driver cell corner
+        lassign [vemora::gate::driver_verdict $cell $corner] word text
+        if {$word eq "miss"} {
+            dict set expected gate-model:$cell:$corner [lindex [split $text " "] 1]
+        }
+        lassign [vemora::gate::verdict $cell $corner a10] word text
+        if {$word eq "miss"} {
+            dict set expected gate-model:$cell:$corner:a10 [lindex [split $text " "] 0]
+        }
+    }
+    set pending [pending_keys [file join $root signoff pending]]
+    set problems {}
+    dict for {key figure} $expected {
+        if {![dict exists $pending $key]} {
+            lappend problems "$key missing"
+        } elseif {[string first "$figure %" [dict get $pending $key]] < 0} {
+            lappend problems "$key does not give $figure %"
+        }
+    }
+    foreach key [dict keys $pending] {
+        if {![dict exists $expected $key]} {
+            lappend problems "$key is not a listed miss"
+        }
+    }
+    list [expr {[dict size $expected] > 0}] $problems
+} -result {1 {}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -227,4 +227,6 @@ test receiver-2 {a kit netlist without the receiver, or without its end, or miss
  {1710 {*has no complete subcircuit sky130_fd_sc_hd__buf_1.}} {1710 {*has no complete subcircuit sky130_fd_sc_hd__buf_1.}}}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -331,6 +331,68 @@ test write-file-folder {write_library_file creates the folder} -body {
     file isfile $path
 } -result 1
 
+# write_liberty on a made-up characterisation, so no ngspice run is needed
+proc made_up_result {cell} {
+    set header [vemora::liberty::read_header [vemora::characterize::macro_liberty $cell tt]]
+    set points {}
+    foreach t {1e-11 1e-10} row {{1 2} {3 4}} {
+        foreach c {1e-15 1e-13} value $row {
+            dict set points [vemora::characterize::key $t $c] [dict create \
+                cell_rise [expr {$value * 1e-11}] cell_fall [expr {$value * 2e-11}] \
+                rise_transition [expr {$value * 3e-11}] fall_transition [expr {$value * 4e-11}] \
+                rise_power [expr {$value * 1e-15}] fall_power [expr {$value * 2e-15}]]
+        }
+    }
+    dict create cell $cell corner tt netlist /dev/null header $header \
+        leakage {low 1e-11 high 3e-10} capacitance {rise 2e-15 fall 2.2e-15 mean 2.1e-15} \
+        area 0.2865 transitions {1e-11 1e-10} loads {1e-15 1e-13} points $points \
+        rounds 0 settle 1e-7 misses {}
+}
+
+# standard error of SCRIPT run here, and its result
+proc stderr_of {script} {
+    rename ::puts ::original_puts
+    set ::said ""
+    proc ::puts {args} {
+        if {[llength $args] == 2 && [lindex $args 0] eq "stderr"} {
+            append ::said [lindex $args 1] \n
+            return
+        }
+        ::original_puts {*}$args
+    }
+    try {
+        set result [uplevel 1 $script]
+    } finally {
+        rename ::puts {}
+        rename ::original_puts ::puts
+    }
+    list $result [string trimright $::said \n]
+}
+
+test write-liberty-folder {write_liberty creates a missing folder and says so, and says nothing once it is there} -setup {
+    array unset vemora::characterize::results
+    set vemora::characterize::results(tt,sram1k_dout_drv) [made_up_result sram1k_dout_drv]
+} -body {
+    set folder [file join $scratch made deeper]
+    set path [file join $folder drivers.lib]
+    list [stderr_of {vemora::commands::write_liberty -corner tt $path}] [file isfile $path] \
+        [stderr_of {vemora::commands::write_liberty -corner tt $path}]
+} -cleanup {
+    array unset vemora::characterize::results
+} -result [list [list sram1k_dout_drv "vemora: note: write_liberty: created the folder [file join $scratch made deeper]\nvemora: [file join $scratch made deeper drivers.lib]: 1 cell written (sram1k_dout_drv)"] 1 \
+    [list sram1k_dout_drv "vemora: [file join $scratch made deeper drivers.lib]: 1 cell written (sram1k_dout_drv)"]]
+
+test write-liberty-folder-file {a folder that is a file fails naming the path, with no note} -setup {
+    array unset vemora::characterize::results
+    set vemora::characterize::results(tt,sram1k_dout_drv) [made_up_result sram1k_dout_drv]
+    set blocker [file join $scratch blocker]
+    close [open $blocker w]
+} -body {
+    list [refusal {stderr_of {vemora::commands::write_liberty -corner tt [file join $blocker drivers.lib]}}] $::said
+} -cleanup {
+    array unset vemora::characterize::results
+} -match glob -result [list [list 2123 "ERROR 2123: cannot write Liberty file [file join $scratch blocker drivers.lib] (*"] {}]
+
 # lookup
 # index_1 {1 3 4} by index_2 {10 20 30}, corners 1 4 6 20
 set grid {index_1 {1 3 4} index_2 {10 20 30} values {{1 2 4} {5 9 10} {6 12 20}}}

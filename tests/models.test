@@ -155,6 +155,35 @@ test ratio-3 {a first step just inside and a second past: Pade unstable, two-pol
     list [dict get $pade status] [dict get $twopole order] [close_to $delay [expr {1e-10 * log(2.0)}] 1e-6]
 } -result {unstable 2 1}
 
+# p2 near p1: p1 = -r2 = 2e10 and p2 = p1 |step1 / step2| = p1 (1 + share)
+proc near_poles {share} {
+    from_ratios [expr {-3e10 - 1e10 * (1 + $share)}] -3e10 -2e10
+}
+
+test equal-poles-1 {p2 within 1e-9 of p1, above and below it, has no residues} -body {
+    lmap share {5e-10 -5e-10 9e-10 -9e-10 0} {
+        catch {vemora::twopole::model [near_poles $share] net n node n:1} message options
+        list [lindex [dict get $options -errorcode] 1] \
+            [string match "ERROR 1923: net n node n:1: moments *: p2 equals p1 within 1e-9, so the residues are undefined." $message]
+    }
+} -result {{1923 1} {1923 1} {1923 1} {1923 1} {1923 1}}
+
+# The residues are some 1e9 times m0 p and of opposite sign, so the sums
+# that give back m0 and m1 lose about 8 digits to cancellation.
+test equal-poles-2 {p2 just past 1e-9 of p1, above and below it: finite residues that match m0 and m1} -body {
+    lmap share {1.1e-9 -1.1e-9 2e-9 -2e-9} {
+        set moments [near_poles $share]
+        lassign $moments m0 m1
+        set model [vemora::twopole::model $moments]
+        lassign [dict get $model poles] p1 p2
+        lassign [dict get $model residues] k1 k2
+        list [dict get $model order] [close_to [expr {$p2 / $p1 - 1.0}] $share 1e-6] \
+            [expr {abs($k1) < Inf && abs($k2) < Inf}] \
+            [close_to [expr {$k1 / $p1 + $k2 / $p2}] $m0 1e-6] \
+            [close_to [expr {-($k1 / ($p1 * $p1) + $k2 / ($p2 * $p2))}] $m1 1e-6]
+    }
+} -result {{2 1 1 1 1} {2 1 1 1 1} {2 1 1 1 1} {2 1 1 1 1}}
+
 # Behind Rd the driver pin of a single RC follows (1 + s R C) / (1 + s tau),
 # tau = (Rd + R) C: it jumps to R / (Rd + R) at t = 0 and then has one pole.
 # Its later moment ratios are equal and the first is not.
@@ -334,4 +363,6 @@ test clamp-2 {the same node at alpha 0.9 is not clamped} -body {
     dict get [vemora::response::explicit_step $model 0.9] clamped
 } -result 0
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

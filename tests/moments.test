@@ -74,6 +74,12 @@ test bad-driver-resistance-2 {a driver resistance that is not a finite decimal f
     }
 } -result {1 1 1 1 1}
 
+test driver-resistance-zeros {a driver resistance of 0100 ohm is a hundred, as in files and on the command line} -body {
+    set tree [two_node two_node_ohm]
+    expr {[vemora::moments::compute $tree -driver_resistance 0100] eq [vemora::moments::compute $tree -driver_resistance 100.0]
+        && [vemora::rctree::source_nodes $tree 0100] eq [vemora::rctree::source_nodes $tree 100.0]}
+} -result 1
+
 test bad-loads {a pin load switch other than 0 or 1 fails} -body {
     vemora::moments::compute [two_node two_node_ohm] -loads yes
 } -returnCodes error -result {ERROR 1307: pin load switch 'yes' is not 0 or 1.}
@@ -262,4 +268,49 @@ test dense-1 {path tracing against the dense form on a random 40-node tree} -bod
         [agree [vemora::moments::compute $tree -driver_resistance 300.0] [dense_moments $tree 300.0]]
 } -result {ok ok}
 
+# driver resistance limit
+test limit-1 {on the two-node tree 35 fF in all and an Elmore delay of 85 ps set the limit} -body {
+    set bound [vemora::moments::driver_resistance_limit [two_node two_node_ohm]]
+    list [close_to [dict get $bound total] 35e-15] [close_to [dict get $bound elmore] 85e-12] \
+        [close_to [dict get $bound limit] [expr {(1e75 - 85e-12) / 35e-15}]]
+} -result {1 1 1}
+
+test limit-2 {just inside the limit every case net has finite moments within T^k, and just past it fails} -body {
+    set misses {}
+    foreach path [glob -directory [file join $root tests cases] *.spef] {
+        set tree [vemora::rctree::build [lindex [vemora::spef::read $path] 0]]
+        set limit [dict get [vemora::moments::driver_resistance_limit $tree] limit]
+        set moments [vemora::moments::compute $tree -driver_resistance [expr {$limit * (1 - 1e-9)}]]
+        dict for {node values} $moments {
+            foreach value $values k {0 1 2 3} {
+                if {![vemora::moments::finite $value] || abs($value) > 1e75 ** $k} {
+                    lappend misses "[file tail $path] $node m$k $value"
+                }
+            }
+        }
+        if {![catch {vemora::moments::compute $tree -driver_resistance [expr {$limit * (1 + 1e-9)}]} message]} {
+            lappend misses "[file tail $path] taken past the limit"
+        } elseif {![string match {ERROR 1404: net dout0 behind *} $message]} {
+            lappend misses "[file tail $path]: $message"
+        }
+    }
+    set misses
+} -result {}
+
+test limit-3 {a net with no capacitance has no limit, and any resistance leaves its moments 0} -body {
+    set tree [zero_tree]
+    set moments [vemora::moments::compute $tree -driver_resistance 1e300]
+    list [dict get [vemora::moments::driver_resistance_limit $tree] limit] \
+        [lmap node [dict get $tree order] {all_zero [dict get $moments $node]}]
+} -result {Inf {1 1 1 1}}
+
+test limit-4 {a net whose own Elmore delay is past 1e75 s fails with no driver resistance} -body {
+    set tree [vemora::rctree::build [dict create name huge pins {{d:Z O 0.0} {u:A I 1e-15}} \
+        caps {} resistors {{1 d:Z u:A 1e91}}]]
+    list [catch {vemora::moments::compute $tree} message] $message \
+        [catch {vemora::moments::driver_resistance_limit $tree}]
+} -match glob -result {1 {ERROR 1404: net huge behind 0 ohm has an Elmore delay of 1e+76 s, past the 1e+75 s *} 1}
+
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -82,4 +82,6 @@ foreach case {single stiff_2 balanced_2 unbalanced_1} {
     } -result {}
 }
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

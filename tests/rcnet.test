@@ -126,4 +126,6 @@ test rcnet-elmore-3 {a node behind a short has the delay of its neighbour} -body
 } -result {drv 0 pad 0 a 2.1e-12 b 2.1e-12 c 2e-15}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -68,11 +68,22 @@ test resistor-5 {an infinite value fails} -body {
     lindex [refusal [net resistors {{1 drv:Z n:1 Inf} {2 n:1 u1:A 2000.0}}]] 0
 } -result 1303
 
-test resistor-6 {a value with a leading 0, which Tcl would read as octal, fails} -body {
-    lmap ohms {010 09 0x64} {
+test resistor-6 {a value with leading zeros reads as a decimal, as in a SPEF file} -body {
+    lmap ohms {010 09 -00 0010.5e1} {
+        dict get [vemora::rctree::build [net resistors [list {1 drv:Z n:1 1000.0} [list 2 n:1 u1:A $ohms]]]] resistance u1:A
+    }
+} -result {10.0 9.0 0.0 105.0}
+
+test resistor-7 {a hexadecimal value fails, with or without leading zeros} -body {
+    lmap ohms {0x64 00x64 0b1} {
         lindex [refusal [net resistors [list {1 drv:Z n:1 1000.0} [list 2 n:1 u1:A $ohms]]]] 0
     }
 } -result {1303 1303 1303}
+
+test resistor-8 {the values are read in ohm, not as octal, all the way to the path} -body {
+    set tree [vemora::rctree::build [net resistors {{1 drv:Z n:1 01000} {2 n:1 u1:A 02000}}]]
+    list [dict get $tree path n:1] [dict get $tree path u1:A]
+} -result {1000.0 3000.0}
 
 # 1304: loops
 test loop-1 {a resistor from a node to itself} -body {
@@ -117,6 +128,21 @@ test capacitor-6 {a missing pin load fails} -body {
     lindex [refusal [net pins {{drv:Z O 0.0} {u1:A I}}]] 0
 } -result 1306
 
+test capacitor-7 {a capacitor and a pin load with a leading 0 read as decimals} -body {
+    set tree [vemora::rctree::build [net caps {{1 n:1 010} {2 u1:A 20e-15}} pins {{drv:Z O 0} {u1:A I 010}}]]
+    list [dict get $tree wire_cap n:1] [dict get $tree pin_load u1:A]
+} -result {10.0 10.0}
+
+test capacitor-8 {a leading 0 on a negative value still fails} -body {
+    refusal [net caps {{1 n:1 -010} {2 u1:A 20e-15}}]
+} -result {1306 {ERROR 1306: net n: capacitor 1 at n:1 has value -010 F, not a finite non-negative number (nokit/n.spef).}}
+
+test moments-zeros {a tree built with 010 has the moments of one built with 10} -body {
+    set zeros [net resistors {{1 drv:Z n:1 01000} {2 n:1 u1:A 02000}} caps {{1 n:1 010e-15} {2 u1:A 020e-15}}]
+    set plain [net resistors {{1 drv:Z n:1 1000} {2 n:1 u1:A 2000}} caps {{1 n:1 10e-15} {2 u1:A 20e-15}}]
+    expr {[vemora::moments::compute [vemora::rctree::build $zeros]] eq [vemora::moments::compute [vemora::rctree::build $plain]]}
+} -result 1
+
 # node_caps and source_nodes options
 test options-1 {the pin load switch is 0 or 1} -body {
     vemora::rctree::node_caps [vemora::rctree::build [net]] 2
@@ -143,4 +169,6 @@ test options-6 {a node that is not on the tree fails} -body {
     vemora::rctree::source_class [vemora::rctree::build [net]] n:9
 } -returnCodes error -result {ERROR 1309: net n has no node n:9.}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

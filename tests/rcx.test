@@ -242,7 +242,7 @@ test rcx-moments-2 {the hand sums at the farthest sink match the path form, R ti
 } -result {1 -4.79037e-14}
 
 # a damaged copy
-test rcx-garbled-1 {a *RES line cut short fails} -setup {
+test rcx-garbled-1 {a *RES line cut short fails at its own line, naming the missing value} -setup {
     set channel [open $fixture]
     set text [read $channel]
     close $channel
@@ -254,6 +254,8 @@ test rcx-garbled-1 {a *RES line cut short fails} -setup {
     vemora::spef::read $garbled
 } -cleanup {
     file delete $garbled
-} -returnCodes error -match glob -result {ERROR 1215: *gcd_rcx_garbled.spef:*: net _026_: unexpected '\*27:10'*}
+} -returnCodes error -match glob -result {ERROR 1216: *gcd_rcx_garbled.spef:76: net _026_: \*RES entry 1 has no value.}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -74,6 +74,57 @@ test numbers-4 {-alphas takes plain decimals only} -body {
     }
 } -match glob -result [lrepeat 4 {vemora: ERROR 1031:*}]
 
+# The two-node net has 35 fF and an Elmore delay of 85 ps, so its driver
+# resistance limit is (1e75 s - 85 ps) / 35 fF, 2.857e88 ohm, printed
+# rounded down as 2.85e+88.
+set limit_text {-driver_resistance * is past 2.85e+88 ohm, the largest that net n takes: its 35fF total capacitance times the resistance, plus its largest Elmore delay of 85ps, must stay within 1e+75 s for the moments to stay finite.}
+
+# 1 when every figure of CSV from column FIRST on is a plain decimal
+proc all_finite {csv first} {
+    set finite 1
+    foreach line [lrange [split $csv \n] 1 end] {
+        foreach field [lrange [split $line ,] $first end] {
+            if {$field ne "" && ![vemora::units::is_decimal $field] && $field ne "source"} {
+                set finite 0
+            }
+        }
+    }
+    return $finite
+}
+
+test limit-1 {report_moments takes the printed limit with finite moments and refuses the next value up} -body {
+    set inside [vemora_cli -c "read_spef $two_node; report_moments -net n -driver_resistance 2.85e88 -format csv"]
+    list [lindex $inside 0] [all_finite [lindex $inside 1] 2] [regexp {u1:A,2,1,-9\.975\d*e\+74,} [lindex $inside 1]] \
+        [lindex [vemora_cli -c "read_spef $two_node; report_moments -net n -driver_resistance 2.86e88"] 1] \
+        [lindex [vemora_cli -c "read_spef $two_node; report_moments -net n -driver_resistance 1e300"] 1]
+} -match glob -result [list 0 1 1 "vemora: ERROR 1032: report_moments $limit_text" "vemora: ERROR 1032: report_moments $limit_text"]
+
+test limit-2 {report_delays takes the printed limit with finite delays for every metric and refuses the next value up} -body {
+    set finite {}
+    foreach metric {elmore pade two_pole pade_two_pole} {
+        foreach input {{step} {ramp -transition 1e-10}} {
+            lassign [vemora_cli -c "read_spef $two_node; report_delays -net n -metric $metric -input $input -alphas {0.1 0.5 0.9} -driver_resistance 2.85e88 -format csv"] status output
+            lappend finite [expr {$status == 0 && [all_finite $output 3] && [llength [split $output \n]] > 6}]
+        }
+    }
+    list $finite \
+        [lindex [vemora_cli -c "read_spef $two_node; report_delays -net n -metric pade -input step -alphas 0.5 -driver_resistance 2.86e88"] 1] \
+        [lindex [vemora_cli -c "read_spef $two_node; report_delays -net n -metric two_pole -input step -alphas 0.5 -driver_resistance 1e200"] 1]
+} -match glob -result [list {1 1 1 1 1 1 1 1} "vemora: ERROR 1032: report_delays $limit_text" "vemora: ERROR 1032: report_delays $limit_text"]
+
+test limit-3 {after the macro header the limit is in its resistance_unit, kohm} -body {
+    set command "read_liberty_header $macro_lib; read_spef $two_node; report_moments -net n -format csv -driver_resistance"
+    list [lindex [vemora_cli -c "$command 2.85e85"] 0] [lindex [vemora_cli -c "$command 2.86e85"] 1]
+} -match glob -result {0 {vemora: ERROR 1032: report_moments -driver_resistance 2.86e85 is past 2.85e+85 kohm, the largest that net n takes:*}}
+
+test limit-4 {a net with no capacitance takes any finite driver resistance} -body {
+    set file [file join $spef_cases cmd_no_cap.spef]
+    vemora_cli -c "read_spef $file; report_moments -net n -driver_resistance 1e300 -format csv"
+} -result {0 {node,depth,m0,m1,m2,m3
+drv:Z,0,1,0,0,0
+n:1,1,1,0,0,0
+u1:A,2,1,0,0,0}}
+
 # nodes that no charge flows through
 test charge-1 {a zero-capacitance stub off the driver is classed as a source node and the rest is reported} -body {
     set file [file join $spef_cases cmd_stub.spef]
@@ -199,6 +250,32 @@ test message-2 {an unknown corner names the corners that exist} -body {
 test message-3 {a folder given as a root crossing file is named as a folder} -body {
     lindex [vemora_cli -c "read_spef $two_node; report_delays -net n -metric elmore -input waveform -waveform [temporaryDirectory] -alphas 0.5"] 1
 } -match glob -result {vemora: ERROR 2408:*is a folder.}
+
+test message-4 {a net asked for with its SPEF escapes is pointed to the name it is stored under} -setup {
+    set bus [file join [temporaryDirectory] bus_net.spef]
+    set channel [open $two_node]
+    set text [read $channel]
+    close $channel
+    set channel [open $bus w]
+    puts -nonewline $channel [string map {{*D_NET n } {*D_NET bus\[3\] }} $text]
+    close $channel
+} -body {
+    list [lindex [vemora_cli -c "read_spef $bus; report_moments -net {bus\\\[3\\\]}"] 1] \
+        [lindex [vemora_cli -c "read_spef $bus; report_moments -net {bus\[4\]}"] 1] \
+        [lindex [vemora_cli -c "read_spef $bus; report_moments -net {bus\[3\]} -nodes u1:A -format csv"] 0]
+} -cleanup {
+    file delete $bus
+} -result {{vemora: ERROR 1013: report_moments: net bus\[3\] has not been read, but bus[3] has: nets are stored with their SPEF escapes removed (give it in braces, -net {bus[3]}).} {vemora: ERROR 1013: report_moments: net bus[4] has not been read.} 0}
+
+test message-5 {repeated alphas are dropped with a note, the first of each kept, compared as numbers} -body {
+    lassign [vemora_split -c "read_spef $two_node; report_delays -net n -metric elmore -input step -alphas {0.9 0.5 0.50 0.9 5e-1} -nodes u1:A -format csv"] status output diagnostics
+    list $status [lmap line [lrange [split $output \n] 1 end] {join [lrange [split $line ,] 1 2] ,}] \
+        [lindex [split $diagnostics \n] end]
+} -result {0 {0.9,elmore 0.5,elmore 0.5,elmore_td} {vemora: note: report_delays -alphas: dropped 0.50, 0.9, 5e-1, each a repeat of an earlier alpha}}
+
+test message-6 {a repeated alpha that is no decimal still fails} -body {
+    lindex [vemora_cli -c "read_spef $two_node; report_delays -net n -metric elmore -input step -alphas {0.5 0.5 x}"] 1
+} -result {vemora: ERROR 1031: report_delays -alphas: 'x' is not a decimal number.}
 
 # units of report_moments
 test units-1 {report_moments follows the time_unit of the Liberty header read} -body {

@@ -95,6 +95,74 @@ test terminal-2 {a terminal session that ends inside a command fails} -body {
     list $status [regexp {vemora: ERROR 1036: standard input ends inside an unfinished command, which starts on line 1\.} $output]
 } -result {1 1}
 
+# Unclosed braces in -c and scripts
+
+set unfinished "vemora: ERROR 1037: -c ends inside an unfinished command:"
+set brace "\{"
+
+test brace-cli-1 {an unclosed brace in -alphas, -nodes or -net names the option, its line and its column} -body {
+    lmap command [list \
+        "report_delays -net dout0 -metric pade -input step -alphas ${brace}0.5 0.9 -format csv" \
+        "report_moments -net dout0 -nodes ${brace}u1:A -format csv" \
+        "report_moments -net ${brace}dout0 -format csv"] {
+        vemora_cli -c "read_spef $single\n$command"
+    }
+} -result [list \
+    [list 1 "$unfinished the brace that opens the value of report_delays -alphas on line 2, column 59 is never closed."] \
+    [list 1 "$unfinished the brace that opens the value of report_moments -nodes on line 2, column 34 is never closed."] \
+    [list 1 "$unfinished the brace that opens the value of report_moments -net on line 2, column 21 is never closed."]]
+
+test brace-cli-2 {a quote, a bracket, a brace around closed ones and one after no option are named too} -body {
+    lmap command [list \
+        "report_moments -net \"dout0 -format csv" \
+        "report_moments -net \[lindex dout0 -format csv" \
+        "report_moments -net dout0 -nodes ${brace}{u1:A} {dout0:1} -format csv" \
+        "report_moments ${brace}-net dout0"] {
+        lindex [vemora_cli -c "read_spef $single; $command"] 1
+    }
+} -match glob -result [list \
+    "$unfinished the quote that opens the value of report_moments -net on line 1, column * is never closed." \
+    "$unfinished the bracket that opens the value of report_moments -net on line 1, column * is never closed." \
+    "$unfinished the brace that opens the value of report_moments -nodes on line 1, column * is never closed." \
+    "$unfinished the brace that opens argument 1 of report_moments on line 1, column * is never closed."]
+
+test brace-cli-3 {the commands are refused whole, so none of them runs} -body {
+    lassign [vemora_split -c "puts first\nreport_moments -net ${brace}dout0"] status output diagnostics
+    list $status [string map {"child process exited abnormally" {}} $output] $diagnostics
+} -result [list 1 {} "$unfinished the brace that opens the value of report_moments -net on line 2, column 21 is never closed."]
+
+test brace-cli-4 {a script file with an unclosed brace is named with the line of the brace} -body {
+    set script [file join $scratch unclosed.tcl]
+    set channel [open $script w]
+    puts $channel "read_spef $single\n# the nodes\nreport_moments -net dout0 \\\n    -nodes ${brace}u1:A"
+    close $channel
+    vemora_cli $script
+} -result [list 1 "vemora: ERROR 1037: [file join $scratch unclosed.tcl] ends inside an unfinished command: the brace that opens the value of report_moments -nodes on line 4, column 12 is never closed."]
+
+# Launcher arguments
+
+# exit status and everything bin/vemora printed
+proc launcher {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root bin vemora] {*}$args 2>@1} output options]
+    if {$status} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+set usage {usage: vemora ?SCRIPT? | vemora -c "COMMANDS" | vemora -h}
+
+test usage-1 {an unknown option is named, then the usage line, with exit status 2} -body {
+    list [launcher -x] [launcher -x $single]
+} -result [list [list 2 "vemora: ERROR 1038: unknown option -x.\n$usage"] [list 2 "vemora: ERROR 1038: unknown option -x.\n$usage"]]
+
+test usage-2 {-c without its commands or with more, and a second argument, fail the same way} -body {
+    list [launcher -c] [launcher -c help help] [launcher $single help]
+} -result [list [list 2 "vemora: ERROR 1038: -c takes one argument, the commands in one string.\n$usage"] \
+    [list 2 "vemora: ERROR 1038: -c takes one argument, the commands in one string.\n$usage"] \
+    [list 2 "vemora: ERROR 1038: unexpected argument help.\n$usage"]]
+
 # help
 
 test help-1 {help lists every user command with its arguments, sorted, one a line} -body {

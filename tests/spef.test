@@ -81,31 +81,37 @@ test read-triplet {the typical member of a triplet, and a coupling capacitor gro
 
 # refusals, one file each, at the line of the token at fault
 foreach {name code pattern} {
-    loop              1304 {*net n: resistor 2 closes a loop between n:1 and u1:A*}
-    floating          1305 {*net n: no resistor path from the driver drv:Z reaches n:7*}
-    zero_resistor     1213 {*zero_resistor.spef:24: net n: resistor 1 between drv:Z and n:1 has value 0.0 ohm*}
-    negative_resistor 1213 {*negative_resistor.spef:25: net n: resistor 2 between n:1 and u1:A has value -2000.0 ohm*}
-    second_driver     1302 {*net n has more than one driver: drv:Z, u1:Z*}
-    no_driver         1301 {*net n has no driver pin*}
-    unknown_unit      1206 {*unknown_unit.spef:13: *R_UNIT unit 'MOHM'*}
-    split_multiplier  1206 {*split_multiplier.spef:13: *R_UNIT multiplier '0'*}
-    missing_unit      1207 {*missing_unit.spef: header has no *R_UNIT*}
-    ends_early        1205 {*ends_early.spef: file ends early (at end of file).}
-    r_net             1202 {*r_net.spef:16: *R_NET is not supported*}
-    stray_token       1203 {*stray_token.spef:27: unexpected 'junk' between sections*}
-    map_no_name       1208 {*map_no_name.spef:18: *NAME_MAP entry *2 has no name*}
-    garbled_res       1215 {*garbled_res.spef:25: net n: unexpected 'n:1'*}
-    extra_field       1215 {*extra_field.spef:24: net n: unexpected 'extra'*}
-    garbled_value     1210 {*garbled_value.spef:24: net n: resistance 1 '1k0' is not a finite decimal number*}
-    truncated         1211 {*truncated.spef: net n: truncated, no *END (at end of file).}
-    undefined_map     1209 {*undefined_map.spef:22: net n: name map index *4 is not defined*}
-    second_cap        1212 {*second_cap.spef:23: net n: second *CAP section*}
-    induc             1214 {*induc.spef:26: net n: *INDUC is not supported*}
-    missing_fields    1216 {*missing_fields.spef:25: net n: *RES entry 2 has missing fields*}
-    bad_direction     1217 {*bad_direction.spef:19: net n: pin u1:A has direction 'X'*}
-    coupling_own      1218 {*coupling_own.spef:23: net n: coupling capacitor 3 joins two of its own nodes*}
-    coupling_foreign  1219 {*coupling_foreign.spef:23: net n: coupling capacitor 3 joins m:1 and other:4*}
-    duplicate_net     1220 {*duplicate_net.spef: net n has two *D_NET sections, on lines 16 and 28.}
+    loop                      1304 {*net n: resistor 2 closes a loop between n:1 and u1:A*}
+    floating                  1305 {*net n: no resistor path from the driver drv:Z reaches n:7*}
+    zero_resistor             1213 {*zero_resistor.spef:24: net n: resistor 1 between drv:Z and n:1 has value 0.0 ohm*}
+    negative_resistor         1213 {*negative_resistor.spef:25: net n: resistor 2 between n:1 and u1:A has value -2000.0 ohm*}
+    second_driver             1302 {*net n has more than one driver: drv:Z, u1:Z*}
+    no_driver                 1301 {*net n has no driver pin*}
+    unknown_unit              1206 {*unknown_unit.spef:13: *R_UNIT unit 'MOHM'*}
+    split_multiplier          1206 {*split_multiplier.spef:13: *R_UNIT multiplier '0'*}
+    missing_unit              1207 {*missing_unit.spef: header has no *R_UNIT*}
+    ends_early                1205 {*ends_early.spef: file ends early (at end of file).}
+    r_net                     1202 {*r_net.spef:16: *R_NET is not supported*}
+    stray_token               1203 {*stray_token.spef:27: unexpected 'junk' between sections*}
+    map_no_name               1208 {*map_no_name.spef:18: *NAME_MAP entry *2 has no name*}
+    garbled_res               1216 {*garbled_res.spef:24: net n: *RES entry 1 has no value.}
+    extra_field               1215 {*extra_field.spef:24: net n: unexpected 'extra'*}
+    garbled_value             1210 {*garbled_value.spef:24: net n: resistance 1 '1k0' is not a finite decimal number*}
+    truncated                 1211 {*truncated.spef: net n: truncated, no *END (at end of file).}
+    undefined_map             1209 {*undefined_map.spef:22: net n: name map index *4 is not defined*}
+    second_cap                1212 {*second_cap.spef:23: net n: second *CAP section*}
+    induc                     1214 {*induc.spef:26: net n: *INDUC is not supported*}
+    missing_fields            1216 {*missing_fields.spef:25: net n: *RES entry 2 has no value.}
+    short_res_last_line       1216 {*short_res_last_line.spef:25: net n: *RES entry 2 has no value.}
+    short_res_second_node     1216 {*short_res_second_node.spef:25: net n: *RES entry 2 has no second node.}
+    short_res_first_node_only 1216 {*short_res_first_node_only.spef:24: net n: *RES entry 1 has no second node.}
+    short_cap_next_entry      1216 {*short_cap_next_entry.spef:21: net n: *CAP entry 1 has no value.}
+    short_cap_end             1216 {*short_cap_end.spef:25: net n: *CAP entry 2 has no value.}
+    short_cap_last_line       1216 {*short_cap_last_line.spef:25: net n: *CAP entry 2 has no value.}
+    bad_direction             1217 {*bad_direction.spef:19: net n: pin u1:A has direction 'X'*}
+    coupling_own              1218 {*coupling_own.spef:23: net n: coupling capacitor 3 joins two of its own nodes*}
+    coupling_foreign          1219 {*coupling_foreign.spef:23: net n: coupling capacitor 3 joins m:1 and other:4*}
+    duplicate_net             1220 {*duplicate_net.spef: net n has two *D_NET sections, on lines 16 and 28.}
 } {
     test refuse-$name "refused: $name" -body {
         lassign [refusal $name] got message
@@ -245,6 +251,59 @@ test number-zeros-2 {a hexadecimal word with leading zeros is still refused} -bo
     planted_refusal {26 3 {} 00x64}
 } -match glob -result {1210 {*number_places.spef:26: net n: resistance 2 '00x64' is not a finite decimal number.}}
 
+test number-zeros-3 {010 reads as ten in a *CAP, a pin load and a *RES} -body {
+    set path [planted {19 7 {} 010 22 2 {} 010 26 3 {} 010}]
+    set tree [vemora::rctree::build [lindex [vemora::spef::read $path] 0]]
+    file delete $path
+    # u1:A also holds the 1 fF coupling capacitor
+    list [close_to [dict get $tree pin_load u1:A] 10e-15] [close_to [dict get $tree wire_cap u1:A] 11e-15] \
+        [dict get $tree resistance u1:A]
+} -result {1 1 10.0}
+
+# short entries, named at their own line
+test short-entry-1 {a *CAP or *RES entry short of its last field, with an entry on the next line} -body {
+    list [planted_refusal {22 2 {} {}}] [planted_refusal {25 3 {} {}}]
+} -match glob -result {{1216 {*number_places.spef:22: net n: *CAP entry 2 has no value.}}\
+ {1216 {*number_places.spef:25: net n: *RES entry 1 has no value.}}}
+
+test short-entry-2 {a coupling *CAP entry short of its value, or of its second node too, before a keyword} -body {
+    list [planted_refusal {23 3 {} {}}] [planted_refusal {23 3 {} {} 23 2 {} {}}]
+} -match glob -result {{1216 {*number_places.spef:23: net n: *CAP entry 3 has no value.}}\
+ {1216 {*number_places.spef:23: net n: *CAP entry 3 has no value.}}}
+
+test short-entry-3 {an entry with its id alone, and an entry with every field on its line} -body {
+    list [planted_refusal {25 3 {} {} 25 2 {} {} 25 1 {} {}}] \
+        [llength [dict get [lindex [vemora::spef::read $places] 0] resistors]]
+} -match glob -result {{1216 {*number_places.spef:25: net n: *RES entry 1 has no first node.}} 2}
+
+# negative capacitance, as written in the file's *C_UNIT
+test negative-cap-1 {a ground capacitor just below 0 fails at its line, in the file's unit} -body {
+    list [planted_refusal {22 2 {} -0.5}] [planted_refusal {22 2 {} -1e-300}]
+} -match glob -result {{1223 {*number_places.spef:22: net n: capacitor 2 at u1:A has value -0.5 in *C_UNIT 1 FF, which is negative.}}\
+ {1223 {*number_places.spef:22: net n: capacitor 2 at u1:A has value -1e-300 in *C_UNIT 1 FF, which is negative.}}}
+
+test negative-cap-2 {a coupling capacitor and a triplet's typical member, in a unit of 10 FF} -body {
+    list [planted_refusal {12 1 {} 10 23 3 {} -1}] [planted_refusal {12 1 {} 10 21 2 1 -10}]
+} -match glob -result {{1223 {*number_places.spef:23: net n: coupling capacitor 3 between u1:A and other:4 has value -1 in *C_UNIT 10 FF, which is negative.}}\
+ {1223 {*number_places.spef:21: net n: capacitor 1 at n:1 has value 9:-10:11 in *C_UNIT 10 FF, which is negative.}}}
+
+test negative-cap-3 {0 and -0 are not negative} -body {
+    set path [planted {22 2 {} 0 23 3 {} -0}]
+    set net [lindex [vemora::spef::read $path] 0]
+    file delete $path
+    lassign [lmap cap [dict get $net caps] {lindex $cap 2}] wire zero minus_zero
+    list [close_to $wire 10e-15] [expr {$zero == 0}] [expr {$minus_zero == 0}]
+} -result {1 1 1}
+
+test negative-cap-4 {a pin load just below 0 fails at its *CONN line, as written; 0 and -0 are taken} -body {
+    set refused [planted_refusal {19 7 {} -0.5}]
+    set path [planted {19 7 {} -0}]
+    set net [lindex [vemora::spef::read $path] 0]
+    file delete $path
+    list $refused [planted_refusal {19 7 {} -1e-300}]
+} -match glob -result {{1223 {*number_places.spef:19: net n: the pin load (\*L) has value -0.5 in \*C_UNIT 1 FF, which is negative.}}\
+ {1223 {*number_places.spef:19: net n: the pin load (\*L) has value -1e-300 in \*C_UNIT 1 FF, which is negative.}}}
+
 # files that are not SPEF
 test not-spef-1 {empty, comment-only and foreign files are not SPEF} -body {
     lmap name {empty comments_only not_spef no_spef_line} {
@@ -353,4 +412,6 @@ test notes-3 {a file with no coupling still gives its summary} -body {
     vemora_split -c "read_spef [file join $cases two_node_ohm.spef]"
 } -match glob -result {0 {} {vemora: *two_node_ohm.spef: 1 net read, 0 coupling capacitors grounded on 0 nets}}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

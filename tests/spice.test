@@ -408,4 +408,6 @@ test spice-key-6 {a killed run leaves no entry} -body {
 } -result {0 {}}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -331,4 +331,6 @@ test recommend-8 {the driven runs of a real case name one of the driven metrics}
 } -result {1 1 {sram1k_dout_drv sram32_dout_drv}}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

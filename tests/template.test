@@ -76,4 +76,6 @@ test template-rc-step-1 {the step template takes exactly its own fields} -body {
 } -match regexp -result {^[0-9]+$}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -106,7 +106,7 @@ proc vemora::commands::report_moments {args} {
     vemora::parse_key_args report_moments args keys {-net -nodes -driver_resistance -format}
     vemora::check_argc_eq0 report_moments $args
     set tree [net_tree report_moments keys]
-    lassign [report_options report_moments keys] format driver_resistance
+    lassign [report_options report_moments keys $tree] format driver_resistance
     set nodes [node_list report_moments $tree keys]
 
     set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
@@ -209,7 +209,7 @@ proc vemora::commands::report_delays {args} {
         }
     }
     set alphas [alpha_list $keys(-alphas)]
-    lassign [report_options report_delays keys] format driver_resistance
+    lassign [report_options report_delays keys $tree] format driver_resistance
     set nodes [node_list report_delays $tree keys]
 
     set moments [vemora::moments::compute $tree -driver_resistance $driver_resistance]
@@ -280,13 +280,24 @@ proc vemora::commands::alpha_list {alphas} {
     if {[llength $alphas] == 0} {
         vemora::error 1017 "report_delays -alphas is empty."
     }
+    set values {}
+    set repeats {}
     foreach alpha $alphas {
         if {![vemora::units::is_decimal $alpha]} {
             vemora::error 1031 "report_delays -alphas: '$alpha' is not a decimal number."
         }
-        vemora::response::check_alpha [vemora::units::decimal $alpha]
+        set value [vemora::units::decimal $alpha]
+        vemora::response::check_alpha $value
+        if {[lsearch -exact -real $values $value] >= 0} {
+            lappend repeats $alpha
+        } else {
+            lappend values $value
+        }
     }
-    lmap alpha $alphas {vemora::units::decimal $alpha}
+    if {[llength $repeats] > 0} {
+        puts stderr "vemora: note: report_delays -alphas: dropped [join $repeats {, }], each a repeat of an earlier alpha"
+    }
+    return $values
 }
 
 # -transition as a positive decimal number
@@ -297,26 +308,41 @@ proc vemora::commands::transition_value {value} {
     vemora::units::decimal $value
 }
 
-# Rows {node alpha metric t1 tnr root} as csv in seconds, or as a table in
-# the Liberty time unit under the NOTES
+# Rows {node alpha metric t1 tnr root ?transition?} as csv in seconds, or
+# as a table in the Liberty time unit under the NOTES. The transition
+# column is there when the rows carry one.
 proc vemora::commands::delay_lines {rows format nodes notes} {
     set lines {}
+    set slew [expr {[llength [lindex $rows 0]] > 6}]
     if {$format eq "csv"} {
-        lappend lines "node,alpha,metric,t1,tnr,root"
+        lappend lines [expr {$slew ? "node,alpha,metric,t1,tnr,root,transition" : "node,alpha,metric,t1,tnr,root"}]
         foreach row $rows {
-            lassign $row node alpha name t1 tnr root
-            lappend lines [join [list [csv_field $node] $alpha $name [number $t1 %.12g] [number $tnr %.12g] [number $root %.12g]] ,]
+            lassign $row node alpha name t1 tnr root transition
+            set fields [list [csv_field $node] $alpha $name [number $t1 %.12g] [number $tnr %.12g] [number $root %.12g]]
+            if {$slew} {
+                lappend fields [number $transition %.12g]
+            }
+            lappend lines [join $fields ,]
         }
         return [join $lines \n]
     }
     lappend lines {*}$notes
     lassign [time_unit] scale unit
     set width [node_width $nodes]
-    lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" node alpha metric "t1 ($unit)" "tnr ($unit)" "root ($unit)"]
+    set pattern "%-${width}s %5s %-10s %10s %10s %12s"
+    set heading [format $pattern node alpha metric "t1 ($unit)" "tnr ($unit)" "root ($unit)"]
+    if {$slew} {
+        append heading [format " %16s" "transition ($unit)"]
+    }
+    lappend lines $heading
     foreach row $rows {
-        lassign $row node alpha name t1 tnr root
-        lappend lines [format "%-${width}s %5s %-10s %10s %10s %12s" $node $alpha $name \
+        lassign $row node alpha name t1 tnr root transition
+        set line [format $pattern $node $alpha $name \
             [table_cell $t1 $scale] [table_cell $tnr $scale] [table_cell $root $scale]]
+        if {$slew} {
+            append line [format " %16s" [table_cell $transition $scale]]
+        }
+        lappend lines $line
     }
     join $lines \n
 }
@@ -324,8 +350,10 @@ proc vemora::commands::delay_lines {rows format nodes notes} {
 # Driver-plus-net delays behind the gate model of -driver at -corner (tt
 # unless given): -edge is the driver's output edge and -transition its
 # input's Liberty transition, in the time_unit of the Liberty read last or
-# in seconds. An alpha where the gate model misses or was never judged
-# against driven runs prints left_out, with the reason in a note.
+# in seconds. A driver and corner whose gate model misses, or was never
+# judged against driven runs, are refused. The model is held at 0.5, 0.9
+# and on the 10 % to 90 % transition, which each row carries; any other
+# alpha prints left_out, with the reason in a note.
 proc vemora::commands::report_driver_delays {tree keys_var} {
     variable liberty
     upvar 1 $keys_var keys
@@ -349,6 +377,9 @@ proc vemora::commands::report_driver_delays {tree keys_var} {
     set nodes [node_list report_delays $tree keys]
     set cell $keys(-driver)
     set corner [expr {[info exists keys(-corner)] ? $keys(-corner) : "tt"}]
+    vemora::check_one_of report_delays -driver $cell [vemora::cutter::cells]
+    vemora::characterize::corner $corner
+    vemora::gate::check_driver $cell $corner
 
     # the input slew as the driver's own tables index it
     set result [vemora::characterize::run $cell $corner -progress 1]
@@ -365,21 +396,27 @@ proc vemora::commands::report_driver_delays {tree keys_var} {
 
     set notes {}
     foreach alpha $alphas {
-        lassign [vemora::gate::verdict $cell $corner $alpha] word reason
-        set shown($alpha) [expr {$word eq "pass"}]
-        if {$word eq "miss"} {
-            lappend notes "left out at alpha $alpha: the gate model misses its bound on the driven nets, $reason"
-        } elseif {$word ne "pass"} {
-            lappend notes "left out at alpha $alpha: the gate model of $cell at $corner has not been judged against driven nets"
+        set shown($alpha) [expr {$alpha == 0.5 || $alpha == 0.9}]
+        if {$shown($alpha)} {
+            continue
+        }
+        lassign [vemora::gate::verdict $cell $corner a10] word reason
+        if {$alpha == 0.1 && $word eq "pass"} {
+            set shown($alpha) 1
+        } elseif {$alpha == 0.1 && $word eq "miss"} {
+            lappend notes "left out at alpha 0.1: the 10 % crossing is not an output of the gate model, and it misses its bound on the driven nets, $reason"
+        } else {
+            lappend notes "left out at alpha $alpha: the gate model of $cell at $corner is held at alpha 0.5 and 0.9 and on the 10 % to 90 % transition only"
         }
     }
     set rows [lmap row [dict get $delays rows] {
         lassign $row node alpha delay
-        list $node $alpha $metric {} {} [expr {$shown($alpha) ? $delay : "left_out"}]
+        list $node $alpha $metric {} {} [expr {$shown($alpha) ? $delay : "left_out"}] \
+            [dict get $delays transitions $node]
     }]
 
     set thevenin [dict get $delays thevenin]
-    set notes [linsert $notes 0 [format "driver: %s at %s, output %s, input transition %s: Ceff %s of %s, t0 %s, tt %s, Rd %s; delays from the input's threshold crossing" \
+    set notes [linsert $notes 0 [format "driver: %s at %s, output %s, input transition %s: Ceff %s of %s, t0 %s, tt %s, Rd %s; delays from the input's threshold crossing, transitions from 10 %% to 90 %%" \
         $cell $corner $edge [vemora::units::eng $slew]s [vemora::units::eng [dict get $delays ceff]]F \
         [vemora::units::eng [dict get $delays pi total]]F [vemora::units::eng [dict get $thevenin t0]]s \
         [vemora::units::eng [dict get $thevenin tt]]s [vemora::units::eng [dict get $thevenin rd]]ohm]]
@@ -438,8 +475,9 @@ proc vemora::commands::time_unit {} {
     list [vemora::liberty::unit $liberty time_unit] $text
 }
 
-# -format (table unless given) and -driver_resistance (0 unless given)
-proc vemora::commands::report_options {cmd keys_var} {
+# -format (table unless given) and -driver_resistance (0 unless given), in
+# ohms and held to the limit of TREE when one is given
+proc vemora::commands::report_options {cmd keys_var {tree {}}} {
     upvar 1 $keys_var keys
     set format table
     if {[info exists keys(-format)]} {
@@ -450,11 +488,42 @@ proc vemora::commands::report_options {cmd keys_var} {
     if {[info exists keys(-driver_resistance)]} {
         set driver_resistance [vemora::check_nonnegative_float $cmd -driver_resistance $keys(-driver_resistance)]
         variable liberty
+        set scale 1.0
         if {$liberty ne ""} {
-            set driver_resistance [expr {$driver_resistance * [vemora::liberty::unit $liberty resistance_unit]}]
+            set scale [vemora::liberty::unit $liberty resistance_unit]
         }
+        if {$tree ne ""} {
+            check_driver_resistance $cmd $tree $keys(-driver_resistance) $scale
+        }
+        set driver_resistance [expr {$driver_resistance * $scale}]
     }
     list $format $driver_resistance
+}
+
+# TEXT is -driver_resistance in units of SCALE ohm. The limit is rounded
+# down to three digits and compared in the same unit, so the figure the
+# message prints is itself taken.
+proc vemora::commands::check_driver_resistance {cmd tree text scale} {
+    variable liberty
+    set bound [vemora::moments::driver_resistance_limit $tree]
+    if {[dict get $bound limit] == Inf} {
+        return
+    }
+    set limit [format %.3g [expr {[dict get $bound limit] / $scale * 0.999}]]
+    if {[vemora::units::decimal $text] <= $limit} {
+        return
+    }
+    set unit ohm
+    if {$liberty ne ""} {
+        set unit [dict get $liberty resistance_unit_text]
+        if {![regsub {^1(?=[a-z])} $unit {} unit]} {
+            set unit "x $unit"
+        }
+    }
+    vemora::error 1032 [format "%s -driver_resistance %s is past %s %s, the largest that net %s takes: its %sF total capacitance times the resistance, plus its largest Elmore delay of %ss, must stay within %g s for the moments to stay finite." \
+        $cmd $text $limit $unit [dict get $tree name] \
+        [vemora::units::eng [dict get $bound total]] [vemora::units::eng [dict get $bound elmore]] \
+        $vemora::moments::time_limit]
 }
 
 # The nodes of -nodes, each checked, or every node of the tree
@@ -511,6 +580,10 @@ proc vemora::commands::net_tree {cmd keys_var} {
         vemora::error 1011 "$cmd needs -net NET."
     }
     if {![info exists nets($keys(-net))]} {
+        set plain [vemora::spef::unescape $keys(-net)]
+        if {$plain ne $keys(-net) && [info exists nets($plain)]} {
+            vemora::error 1013 "$cmd: net $keys(-net) has not been read, but $plain has: nets are stored with their SPEF escapes removed (give it in braces, -net {$plain})."
+        }
         vemora::error 1013 "$cmd: net $keys(-net) has not been read."
     }
     return $nets($keys(-net))
@@ -608,6 +681,8 @@ proc vemora::commands::write_liberty {args} {
     if {[llength $cells] == 0} {
         vemora::error 1025 "write_liberty: every cell characterised at $corner is left out, so no library is written."
     }
+    set folder [file dirname $path]
+    set made [expr {![file exists $folder]}]
     vemora::liberty::write_library_file [dict create \
         name vemora_drivers \
         comment "Generated by Vemora write_liberty (make library) from its own ngspice runs at $corner, in the units and thresholds of [dict get $header library]." \
@@ -615,6 +690,9 @@ proc vemora::commands::write_liberty {args} {
         corner [dict create name $corner process [dict get $spec process] \
             voltage [dict get $spec voltage] temperature [dict get $spec temperature]] \
         cells $cells] $path
+    if {$made} {
+        puts stderr "vemora: note: write_liberty: created the folder $folder"
+    }
     puts stderr "vemora: $path: [count [llength $written] cell] written ([join $written {, }])"
     return $written
 }

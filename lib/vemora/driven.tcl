@@ -414,6 +414,21 @@ proc vemora::driven::scores {rows} {
 
 # Runs
 
+# The input slews of the lumped-load runs that size the driven decks, as
+# EDGE,LOAD -> slew for each output edge and load. The load runs take a Liberty
+# slew, so the straight edge of full TRANSITION is handed over as the slew
+# of the input edge between the HEADER's thresholds.
+proc vemora::driven::lumped_slews {header transition loads} {
+    variable edges
+    set pairs [dict create]
+    foreach load $loads {
+        foreach edge $edges {
+            dict set pairs $edge,$load [vemora::liberty::slew $header $transition [input_edge $edge]]
+        }
+    }
+    return $pairs
+}
+
 # The driven and control runs of every case in FOLDER behind each cell, with
 # a straight input edge of full TRANSITION. Root crossings are written to
 # DIRECTORY/CELL/CASE.EDGE.root. Returns the rows of every cell, case and
@@ -435,14 +450,13 @@ proc vemora::driven::run {folder corner transition directory} {
         set state [vemora::characterize::start $cell $corner [file join $directory $cell]]
         set netlist [dict get $state netlist]
         set header($cell) [dict get $state header]
-        set pairs [lmap base $cases {
-            list $transition [total_capacitance [vemora::rcnet::read_rc $base.rc.sp $base.load.sp]]
-        }]
-        vemora::characterize::run_points state $pairs
-        foreach base $cases pair $pairs {
-            set point [dict get $state points [vemora::characterize::key {*}$pair]]
-            set settle [vemora::characterize::settle_at [dict get $state settle] [lindex $pair 1]]
+        set loads [lmap base $cases {total_capacitance [vemora::rcnet::read_rc $base.rc.sp $base.load.sp]}]
+        set slews [lumped_slews $header($cell) $transition $loads]
+        vemora::characterize::run_points state [lmap {key slew} $slews {list $slew [lindex [split $key ,] 1]}]
+        foreach base $cases load $loads {
+            set settle [vemora::characterize::settle_at [dict get $state settle] $load]
             foreach edge $edges {
+                set point [dict get $state points [vemora::characterize::key [dict get $slews $edge,$load] $load]]
                 set lumped [dict create slew [dict get $point ${edge}_transition] settle $settle]
                 lassign [net_deck $cell $corner $netlist $header($cell) $base $edge $transition $lumped] deck timing
                 lappend decks $deck

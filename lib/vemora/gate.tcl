@@ -17,18 +17,24 @@ namespace eval vemora::gate {
     variable ceff_fraction 1e-4
     variable ceff_steps 60
 
-    # Each driver's gate model at each corner and alpha against the driven
-    # ngspice runs of every case net, both output edges, as the driven bench
-    # measures it; the bench counts the entries its run contradicts, and
-    # that count gates. report_delays -driver prints an alpha only where it
-    # passes.
+    # Each driver's gate model at each corner against the driven ngspice
+    # runs of every case net, both output edges, as the driven bench
+    # measures it: the delay at 50 %, the 90 % crossing and the 10 % to 90 %
+    # transition at every point gate, and the 10 % crossing alone is a
+    # finding. The bench counts the entries its run contradicts, and that
+    # count gates. A driver and corner that miss a gating quantity leave as
+    # a whole, so report_delays -driver refuses them and the gating rows
+    # leave them out.
+    variable gating {a50 a90 slew}
     variable listed {
-        {sram1k_dout_drv tt 0.1} {miss {31.0 % at the driver pin of balanced_3, output fall (ngspice 194.3 ps, model 254.5 ps)}}
-        {sram1k_dout_drv tt 0.5} {pass {1.51 % at the driver pin of unbalanced_2, output fall}}
-        {sram1k_dout_drv tt 0.9} {pass {4.86 % at the driver pin of unbalanced_2, output fall}}
-        {sram32_dout_drv tt 0.1} {miss {31.0 % at the driver pin of balanced_3, output fall (ngspice 194.3 ps, model 254.5 ps)}}
-        {sram32_dout_drv tt 0.5} {pass {1.51 % at the driver pin of unbalanced_2, output fall}}
-        {sram32_dout_drv tt 0.9} {pass {4.86 % at the driver pin of unbalanced_2, output fall}}
+        {sram1k_dout_drv tt a10} {miss {31.0 % at the driver pin of balanced_3, output fall (ngspice 194.3 ps, model 254.5 ps)}}
+        {sram1k_dout_drv tt a50} {pass {1.51 % at the driver pin of unbalanced_2, output fall}}
+        {sram1k_dout_drv tt a90} {pass {4.86 % at the driver pin of unbalanced_2, output fall}}
+        {sram1k_dout_drv tt slew} {pass {3.61 % at the driver pin of unbalanced_2, output fall}}
+        {sram32_dout_drv tt a10} {miss {31.0 % at the driver pin of balanced_3, output fall (ngspice 194.3 ps, model 254.5 ps)}}
+        {sram32_dout_drv tt a50} {pass {1.51 % at the driver pin of unbalanced_2, output fall}}
+        {sram32_dout_drv tt a90} {pass {4.86 % at the driver pin of unbalanced_2, output fall}}
+        {sram32_dout_drv tt slew} {pass {3.61 % at the driver pin of unbalanced_2, output fall}}
     }
 }
 
@@ -445,16 +451,22 @@ proc vemora::gate::ceff {table transition pi name} {
 
 # Delays of NODES at each of ALPHAS behind the driver of TABLE with input
 # TRANSITION, the Thevenin taken at the net's Ceff and the tree behind Rd
-# modelled by METRIC. Returns a dict with the Thevenin, Ceff, the pi and
-# rows {node alpha delay}.
+# modelled by METRIC. Returns a dict with the Thevenin, Ceff, the pi,
+# rows {node alpha delay} and each node's 10 % to 90 % transition.
 proc vemora::gate::net_delays {table transition tree name metric alphas nodes} {
     set pi [pi_model $tree]
     lassign [ceff $table $transition $pi $name] effective steps
     set thevenin [lookup $table $transition $effective]
     set moments [vemora::moments::compute $tree -driver_resistance [dict get $thevenin rd]]
     set rows {}
+    set transitions [dict create]
     foreach node $nodes {
         set model [metric_model [dict get $moments $node] $metric]
+        if {[dict get $model status] ne "ok"} {
+            dict set transitions $node [dict get $model status]
+        } else {
+            dict set transitions $node [expr {[delay $thevenin $model 0.9] - [delay $thevenin $model 0.1]}]
+        }
         foreach alpha $alphas {
             if {[dict get $model status] ne "ok"} {
                 lappend rows [list $node $alpha [dict get $model status]]
@@ -463,10 +475,14 @@ proc vemora::gate::net_delays {table transition tree name metric alphas nodes} {
             lappend rows [list $node $alpha [delay $thevenin $model $alpha]]
         }
     }
-    dict create thevenin $thevenin ceff $effective steps $steps pi $pi rows $rows
+    dict create thevenin $thevenin ceff $effective steps $steps pi $pi rows $rows transitions $transitions
 }
 
 # Bench rows
+
+proc vemora::gate::quantity {alpha} {
+    format a%02d [expr {round(100 * $alpha)}]
+}
 
 # Rows of one case net for the output edge of TABLE: at the driver pin and
 # every measured node, at each alpha, the driven ngspice crossing from the
@@ -497,19 +513,64 @@ proc vemora::gate::rows {table transition checked truth input metric} {
             set measured [dict get $truth nodes [vemora::rcnet::node_name $node] [vemora::study::crossing_key $alpha]]
         }
         lappend rows [dict merge $common [dict create node $node pin [expr {$node eq $root}] \
-            alpha $alpha measured $measured gate $delay]]
+            alpha $alpha quantity [quantity $alpha] measured $measured gate $delay]]
     }
     return $rows
 }
 
+# The 10 % to 90 % transition of every node in the alpha ROWS, measured and
+# modelled, as rows of quantity slew. A node without both crossings fails.
+proc vemora::gate::slew_rows {rows} {
+    set crossings [dict create]
+    set order {}
+    foreach row $rows {
+        set alpha [dict get $row alpha]
+        if {$alpha != 0.1 && $alpha != 0.9} {
+            continue
+        }
+        set key [list [dict get $row cell] [dict get $row case] [dict get $row edge] [dict get $row node]]
+        if {![dict exists $crossings $key]} {
+            lappend order $key
+        }
+        dict set crossings $key [quantity $alpha] $row
+    }
+    set slews {}
+    foreach key $order {
+        set ends [dict get $crossings $key]
+        foreach end {a10 a90} {
+            if {![dict exists $ends $end]} {
+                vemora::error 2715 "[join $key { }]: the transition needs the 10 and 90 % crossings, and the $end row is missing."
+            }
+        }
+        set low [dict get $ends a10]
+        set high [dict get $ends a90]
+        foreach row [list $low $high] {
+            foreach field {measured gate} {
+                set value [dict get $row $field]
+                if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                    vemora::error 2715 "[join $key { }]: the $field crossing '$value' is not a number."
+                }
+            }
+        }
+        set measured [expr {[dict get $high measured] - [dict get $low measured]}]
+        set gate [expr {[dict get $high gate] - [dict get $low gate]}]
+        if {!($measured > 0) || !($gate > 0)} {
+            vemora::error 2715 [format "%s: a transition of %.4g s measured and %.4g s modelled is not positive." \
+                [join $key { }] $measured $gate]
+        }
+        lappend slews [dict merge $high [dict create alpha {} quantity slew measured $measured gate $gate]]
+    }
+    return $slews
+}
+
 # Verdicts
 
-# {cell corner alpha} -> {pass|miss worst} over the gate ROWS, each alpha
-# judged at 5 % from a delay of 40 ps, 2 ps below it
+# {cell corner quantity} -> {pass|miss worst} over the gate ROWS, each
+# quantity judged at 5 % from 40 ps, 2 ps below it
 proc vemora::gate::verdicts {rows corner} {
     set worst [dict create]
     foreach row $rows {
-        set key [list [dict get $row cell] $corner [dict get $row alpha]]
+        set key [list [dict get $row cell] $corner [dict get $row quantity]]
         lassign [vemora::driven::judge [dict get $row measured] [expr {[dict get $row gate] - [dict get $row measured]}]] \
             kind value share
         if {![dict exists $worst $key] || $share > [lindex [dict get $worst $key] 0]} {
@@ -519,9 +580,10 @@ proc vemora::gate::verdicts {rows corner} {
     set verdicts [dict create]
     foreach key [lsort [dict keys $worst]] {
         lassign [dict get $worst $key] share kind value row
-        set text [format "%.3g %s, %.3f of its bound, at %s %s, output %s (ngspice %.2f ps, model %.2f ps)" \
+        set what [expr {[dict get $row quantity] eq "slew" ? "transition" : "crossing"}]
+        set text [format "%.3g %s, %.3f of its bound, at %s %s, output %s (%s ngspice %.2f ps, model %.2f ps)" \
             $value [expr {$kind eq "pct" ? "%" : "ps"}] $share [dict get $row case] [dict get $row node] \
-            [dict get $row edge] [expr {1e12 * [dict get $row measured]}] [expr {1e12 * [dict get $row gate]}]]
+            [dict get $row edge] $what [expr {1e12 * [dict get $row measured]}] [expr {1e12 * [dict get $row gate]}]]
         dict set verdicts $key [list [expr {$share > 1.0 ? "miss" : "pass"}] $text]
     }
     return $verdicts
@@ -547,14 +609,57 @@ proc vemora::gate::stale_verdicts {verdicts corner} {
     return $stale
 }
 
-# The listed verdict of CELL at CORNER and ALPHA, or {unjudged {}}
-proc vemora::gate::verdict {cell corner alpha} {
+# The listed verdict of CELL at CORNER for QUANTITY (a10, a50, a90, slew),
+# or {unjudged {}}
+proc vemora::gate::verdict {cell corner quantity} {
     variable listed
-    dict for {key verdict} $listed {
-        lassign $key listed_cell listed_corner listed_alpha
-        if {$listed_cell eq $cell && $listed_corner eq $corner && $listed_alpha == $alpha} {
-            return $verdict
-        }
+    set key [list $cell $corner $quantity]
+    if {[dict exists $listed $key]} {
+        return [dict get $listed $key]
     }
     list unjudged {}
+}
+
+# The gate model of CELL at CORNER as a whole: pass when every gating
+# quantity is listed as passing, miss when any is listed as missing (with
+# the errors of those), otherwise unjudged
+proc vemora::gate::driver_verdict {cell corner} {
+    variable gating
+    set missed {}
+    set unjudged 0
+    foreach quantity $gating {
+        lassign [verdict $cell $corner $quantity] word text
+        switch -- $word {
+            pass {}
+            miss { lappend missed "$quantity $text" }
+            default { set unjudged 1 }
+        }
+    }
+    if {[llength $missed] > 0} {
+        return [list miss [join $missed "; "]]
+    }
+    if {$unjudged} {
+        return [list unjudged {}]
+    }
+    list pass {}
+}
+
+# The gate model of CELL at CORNER for report_delays -driver: a driver and
+# corner that miss or were never judged are refused
+proc vemora::gate::check_driver {cell corner} {
+    lassign [driver_verdict $cell $corner] word text
+    switch -- $word {
+        pass { return }
+        miss {
+            vemora::error 2716 "the gate model of $cell at $corner is left out: it misses its bound on the driven nets ($text)."
+        }
+    }
+    vemora::error 2717 "the gate model of $cell at $corner is left out: it has not been judged against driven nets."
+}
+
+# ROWS less those of a cell whose gate model is listed as missing at CORNER
+proc vemora::gate::held_rows {rows corner} {
+    lmap row $rows {
+        expr {[lindex [driver_verdict [dict get $row cell] $corner] 0] eq "miss" ? [continue] : $row}
+    }
 }

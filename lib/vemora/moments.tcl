@@ -12,6 +12,7 @@ proc vemora::moments::compute {tree args} {
     if {![vemora::rctree::finite_non_negative $driver_resistance]} {
         vemora::error 1401 "driver resistance '$driver_resistance' is not a finite non-negative number."
     }
+    set driver_resistance [vemora::units::decimal $driver_resistance]
     set caps [vemora::rctree::node_caps $tree [dict get $options -loads]]
     set order [dict get $tree order]
     set upward [lreverse $order]
@@ -44,6 +45,9 @@ proc vemora::moments::compute {tree args} {
         foreach node $order {
             set previous($node) $current($node)
             lappend moments($node) $current($node)
+        }
+        if {$k == 1} {
+            check_time_scale $tree $driver_resistance [lmap node $order {expr {-$current($node)}}]
         }
     }
 
@@ -126,6 +130,65 @@ proc vemora::moments::ratio_steps {moments args} {
     return $steps
 }
 
+# Moment bound. Let T be the largest -m1 of the net, the driver resistance
+# times the total capacitance plus the largest Elmore delay of the net
+# itself. Every |mk| is then at most T^k, and Pade multiplies two moments,
+# up to T^4. T is held to 1e75 s so that T^4 stays near 1e300, short of the
+# largest double near 1.8e308; past it the products overflow to Inf and
+# Inf - Inf stops Tcl with a domain error.
 namespace eval vemora::moments {
     variable ratio_tolerance 1e-9
+    variable time_limit 1e75
+}
+
+# The largest driver resistance in ohms that keeps T within time_limit, with
+# the net's total capacitance and largest Elmore delay in seconds it rests
+# on. A net with no capacitance has no limit (Inf).
+proc vemora::moments::driver_resistance_limit {tree {with_loads 1}} {
+    variable time_limit
+    set caps [vemora::rctree::node_caps $tree $with_loads]
+    set order [dict get $tree order]
+    set parent [dict get $tree parent]
+    set resistance [dict get $tree resistance]
+
+    # capacitance below every node
+    foreach node $order {
+        set below($node) [dict get $caps $node]
+    }
+    foreach node [lreverse $order] {
+        set up [dict get $parent $node]
+        if {$up ne ""} {
+            set below($up) [expr {$below($up) + $below($node)}]
+        }
+    }
+
+    # Elmore delays with no driver resistance
+    set elmore 0.0
+    foreach node $order {
+        set up [dict get $parent $node]
+        if {$up eq ""} {
+            set delay($node) 0.0
+        } else {
+            set delay($node) [expr {$delay($up) + [dict get $resistance $node] * $below($node)}]
+        }
+        set elmore [expr {max($elmore, $delay($node))}]
+    }
+    set total $below([dict get $tree root])
+    check_time_scale $tree 0.0 [list $elmore]
+
+    set limit Inf
+    if {$total > 0} {
+        set limit [expr {($time_limit - $elmore) / $total}]
+    }
+    dict create limit $limit total $total elmore $elmore
+}
+
+# DELAYS are the -m1 of the net's nodes behind DRIVER_RESISTANCE
+proc vemora::moments::check_time_scale {tree driver_resistance delays} {
+    variable time_limit
+    set largest [tcl::mathfunc::max 0.0 {*}$delays]
+    if {$largest > $time_limit} {
+        vemora::error 1404 [format "net %s behind %g ohm has an Elmore delay of %.9g s, past the %g s within which its moments and their products stay finite." \
+            [dict get $tree name] $driver_resistance $largest $time_limit]
+    }
 }

@@ -33,9 +33,10 @@ proc vemora::rctree::build {net} {
     set adjacent [dict create $root {}]
     set seen_pairs {}
     foreach resistor [dict get $net resistors] {
-        lassign $resistor id a b ohms
-        if {![finite_non_negative $ohms]} {
-            vemora::error 1303 "net $name: resistor $id between $a and $b has value $ohms ohm, not a finite non-negative number$at."
+        lassign $resistor id a b written
+        set ohms [non_negative $written]
+        if {$ohms eq ""} {
+            vemora::error 1303 "net $name: resistor $id between $a and $b has value $written ohm, not a finite non-negative number$at."
         }
         if {$a eq $b} {
             vemora::error 1304 "net $name: resistor $id joins node $a to itself, a loop$at."
@@ -107,16 +108,18 @@ proc vemora::rctree::build {net} {
         dict set load $node 0.0
     }
     foreach cap [dict get $net caps] {
-        lassign $cap id node farads
-        if {![finite_non_negative $farads]} {
-            vemora::error 1306 "net $name: capacitor $id at $node has value $farads F, not a finite non-negative number$at."
+        lassign $cap id node written
+        set farads [non_negative $written]
+        if {$farads eq ""} {
+            vemora::error 1306 "net $name: capacitor $id at $node has value $written F, not a finite non-negative number$at."
         }
         dict set wire $node [expr {[dict get $wire $node] + $farads}]
     }
     foreach pin [dict get $net pins] {
-        lassign $pin node direction farads
-        if {![finite_non_negative $farads]} {
-            vemora::error 1306 "net $name: pin $node has load $farads F, not a finite non-negative number$at."
+        lassign $pin node direction written
+        set farads [non_negative $written]
+        if {$farads eq ""} {
+            vemora::error 1306 "net $name: pin $node has load $written F, not a finite non-negative number$at."
         }
         dict set load $node [expr {[dict get $load $node] + $farads}]
     }
@@ -142,10 +145,24 @@ proc vemora::rctree::where {net} {
     return " ([dict get $net file])"
 }
 
-# Tcl reads a leading 0 as an octal prefix (010 is 8, 09 fails), so such a
-# value is refused rather than read as another number.
+# A value of the tree as a double, read as the SPEF reader and the command
+# line read theirs (010 is ten), or empty where it is not a finite
+# non-negative decimal
+proc vemora::rctree::non_negative {text} {
+    if {[vemora::units::is_decimal $text]} {
+        set value [vemora::units::decimal $text]
+        if {$value >= 0} {
+            return $value
+        }
+    }
+    return ""
+}
+
+# The driver resistance is passed on as given and Tcl would read a leading 0
+# as an octal prefix (010 as 8, 09 fails), so such a value is refused here
+# rather than read as another number.
 proc vemora::rctree::finite_non_negative {value} {
-    expr {![regexp {^[-+]?0[0-9]} $value] && [vemora::units::is_decimal $value] && $value >= 0}
+    expr {[vemora::units::is_decimal $value] && [vemora::units::decimal $value] >= 0}
 }
 
 # Node capacitance: wire plus, unless told otherwise, the receiver pin loads
@@ -175,6 +192,7 @@ proc vemora::rctree::source_classes {tree {driver_resistance 0.0} {with_loads 1}
     if {![finite_non_negative $driver_resistance]} {
         vemora::error 1308 "driver resistance '$driver_resistance' is not a finite non-negative number."
     }
+    set driver_resistance [vemora::units::decimal $driver_resistance]
     set caps [node_caps $tree $with_loads]
     set order [dict get $tree order]
     set parent [dict get $tree parent]

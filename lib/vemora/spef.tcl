@@ -83,6 +83,10 @@ proc vemora::spef::peek {state} {
     lindex [dict get $state tokens] [dict get $state pos]
 }
 
+proc vemora::spef::peek_line {state} {
+    lindex [dict get $state tokens] [dict get $state pos]+1
+}
+
 # The state keeps the line of the token read last, so an error names the
 # line of the token at fault and not of the one after it.
 proc vemora::spef::next_token {state_var} {
@@ -165,6 +169,7 @@ proc vemora::spef::parse_header {state_var} {
                 fail $state 1206 [string trimright [regsub {^ERROR \d+: } $scale {}] .] $line
             }
             dict set state units $keyword $scale
+            dict set state unit_words $keyword "$number $unit"
         } else {
             break
         }
@@ -289,13 +294,17 @@ proc vemora::spef::parse_d_net {state_var} {
                 while {![at_end $state] && [string is integer -strict [peek $state]]} {
                     set id [next_token state]
                     set id_line [dict get $state line]
-                    set first [resolve state [entry_token state *CAP $id]]
-                    set token [entry_token state *CAP $id]
+                    set first [resolve state [entry_field state *CAP $id $id_line node]]
+                    set token [entry_field state *CAP $id $id_line value]
                     if {[is_value $token]} {
-                        lappend caps [list $id $first [value state $token "capacitance $id" $c_unit]]
+                        set farads [value state $token "capacitance $id" $c_unit]
+                        check_capacitance $state $farads $token "capacitor $id at $first" $id_line
+                        lappend caps [list $id $first $farads]
                     } else {
                         set second [resolve state $token]
-                        set farads [value state [entry_token state *CAP $id] "capacitance $id" $c_unit]
+                        set token [entry_field state *CAP $id $id_line value]
+                        set farads [value state $token "capacitance $id" $c_unit]
+                        check_capacitance $state $farads $token "coupling capacitor $id between $first and $second" $id_line
                         lappend couplings [list $id $first $second $farads $id_line]
                     }
                 }
@@ -305,9 +314,10 @@ proc vemora::spef::parse_d_net {state_var} {
                 lappend seen res
                 while {![at_end $state] && [string is integer -strict [peek $state]]} {
                     set id [next_token state]
-                    set first [resolve state [entry_token state *RES $id]]
-                    set second [resolve state [entry_token state *RES $id]]
-                    set ohms [value state [entry_token state *RES $id] "resistance $id" $r_unit]
+                    set id_line [dict get $state line]
+                    set first [resolve state [entry_field state *RES $id $id_line "first node"]]
+                    set second [resolve state [entry_field state *RES $id $id_line "second node"]]
+                    set ohms [value state [entry_field state *RES $id $id_line value] "resistance $id" $r_unit]
                     if {$ohms <= 0} {
                         fail $state 1213 "resistor $id between $first and $second has value $ohms ohm, which is not positive"
                     }
@@ -336,6 +346,26 @@ proc vemora::spef::entry_token {state_var section id} {
         fail $state 1216 "$section entry $id has missing fields"
     }
     return [next_token state]
+}
+
+# The next field of the *CAP or *RES entry ID that begins on LINE. Extractors
+# write an entry to a line, so a field on a later line is taken as the start
+# of the next entry and this one as short: reading on would take the next
+# entry's id for the missing value and fail a line late.
+proc vemora::spef::entry_field {state_var section id line field} {
+    upvar 1 $state_var state
+    if {[at_end $state] || [is_keyword [peek $state]] || [peek_line $state] != $line} {
+        fail $state 1216 "$section entry $id has no $field" $line
+    }
+    return [next_token state]
+}
+
+# A negative capacitance is named as written, in the file's own *C_UNIT
+proc vemora::spef::check_capacitance {state farads written what line} {
+    if {$farads < 0} {
+        set unit [dict get $state unit_words C_UNIT]
+        fail $state 1223 "$what has value $written in *C_UNIT $unit, which is negative" $line
+    }
 }
 
 # One *CONN entry as {name direction load} (load in F), or nothing for *N
@@ -371,7 +401,10 @@ proc vemora::spef::skip_conn_attributes {state_var c_unit} {
             }
             *L {
                 next_token state
-                set load [value state [entry_token state *CONN *L] "pin load" $c_unit]
+                set line [peek_line $state]
+                set written [entry_token state *CONN *L]
+                set load [value state $written "pin load" $c_unit]
+                check_capacitance $state $load $written "the pin load (*L)" $line
             }
             *S {
                 next_token state

@@ -29,6 +29,12 @@ proc vemora::units::decimal {text} {
     expr {double([regsub {^([-+]?)0+(?=[0-9])} $text {\1}])}
 }
 
+# 1 where TEXT, a number, has a digit other than 0 before any exponent and
+# still reads as 0, as 1e-400 does
+proc vemora::units::underflows {text} {
+    expr {[regexp {^[^eE]*[1-9]} $text] && [decimal $text] == 0}
+}
+
 # SI value of one header unit, for example "T_UNIT 1 PS" -> 1e-12
 proc vemora::units::spef_scale {keyword number unit} {
     variable spef_units

@@ -20,47 +20,80 @@ proc vemora::waveform::levels {} {
     return $result
 }
 
-proc vemora::waveform::check_time {level time} {
-    if {![string is double -strict $time] || $time != $time || abs($time) == Inf} {
-        vemora::error 2402 "the root crossing at level $level is '$time', not a finite time."
+proc vemora::waveform::check_time {level time {source {}}} {
+    if {![string is double -strict $time] || $time != $time || abs($time) == Inf
+            || ($time == 0 && [vemora::units::underflows [string trim $time]])} {
+        vemora::error 2402 "[at $source $level]the root crossing at level $level is '$time', not a finite time."
     }
+}
+
+# The start of a message about the crossing at LEVEL: "FILE line N: " for
+# crossings read from a file, "FILE: " when no line holds LEVEL, and empty
+# for crossings built in code. SOURCE holds the file and its lines by level.
+proc vemora::waveform::at {source {level ""}} {
+    if {![dict exists $source file]} {
+        return ""
+    }
+    if {$level ne ""} {
+        set name [format %.5f $level]
+        if {[dict exists $source lines $name]} {
+            return "[dict get $source file] line [dict get $source lines $name]: "
+        }
+    }
+    return "[dict get $source file]: "
 }
 
 # The input rebuilt from the root's crossings, a dict of level -> time (s).
 # Below the first level the first segment runs on down to 0, and past the
 # last level the input goes on as the exponential through the last two.
-proc vemora::waveform::rebuild {crossings} {
+# SOURCE, from read_file, names the file and the line of every level.
+proc vemora::waveform::rebuild {crossings {source {}}} {
     set levels [levels]
     if {[catch {dict size $crossings}]} {
         vemora::error 2401 "root crossings '$crossings' are not pairs of level and time."
     }
     set given {}
+    set shown {}
     dict for {level time} $crossings {
         if {![string is double -strict $level]} {
             vemora::error 2401 "root crossing level '$level' is not a number."
         }
         dict set given [format %.5f $level] $time
+        dict set shown [format %.5f $level] $level
     }
+
+    # levels written as percent of the swing
+    set highest 0.0
+    foreach level [dict values $shown] {
+        if {$level > $highest} {
+            set highest $level
+        }
+    }
+    if {$highest > 1} {
+        vemora::error 2412 "[at $source $highest]levels look like percent of the swing, as level $highest is above 1; give each level as a share of the swing, 0.0025 to 0.995."
+    }
+
     set last [lindex $levels end]
     if {![dict exists $given [format %.5f $last]]} {
-        vemora::error 2403 "the root never reaches [expr {100 * $last}] % of its swing, so its tail cannot be rebuilt."
+        vemora::error 2403 "[at $source]the root never reaches [expr {100 * $last}] % of its swing, so its tail cannot be rebuilt."
     }
     set times {}
     foreach level $levels {
         set name [format %.5f $level]
         if {![dict exists $given $name]} {
-            vemora::error 2404 "the root has no crossing at level $level."
+            vemora::error 2404 "[at $source]the root has no crossing at level $level."
         }
         set time [dict get $given $name]
-        check_time $level $time
+        check_time $level $time $source
         if {[llength $times] && !($time > [lindex $times end])} {
-            vemora::error 2405 "the root crosses level $level at $time s, not after level [lindex $levels [llength $times]-1] at [lindex $times end] s."
+            vemora::error 2405 "[at $source $level]the root crosses level $level at $time s, not after level [lindex $levels [llength $times]-1] at [lindex $times end] s."
         }
         lappend times [expr {double($time)}]
         dict unset given $name
     }
     if {[dict size $given]} {
-        vemora::error 2406 "root crossings at levels {[dict keys $given]} are not among the measured levels."
+        set extra [lmap name [dict keys $given] {dict get $shown $name}]
+        vemora::error 2406 "[at $source [lindex $extra 0]]root crossings at levels {$extra} are not among the measured levels."
     }
 
     lassign $levels level1 level2
@@ -345,11 +378,12 @@ proc vemora::waveform::read_file {path} {
         vemora::error 2408 "cannot read root crossing file $path."
     }
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    set lines_read [split [read $channel] \n]
     close $channel
     set crossings {}
+    set lines {}
     set number 0
-    foreach line $lines {
+    foreach line $lines_read {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -360,14 +394,21 @@ proc vemora::waveform::read_file {path} {
                 || ![vemora::units::is_decimal [lindex $words 1]]} {
             vemora::error 2409 "$path line $number is not a level and a time: '$line'."
         }
-        lassign $words level time
-        if {[dict exists $crossings $level]} {
-            vemora::error 2410 "$path line $number gives level $level a second time."
+        foreach word $words {
+            if {[vemora::units::underflows $word]} {
+                vemora::error 2409 "$path line $number is not a level and a time: '$line' ($word underflows to 0)."
+            }
+        }
+        lassign [lmap word $words {vemora::units::decimal $word}] level time
+        set name [format %.5f $level]
+        if {[dict exists $lines $name]} {
+            vemora::error 2410 "$path line $number gives level [lindex $words 0] a second time, after line [dict get $lines $name]."
         }
         dict set crossings $level $time
+        dict set lines $name $number
     }
     if {[dict size $crossings] == 0} {
         vemora::error 2411 "$path holds no root crossings."
     }
-    rebuild $crossings
+    rebuild $crossings [dict create file $path lines $lines]
 }

@@ -52,7 +52,7 @@ a listed test that passes again fails the run until it is taken off the list.
 | `report_delays -net NET -metric elmore\|pade\|two_pole\|pade_two_pole -input step\|ramp\|waveform [-transition T] [-edge rise\|fall] [-waveform FILE] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | delays; csv has the header `node,alpha,metric,t1,tnr,root` in seconds |
 | `report_delays -net NET -metric METRIC -driver CELL [-corner tt] -edge rise\|fall -transition T -alphas LIST [-nodes LIST] [-format table\|csv]` | driver-plus-net delays behind CELL's gate model, from its input's threshold crossing |
 | `characterize_driver -cell CELL -corner tt` | cuts CELL (`sram1k_dout_drv`, `sram32_dout_drv`, `sram1k_wl_drv`) into `build/tt/CELL.sp` and characterises it; prints a line per refinement round as it goes, then the grid, pin capacitance and leakage, on standard error |
-| `write_liberty -corner tt FILE` | writes every cell characterised at the corner; a cell that missed is left out and named |
+| `write_liberty -corner tt FILE` | writes every cell characterised at the corner; a cell that missed is left out and named, and a folder of FILE that does not exist is created, with a note on standard error |
 | `help [PATTERN]` | lists the commands matching PATTERN (all if none) with their arguments |
 
 In `report_delays`, Elmore prints the single-pole root at every alpha and T_D
@@ -64,7 +64,8 @@ capacitance behind it, or any node of a net with no capacitance), which
 follows its source exactly. `report_moments` marks both kinds.
 Under a ramp every figure is the node's alpha crossing less the ramp's own.
 `pade_two_pole` is Padé where its flags allow and the stable two-pole
-elsewhere. `-input waveform` reads a file of root crossings (a line of level
+elsewhere. A repeated alpha (0.5 and 0.50 count as one) is dropped with a
+note on standard error. `-input waveform` reads a file of root crossings (a line of level
 and time in seconds for every 0.25 % of the swing up to 99.5 %, as the driven
 bench writes them to `build/driven/tt/CELL/NAME.EDGE.root`) and gives each
 node's crossing less the waveform's own, the wire delay behind that driver:
@@ -75,7 +76,10 @@ After `read_liberty_header`, `-transition` is a Liberty transition in the
 header's `time_unit`, measured between the slew thresholds of `-edge`, and
 `-driver_resistance` is in its `resistance_unit`. A header without
 `resistance_unit` (the kit's standard cells have none) makes
-`-driver_resistance` an error. Table times are printed in `time_unit`. With no
+`-driver_resistance` an error. A driver resistance at which the net's
+moments could overflow a double is refused with the largest the net takes:
+the resistance times the net's total capacitance, plus its largest Elmore
+delay, must stay within 1e75 s. Table times are printed in `time_unit`. With no
 header read, `-transition` is the full 0 to 100 % ramp in seconds. The csv
 output is in SI units either way.
 
@@ -88,25 +92,40 @@ cell is characterised first, from the ngspice cache where it holds the runs.
 `-edge` is the driver's output edge and `-transition` its input's Liberty
 transition, in the header's `time_unit` after `read_liberty_header` and in
 seconds otherwise. Each figure is the node's crossing counted from the
-driver input's threshold crossing. The table's first line gives Ceff, the
-total capacitance, t0, tt and Rd. An alpha where the driver's gate model
-misses its bound on the driven nets, or where it was never judged on them,
-prints `left_out`, with the reason on a line of its own. At tt the `dout`
-drivers print 0.5 and 0.9 and leave 0.1 out, and the wordline driver leaves
-every alpha out.
+driver input's threshold crossing, and each row also gives the node's
+transition from 10 % to 90 % (the last csv column, `transition`). The
+table's first line gives Ceff, the total capacitance, t0, tt and Rd. The
+gate model is held to the driven runs on the delay at 0.5, the 90 % crossing
+and the transition, and a driver and corner that miss any of them, or were
+never judged, are refused as a whole (ERROR 2716 or 2717). The 10 % crossing
+is not an output of the model, so alpha 0.1 prints `left_out` with its
+measured error on a line of its own, as does any alpha other than 0.5 and
+0.9. At tt the `dout` drivers print 0.5 and 0.9, and the wordline driver,
+which has no driven nets yet, is refused.
 
     bin/vemora -c "read_spef tests/cases/unbalanced_1.spef; report_delays -net dout0 -metric pade_two_pole -driver sram1k_dout_drv -edge fall -transition 88.08e-12 -alphas {0.1 0.5 0.9} -nodes u1:A"
 
 `bin/vemora` runs a command script, `-c "commands"`, commands piped into it,
 or an interactive shell, and `bin/vemora -h` prints the same list as `help`.
+Any other option is named as unknown, with the usage line, and exits 2.
 An error prints `vemora: ERROR NNNN: message`. A script, `-c` and piped
 commands stop there and exit non-zero, as does input that ends inside an
-unfinished command. An interactive shell goes on after an error.
+unfinished command. A script or `-c` text in which a brace, quote or bracket
+never closes is refused before any of it runs, naming the command, the
+option whose value it opens, and its line and column. An interactive shell
+goes on after an error.
 
 Numbers in SPEF files and on the command line must be plain decimals. Tcl
 itself would also take `Inf`, `NaN`, hexadecimal such as `0x64` and a value
 such as `1e400` that overflows, so these are refused where they are read, and
-a leading zero is not an octal prefix. A ramp's delays are computed from its
+a leading zero is not an octal prefix, there or in trees built in code.
+A SPEF `*RES` or `*CAP` entry is read from its own line, so an entry with a
+field missing is named at that line with the field it lacks, and a negative
+capacitance or pin load is named at its line as written, in the file's
+`*C_UNIT`. Nets are stored under their names with SPEF escapes removed
+(`bus[3]`), and a net asked for by its escaped spelling (`bus\[3\]`) is
+refused with a hint naming the stored one. A root-crossing file's errors
+name the file and line, and levels written in percent are refused as such. A ramp's delays are computed from its
 own alpha crossing directly, so a slow ramp gives the Elmore delay rather than
 zero. A full ramp longer than 2^1022 s is refused.
 
@@ -124,6 +143,7 @@ zero. A full ramp longer than 2^1022 s is refused.
 | `ngspice -b scripts/root_tail.sp` | the second-review run on a saturated ramp at the root (case 2) |
 | `tclsh scripts/library.tcl ?CORNER?` | what `make library` runs |
 | `tclsh scripts/macro_transition.tcl` | the macro Liberty's `dout` transition against the cut driver's slew at the same loads |
+| `tclsh scripts/a10_mends.tcl` | the gate model's driver-pin 10 % crossing and two cheaper mends of it against the driven runs, on three cases behind `sram1k_dout_drv`; not run by the tests |
 
 | variable | effect |
 |---|---|
