@@ -1128,6 +1128,15 @@ bound, and its figures are the gating ``driven_aNN_pct`` and
 slow pole p1 = -m2/m3 carries a negative residue there and the root's early
 curvature weighs the unmatched m2.
 
+Each driven deck takes its largest step from the driver's output slew into
+the net's total capacitance, from a lumped-load run. That run takes a
+Liberty slew, and up to commit 3cbd086 it was handed the full 110.1 ps ramp
+as one, so it ran a 137.6 ps ramp. It now gets the 88.08 ps slew of the same
+edge. The finer step moves the driven figures in the third digit at most
+(``tclsh benches/driven.tcl`` at commit b6a8c33): the recommended metric's
+worst errors are 0.59 %, 0.013 % and 0.13 % at 10 %, 50 % and 90 % as
+before, and its 90 % ps figure goes from 0.111 ps to 0.116 ps.
+
 The saturated-ramp finding
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1201,7 +1210,7 @@ node.
 Worst and median error against the driven runs, over both ``dout`` drivers,
 the driver pin (26 rows an alpha) and the other 274 nodes (548 rows), in
 percent of the driven delay (``tclsh benches/driven.tcl`` at commit
-a76418f):
+b6a8c33):
 
 .. list-table::
    :header-rows: 1

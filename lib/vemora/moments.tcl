@@ -146,21 +146,10 @@ namespace eval vemora::moments {
 # on. A net with no capacitance has no limit (Inf).
 proc vemora::moments::driver_resistance_limit {tree {with_loads 1}} {
     variable time_limit
-    set caps [vemora::rctree::node_caps $tree $with_loads]
     set order [dict get $tree order]
     set parent [dict get $tree parent]
     set resistance [dict get $tree resistance]
-
-    # capacitance below every node
-    foreach node $order {
-        set below($node) [dict get $caps $node]
-    }
-    foreach node [lreverse $order] {
-        set up [dict get $parent $node]
-        if {$up ne ""} {
-            set below($up) [expr {$below($up) + $below($node)}]
-        }
-    }
+    array set below [vemora::rctree::caps_below $tree $with_loads]
 
     # Elmore delays with no driver resistance
     set elmore 0.0

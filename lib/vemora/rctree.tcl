@@ -165,6 +165,23 @@ proc vemora::rctree::finite_non_negative {value} {
     expr {[vemora::units::is_decimal $value] && [vemora::units::decimal $value] >= 0}
 }
 
+# Capacitance at and below every node, as node -> F
+proc vemora::rctree::caps_below {tree {with_loads 1}} {
+    set caps [node_caps $tree $with_loads]
+    set order [dict get $tree order]
+    set parent [dict get $tree parent]
+    foreach node $order {
+        set below($node) [dict get $caps $node]
+    }
+    foreach node [lreverse $order] {
+        set up [dict get $parent $node]
+        if {$up ne ""} {
+            set below($up) [expr {$below($up) + $below($node)}]
+        }
+    }
+    array get below
+}
+
 # Node capacitance: wire plus, unless told otherwise, the receiver pin loads
 proc vemora::rctree::node_caps {tree {with_loads 1}} {
     if {$with_loads ni {0 1}} {
@@ -193,21 +210,10 @@ proc vemora::rctree::source_classes {tree {driver_resistance 0.0} {with_loads 1}
         vemora::error 1308 "driver resistance '$driver_resistance' is not a finite non-negative number."
     }
     set driver_resistance [vemora::units::decimal $driver_resistance]
-    set caps [node_caps $tree $with_loads]
     set order [dict get $tree order]
     set parent [dict get $tree parent]
     set resistance [dict get $tree resistance]
-
-    # capacitance below every node
-    foreach node $order {
-        set below($node) [dict get $caps $node]
-    }
-    foreach node [lreverse $order] {
-        set up [dict get $parent $node]
-        if {$up ne ""} {
-            set below($up) [expr {$below($up) + $below($node)}]
-        }
-    }
+    array set below [caps_below $tree $with_loads]
 
     # resistance and charge on the way from the ideal source
     set classes [dict create]
