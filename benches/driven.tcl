@@ -14,7 +14,7 @@ set names {elmore elmore pade pade two_pole twopole pade_two_pole pade_twopole}
 set ramp_names {elmore elmore pade pade two_pole twopole t1 t1 tnr tnr pade_two_pole pade_twopole}
 
 proc tag {alpha} {
-    format a%02d [expr {round(100 * $alpha)}]
+    vemora::gate::quantity $alpha
 }
 
 proc ps {seconds} {
@@ -105,13 +105,12 @@ if {[catch {
     # The delay at 50 %, the 90 % crossing and the transition gate at
     # 5 % alone, so a point below 40 ps would have no row to hold it.
     foreach quantity {a50 a90 slew} {
-        set errors [vemora::driven::errors [vemora::study::where $held_rows quantity $quantity] gate]
-        if {[vemora::driven::summary $errors ps] ne ""} {
+        set held_errors($quantity) [vemora::driven::errors [vemora::study::where $held_rows quantity $quantity] gate]
+        if {[vemora::driven::summary $held_errors($quantity) ps] ne ""} {
             error "gate model $quantity has points below 40 ps, which no gating row holds"
         }
     }
-    set summary [vemora::driven::summary \
-        [vemora::driven::errors [vemora::study::where $held_rows quantity slew] gate] pct]
+    set summary [vemora::driven::summary $held_errors(slew) pct]
     if {$summary eq ""} {
         error "no gate model transition was judged"
     }

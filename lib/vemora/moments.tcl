@@ -9,10 +9,11 @@ namespace eval vemora::moments {}
 proc vemora::moments::compute {tree args} {
     set options [dict merge {-driver_resistance 0.0 -loads 1} $args]
     set driver_resistance [dict get $options -driver_resistance]
-    if {![vemora::rctree::finite_non_negative $driver_resistance]} {
+    set ohms [vemora::rctree::non_negative $driver_resistance]
+    if {$ohms eq ""} {
         vemora::error 1401 "driver resistance '$driver_resistance' is not a finite non-negative number."
     }
-    set driver_resistance [vemora::units::decimal $driver_resistance]
+    set driver_resistance $ohms
     set caps [vemora::rctree::node_caps $tree [dict get $options -loads]]
     set order [dict get $tree order]
     set upward [lreverse $order]

@@ -158,13 +158,6 @@ proc vemora::rctree::non_negative {text} {
     return ""
 }
 
-# The driver resistance is passed on as given and Tcl would read a leading 0
-# as an octal prefix (010 as 8, 09 fails), so such a value is refused here
-# rather than read as another number.
-proc vemora::rctree::finite_non_negative {value} {
-    expr {[vemora::units::is_decimal $value] && [vemora::units::decimal $value] >= 0}
-}
-
 # Capacitance at and below every node, as node -> F
 proc vemora::rctree::caps_below {tree {with_loads 1}} {
     set caps [node_caps $tree $with_loads]
@@ -206,10 +199,11 @@ proc vemora::rctree::node_caps {tree {with_loads 1}} {
 # The test is R times the capacitance below, the very product the moments
 # sum for m1, so a node is classed exactly where its m1 is 0.
 proc vemora::rctree::source_classes {tree {driver_resistance 0.0} {with_loads 1}} {
-    if {![finite_non_negative $driver_resistance]} {
+    set ohms [non_negative $driver_resistance]
+    if {$ohms eq ""} {
         vemora::error 1308 "driver resistance '$driver_resistance' is not a finite non-negative number."
     }
-    set driver_resistance [vemora::units::decimal $driver_resistance]
+    set driver_resistance $ohms
     set order [dict get $tree order]
     set parent [dict get $tree parent]
     set resistance [dict get $tree resistance]
