@@ -57,7 +57,7 @@ double in SI units, and units are converted only where a file is read.
      - the Thevenin tables of a driver, the pi model and Ceff of a net, and
        the driver-plus-net delay of every node
    * - write
-     - ``liberty.tcl``
+     - ``liberty_writer.tcl``
      - the driver Liberty of one corner
 
 SPEF reader
