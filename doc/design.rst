@@ -6,10 +6,11 @@ Vemora tells an SRAM integrator which wire delay to trust on the nets off the
 SPEF, computes the moments of every node by path tracing, turns them into
 three delay models, and compares moments, step and ramp delays with ngspice
 runs of the same net. It also cuts the macros' own drivers out of the kit's
-netlists, writes their Liberty at tt, and judges every metric on the nets as
-those drivers drive them. This document describes what is
-built now. The parts still to come are listed in ``signoff/pending`` as
-``todo:`` rows.
+netlists, characterises them together with four of the kit's standard cells
+that serve as receivers, writes all seven cells into one Liberty library at
+tt, and judges every metric on the nets as those drivers drive them. This
+document describes what is built now. The parts still to come are listed in
+``signoff/pending`` as ``todo:`` rows.
 
 Data flow
 ---------
@@ -44,10 +45,10 @@ double in SI units, and units are converted only where a file is read.
    * - compare
      - ``study.tcl``
      - error tables and bench figures
-   * - drivers
+   * - cells
      - ``kit.tcl``, ``cutter.tcl``, ``charge.tcl``, ``characterize.tcl``
-     - the cut driver subcircuit and its tables, pin capacitance, leakage and
-       energy
+     - the cut driver subcircuits and the kit cells read whole, the tables of
+       every arc, pin capacitance, leakage in every input state and energy
    * - driven nets
      - ``senseamp.tcl``, ``driven.tcl``, ``waveform.tcl``
      - the driver's input edge, the driven and control runs of a net, the
@@ -58,7 +59,7 @@ double in SI units, and units are converted only where a file is read.
        the driver-plus-net delay of every node
    * - write
      - ``liberty_writer.tcl``
-     - the driver Liberty of one corner
+     - the Liberty library of one corner, drivers and kit cells
 
 SPEF reader
 -----------
@@ -450,7 +451,8 @@ missing ``PDK_ROOT`` stops with ERROR 1701. The charge run is made by
 The charge run gives 1.640 fF for the A pin (1.641 fF rising, 1.640 fF
 falling, ``tclsh scripts/make_cases.tcl``), where the kit's tt Liberty has
 2.015 fF to 2.191 fF. The kit's cell netlist carries no layout parasitics,
-which we take to be most of the gap. Nothing here has checked that yet.
+which we take to be most of the gap. The section Kit tables compares every
+input of the four kit cells with the kit's table in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -777,31 +779,39 @@ returns 1). Their tables, pin capacitance and leakage come out equal to the
 last printed digit. Both cells are kept, because each belongs to its own
 macro and takes the thresholds of that macro's Liberty header.
 
-Driver characterisation
------------------------
+Characterisation
+----------------
 
-``characterize_driver -cell CELL -corner tt`` cuts the cell and runs it in
-ngspice with the kit's tt models, 1.8 V and 25 C. Thresholds come from the
-Liberty header of the cell's own macro at that corner (both macros have 50 %
-delay points and 10 % to 90 % slews, and no ``slew_derate_from_library``).
-The deck ``templates/drv_load.sp`` drives A with a straight ramp whose slew
-between the header's slew thresholds is the table's input transition, so a
-100 ps Liberty slew is a 125 ps full ramp. The input rises and, half a window
-later, falls, and Z carries one lumped capacitor.
+``characterize_cell -cell CELL -corner tt`` takes any of the seven cells. It
+cuts a driver, or reads a kit cell whole (section Kit receivers), into
+``build/tt/CELL.sp`` and runs every arc of the cell in ngspice with the kit's
+tt models, 1.8 V and 25 C. Thresholds come from the Liberty header of the
+driver's own macro at that corner, and the kit cells take the header of the
+1 kbyte macro. Both macros have 50 % delay points and 10 % to 90 % slews, and
+no ``slew_derate_from_library``. The deck ``templates/drv_load.sp`` drives
+the arc's input with a straight ramp whose slew between the header's slew
+thresholds is the table's input transition, so a 100 ps Liberty slew is a
+125 ps full ramp. Any other input is held at the arc's side state. The input
+rises and, half a window later, falls, and the output carries one lumped
+capacitor.
 
 Delays run from the input's crossing of its own threshold to the output's,
 and slews between the output's two slew thresholds, each as a ``trig``/``targ``
 difference. A plain ``when`` result prints only six digits, which at the
 end of a 230 ns window rounds every rise delay to 1 ps. The reader checks
 that each delay's trig time is where the input ramp crosses its threshold.
+The arc's sense decides which output edge follows the rising input, so an
+inverting arc measures its fall in the first half and ``buf_1`` its rise.
 
 Each half window lasts the full ramp plus twelve times the slowest output
 slew at that load. Two probe runs at the largest input slew give that slew
 at 1 fF and at 1 pF, and loads between take it linearly (1.8 ns to 114 ns of
 settling for the ``dout`` drivers, 1.3 ns to 20 ns for the wordline driver).
-At the end of each half the output must be within 0.1 % of its rail and the
-supply current within 0.1 % of the half's charge (over the half) of the
-leakage, otherwise the run fails. The largest time step is 1/400 of the
+At the end of each half the output must be within 0.1 % of its rail, and the
+supply current left above leakage, taken over the whole half, must stay below
+0.1 % of a reference charge, otherwise the run fails. The reference is the
+larger of the half's own supply charge and the load's charge (section
+Settling of the stack nodes). The largest time step is 1/400 of the
 half, and each input edge is written as 50 collinear PWL points, which are
 all breakpoints. Before both (commit 793dde8), a 674 ps input into 1 fF
 inside the 114 ns window of 1 pF gave a rise slew 2.8 % above a run with
@@ -819,15 +829,19 @@ steps of 2 ps and 20 ps (``tests/characterize.test``, ``steps-1``).
        edge naming the table
    * - ``rise_transition``, ``fall_transition``
      - 10 % to 90 % of the output, by the header's slew thresholds
-   * - ``rise_power``, ``fall_power`` (pin Z, related pin A)
-     - charge from VDD over the half times 1.8 V, less the leakage of the
-       state reached over the half, less C V^2 of the load on the rise
+   * - ``rise_power``, ``fall_power`` (the output pin, related to the arc's
+       input, with the arc's ``when``)
+     - charge from the supply over the half times 1.8 V, less the leakage of
+       the state reached over the half, less C V^2 of the load on the rise
    * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
-     - charge over swing of a 50 ps edge into A with Z open
+     - charge over swing of a 50 ps edge into the input with the output open
+       and any other input at its non-controlling value
        (``templates/gate_cap.sp``)
-   * - ``leakage_power`` when ``!A`` and ``A``, ``cell_leakage_power``
-     - supply current times 1.8 V in a DC sweep with A at 0 V and 1.8 V
-       (``templates/drv_leak.sp``), and the mean of the two
+   * - ``leakage_power`` with a ``when`` for every input state,
+       ``cell_leakage_power``
+     - supply current times 1.8 V in a DC sweep of the first input from 0 V
+       to 1.8 V, one sweep for each state of the other inputs
+       (``templates/drv_leak.sp``), and the mean over the states
 
 The supply charge is not taken with ``meas integ``. With the decks of
 commit 793dde8, a ``meas integ`` over the 114 ns half of a ``dout`` driver at
@@ -842,9 +856,10 @@ Both decks set ``gmin`` to 1e-15 S. At the default 1e-12 S the conductance
 across the junctions carried 3.3 pW, which is fifteen times the off leakage of
 the ``dout`` driver with its input low (0.225 pW).
 
-The fall energy is small and negative. While the input rises, the PMOS gate
-pushes charge back into VDD through its overlap to the source, and the rise
-half draws it again, so only the sum of the two is a dissipated energy.
+The fall energy of a driver is small and negative. While the input rises,
+the PMOS gate pushes charge back into VDD through its overlap to the source,
+and the rise half draws it again, so only the sum of the two is a dissipated
+energy.
 
 The grid starts with six input slews (5 ps to 1 ns) and eight loads (1 fF to
 1 pF), both evenly spaced in log. Every grid cell's centre is then simulated,
@@ -852,11 +867,11 @@ and each of the four delay and slew tables must lie within 5 % or 2 ps of
 the bilinear value there. Where a centre misses, the midpoints of the cell's
 edges show which axis bends, and that axis gains the midpoint (both, when
 neither edge misses). This repeats until every centre holds, with at most 16
-points an axis. A cell that still misses is left out of the library and named
-with the worst centre.
+points an axis. Each arc is refined on its own grid. An arc that still
+misses takes its cell out of the library, named with the worst centre.
 
 On the tt run (``make library`` at commit 59f2483) one round
-was enough for every cell:
+was enough for every driver:
 
 .. list-table::
    :header-rows: 1
@@ -884,51 +899,406 @@ pin capacitances are 2 % and 6 % above it, which leaves room for the overlap
 capacitance and nothing like a factor of 2 (``tests/characterize.test``,
 ``capacitance-1``).
 
-Driver Liberty
---------------
+``characterize_cell`` prints each arc's grid, each pin's capacitance and the
+least and largest leakage state on standard error.
+
+Kit receivers
+-------------
+
+Four standard cells of the kit share the library with the drivers. They are
+the receivers of the timed paths still to come (``todo:paths``), and with
+them the file holds enough functions for ABC to map onto it (section OpenSTA
+and Yosys). ``cutter.tcl`` reads each one whole from the kit's
+``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``, with its internal
+nodes and the kit's own ports (A, B, X or Y, VGND, VNB, VPB, VPWR), and
+writes it to ``build/tt/CELL.sp``. A subcircuit that lacks one of these ports
+or has one more is refused, naming the port (error 2219). In every deck the
+bodies are tied to their rails, VPB with VPWR and VNB with VGND. The kit
+cells run through the same decks, thresholds, grid and refinement as the
+drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Arc
+     - Sense
+     - Side state (``when``)
+     - Grid
+   * - ``sky130_fd_sc_hd__buf_1``
+     - ``A``
+     - A to X
+     - ``positive_unate``
+     - none
+     - 6 slews x 8 loads
+   * - ``sky130_fd_sc_hd__inv_1``
+     - ``!A``
+     - A to Y
+     - ``negative_unate``
+     - none
+     - 8 x 12
+   * - ``sky130_fd_sc_hd__nand2_1``
+     - ``!(A&B)``
+     - A to Y
+     - ``negative_unate``
+     - B at 1 (``"B"``)
+     - 8 x 11
+   * - 
+     - 
+     - B to Y
+     - ``negative_unate``
+     - A at 1 (``"A"``)
+     - 8 x 10
+   * - ``sky130_fd_sc_hd__nor2_1``
+     - ``!(A|B)``
+     - A to Y
+     - ``negative_unate``
+     - B at 0 (``"!B"``)
+     - 8 x 12
+   * - 
+     - 
+     - B to Y
+     - ``negative_unate``
+     - A at 0 (``"!A"``)
+     - 8 x 12
+
+The grids are those of the committed sample ``doc/samples/vemora_tt.lib``.
+Each arc is characterised on its own grid, and its timing and
+``internal_power`` groups carry its ``when``. The side state is checked
+against the Liberty function before anything runs. The output must take
+different values with the arc's input at 0 and at 1, so a side state that
+stops the output switching (B at 0 on an arc of ``nand2_1``, for example) is
+refused with error 2216. The leakage deck checks the output against the
+function in the same way.
+
+Pin capacitance is measured by charge for every input, with the other input
+at its non-controlling value. Leakage is measured in every input state, four
+for the two-input cells, and each state is written with the ``when`` of the
+whole input vector. A kit cell takes its area from the SIZE of its MACRO in
+the kit's cell LEF. All four are 1.38 um by 2.72 um, 3.7536 um^2. The
+drivers keep their gate area, since they have no layout of their own.
+
+Leakage at tt, as ``make library`` wrote it at commit COMMIT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Leakage by input state
+   * - ``sky130_fd_sc_hd__buf_1``
+     - 2.791 pW with A low and with A high
+   * - ``sky130_fd_sc_hd__inv_1``
+     - ``!A`` 225.0 fW, ``A`` 2.728 pW
+   * - ``sky130_fd_sc_hd__nand2_1``
+     - ``!A&!B`` 62.08 fW, ``A&!B`` 216.9 fW, ``!A&B`` 225.0 fW,
+       ``A&B`` 5.456 pW
+   * - ``sky130_fd_sc_hd__nor2_1``
+     - ``!A&!B`` 450.0 fW, ``A&!B`` 178.9 fW, ``!A&B`` 2.728 pW,
+       ``A&B`` 2.726 pW
+
+Settling of the stack nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two arcs leave a node between two series transistors floating. In
+``nand2_1`` the node between the NMOS (``a_113_47#``) floats when B falls
+with A at 1, and in ``nor2_1`` the node between the PMOS (``a_109_297#``)
+floats when A rises with B at 0. The node settles through a device in
+subthreshold, so the supply current decays as 1/t. On the B arc of
+``nand2_1`` into 1 fF it was 1.08 nA 10 ns after the edge, 99 pA at 100 ns
+and 24 pA at 399 ns, with current times time near 1e-17 C throughout, and it
+reaches leakage only after hundreds of microseconds. The settling check could
+therefore never pass on the 400 ns probe window.
+
+The probe run now doubles its window until the half settles, at most 12 times
+from 400 ns, and every run of that arc lasts at least the window it reached.
+That is 204.8 us for the B arc of ``nand2_1`` and 409.6 us for the A arc of
+``nor2_1``, both at 1 fF. The runs stay cheap, about 0.3 s each, because the
+largest time step is a four-hundredth of the half and the input ramp's points
+are breakpoints. Delays with a 400 us half agree with a 400 ns half within
+0.05 % at 1 fF and at 1 pF, and slews within 0.2 %. ``tests/characterize.test``
+holds the doubling on the B arc of ``nand2_1`` (``settle-probe``) and shows
+the same probe failing with no doubling allowed (``settle-probe-limit``).
+
+Note that our tables hold the settled state. The rise delay of ``nor2_1``
+after a 1 us half is 1.1 % shorter than after 1 ms, because the stack node
+has not reached its DC level by then.
+
+The settling check weighs the current left against the larger of the half's
+own supply charge and the load's, C_load times the supply. On a falling
+output the supply gives only short-circuit and internal charge (0.1 fC for
+``nor2_1`` at 5 ps into 19.3 fF), and a thousandth of that is below what the
+run resolves.
+
+The pin capacitance run doubles its 2 ns window in the same way, at most 17
+times, when an edge has not settled. The deck of the default window is
+unchanged, so the runs made before still hold (``tests/charge.test``,
+``window-1`` to ``window-5`` and ``gate-3``).
+
+Liberty
+-------
 
 ``write_liberty -corner tt FILE`` writes every cell characterised at the
-corner into one library, ``vemora_drivers``. ``make library`` runs
-``scripts/library.tcl``, which characterises the three cells and writes
-``build/lib/tt/vemora_drivers.lib``. CI writes it afresh before the unit tests
-and signoff, and ``doc/samples/vemora_drivers_tt.lib`` is a committed copy
-that signoff's ``rebuilt`` check holds equal to the fresh one within 1 %.
+corner into one library, ``vemora``, the drivers first and then the kit
+cells. ``make library`` runs ``scripts/library.tcl``, which cuts the drivers,
+reads the four kit cells, characterises all seven and writes
+``build/lib/tt/vemora.lib``. From an empty cache,
+``tclsh scripts/library.tcl tt`` takes about 3 minutes on four cores (at
+commit COMMIT). CI writes the
+library afresh before the unit tests and signoff, and
+``doc/samples/vemora_tt.lib`` is a committed copy that signoff's ``rebuilt``
+check holds equal to the fresh one within 1 %.
 
 The header carries the macro's units (ns, pF, kohm, V, mA, mW) and its eight
 thresholds, the corner as ``operating_conditions``, and ``voltage_map`` for
-VDD and VSS. Each cell has ``pg_pin`` VDD and VSS, an input A with its
-capacitances and ``max_transition`` of the largest slew, and an output Z with
-``function : "!A"``, ``max_capacitance`` of 1 pF, one ``negative_unate``
-timing arc and its internal power. A cell's tables share one template with
-the cell's own refined indices. Energies are written in pF times V squared
-(pJ), the Liberty convention for ``internal_power`` tables. The area is the
-devices' gate area in um^2, because a cut driver has no layout of its own.
+the drivers' VDD and VSS and the kit cells' VPWR, VPB, VGND and VNB. The
+tables of one arc share a template with the arc's own refined indices, and
+arcs with equal indices share one template. Energies are written in pF times
+V squared (pJ), the Liberty convention for ``internal_power`` tables. Every
+input has ``max_transition`` of the largest slew of its arcs, and the output
+``max_capacitance`` of the largest load, 1 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Drivers
+     - Kit cells
+   * - ``pg_pin``
+     - VDD (``primary_power``), VSS (``primary_ground``)
+     - VPWR (``primary_power``), VGND (``primary_ground``), VPB (``nwell``),
+       VNB (``pwell``)
+   * - input pins
+     - A
+     - A, and B on ``nand2_1`` and ``nor2_1``
+   * - output pin
+     - Z, ``function : "!A"``
+     - X or Y, with the function of the table in section Kit receivers
+   * - ``timing``
+     - one ``negative_unate`` arc from A
+     - one arc for each input, with its sense and ``when``
+   * - ``internal_power``
+     - one group from A
+     - one group for each arc, with its ``when``
+   * - ``leakage_power``
+     - ``!A`` and ``A``
+     - every input state
+   * - ``area``
+     - the devices' gate area (0.2865 um^2 for a ``dout`` driver)
+     - SIZE from the kit's cell LEF
+   * - ``dont_use``
+     - ``true``
+     - not written
+
+The drivers are written ``dont_use : true``. They model the macros' own
+output stages, and synthesis must never place one. Their gate area is also
+far below any layout area (0.2865 um^2 for a ``dout`` driver against
+3.7536 um^2 for ``inv_1``), and before the attribute was written ABC mapped
+every inverter of a test design onto ``sram1k_dout_drv``.
 
 The writer refuses a table whose shape does not match its indices, an index
-that does not increase, and any value that is not a finite number. All cells
-of a library must come with the same units and thresholds. A cell whose run
-failed, or whose tables missed the refinement rule, is left out and named on
+that does not increase, and any value that is not a finite number. It also
+refuses a ``when`` that holds anything but pin names, ``! & | ^`` and
+parentheses, a ``pg_pin`` of another type than the four above, and a cell
+with no primary power or ground pin (error 2122). All cells of a library
+must come with the same units and thresholds. A cell whose run failed, or
+with an arc whose tables missed the refinement rule, is left out and named on
 standard error.
+
+Kit tables
+----------
+
+The kit ships Liberty tables of the four receivers, so signoff's
+``reference`` check compares ours with them. The drivers have no shipped
+table, and the check notes them as not compared.
+
+Two sets of thresholds meet in that comparison. Our tables use the 1 kbyte
+macro's 10 % to 90 % slews, and the kit's ``sky130_fd_sc_hd__tt_025C_1v80``
+uses 20 % to 80 %. What signoff does with them can be read from its rows in
+``build/signoff/vemora/models/reference.tt.csv``:
+
+* it compares at our own grid points, and ``own_ps`` is our table's entry;
+* it looks up the kit's table at our input slew times 0.75, the ratio of a
+  straight ramp, so our 14.4 ps slew is read at the kit's 10.8 ps index;
+* it compares our 10 % to 90 % output slews with the kit's 20 % to 80 %
+  slews as they stand, with no conversion.
+
+At commit COMMIT,
+``signoff run signoff/vemora.toml --only logic,liberty,arcs,reference``
+gave ``kit_median_error_tt_plain_pct`` = 10.281, against a limit of 25 for plain netlists ("the median of 1360
+entries; sky130_fd_sc_hd__inv_1 is furthest, at 12.1%").
+
+The raw slew comparison flatters our slews. The kit's cells are slower than
+the plain netlist we simulate, and the kit's shorter 20 % to 80 % span hides
+part of that. ``tclsh scripts/kit_reference.tcl`` reproduces signoff's median
+from the same csv and also puts the kit's output slews on 10 % to 90 % with
+the ratios measured on ``buf_1`` (next section). Medians and worst errors, in
+percent, at commit COMMIT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rows
+     - Delay
+     - Slew as signoff takes it
+     - Slew, kit converted
+     - All rows, kit converted
+   * - ``buf_1``
+     - 100
+     - 10.3 / 30.5
+     - 8.6 / 26.1
+     - 28.5 / 47.6
+     - 17.9 / 47.6
+   * - ``inv_1``
+     - 280
+     - 15.0 / 78.9
+     - 8.7 / 42.2
+     - 25.9 / 48.7
+     - 20.3 / 78.9
+   * - ``nand2_1``
+     - 476
+     - 7.5 / 42.6
+     - 13.2 / 32.0
+     - 21.8 / 36.6
+     - 14.5 / 42.6
+   * - ``nor2_1``
+     - 504
+     - 9.3 / 62.0
+     - 9.7 / 35.7
+     - 24.9 / 46.3
+     - 15.4 / 62.0
+   * - all
+     - 1360
+     - 9.4 / 78.9
+     - 11.4 / 42.2
+     - 24.1 / 48.7
+     - 16.3 / 78.9
+
+With the measured conversion the median over all rows is 16.3 %, still
+within 25 %. Signoff can compare the two sets and does, and its check passes
+whichever way the slews are taken, so no ``tool:`` row stands in for it.
+
+The slew ratio
+~~~~~~~~~~~~~~
+
+``tclsh scripts/slew_ratio.tcl`` runs ``buf_1`` once at a mid-grid point,
+120 ps input into 19.3 fF, and measures each output edge between both pairs
+of thresholds (at commit COMMIT):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - 10 % to 90 %
+     - 20 % to 80 %
+     - Ratio
+   * - rise
+     - 384.59 ps
+     - 261.64 ps
+     - 1.470
+   * - fall
+     - 158.66 ps
+     - 110.04 ps
+     - 1.442
+   * - straight ramp
+     - 
+     - 
+     - 1.333
+
+The output edges have longer tails than a ramp, so their ratio lies above
+1.333. It stays below the 1.59 of an RC tail given in finding 16 of the
+second design review (Design review findings, section Second design review).
+
+Pin capacitance of the kit cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Our charge runs against the capacitance of the kit's tt table
+(``tclsh scripts/pin_caps.tcl`` at commit COMMIT):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Ours, mean (rise, fall)
+     - Kit
+     - Kit / ours
+   * - ``buf_1``
+     - A
+     - 1.640 fF (1.641, 1.640)
+     - 2.103 fF
+     - 1.282
+   * - ``inv_1``
+     - A
+     - 2.057 fF (2.057, 2.056)
+     - 2.302 fF
+     - 1.119
+   * - ``nand2_1``
+     - A
+     - 2.057 fF (2.058, 2.056)
+     - 2.315 fF
+     - 1.126
+   * - ``nand2_1``
+     - B
+     - 1.958 fF (1.982, 1.935)
+     - 2.324 fF
+     - 1.187
+   * - ``nor2_1``
+     - A
+     - 2.023 fF (2.022, 2.023)
+     - 2.373 fF
+     - 1.173
+   * - ``nor2_1``
+     - B
+     - 2.057 fF (2.056, 2.057)
+     - 2.353 fF
+     - 1.144
+
+The kit's figures come from extracted layout. The wiring of the gate poly and
+li1 to the pin, and the pin's own routing, add capacitance that the plain
+netlist does not have. Ours come from the plain netlist, which is also what
+signoff simulates. For ``inv_1`` the gate area alone accounts for our figure:
+Cox W L with Cox = 8.33 fF/um^2 over (0.65 + 1.0) x 0.15 um^2 gives 2.06 fF,
+against 2.057 fF measured.
 
 OpenSTA and Yosys
 -----------------
 
-``tests/library.test`` reads the written library with ``sta`` and fails on any
-line with ``Warning`` or ``Error``, reads it with Yosys ``read_liberty -lib``,
-and maps a design with ``y1 = !a`` and ``y2 = a`` (the second through two
-inverter modules, so that Yosys cannot fold it into a wire).
+``tests/library.test`` reads the written library with ``sta`` and fails on
+any line with ``Warning`` or ``Error``, and reads it with Yosys
+``read_liberty -lib``. It then maps two designs and checks that every cell
+of the mapped netlist comes from the library and that Yosys ``eval`` gives
+the design's function on every input vector.
 
-``abc -liberty`` refuses the library. ABC's Liberty reader wants at least
-three cell classes, that is distinct functions, and all three cells are
-inverters ("Library with only 1 cell classes cannot be used"). Adding
-``-dont_use`` or a second Liberty file does not change this, because ABC
-counts every file alone. That test stays in as a listed miss
-(``tests/misses``) and ``todo:yosys-abc`` in ``signoff/pending``. The mapping
-that stands in replaces every gate of the synthesised netlist by a library
-cell of the same function with Yosys ``extract``, using the modules that
-``read_liberty`` builds from the functions. It puts one cell on ``y1`` and
-two in series on ``y2``, uses no cell from outside the library, and Yosys
-``eval`` gives ``y1 y2`` = 1 0 at a = 0 and 0 1 at a = 1.
+``library-2`` maps ``y1 = !a`` and ``y2 = a`` with Yosys ``extract``, which
+replaces every gate of the synthesised netlist by a library cell of the same
+function, using the modules that ``read_liberty`` builds from the functions,
+and must put two cells in series on ``y2``. ``library-3`` runs ``abc -liberty build/lib/tt/vemora.lib`` on
+``tests/cases/yosys/gates.v``. That design holds an inverter chain of three
+stages, kept as modules until ABC has mapped them because ``synth`` would
+fold them into one, a buffer, a NAND and a NOR. It maps onto 3 ``inv_1``,
+1 ``nand2_1`` and 1 ``nor2_1``, the buffer becomes a plain wire in
+``synth``, and the function holds on all 16 input vectors.
+
+The first library held only the three drivers, which share one function, and
+ABC refused it ("Library with only 1 cell classes cannot be used"), because
+its Liberty reader wants at least three cell classes. With the kit cells the
+file holds four functions, and that refusal is gone.
+
+The ``library-3-without-CELL`` tests map the same design onto copies of the
+library with one receiver deleted in turn. Without ``nand2_1`` or ``nor2_1``
+the mapping still holds, as ABC builds the missing gate from the other and
+inverters. Without ``buf_1`` or ``inv_1`` ABC fails ("ABC failed with status
+B"). Its default mapper needs a buffer and an inverter cell that synthesis
+may use, and with the drivers ``dont_use``, ``inv_1`` is the only inverter.
+These two cases are listed misses in ``tests/misses``
+(``library-3-without-buf_1``, ``library-3-without-inv_1``). They contradict
+finding 14 of the second design review (Design review findings, section
+Second design review), which expected any one receiver to be left out with
+the file still mappable. Only ``nand2_1`` or ``nor2_1`` can be left out. A
+corner whose ``buf_1`` or ``inv_1`` is missing would stop ABC mapping onto
+that corner's file.
 
 The macro's dout transition
 ---------------------------
@@ -1400,18 +1770,49 @@ Verification
 
 ``signoff`` is the project's sign-off; only a last line of ``SIGNOFF PASS``
 is signed off. Its configuration ``signoff/vemora.toml`` includes the locked
-limits. The three driver cells are the library it judges: the tt corner's
-``lib`` is ``build/lib/tt/vemora_drivers.lib``, and ``netlist =
-"build/{corner}/{cell}.sp"`` points at the cut subcircuits, so signoff
+limits. The seven cells are the library it judges. The tt corner's ``lib``
+is ``build/lib/tt/vemora.lib``, and ``netlist = "build/{corner}/{cell}.sp"``
+points at the cut drivers and the kit cells as written there, so signoff
 simulates exactly the netlist we characterised. Its ``logic``, ``liberty``
-and ``arcs`` checks judge the cells. The ``reference`` check has nothing to
-compare, because the kit ships no Liberty of these cells, and signoff says
-so (N/A). The benches below carry the checks of the wire models.
+and ``arcs`` checks judge every cell. Its ``reference`` check compares the
+four kit cells with the kit's own tables (section Kit tables) and notes the
+drivers as not compared, because the kit ships no table of them. The
+benches below carry the checks of the wire models.
 
-At commit 59f2483 ``signoff run signoff/vemora.toml`` passed 45 of 45 arcs
-items on the three cells. Each delay and slew table was compared with
-ngspice at one grid point and one point between grid points, and the
-wordline driver's rise tables also at three sharp bends.
+At commit COMMIT,
+``signoff run signoff/vemora.toml --only logic,liberty,arcs,reference``
+passed ``liberty`` 25 of 25, ``logic`` 7 of 7, ``arcs`` 116 of 116 items and
+``reference`` 1 of 1. The ``arcs`` items by cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Items
+   * - ``sram1k_dout_drv``
+     - 13
+   * - ``sram32_dout_drv``
+     - 13
+   * - ``sram1k_wl_drv``
+     - 19
+   * - ``sky130_fd_sc_hd__buf_1``
+     - 13
+   * - ``sky130_fd_sc_hd__inv_1``
+     - 13
+   * - ``sky130_fd_sc_hd__nand2_1``
+     - 23
+   * - ``sky130_fd_sc_hd__nor2_1``
+     - 22
+
+The worst items of the kit cells were the A rise slew of ``nor2_1`` between
+points, 20931 ps against 21095 ps in ngspice (-0.78 %), and the fall slew of
+``inv_1`` between points, 28.13 ps against 27.38 ps (+2.7 %, 0.75 ps).
+
+At commit 59f2483, when the library held the three drivers alone,
+``signoff run signoff/vemora.toml`` passed 45 of 45 arcs items on them. Each
+delay and slew table was compared with ngspice at one grid point and one
+point between grid points, and the wordline driver's rise tables also at
+three sharp bends.
 
 .. list-table::
    :header-rows: 1
@@ -1557,7 +1958,7 @@ Faults planted by signoff in a copy of the project:
        equal, and the test ``fault-alpha-in-t1`` shows that nothing moves
        there.
 
-The four faults above are the specification's. Six more are ours:
+The four faults above are the specification's. Seven more are ours:
 
 .. list-table::
    :header-rows: 1
@@ -1593,6 +1994,12 @@ The four faults above are the specification's. Six more are ours:
        that sizes the RC decks
      - ``tests/truth.test`` on the single RC (``truth-step-2``), refused by
        the Elmore bound before any deck runs
+   * - ``related_pins_exchanged``
+     - gives each timing group of a two-input cell the related pin of the
+       other arc
+     - signoff's ``arcs`` check on the library rebuilt with the patch, for
+       example the A to Y fall slew of ``nand2_1`` between points at
+       -16.0 % against ngspice
 
 The patches are applied to a copy of the project by signoff, and by
 ``tests/explicit.test`` to a copy of the library, so the product carries no

@@ -2,10 +2,11 @@ Design review findings
 ======================
 
 The plan was reviewed once before design work started, and a second reading
-of the plan and the specification added five cases. This table keeps each
-finding with the test or run that covers it. Where the part is not built yet,
-the table names the part and its ``todo:`` row in ``signoff/pending``, which
-will carry the test.
+of the plan and the specification added five cases. Later reviews added the
+sections after those, each under the numbers of its own review. The tables
+keep each finding with the test or run that covers it. Where the part is not
+built yet, the table names the part and its ``todo:`` row in
+``signoff/pending``, which will carry the test.
 
 First review
 ------------
@@ -250,3 +251,111 @@ The gate model's exclusion
        a10-bracket-strict showing the order check can fail), and
        ``tclsh scripts/a10_mends.tcl`` at commit 3cbd086 on ``balanced_3``,
        ``unbalanced_2`` and ``single``, both edges
+
+Second design review
+--------------------
+
+Findings 13 to 17 concern the receivers, the dcalc bench and the corners. The
+last row was found while the receivers were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The first library written could not be mapped by ABC. At tt it held
+       three inverters, one cell class, and ABC refuses a file with fewer
+       than three ("Library with only 1 cell classes cannot be used").
+     - high
+     - The receivers join the same file. Until they did, the refusal stood
+       as ``todo:yosys-abc`` and the ABC test was a listed miss.
+     - ``tests/library.test`` (``library-3``): ``abc -liberty`` maps
+       ``tests/cases/yosys/gates.v`` onto 3 ``inv_1``, 1 ``nand2_1`` and 1
+       ``nor2_1``, and Yosys ``eval`` holds the function on all 16 input
+       vectors. ``todo:yosys-abc`` is off ``signoff/pending``.
+   * - 14
+     - Three cell classes left no margin, and the dcalc runs hung on the
+       receiver cell. Had ``nand2_1`` missed its kit median and been left
+       out, the file would fall to two classes, and without ``buf_1`` every
+       dcalc run at that corner would fail to link.
+     - high
+     - Four kit functions, so that any one left out still leaves three, and
+       a dcalc wrapper that loads each sink as an output port with
+       ``set_load`` of the measured pin capacitance instead of a receiver
+       instance.
+     - The mapping half holds for ``nand2_1`` and ``nor2_1`` only.
+       ``tests/library.test`` maps ``gates.v`` onto copies of the library
+       with each receiver deleted in turn. Without ``buf_1`` or ``inv_1`` ABC
+       fails ("ABC failed with status B"), because its default mapper needs
+       a buffer and an inverter that synthesis may use, and with the drivers
+       ``dont_use`` only ``inv_1`` is left. These two are listed misses
+       (``library-3-without-buf_1``, ``library-3-without-inv_1``), so a
+       corner without ``buf_1`` or ``inv_1`` cannot be mapped (design
+       document, section OpenSTA and Yosys). The ``set_load`` half waits for
+       the OpenSTA dcalc part, ``todo:opensta-yosys``.
+   * - 15
+     - The dcalc bound was split on wire delay, which is zero at the driver
+       pin.
+     - high
+     - The dcalc and gate-model rows take the larger of 5 % of the compared
+       delay and 2 ps. The engine comparison is measured on every case net,
+       both edges and two input slews before the rows gate.
+     - the dcalc bench's measure-first run on every case net, which comes
+       with the OpenSTA dcalc part, ``todo:opensta-yosys``
+   * - 16
+     - Receiver slews are compared across two threshold sets. The kit's
+       tables use 20 % to 80 % slews and ours 10 % to 90 %. The ratio is
+       1.33 on a linear edge and 1.59 on an RC tail, so a raw comparison
+       could use up the 25 % median before any model error.
+     - high
+     - What signoff's ``reference`` check does with the two sets is read
+       from its report and written down, and one ``buf_1`` run at a
+       mid-grid point records both slews. If signoff could not compare the
+       two sets, a ``tool:`` row would stand in with our own comparison.
+     - Signoff compares at our grid points, reads the kit's table at our
+       input slew times 0.75, and compares our 10 % to 90 % output slews
+       with the kit's raw 20 % to 80 % ones. It gave a median of 10.281 %
+       over 1360 entries
+       (``signoff run signoff/vemora.toml --only logic,liberty,arcs,reference``
+       at commit COMMIT). ``tclsh scripts/slew_ratio.tcl`` (``buf_1``,
+       120 ps into 19.3 fF) gives 1.470 on the rise (384.59 ps against
+       261.64 ps) and 1.442 on the fall (158.66 ps against 110.04 ps),
+       against 1.333 for a straight ramp. With the kit's slews converted by
+       these ratios, ``tclsh scripts/kit_reference.tcl`` puts the median of
+       all rows at 16.3 %, still within 25 %, so no ``tool:`` row is
+       written (design document, section Kit tables).
+   * - 17
+     - The macro's SS and FF corners have no kit table at the same corner.
+       The kit's ``sky130_fd_sc_hd`` tables at ss and ff are at -40 C or
+       100 C and at other voltages.
+     - medium
+     - The receivers are judged against the kit at tt 25 C and tt 100 C
+       (1.8 V), where the kit ships tables, and the report says why the
+       other corners are not judged.
+     - the corners part. The ``reference`` check judges tt 25 C now, and the
+       comparison at tt 100 C waits in ``todo:driver-corners``.
+   * - —
+     - The settling check of each half could never pass on an arc that
+       leaves a stack node floating (``nand2_1`` with B falling and A at 1,
+       ``nor2_1`` with A rising and B at 0). The node settles through a
+       device in subthreshold, so the supply current decays as 1/t (1.08 nA
+       at 10 ns, 99 pA at 100 ns and 24 pA at 399 ns on the B arc of
+       ``nand2_1`` into 1 fF) and reaches leakage only after hundreds of
+       microseconds, far past the 400 ns probe window.
+     - medium
+     - The probe window doubles, at most 12 times from 400 ns, until the
+       half settles, and every run of the arc lasts at least that window
+       (204.8 us for ``nand2_1`` B and 409.6 us for ``nor2_1`` A, at 1 fF).
+       The check weighs the current left against the larger of the half's
+       own charge and C_load times the supply. The pin capacitance run
+       doubles its 2 ns window in the same way, at most 17 times.
+     - ``tests/characterize.test`` (``settle-probe``,
+       ``settle-probe-limit``) and ``tests/charge.test`` (``window-1`` to
+       ``window-5``, ``gate-3``). Delays with a 400 us half agree with a
+       400 ns half within 0.05 % at 1 fF and 1 pF, slews within 0.2 %
+       (design document, section Settling of the stack nodes).

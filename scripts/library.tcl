@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Driver Liberty of one corner (tclsh scripts/library.tcl ?CORNER?)
+# Liberty of one corner, drivers and kit cells (tclsh scripts/library.tcl ?CORNER?)
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require vemora
@@ -10,7 +10,7 @@ if {[llength $argv] > 1} {
     exit 2
 }
 set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
-set library [file join $::vemora::root build lib $corner vemora_drivers.lib]
+set library [file join $::vemora::root build lib $corner vemora.lib]
 
 # An unknown corner would otherwise fail once for every cell.
 if {[catch {vemora::characterize::corner $corner} message]} {
@@ -20,7 +20,7 @@ if {[catch {vemora::characterize::corner $corner} message]} {
 
 # A cell whose run fails is left out and named, so the rest still get a library.
 foreach cell [vemora::cutter::cells] {
-    if {[catch {characterize_driver -cell $cell -corner $corner} message]} {
+    if {[catch {characterize_cell -cell $cell -corner $corner} message]} {
         puts stderr "vemora: $cell at $corner is left out: $message"
     }
 }

@@ -1,4 +1,4 @@
-* drv_leak: supply current of {cell} at {corner} with the input held low and high
+* drv_leak: supply current of {cell} at {corner} with {pin} held low and high{side}
 * The default gmin of 1e-12 S across every junction would outweigh the
 * off transistor, so gmin is taken down to 1e-15 S here and in drv_load.sp.
 .option reltol=1e-6 abstol=1e-15 gmin=1e-15
@@ -9,7 +9,7 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Xdrv a z vdd vss {cell}
+{instance}
 Va a 0 0
 
 .dc Va 0 {vdd} {vdd}

@@ -1,4 +1,4 @@
-* drv_load: {cell} at {corner}, input slew {slew} into {load}
+* drv_load: {cell} at {corner}, arc from {pin}{side}, input slew {slew} into {load}
 .option reltol=1e-5 method=gear gmin=1e-15
 .temp {temperature}
 
@@ -7,7 +7,7 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Xdrv a z vdd vss {cell}
+{instance}
 Cload z 0 {load}
 
 * The input rises at t0 and falls at t1, each edge a straight line of many
@@ -29,25 +29,25 @@ Rcharge charge 0 1e15
 * Each edge's 10, 50 and 90 % crossings of the swing, counted from the
 * input's threshold crossing, feed the gate model's Thevenin fit.
 
-* output falls after t0
-.meas tran fall_delay trig v(a) val={in_rise} rise=1 targ v(z) val={fall_delay} fall=1
-.meas tran fall_slew trig v(z) val={fall_upper} fall=1 targ v(z) val={fall_lower} fall=1
-.meas tran fall_t10 trig v(a) val={in_rise} rise=1 targ v(z) val={fall_10} fall=1
-.meas tran fall_t50 trig v(a) val={in_rise} rise=1 targ v(z) val={fall_50} fall=1
-.meas tran fall_t90 trig v(a) val={in_rise} rise=1 targ v(z) val={fall_90} fall=1
+* output {first_edge}s after t0
+.meas tran {first_edge}_delay trig v(a) val={in_rise} rise=1 targ v(z) val={first_delay} {first_edge}=1
+.meas tran {first_edge}_slew trig v(z) val={first_from} {first_edge}=1 targ v(z) val={first_to} {first_edge}=1
+.meas tran {first_edge}_t10 trig v(a) val={in_rise} rise=1 targ v(z) val={first_10} {first_edge}=1
+.meas tran {first_edge}_t50 trig v(a) val={in_rise} rise=1 targ v(z) val={first_50} {first_edge}=1
+.meas tran {first_edge}_t90 trig v(a) val={in_rise} rise=1 targ v(z) val={first_90} {first_edge}=1
 .meas tran charge_t0 find v(charge) at={t0}
 .meas tran charge_t1 find v(charge) at={t1}
-.meas tran fall_end_v find v(z) at={t1_check}
-.meas tran fall_end_i find i(Vdd) at={t1_check}
+.meas tran {first_edge}_end_v find v(z) at={t1_check}
+.meas tran {first_edge}_end_i find i(Vdd) at={t1_check}
 
-* output rises after t1
-.meas tran rise_delay trig v(a) val={in_fall} fall=1 targ v(z) val={rise_delay} rise=1
-.meas tran rise_slew trig v(z) val={rise_lower} rise=1 targ v(z) val={rise_upper} rise=1
-.meas tran rise_t10 trig v(a) val={in_fall} fall=1 targ v(z) val={rise_10} rise=1
-.meas tran rise_t50 trig v(a) val={in_fall} fall=1 targ v(z) val={rise_50} rise=1
-.meas tran rise_t90 trig v(a) val={in_fall} fall=1 targ v(z) val={rise_90} rise=1
+* output {second_edge}s after t1
+.meas tran {second_edge}_delay trig v(a) val={in_fall} fall=1 targ v(z) val={second_delay} {second_edge}=1
+.meas tran {second_edge}_slew trig v(z) val={second_from} {second_edge}=1 targ v(z) val={second_to} {second_edge}=1
+.meas tran {second_edge}_t10 trig v(a) val={in_fall} fall=1 targ v(z) val={second_10} {second_edge}=1
+.meas tran {second_edge}_t50 trig v(a) val={in_fall} fall=1 targ v(z) val={second_50} {second_edge}=1
+.meas tran {second_edge}_t90 trig v(a) val={in_fall} fall=1 targ v(z) val={second_90} {second_edge}=1
 .meas tran charge_stop find v(charge) at={stop_check}
-.meas tran rise_end_v find v(z) at={stop_check}
-.meas tran rise_end_i find i(Vdd) at={stop_check}
+.meas tran {second_edge}_end_v find v(z) at={stop_check}
+.meas tran {second_edge}_end_i find i(Vdd) at={stop_check}
 
 .end

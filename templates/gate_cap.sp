@@ -10,15 +10,16 @@
 
 Vpwr vpwr 0 {supply}
 
-* Rising edge at 1 ns, falling edge at 3 ns, 2 ns for each to settle
-Vin a 0 pwl(0 0 1n 0 1.05n {supply} 3n {supply} 3.05n 0)
+* Rising edge at {rise_at}, falling edge at {fall_at}, each in 50 ps, and
+* a window of the same length for each to settle
+Vin a 0 pwl(0 0 {rise_at} 0 {rise_end} {supply} {fall_at} {supply} {fall_end} 0)
 
-.tran 1p 5n 0 1p
+.tran 1p {stop} 0 {max_step}
 
 * The source current is negative while it charges the input, so q_rise < 0 < q_fall.
-.meas tran q_rise integ i(Vin) from=1n to=3n
-.meas tran q_fall integ i(Vin) from=3n to=5n
-.meas tran i_rise_end find i(Vin) at=2.95n
-.meas tran i_fall_end find i(Vin) at=4.95n
+.meas tran q_rise integ i(Vin) from={rise_at} to={fall_at}
+.meas tran q_fall integ i(Vin) from={fall_at} to={stop}
+.meas tran i_rise_end find i(Vin) at={rise_check}
+.meas tran i_fall_end find i(Vin) at={fall_check}
 
 .end

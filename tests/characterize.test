@@ -184,15 +184,33 @@ test point-4 {the settling limit on voltage, just inside and just past, on both 
 } -result {0 2304 0 2304}
 
 test point-5 {the settling limit on current beyond leakage, just inside and just past} -body {
-    # limit: 1e-3 of 2e-15 C over the 1e-8 s half is 2e-10 A
-    list [catch {point fall_end_i [expr {-2e-9 / 1.8 - 1.99e-10}]}] \
-        [lindex [refusal {point fall_end_i [expr {-2e-9 / 1.8 - 2.01e-10}]}] 0]
-} -result {0 2304}
+    # The fall half moves 2e-15 C, less than the load's 1e-14 F * 1.8 V, so
+    # its limit is 1e-3 of 1.8e-14 C over the 1e-8 s half, 1.8e-9 A. The
+    # rise half moves 1.9e-14 C of its own, for a limit of 1.9e-9 A.
+    list [catch {point fall_end_i [expr {-2e-9 / 1.8 - 1.79e-9}]}] \
+        [lindex [refusal {point fall_end_i [expr {-2e-9 / 1.8 - 1.81e-9}]}] 0] \
+        [catch {point rise_end_i [expr {-1e-9 / 1.8 - 1.89e-9}]}] \
+        [lindex [refusal {point rise_end_i [expr {-1e-9 / 1.8 - 1.91e-9}]}] 0]
+} -result {0 2304 0 2304}
 
 test point-6 {a missing measure fails} -body {
     set values [dict remove $measures rise_delay]
     catch {vemora::characterize::load_point $values $times $odd_header 1.8 1e-14 $leakage "hand point"}
 } -result 1
+
+test point-first-rise {with the output rising first, the rise measures start at the input's rise threshold} -body {
+    # the hand run with rise and fall swapped, as a buffer would give it
+    set swapped {}
+    dict for {name value} $measures {
+        dict set swapped [string map {fall_ rise_ rise_ fall_} $name] $value
+    }
+    dict set swapped rise_end_v 1.7995
+    dict set swapped fall_end_v 5e-4
+    set rising [dict merge $times {first rise}]
+    set values [vemora::characterize::load_point $swapped $rising $odd_header 1.8 1e-14 $leakage "rising point"]
+    list [lmap name {cell_rise cell_fall rise_transition fall_transition} {format %.6g [dict get $values $name]}] \
+        [lindex [refusal {vemora::characterize::load_point $swapped $times $odd_header 1.8 1e-14 $leakage "rising point"}] 0]
+} -result {{1.7e-10 3.4e-10 3e-10 6e-10} 2308}
 
 # Refinement on made-up tables
 
@@ -346,6 +364,105 @@ test steps-1 {tables of a slow input into 1 fF and a fast one into 1 pF hold aga
     set problems
 } -result {}
 
+# Kit cells in ngspice
+
+test capacitance-kit {pin A of inv_1 against Cox times its gate area, within 25 %} -body {
+    # Cox = 8.33 fF/um^2 over 0.65 * 0.15 um of nfet and 1.0 * 0.15 um of
+    # pfet, 2.062 fF in all
+    set netlist [file normalize [vemora::cutter::write sky130_fd_sc_hd__inv_1 $scratch]]
+    set hand [expr {8.33e-15 * (0.65 * 0.15 + 1.0 * 0.15)}]
+    set measured [vemora::characterize::pin_capacitance sky130_fd_sc_hd__inv_1 tt $netlist]
+    lmap edge {rise fall} {
+        set ratio [expr {[dict get $measured $edge] / $hand}]
+        expr {$ratio > 0.8 && $ratio < 1.25}
+    }
+} -result {1 1}
+
+test leakage-states {nand2_1 leaks least with both inputs low and most with both high} -body {
+    set netlist [file normalize [vemora::cutter::write sky130_fd_sc_hd__nand2_1 $scratch]]
+    set states [vemora::characterize::leakage_states sky130_fd_sc_hd__nand2_1 tt $netlist]
+    lassign [vemora::characterize::leakage_range $states] least largest
+    list [lmap state $states {lindex $state 0}] \
+        [llength [lsearch -all -inline -not [lmap state $states {expr {[lindex $state 1] > 0}}] 1]] \
+        [lindex $least 0] [lindex $largest 0]
+} -result {{!A&!B A&!B !A&B A&B} 0 !A&!B A&B}
+
+# The arc from B with A high leaves the node between the two NMOS floating
+# when B falls, and it charges in subthreshold.
+test settle-probe {the probe window of the nand2_1 arc from B doubles past 100 us at 1 fF} -body {
+    set arc [lindex [vemora::cutter::arcs sky130_fd_sc_hd__nand2_1] 1]
+    set state [vemora::characterize::start sky130_fd_sc_hd__nand2_1 tt [file join $scratch probe] $arc]
+    lassign [dict get $state settle] small settle
+    list [format %.3g $small] [expr {$settle > 1e-4}] [dict get $state arc pin]
+} -result {1e-15 1 B}
+
+test settle-probe-limit {with no doubling allowed the same probe fails} -setup {
+    set saved $vemora::characterize::max_doublings
+    set vemora::characterize::max_doublings 0
+} -body {
+    set arc [lindex [vemora::cutter::arcs sky130_fd_sc_hd__nand2_1] 1]
+    refusal {vemora::characterize::start sky130_fd_sc_hd__nand2_1 tt [file join $scratch probe] $arc}
+} -cleanup {
+    set vemora::characterize::max_doublings $saved
+} -match glob -result {2304 {ERROR 2304: drv_load sky130_fd_sc_hd__nand2_1 B tt probe 1fF: the output * has not settled*}}
+
+test deck-kit {a kit arc's deck holds the side input on its rail and measures the output edge its sense gives} -body {
+    set buffer [file normalize [vemora::cutter::write sky130_fd_sc_hd__buf_1 $scratch]]
+    set nand [file normalize [vemora::cutter::write sky130_fd_sc_hd__nand2_1 $scratch]]
+    lassign [vemora::characterize::load_deck sky130_fd_sc_hd__buf_1 tt $buffer $odd_header 1e-10 1e-14 1e-8] deck deck_times
+    set arc [lindex [vemora::cutter::arcs sky130_fd_sc_hd__nand2_1] 1]
+    set other [lindex [vemora::characterize::load_deck sky130_fd_sc_hd__nand2_1 tt $nand $odd_header 1e-10 1e-14 1e-8 $arc] 0]
+    # the buffer's output rises after the input rises: 0.72 V in, 45 % = 0.81 V out
+    list [dict get $deck_times first] \
+        [regexp -line {^\.meas tran rise_delay trig v\(a\) val=0\.72 rise=1 targ v\(z\) val=0\.81 rise=1$} $deck] \
+        [regexp -line {^\.meas tran fall_delay trig v\(a\) val=1\.08 fall=1 targ v\(z\) val=0\.99 fall=1$} $deck] \
+        [regexp -line -inline {^Xdrv .*$} $deck] [regexp -line -inline {^Xdrv .*$} $other] \
+        [string match "*arc from B with A=1,*" [lindex [split $other \n] 0]]
+} -result {rise 1 1 {{Xdrv a vss vss vdd vdd z sky130_fd_sc_hd__buf_1}} {{Xdrv vdd a vss vss vdd vdd z sky130_fd_sc_hd__nand2_1}} 1}
+
+test run-kit {a kit cell's result: LEF area, leakage in both states, pin A and its one arc} -body {
+    set result [vemora::characterize::run sky130_fd_sc_hd__inv_1 tt -directory [file join $scratch run_kit]]
+    set arc [lindex [dict get $result arcs] 0]
+    list [dict keys $result] [format %.6g [dict get $result area]] \
+        [lmap state [dict get $result leakage_states] {lindex $state 0}] \
+        [dict keys [dict get $result capacitance]] [llength [dict get $result arcs]] \
+        [dict keys $arc] [dict get $arc sense] [dict get $arc misses]
+} -result {{cell corner netlist header leakage_states capacitance area arcs} 3.7536 {!A A} A 1 {pin side when sense transitions loads points rounds settle leakage misses} negative_unate {}}
+
+# Leakage range
+
+test leakage-range {the least and the largest of four unequal states, in either order} -body {
+    set states {{!A&!B 3e-12} {A&!B 1e-12} {!A&B 7e-12} {A&B 2e-12}}
+    list [vemora::characterize::leakage_range $states] [vemora::characterize::leakage_range [lreverse $states]]
+} -result {{{A&!B 1e-12} {!A&B 7e-12}} {{A&!B 1e-12} {!A&B 7e-12}}}
+
+test leakage-range-sorted {states already in rising or falling order} -body {
+    set states {{!A&!B 1e-12} {A&!B 2e-12} {!A&B 3e-12} {A&B 4e-12}}
+    list [vemora::characterize::leakage_range $states] [vemora::characterize::leakage_range [lreverse $states]]
+} -result {{{!A&!B 1e-12} {A&B 4e-12}} {{!A&!B 1e-12} {A&B 4e-12}}}
+
+test leakage-range-tie {equal states give the first for both, and one state is its own range} -body {
+    list [vemora::characterize::leakage_range {{!A 5e-12} {A 5e-12}}] \
+        [vemora::characterize::leakage_range {{A 5e-12}}]
+} -result {{{!A 5e-12} {!A 5e-12}} {{A 5e-12} {A 5e-12}}}
+
+test leakage-range-refused {an empty list and a garbled entry fail} -body {
+    list [refusal {vemora::characterize::leakage_range {}}] \
+        [lindex [refusal {vemora::characterize::leakage_range {{!A 1e-12} {A}}}] 0] \
+        [lindex [refusal {vemora::characterize::leakage_range {{!A 1e-12} {A 2pW}}}] 0] \
+        [lindex [refusal {vemora::characterize::leakage_range {{!A 1e-12 3} {A 2e-12}}}] 0]
+} -result {{2310 {ERROR 2310: no leakage state to pick from.}} 2310 2310 2310}
+
+test leakage-range-nan {a power of NaN is no power and fails, wherever it stands} -body {
+    lmap states {{{!A NaN} {A 1e-12}} {{!A 1e-12} {A NaN}}} {
+        if {![catch {vemora::characterize::leakage_range $states} message options]} {
+            list ok $message
+        } else {
+            lindex [dict get $options -errorcode] 1
+        }
+    }
+} -result {2310 2310}
+
 test corner-1 {an unknown corner fails naming the known ones} -body {
     refusal {vemora::characterize::corner nokit}
 } -result {2301 {ERROR 2301: corner nokit is not characterised (known: tt).}}
@@ -372,10 +489,12 @@ proc capture_stderr {script} {
     return $::captured
 }
 
-proc made_up_result {cell misses} {
+# A made-up characterisation in the shape characterize::run gives, for the
+# writer only. MISSES maps an arc's pin to the misses of its refinement.
+proc made_up_result {cell {misses {}}} {
     set header [vemora::liberty::read_header [vemora::characterize::macro_liberty $cell tt]]
     set points {}
-    # made-up tables whose corners all differ, for the writer only
+    # made-up tables whose corners all differ
     foreach t {1e-11 1e-10} row {{1 2} {3 4}} {
         foreach c {1e-15 1e-13} value $row {
             dict set points [vemora::characterize::key $t $c] [dict create \
@@ -384,17 +503,43 @@ proc made_up_result {cell misses} {
                 rise_power [expr {$value * 1e-15}] fall_power [expr {$value * 2e-15}]]
         }
     }
+    set arcs [lmap arc [vemora::cutter::arcs $cell] {
+        set pin [dict get $arc pin]
+        dict merge $arc [dict create transitions {1e-11 1e-10} loads {1e-15 1e-13} points $points \
+            rounds 0 settle {1e-15 1e-7 1e-12 1e-7} leakage {low 1e-11 high 3e-10} \
+            misses [expr {[dict exists $misses $pin] ? [dict get $misses $pin] : {}}]]
+    }]
+    set inputs [dict get [vemora::cutter::logic $cell] inputs]
+    set capacitance {}
+    foreach pin $inputs {
+        dict set capacitance $pin {rise 2e-15 fall 2.2e-15 mean 2.1e-15}
+    }
+    if {[llength $inputs] == 1} {
+        set states {{!A 1e-11} {A 3e-10}}
+    } else {
+        set states {{!A&!B 1e-11} {A&!B 2e-11} {!A&B 4e-11} {A&B 3e-10}}
+    }
     dict create cell $cell corner tt netlist /dev/null header $header \
-        leakage {low 1e-11 high 3e-10} capacitance {rise 2e-15 fall 2.2e-15 mean 2.1e-15} \
-        area 0.2865 transitions {1e-11 1e-10} loads {1e-15 1e-13} points $points \
-        rounds 0 settle 1e-7 misses $misses
+        leakage_states $states capacitance $capacitance area 0.2865 arcs $arcs
 }
 
-test command-1 {characterize_driver needs -cell and -corner, and a known cell} -body {
-    list [lindex [refusal {vemora::commands::characterize_driver -corner tt}] 0] \
-        [lindex [refusal {vemora::commands::characterize_driver -cell sram1k_dout_drv}] 0] \
-        [lindex [refusal {vemora::commands::characterize_driver -cell nokit_drv -corner tt}] 0]
+test command-1 {characterize_cell needs -cell and -corner, and a known cell} -body {
+    list [lindex [refusal {vemora::commands::characterize_cell -corner tt}] 0] \
+        [lindex [refusal {vemora::commands::characterize_cell -cell sram1k_dout_drv}] 0] \
+        [lindex [refusal {vemora::commands::characterize_cell -cell nokit_drv -corner tt}] 0]
 } -result {1022 1022 1005}
+
+test command-1-messages {the refusals name the missing option and list the seven cells} -body {
+    list [refusal {vemora::commands::characterize_cell -corner tt}] \
+        [refusal {vemora::commands::characterize_cell -cell sky130_fd_sc_hd__nand2_1}] \
+        [refusal {vemora::commands::characterize_cell -cell sky130_fd_sc_hd__nand3_1 -corner tt}]
+} -result {{1022 {ERROR 1022: characterize_cell needs -cell (usage: characterize_cell -cell CELL -corner CORNER).}}\
+ {1022 {ERROR 1022: characterize_cell needs -corner (usage: characterize_cell -cell CELL -corner CORNER).}}\
+ {1005 {ERROR 1005: characterize_cell -cell must be one of sram1k_dout_drv, sram32_dout_drv, sram1k_wl_drv, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1, not 'sky130_fd_sc_hd__nand3_1'.}}}
+
+test command-old-name {characterize_driver is gone} -body {
+    llength [info commands vemora::commands::characterize_driver]
+} -result 0
 
 test command-2 {write_liberty with nothing characterised fails} -setup {
     array unset vemora::characterize::results
@@ -404,15 +549,15 @@ test command-2 {write_liberty with nothing characterised fails} -setup {
 
 test command-3 {a cell that misses the rule is left out and named; the rest is written in ns and pF} -setup {
     array unset vemora::characterize::results
-    set vemora::characterize::results(tt,sram1k_dout_drv) [made_up_result sram1k_dout_drv {}]
+    set vemora::characterize::results(tt,sram1k_dout_drv) [made_up_result sram1k_dout_drv]
     set vemora::characterize::results(tt,sram1k_wl_drv) \
-        [made_up_result sram1k_wl_drv {{cell_rise 5e-11 5e-14 3.1 12.5}}]
+        [made_up_result sram1k_wl_drv {A {{cell_rise 5e-11 5e-14 3.1 12.5}}}]
 } -body {
     set path [file join $scratch two.lib]
     set said [capture_stderr {set written [vemora::commands::write_liberty -corner tt $path]}]
     set tables [vemora::liberty::read_tables $path sram1k_dout_drv]
     set rise [dict get $tables arcs Z A cell_rise]
-    list $written [regexp {sram1k_wl_drv is left out: cell_rise between grid points at slew 50p?S, load 50f?F misses by 3.1 ps \(12.5 %\)} $said] \
+    list $written [regexp {sram1k_wl_drv is left out: sram1k_wl_drv: cell_rise between grid points at slew 50p?S, load 50f?F misses by 3.1 ps \(12.5 %\)} $said] \
         [catch {vemora::liberty::read_tables $path sram1k_wl_drv}] \
         [lmap value [lindex [dict get $rise values] 1] {format %.6g $value}] \
         [lmap value [dict get $rise index_2] {format %.6g $value}]
@@ -422,8 +567,8 @@ test command-3 {a cell that misses the rule is left out and named; the rest is w
 
 test command-4 {cells with different thresholds cannot share a library} -setup {
     array unset vemora::characterize::results
-    set vemora::characterize::results(tt,sram1k_dout_drv) [made_up_result sram1k_dout_drv {}]
-    set other [made_up_result sram1k_wl_drv {}]
+    set vemora::characterize::results(tt,sram1k_dout_drv) [made_up_result sram1k_dout_drv]
+    set other [made_up_result sram1k_wl_drv]
     dict set other header slew_lower_threshold_pct_rise 20.0
     set vemora::characterize::results(tt,sram1k_wl_drv) $other
 } -body {
@@ -432,10 +577,59 @@ test command-4 {cells with different thresholds cannot share a library} -setup {
     array unset vemora::characterize::results
 } -result 1024
 
-test command-corner {characterize_driver and write_liberty name the known corners for an unknown one} -body {
-    list [refusal {vemora::commands::characterize_driver -cell sram1k_dout_drv -corner nokit_corner}] \
+test command-corner {characterize_cell and write_liberty name the known corners for an unknown one} -body {
+    list [refusal {vemora::commands::characterize_cell -cell sram1k_dout_drv -corner nokit_corner}] \
         [refusal {vemora::commands::write_liberty -corner nokit_corner [file join $scratch nokit.lib]}]
 } -result {{2301 {ERROR 2301: corner nokit_corner is not characterised (known: tt).}} {2301 {ERROR 2301: corner nokit_corner is not characterised (known: tt).}}}
+
+# Results arc by arc
+
+test single-arc {a driver's result with its arc's keys at the top, and a flat one handed back} -body {
+    set flat [vemora::characterize::single_arc [made_up_result sram1k_dout_drv]]
+    list [dict exists $flat arcs] [dict get $flat cell] [dict get $flat pin] [dict get $flat sense] \
+        [dict get $flat transitions] [dict get $flat misses] [dict get $flat leakage] \
+        [expr {[vemora::characterize::single_arc $flat] eq $flat}]
+} -result {0 sram1k_dout_drv A negative_unate {1e-11 1e-10} {} {low 1e-11 high 3e-10} 1}
+
+test single-arc-refused {a result of two arcs is refused} -body {
+    refusal {vemora::characterize::single_arc [made_up_result sky130_fd_sc_hd__nand2_1]}
+} -result {2311 {ERROR 2311: sky130_fd_sc_hd__nand2_1 has 2 arcs, where one is needed here.}}
+
+test liberty-cell-kit {a kit cell keeps its own pins and supplies, with the when of each arc} -body {
+    set cell [vemora::characterize::liberty_cell [made_up_result sky130_fd_sc_hd__nor2_1]]
+    set output [lindex [dict get $cell pins] end]
+    list [dict get $cell pg_pins] [lmap pin [dict get $cell pins] {dict get $pin name}] \
+        [dict get $output function] \
+        [lmap arc [dict get $output timing] {list [dict get $arc related_pin] [dict get $arc when] [dict get $arc timing_sense]}] \
+        [lmap power [dict get $output internal_power] {dict get $power when}] \
+        [dict get $cell leakage] [dict get $cell comment]
+} -result {{{VPWR primary_power} {VPB nwell} {VGND primary_ground} {VNB pwell}} {A B Y} !(A|B) {{A !B negative_unate} {B !A negative_unate}} {!B !A} {{!A&!B 1e-11} {A&!B 2e-11} {!A&B 4e-11} {A&B 3e-10}} {the whole subcircuit in sky130_fd_sc_hd.spice}}
+
+test liberty-cell-driver {a driver keeps pins A and Z on VDD and VSS, with no when} -body {
+    set cell [vemora::characterize::liberty_cell [made_up_result sram1k_dout_drv]]
+    set output [lindex [dict get $cell pins] end]
+    list [dict get $cell pg_pins] [lmap pin [dict get $cell pins] {dict get $pin name}] \
+        [lmap arc [dict get $output timing] {dict get $arc when}]
+} -result {{{VDD primary_power} {VSS primary_ground}} {A Z} {{}}}
+
+test command-kit {a kit cell with one arc missing the rule is left out, and the library is vemora} -setup {
+    array unset vemora::characterize::results
+    set vemora::characterize::results(tt,sky130_fd_sc_hd__nand2_1) \
+        [made_up_result sky130_fd_sc_hd__nand2_1 {B {{cell_fall 5e-11 5e-14 3.1 12.5}}}]
+    set vemora::characterize::results(tt,sky130_fd_sc_hd__nor2_1) [made_up_result sky130_fd_sc_hd__nor2_1]
+    set vemora::characterize::results(tt,sram1k_dout_drv) [made_up_result sram1k_dout_drv]
+} -body {
+    set path [file join $scratch kit.lib]
+    set said [capture_stderr {set written [vemora::commands::write_liberty -corner tt $path]}]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set tables [vemora::liberty::read_tables $path sky130_fd_sc_hd__nor2_1]
+    list $written [regexp {sky130_fd_sc_hd__nand2_1 is left out: sky130_fd_sc_hd__nand2_1 B: cell_fall } $said] \
+        [regexp -line {^library \(vemora\) \{$} $text] [lsort [dict keys [dict get $tables arcs Y]]]
+} -cleanup {
+    array unset vemora::characterize::results
+} -result {{sram1k_dout_drv sky130_fd_sc_hd__nor2_1} 1 1 {A B}}
 
 # Progress
 
@@ -472,6 +666,7 @@ test progress-1 {-progress 1 prints the grid as the cell starts and a line per r
     set said [capture_stderr {
         set result [vemora::characterize::run sram1k_dout_drv tt -directory [file join $scratch progress] -progress 1]
     }]
+    set arc [vemora::characterize::single_arc $result]
     set lines [split [string trimright $said \n] \n]
     set runs 0
     set rounds {}
@@ -485,7 +680,7 @@ test progress-1 {-progress 1 prints the grid as the cell starts and a line per r
             lappend rounds $round
         } elseif {[regexp {^vemora: sram1k_dout_drv at tt: refinement holds the rule after (\d+) rounds?, (\d+) runs? in the last check$} $line \
                 -> round count]} {
-            lappend last done [expr {$round == [dict get $result rounds]}]
+            lappend last done [expr {$round == [dict get $arc rounds]}]
         } else {
             lappend last "other: $line"
             continue
@@ -493,12 +688,12 @@ test progress-1 {-progress 1 prints the grid as the cell starts and a line per r
         incr runs $count
     }
     set expected_rounds {}
-    for {set round 1} {$round <= [dict get $result rounds]} {incr round} {
+    for {set round 1} {$round <= [dict get $arc rounds]} {incr round} {
         lappend expected_rounds $round
     }
     # every table point is counted once, on the line of the step that ran it
-    list $last [expr {$rounds eq $expected_rounds}] [expr {$runs == [dict size [dict get $result points]]}] \
-        [dict get $result misses]
+    list $last [expr {$rounds eq $expected_rounds}] [expr {$runs == [dict size [dict get $arc points]]}] \
+        [dict get $arc misses]
 } -result {{start 1 done 1} 1 1 {}}
 
 test progress-2 {without -progress, or with -progress 0, a run prints nothing} -body {

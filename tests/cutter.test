@@ -39,9 +39,13 @@ proc variant {fixture name edits} {
 
 # Table
 
-test cells {the three driver cells} -body {
+test cells {the three driver cells, then the four kit cells} -body {
     vemora::cutter::cells
-} -result {sram1k_dout_drv sram32_dout_drv sram1k_wl_drv}
+} -result {sram1k_dout_drv sram32_dout_drv sram1k_wl_drv sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
+
+test cells-split {drivers and kit cells each on their own list} -body {
+    list [vemora::cutter::drivers] [vemora::cutter::kit_cells]
+} -result {{sram1k_dout_drv sram32_dout_drv sram1k_wl_drv} {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}}
 
 test origin-dout {the 1-kbyte dout driver row} -body {
     vemora::cutter::origin sram1k_dout_drv
@@ -53,11 +57,11 @@ test origin-wordline {the wordline driver row} -body {
 
 test origin-unknown {an unknown cell lists the known ones} -body {
     vemora::cutter::origin sram1k_din_drv
-} -returnCodes error -result {ERROR 2201: unknown driver cell 'sram1k_din_drv' (known cells: sram1k_dout_drv, sram32_dout_drv, sram1k_wl_drv).}
+} -returnCodes error -result {ERROR 2201: unknown cell 'sram1k_din_drv' (known cells: sram1k_dout_drv, sram32_dout_drv, sram1k_wl_drv, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1).}
 
 test cut-unknown {cut rejects an unknown cell too} -body {
     vemora::cutter::cut inv -netlist [fixture sram1k_sense_amp]
-} -returnCodes error -result {ERROR 2201: unknown driver cell 'inv' (known cells: sram1k_dout_drv, sram32_dout_drv, sram1k_wl_drv).}
+} -returnCodes error -result {ERROR 2201: unknown cell 'inv' (known cells: sram1k_dout_drv, sram32_dout_drv, sram1k_wl_drv, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1).}
 
 test cut-option {an unknown option fails} -body {
     vemora::cutter::cut sram1k_dout_drv -spice x
@@ -209,6 +213,197 @@ test same-dout {the two dout drivers differ only in mult=1} -body {
 test same-dout-wordline {a dout driver is not the wordline driver} -body {
     vemora::cutter::same_devices sram1k_dout_drv sram1k_wl_drv
 } -result 0
+
+# Kit cells, read whole
+
+proc four {} {
+    fixture sky130_fd_sc_hd_four
+}
+
+test kit-cut-buf {buf_1 keeps its internal node and the kit's port order} -body {
+    vemora::cutter::cut sky130_fd_sc_hd__buf_1 -netlist [four]
+} -result {* sky130_fd_sc_hd__buf_1: the whole subcircuit in sky130_fd_sc_hd_four.spice
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
+X2 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+X3 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
+.ends sky130_fd_sc_hd__buf_1
+}
+
+test kit-cut-nand2 {nand2_1 keeps the stack node between its NMOS} -body {
+    vemora::cutter::cut sky130_fd_sc_hd__nand2_1 -netlist [four]
+} -result {* sky130_fd_sc_hd__nand2_1: the whole subcircuit in sky130_fd_sc_hd_four.spice
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 VGND B a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends sky130_fd_sc_hd__nand2_1
+}
+
+test kit-cut-ports {inv_1 and nor2_1 keep their ports and every device} -body {
+    lmap cell {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {
+        set lines [split [string trimright [vemora::cutter::cut $cell -netlist [four]] \n] \n]
+        list [lindex $lines 1] [llength [lsearch -all -regexp $lines {^X\d+ }]] [lindex $lines end]
+    }
+} -result {{{.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y} 2 {.ends sky130_fd_sc_hd__inv_1}} {{.subckt sky130_fd_sc_hd__nor2_1 A B VGND VNB VPB VPWR Y} 4 {.ends sky130_fd_sc_hd__nor2_1}}}
+
+# The fixture must stay a true copy, so each cell from it is compared with
+# the same cell read from the kit, header line aside.
+test kit-cut-same {each kit cell reads the same from the fixture and from the kit netlist} -body {
+    lmap cell [vemora::cutter::kit_cells] {
+        expr {[lrange [split [vemora::cutter::cut $cell] \n] 1 end]
+            eq [lrange [split [vemora::cutter::cut $cell -netlist [four]] \n] 1 end]}
+    }
+} -result {1 1 1 1}
+
+test kit-origin {a kit cell comes from the kit netlist under its own name} -body {
+    vemora::cutter::origin sky130_fd_sc_hd__nor2_1
+} -result {netlist sky130_fd_sc_hd.spice subckt sky130_fd_sc_hd__nor2_1}
+
+test kit-write {write puts the kit cell in CELL.sp, the same text as cut} -body {
+    set folder [file join $scratch kit_written]
+    set path [vemora::cutter::write sky130_fd_sc_hd__nand2_1 $folder -netlist [four]]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [expr {$path eq [file join $folder sky130_fd_sc_hd__nand2_1.sp]}] \
+        [expr {$text eq [vemora::cutter::cut sky130_fd_sc_hd__nand2_1 -netlist [four]]}]
+} -result {1 1}
+
+test kit-missing-cell {a netlist without the kit cell fails naming both} -body {
+    set path [fixture sram1k_sense_amp]
+    list [catch {vemora::cutter::cut sky130_fd_sc_hd__buf_1 -netlist $path} message] \
+        [expr {$message eq "ERROR 2208: netlist $path has no subcircuit sky130_fd_sc_hd__buf_1."}]
+} -result {1 1}
+
+test kit-missing-port {a subcircuit short of a port fails naming the port} -body {
+    set path [variant sky130_fd_sc_hd_four no_vnb {
+        {.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y} {.subckt sky130_fd_sc_hd__nand2_1 A B VGND VPB VPWR Y}
+    }]
+    list [catch {vemora::cutter::cut sky130_fd_sc_hd__nand2_1 -netlist $path} message] \
+        [expr {$message eq "ERROR 2219: netlist $path: subcircuit sky130_fd_sc_hd__nand2_1 has no port VNB."}]
+} -result {1 1}
+
+test kit-extra-port {a subcircuit with a port the cell does not have fails naming the port} -body {
+    set path [variant sky130_fd_sc_hd_four extra_c {
+        {.subckt sky130_fd_sc_hd__nor2_1 A B VGND VNB VPB VPWR Y} {.subckt sky130_fd_sc_hd__nor2_1 A B C VGND VNB VPB VPWR Y}
+    }]
+    list [catch {vemora::cutter::cut sky130_fd_sc_hd__nor2_1 -netlist $path} message] \
+        [expr {$message eq "ERROR 2219: netlist $path: subcircuit sky130_fd_sc_hd__nor2_1 has a port C that the cell does not know."}]
+} -result {1 1}
+
+test kit-missing-ends {a kit subcircuit that is never closed} -body {
+    set path [variant sky130_fd_sc_hd_four open_nor2 {
+        "X3 Y B a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends" "X3 Y B a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u"
+    }]
+    list [catch {vemora::cutter::cut sky130_fd_sc_hd__nor2_1 -netlist $path} message] \
+        [expr {$message eq "ERROR 2209: netlist $path: subcircuit sky130_fd_sc_hd__nor2_1 has no .ends."}]
+} -result {1 1}
+
+# Ports and instance lines
+
+test netlist-ports {the ports of a written kit cell, and a text without its .subckt line} -body {
+    set text [vemora::cutter::cut sky130_fd_sc_hd__nand2_1 -netlist [four]]
+    list [vemora::cutter::netlist_ports sky130_fd_sc_hd__nand2_1 $text] \
+        [catch {vemora::cutter::netlist_ports sky130_fd_sc_hd__nor2_1 $text} message] $message
+} -result {{A B VGND VNB VPB VPWR Y} 1 {ERROR 2218: the netlist of sky130_fd_sc_hd__nor2_1 has no .subckt line for it.}}
+
+test instance-kit {inputs, output and supplies land on their nodes in the kit's port order} -body {
+    list [vemora::cutter::instance Xdrv sky130_fd_sc_hd__nand2_1 {A B VGND VNB VPB VPWR Y} {A a B vdd} z {vdd vdd vss vss}] \
+        [vemora::cutter::instance Xdrv sram1k_dout_drv {A Z VDD VSS} {A a} z {vdd vdd vss vss}]
+} -result {{Xdrv a vdd vss vss vdd vdd z sky130_fd_sc_hd__nand2_1} {Xdrv a z vdd vss sram1k_dout_drv}}
+
+test instance-unknown-port {a port that is no input given, output or supply fails naming it} -body {
+    catch {vemora::cutter::instance Xdrv sky130_fd_sc_hd__nand2_1 {A B VGND VNB VPB VPWR Y} {A a} z {vdd vdd vss vss}} message
+    set message
+} -result {ERROR 2217: sky130_fd_sc_hd__nand2_1: port B is neither an input given, the output nor a supply.}
+
+# Logic
+
+test evaluate-functions {every cell's function on every input vector, A changing fastest} -body {
+    set rows {}
+    foreach {function inputs} {A {A} !A {A} !(A&B) {A B} !(A|B) {A B} A^B {A B} !A&B|A&!B {A B}} {
+        set row {}
+        for {set vector 0} {$vector < (1 << [llength $inputs])} {incr vector} {
+            set values {}
+            foreach input $inputs {
+                dict set values $input [expr {($vector >> [dict size $values]) & 1}]
+            }
+            lappend row [vemora::cutter::evaluate $function $values]
+        }
+        lappend rows $row
+    }
+    set rows
+} -result {{0 1} {1 0} {1 1 1 0} {1 0 0 0} {0 1 1 0} {0 1 1 0}}
+
+test evaluate-table {the function of each of the seven cells gives its logic} -body {
+    lmap cell [vemora::cutter::cells] {
+        set function [dict get [vemora::cutter::logic $cell] function]
+        list $function [vemora::cutter::evaluate $function {A 0 B 1}] [vemora::cutter::evaluate $function {A 1 B 1}]
+    }
+} -result {{!A 1 0} {!A 1 0} {!A 1 0} {A 0 1} {!A 1 0} {!(A&B) 1 0} {!(A|B) 0 0}}
+
+test evaluate-garbled {a garbled function fails} -body {
+    lmap function {A+B A& (A|B {} {A B} {[exit]} A! () A&&B} {
+        catch {vemora::cutter::evaluate $function {A 1 B 0}} message options
+        lindex [dict get $options -errorcode] 1
+    }
+} -result {2214 2214 2214 2214 2214 2214 2214 2214 2214}
+
+test evaluate-number {a digit run is no pin name and no Liberty constant, so 1A and 2 fail} -body {
+    lmap function {1A 2} {
+        if {![catch {vemora::cutter::evaluate $function {A 1 B 0}} message options]} {
+            list ok $message
+        } else {
+            lindex [dict get $options -errorcode] 1
+        }
+    }
+} -result {2214 2214}
+
+test evaluate-values {a missing pin value, or one that is not 0 or 1, fails naming the pin} -body {
+    lmap values {{A 1} {A 1 B 2} {A 1 B {}}} {
+        catch {vemora::cutter::evaluate !(A&B) $values} message
+        set message
+    }
+} -result {{ERROR 2214: function '!(A&B)' needs a value of B.} {ERROR 2214: pin B of '!(A&B)' is '2', not 0 or 1.} {ERROR 2214: pin B of '!(A&B)' is '', not 0 or 1.}}
+
+# Arcs
+
+test arcs-when {each arc's pin, side, when and sense} -body {
+    lmap cell [vemora::cutter::kit_cells] {
+        lmap arc [vemora::cutter::arcs $cell] {
+            list [dict get $arc pin] [dict get $arc side] [dict get $arc when] [dict get $arc sense]
+        }
+    }
+} -result {{{A {} {} positive_unate}} {{A {} {} negative_unate}} {{A {B 1} B negative_unate} {B {A 1} A negative_unate}} {{A {B 0} !B negative_unate} {B {A 0} !A negative_unate}}}
+
+test arcs-drivers {every driver has one inverting arc from A with nothing at the side} -body {
+    lmap cell [vemora::cutter::drivers] {
+        vemora::cutter::arcs $cell
+    }
+} -result [lrepeat 3 {{pin A side {} when {} sense negative_unate}}]
+
+test arc-stuck {a side state that holds the output fails naming the arc} -body {
+    lmap {cell pin side} {sky130_fd_sc_hd__nand2_1 A {B 0} sky130_fd_sc_hd__nor2_1 A {B 1}} {
+        catch {vemora::cutter::arc $cell $pin $side} message
+        set message
+    }
+} -result {{ERROR 2216: sky130_fd_sc_hd__nand2_1 arc from A to Y with B=0: Y stays at 1, so the arc cannot switch.} {ERROR 2216: sky130_fd_sc_hd__nor2_1 arc from A to Y with B=1: Y stays at 0, so the arc cannot switch.}}
+
+test arc-wrong-pins {a side state with the wrong pins, or an unknown input, fails} -body {
+    lmap {cell pin side} {
+        sky130_fd_sc_hd__nand2_1 A {C 1}
+        sky130_fd_sc_hd__nand2_1 A {}
+        sky130_fd_sc_hd__nand2_1 A {A 1 B 1}
+        sky130_fd_sc_hd__inv_1 A {B 1}
+        sky130_fd_sc_hd__nor2_1 C {A 0}
+    } {
+        catch {vemora::cutter::arc $cell $pin $side} message options
+        lindex [dict get $options -errorcode] 1
+    }
+} -result {2215 2215 2215 2215 2215}
 
 # The cut driver in ngspice with the tt models. Z must sit near the rails at
 # A = 0 V and A = 1.8 V.

@@ -226,6 +226,40 @@ test receiver-2 {a kit netlist without the receiver, or without its end, or miss
 } -match glob -result {{1709 {ERROR 1709: cell netlist */fakekit/*/sky130_fd_sc_hd.spice does not exist.}}\
  {1710 {*has no complete subcircuit sky130_fd_sc_hd__buf_1.}} {1710 {*has no complete subcircuit sky130_fd_sc_hd__buf_1.}}}
 
+# Cell areas
+
+test area-kit {buf_1 is 1.38 by 2.72 um in the kit's cell LEF} -body {
+    format %.6g [vemora::kit::cell_area sky130_fd_sc_hd__buf_1]
+} -result 3.7536
+
+test area-kit-cells {every kit cell has a positive area, and inv_1 is as wide as buf_1} -body {
+    set areas [lmap cell [vemora::cutter::kit_cells] {vemora::kit::cell_area $cell}]
+    list [llength [lsearch -all -inline -not [lmap area $areas {expr {$area > 0}}] 1]] \
+        [expr {[lindex $areas 0] == [lindex $areas 1]}]
+} -result {0 1}
+
+test area-small {a macro's own SIZE is read, not the site's or a longer name's} -body {
+    set path [file join $lef_dir cells.lef]
+    list [format %.6g [vemora::kit::cell_area cell_a $path]] [format %.6g [vemora::kit::cell_area cell_a_wide $path]]
+} -result {2.5024 5.0048}
+
+test area-missing {a missing LEF and a missing macro fail naming them} -body {
+    list [refusal {vemora::kit::cell_area cell_a [file join $lef_dir absent.lef]}] \
+        [refusal {vemora::kit::cell_area cell_b [file join $lef_dir cells.lef]}]
+} -match glob -result {{1715 {ERROR 1715: cell LEF */absent.lef does not exist.}} {1716 {ERROR 1716: cell LEF */cells.lef has no MACRO cell_b.}}}
+
+test area-garbled {a macro without SIZE, or with a garbled or zero one, fails naming it} -body {
+    lmap cell {cell_nosize cell_no_by cell_text cell_zero} {
+        refusal {vemora::kit::cell_area $cell [file join $lef_dir cells.lef]}
+    }
+} -match glob -result {{1717 {ERROR 1717: cell LEF */cells.lef: MACRO cell_nosize has no SIZE W BY H.}}\
+ {1717 {*MACRO cell_no_by has no SIZE W BY H.}} {1717 {*MACRO cell_text has no SIZE W BY H.}}\
+ {1717 {*MACRO cell_zero has no SIZE W BY H.}}}
+
+test area-nokit {a wrong kit has no cell LEF} -body {
+    refusal {vemora::kit::cell_lef nokit}
+} -match glob -result {1702 {ERROR 1702: kit nokit is not installed under *.}}
+
 file delete -force $scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -331,7 +331,100 @@ test write-file-folder {write_library_file creates the folder} -body {
     file isfile $path
 } -result 1
 
-# write_liberty on a made-up characterisation, so no ngspice run is needed
+# Kit supplies and when
+
+set kit_pg_pins {{VPWR primary_power} {VGND primary_ground} {VPB nwell} {VNB pwell}}
+
+# A two-input NAND on the kit's four supplies, each arc with the when of
+# its side input
+proc kit_nand {name {pg_pins ""}} {
+    if {$pg_pins eq ""} {
+        set pg_pins $::kit_pg_pins
+    }
+    set energy {{1e-14 2e-14 4e-14} {1.5e-14 2.5e-14 4.5e-14}}
+    set timing {}
+    set power {}
+    foreach pin {A B} side {B A} {
+        lappend timing [dict create related_pin $pin timing_sense negative_unate when $side \
+            index_1 $::corner_index_1 index_2 $::corner_index_2 \
+            tables [dict create cell_rise $::corner_rows cell_fall $::corner_rows \
+                rise_transition $::corner_rows fall_transition $::corner_rows]]
+        lappend power [dict create related_pin $pin when $side index_1 $::corner_index_1 \
+            index_2 $::corner_index_2 tables [dict create rise_power $energy fall_power $energy]]
+    }
+    set output [dict create name Y direction output function "!(A&B)" max_capacitance 16e-15 \
+        timing $timing internal_power $power]
+    set inputs [lmap pin {A B} {dict merge [input_pin $pin 2.3e-15] {max_transition 1.5e-10}}]
+    dict create name $name area 3.75 pg_pins $pg_pins \
+        leakage {{!A&!B 6e-14} {A&!B 2e-13} {!A&B 2.2e-13} {A&B 5.5e-12}} \
+        pins [list {*}$inputs $output]
+}
+
+# The text of cell NAME in a written library
+proc cell_text {text name} {
+    set start [string first "  cell ($name) \{" $text]
+    set end [string first "\n  \}\n" $text $start]
+    string range $text $start $end
+}
+
+test pg-pins-written {a kit cell writes its four pg_pins, and the header maps them next to VDD and VSS} -body {
+    set driver [inverter inv_1 $corner_index_1 $corner_index_2 [dict create cell_rise $corner_rows]]
+    set text [vemora::liberty::write_library [library [small_header] [list $driver [kit_nand nand2_1]]]]
+    set nand [cell_text $text nand2_1]
+    list [regexp -all -inline -line {^  voltage_map \(\w+, \S+\) ;$} $text] \
+        [lmap {match pg_name pg_type} [regexp -all -inline {\n    pg_pin \((\w+)\) \{\n      pg_type : (\w+) ;} $nand] {
+            list $pg_name $pg_type
+        }] \
+        [lsort -unique [regexp -all -inline -line {related_(?:power|ground)_pin : \w+} $nand]] \
+        [lsort -unique [regexp -all -inline -line {related_(?:power|ground)_pin : \w+} [cell_text $text inv_1]]]
+} -result {{{  voltage_map (VDD, 1.8) ;} {  voltage_map (VSS, 0) ;} {  voltage_map (VPWR, 1.8) ;} {  voltage_map (VGND, 0) ;} {  voltage_map (VPB, 1.8) ;} {  voltage_map (VNB, 0) ;}} {{VPWR primary_power} {VGND primary_ground} {VPB nwell} {VNB pwell}} {{related_ground_pin : VGND} {related_power_pin : VPWR}} {{related_ground_pin : VSS} {related_power_pin : VDD}}}
+
+test when-written {each arc's when goes into its timing and its internal_power group} -body {
+    set text [vemora::liberty::write_library [library [small_header] [list [kit_nand nand2_1]]]]
+    set found {}
+    foreach pin {A B} side {B A} {
+        set names [list PIN $pin SIDE $side]
+        lappend found \
+            [regexp [string map $names {timing \(\) \{\s*related_pin : "PIN" ;\s*timing_sense : negative_unate ;\s*timing_type : combinational ;\s*when : "SIDE" ;}] $text] \
+            [regexp [string map $names {internal_power \(\) \{\s*related_pin : "PIN" ;\s*when : "SIDE" ;}] $text]
+    }
+    list $found [regexp -all {when : "B" ;} $text] [regexp -all {when : "A" ;} $text]
+} -result {{1 1 1 1} 2 2}
+
+test when-absent {an arc without a when, or with an empty one, writes none} -body {
+    set plain [inverter inv_1 $corner_index_1 $corner_index_2 [dict create cell_rise $corner_rows]]
+    lassign [dict get $plain pins] input output
+    dict set output timing [list [dict merge [lindex [dict get $output timing] 0] {when {}}]]
+    set empty [dict replace $plain pins [list $input $output]]
+    list [regexp {when :} [vemora::liberty::write_library [library [base_header] [list $plain]]]] \
+        [regexp {when :} [vemora::liberty::write_library [library [base_header] [list $empty]]]]
+} -result {0 0}
+
+test pg-pin-refused {a pg_pin of unknown type, a cell with no primary_ground and a garbled when fail} -body {
+    set bad_when [kit_nand nand2_1]
+    set pins [dict get $bad_when pins]
+    set output [lindex $pins end]
+    set timing [dict get $output timing]
+    lset timing 0 [dict replace [lindex $timing 0] when {B" ; x : "1}]
+    lset pins end [dict replace $output timing $timing]
+    dict set bad_when pins $pins
+    list [refusal {vemora::liberty::write_library [library [small_header] [list [kit_nand nand2_1 {{VPWR primary_power} {VGND primary_ground} {VPB deep_nwell}}]]]}] \
+        [refusal {vemora::liberty::write_library [library [small_header] [list [kit_nand nand2_1 {{VPWR primary_power} {VPB nwell} {VNB pwell}}]]]}] \
+        [lindex [refusal {vemora::liberty::write_library [library [small_header] [list [kit_nand nand2_1 {VPWR primary_power}]]]}] 0] \
+        [lindex [refusal {vemora::liberty::write_library [library [small_header] [list $bad_when]]}] 0]
+} -match glob -result {{2122 {ERROR 2122: cell nand2_1: a pg_pin must be {NAME TYPE} with TYPE one of primary_power, primary_ground, nwell, pwell, not 'VPB deep_nwell'.}} {2122 {ERROR 2122: cell nand2_1: no pg_pin is the primary_ground.}} 2122 2122}
+
+test tools-read-kit {OpenSTA and Yosys read a library of a driver and a kit cell on its own supplies without a warning} -body {
+    set driver [dict merge [inverter inv_1 $corner_index_1 $corner_index_2 \
+        [dict create cell_rise $corner_rows cell_fall $corner_rows rise_transition $corner_rows fall_transition $corner_rows]] \
+        {leakage {{A 1e-9} {!A 2e-9}}}]
+    set path [vemora::liberty::write_library_file [library [vemora::liberty::read_header [macro_lib]] \
+        [list $driver [kit_nand nand2_1]]] [file join $scratch tools kit.lib]]
+    reader_problems $path
+} -result {}
+
+# write_liberty on a made-up characterisation, so no ngspice run is needed.
+# The result has the shape characterize::run gives, one arc for a driver.
 proc made_up_result {cell} {
     set header [vemora::liberty::read_header [vemora::characterize::macro_liberty $cell tt]]
     set points {}
@@ -343,10 +436,16 @@ proc made_up_result {cell} {
                 rise_power [expr {$value * 1e-15}] fall_power [expr {$value * 2e-15}]]
         }
     }
+    set arcs [lmap arc [vemora::cutter::arcs $cell] {
+        dict merge $arc [dict create transitions {1e-11 1e-10} loads {1e-15 1e-13} points $points \
+            rounds 0 settle {1e-15 1e-7 1e-12 1e-7} leakage {low 1e-11 high 3e-10} misses {}]
+    }]
+    set capacitance {}
+    foreach pin [dict get [vemora::cutter::logic $cell] inputs] {
+        dict set capacitance $pin {rise 2e-15 fall 2.2e-15 mean 2.1e-15}
+    }
     dict create cell $cell corner tt netlist /dev/null header $header \
-        leakage {low 1e-11 high 3e-10} capacitance {rise 2e-15 fall 2.2e-15 mean 2.1e-15} \
-        area 0.2865 transitions {1e-11 1e-10} loads {1e-15 1e-13} points $points \
-        rounds 0 settle 1e-7 misses {}
+        leakage_states {{!A 1e-11} {A 3e-10}} capacitance $capacitance area 0.2865 arcs $arcs
 }
 
 # standard error of SCRIPT run here, and its result

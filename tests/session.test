@@ -242,7 +242,7 @@ test message-1 {a brace error in -alphas or -nodes names the option} -body {
 } -result {1 1 1}
 
 test message-2 {an unknown corner names the corners that exist} -body {
-    list [lindex [vemora_cli -c "characterize_driver -cell sram1k_dout_drv -corner nokit_corner"] 1] \
+    list [lindex [vemora_cli -c "characterize_cell -cell sram1k_dout_drv -corner nokit_corner"] 1] \
         [lindex [vemora_cli -c "read_spef $two_node; report_delays -net n -driver sram1k_dout_drv -corner nokit_corner -metric elmore -edge fall -transition 1e-10 -alphas 0.5"] 1] \
         [lindex [vemora_cli -c "write_liberty -corner nokit_corner [file join [temporaryDirectory] nokit.lib]"] 1]
 } -match glob -result [lrepeat 3 {vemora: ERROR *nokit_corner*known: tt*}]

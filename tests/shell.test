@@ -171,9 +171,9 @@ test help-1 {help lists every user command with its arguments, sorted, one a lin
     list [expr {$names eq [lsort $names]}] \
         [expr {[llength $names] == [llength [lsort -unique $names]]}] \
         [lsearch -inline $lines {write_liberty *}] [lsearch -inline $lines {help *}] \
-        [lsearch -inline $lines {characterize_driver *}] \
+        [lsearch -inline $lines {characterize_cell *}] \
         [expr {"read_spef" in $names && "report_delays" in $names && "report_moments" in $names}]
-} -result {1 1 {write_liberty -corner CORNER FILE} {help [PATTERN]} {characterize_driver -cell CELL -corner CORNER} 1}
+} -result {1 1 {write_liberty -corner CORNER FILE} {help [PATTERN]} {characterize_cell -cell CELL -corner CORNER} 1}
 
 test help-2 {a glob pattern keeps the matching commands only} -body {
     set lines [split [string trimright [capture_stdout {vemora::commands::help report_*}] \n] \n]
@@ -220,8 +220,8 @@ test help-8 {help is there in the shell, and an unmatched pattern exits 1} -body
 
 set nokit_corner {ERROR 2301: corner nokit_corner is not characterised (known: tt).}
 
-test corner-cli-1 {characterize_driver -corner names the known corners} -body {
-    vemora_cli -c "characterize_driver -cell sram1k_dout_drv -corner nokit_corner"
+test corner-cli-1 {characterize_cell -corner names the known corners} -body {
+    vemora_cli -c "characterize_cell -cell sram1k_dout_drv -corner nokit_corner"
 } -result [list 1 "vemora: $nokit_corner"]
 
 test corner-cli-2 {write_liberty -corner names the known corners} -body {
@@ -232,9 +232,17 @@ test corner-cli-3 {report_delays -driver -corner names the known corners} -body 
     vemora_cli -c "read_spef $single; report_delays -net dout0 -metric pade_two_pole -driver sram1k_dout_drv -edge fall -transition 88.08e-12 -alphas 0.5 -corner nokit_corner"
 } -result [list 1 "vemora: $nokit_corner"]
 
-test corner-cli-4 {piped characterize_driver with an unknown corner stops there} -body {
-    piped "characterize_driver -cell sram1k_dout_drv -corner nokit_corner\nputs after\n"
+test corner-cli-4 {piped characterize_cell with an unknown corner stops there} -body {
+    piped "characterize_cell -cell sram1k_dout_drv -corner nokit_corner\nputs after\n"
 } -result [list 1 {} "vemora: $nokit_corner"]
+
+test corner-cli-kit {characterize_cell of a kit cell names the known corners too} -body {
+    vemora_cli -c "characterize_cell -cell sky130_fd_sc_hd__nor2_1 -corner nokit_corner"
+} -result [list 1 "vemora: $nokit_corner"]
+
+test driver-cli-kit {report_delays -driver refuses a kit cell and lists the drivers} -body {
+    vemora_cli -c "read_spef $single; report_delays -net dout0 -metric pade_two_pole -driver sky130_fd_sc_hd__inv_1 -edge fall -transition 88.08e-12 -alphas 0.5"
+} -result {1 {vemora: ERROR 1005: report_delays -driver must be one of sram1k_dout_drv, sram32_dout_drv, sram1k_wl_drv, not 'sky130_fd_sc_hd__inv_1'.}}
 
 test corner-library {scripts/library.tcl with an unknown corner fails once, before any cell} -body {
     set status [catch {exec [info nameofexecutable] [file join $root scripts library.tcl] nokit_corner} output]

@@ -1,4 +1,4 @@
-# Driver cells: ngspice tables into lumped loads, pin capacitance, leakage and energy
+# Cells: ngspice tables into lumped loads, pin capacitance, leakage and energy, arc by arc
 
 namespace eval vemora::characterize {
     # Liberty slews of the input (s) and output loads (F) before refinement
@@ -15,6 +15,7 @@ namespace eval vemora::characterize {
     # and the largest load, taken as linear in the load between them.
     variable settle_slews 12
     variable probe_window 4e-7
+    variable max_doublings 12
     variable settle_fraction 1e-3
     variable ramp_points 50
 
@@ -40,6 +41,7 @@ proc vemora::characterize::corner {name} {
 }
 
 proc vemora::characterize::macro_liberty {cell corner} {
+    set cell [vemora::cutter::header_cell $cell]
     set macro [file rootname [file tail [dict get [vemora::cutter::origin $cell] netlist]]]
     set path [vemora::kit::kit_path sky130A libs.ref sky130_sram_macros lib \
         ${macro}_[dict get [corner $corner] macro_corner].lib]
@@ -125,13 +127,67 @@ proc vemora::characterize::ramp_points {start duration from to} {
     return $points
 }
 
-proc vemora::characterize::load_deck {cell corner netlist header transition load half} {
+# The arc of a driver: its only input, nothing at the side
+proc vemora::characterize::default_arc {cell} {
+    lindex [vemora::cutter::arcs $cell] 0
+}
+
+# Output edge after the input rises, and after it falls
+proc vemora::characterize::edges {arc} {
+    expr {[dict get $arc sense] eq "positive_unate" ? {rise fall} : {fall rise}}
+}
+
+# The cell's instance in a deck: the arc's pin on a, the output on z, the
+# side inputs on the rails
+proc vemora::characterize::instance_line {cell netlist arc {name Xdrv} {rails {vdd vdd vss vss}}} {
+    set nodes [dict create [dict get $arc pin] a]
+    dict for {pin value} [dict get $arc side] {
+        dict set nodes $pin [dict get $rails [expr {$value ? "vdd" : "vss"}]]
+    }
+    vemora::cutter::instance $name $cell [vemora::cutter::netlist_ports $cell [netlist_text $netlist]] \
+        $nodes z $rails
+}
+
+proc vemora::characterize::side_text {arc} {
+    set side [dict get $arc side]
+    if {![dict size $side]} {
+        return ""
+    }
+    return " with [join [lmap {pin value} $side {format %s=%s $pin $value}] {, }]"
+}
+
+# Measure levels of the output EDGE, as the template names them for the
+# half PLACE (first or second)
+proc vemora::characterize::edge_levels {header edge place vdd} {
+    lassign [vemora::liberty::thresholds $header $edge] in out lower upper
+    if {$edge eq "fall"} {
+        set from $upper
+        set to $lower
+        set shares {0.9 0.5 0.1}
+    } else {
+        set from $lower
+        set to $upper
+        set shares {0.1 0.5 0.9}
+    }
+    set values [dict create ${place}_edge $edge ${place}_delay [level $out $vdd] \
+        ${place}_from [level $from $vdd] ${place}_to [level $to $vdd]]
+    foreach percent {10 50 90} share $shares {
+        dict set values ${place}_$percent [level $share $vdd]
+    }
+    return $values
+}
+
+proc vemora::characterize::load_deck {cell corner netlist header transition load half {arc {}}} {
+    if {$arc eq ""} {
+        set arc [default_arc $cell]
+    }
     set spec [corner $corner]
     set vdd [dict get $spec voltage]
     set rise [vemora::liberty::full_transition $header $transition rise]
     set fall [vemora::liberty::full_transition $header $transition fall]
-    lassign [vemora::liberty::thresholds $header fall] fall_in fall_out fall_lower fall_upper
-    lassign [vemora::liberty::thresholds $header rise] rise_in rise_out rise_lower rise_upper
+    lassign [vemora::liberty::thresholds $header fall] fall_in
+    lassign [vemora::liberty::thresholds $header rise] rise_in
+    lassign [edges $arc] first second
 
     set t0 1e-10
     set t1 [expr {$t0 + $half}]
@@ -140,12 +196,13 @@ proc vemora::characterize::load_deck {cell corner netlist header transition load
     # about a volt on the charge integrator for any load
     set charge_cap [expr {$load + 1e-15}]
     set values [dict create \
-        cell $cell corner $corner \
+        cell $cell corner $corner pin [dict get $arc pin] side [side_text $arc] \
         slew [format %.4g [expr {$transition * 1e12}]]ps \
         load [format %.6g $load] \
         temperature [dict get $spec temperature] \
         corner_lines [join [vemora::kit::corner_lines [dict get $spec section]] \n] \
         driver [netlist_text $netlist] vdd $vdd \
+        instance [instance_line $cell $netlist $arc] \
         t0 [format %.9g $t0] t1 [format %.9g $t1] \
         input [join [concat {0 0} [ramp_points $t0 $rise 0.0 $vdd] [ramp_points $t1 $fall $vdd 0.0]]] \
         charge_cap [format %.6g $charge_cap] \
@@ -153,35 +210,32 @@ proc vemora::characterize::load_deck {cell corner netlist header transition load
         stop [format %.9g $stop] \
         max_step [format %.4g [expr {$half / 400.0}]] \
         in_rise [level $rise_in $vdd] in_fall [level $fall_in $vdd] \
-        fall_upper [level $fall_upper $vdd] fall_delay [level $fall_out $vdd] \
-        fall_lower [level $fall_lower $vdd] \
-        rise_upper [level $rise_upper $vdd] rise_delay [level $rise_out $vdd] \
-        rise_lower [level $rise_lower $vdd] \
-        fall_10 [level 0.9 $vdd] fall_50 [level 0.5 $vdd] fall_90 [level 0.1 $vdd] \
-        rise_10 [level 0.1 $vdd] rise_50 [level 0.5 $vdd] rise_90 [level 0.9 $vdd] \
         t1_check [format %.9g [expr {$t1 - 1e-12}]] \
         stop_check [format %.9g [expr {$stop - 1e-12}]]]
+    set values [dict merge $values [edge_levels $header $first first $vdd] [edge_levels $header $second second $vdd]]
     set deck [vemora::template::fill [file join $::vemora::root templates drv_load.sp] $values]
     return [list $deck [dict create t0 $t0 t1 $t1 stop $stop rise $rise fall $fall half $half \
-        charge_cap $charge_cap]]
+        charge_cap $charge_cap first $first]]
 }
 
 # Tables of one run, in s and J, from its measures
 proc vemora::characterize::load_point {measures times header vdd load leakage label} {
     variable settle_fraction
+    set first fall
     dict with times {}
+    set second [expr {$first eq "fall" ? "rise" : "fall"}]
     lassign [vemora::liberty::thresholds $header rise] rise_in
     lassign [vemora::liberty::thresholds $header fall] fall_in
 
-    # The output falls when the input rises, so cell_fall starts at the rise
-    # threshold. Each delay must start where the input ramp crosses it, within
-    # the six digits ngspice prints.
-    set fall_start [expr {$t0 + $rise_in * $rise}]
-    set rise_start [expr {$t1 + (1.0 - $fall_in) * $fall}]
+    # The output edge of the first half starts at the input's rise threshold,
+    # so an inverter's cell_fall does. Each delay must start where the input
+    # ramp crosses it, within the six digits ngspice prints.
+    set first_start [expr {$t0 + $rise_in * $rise}]
+    set second_start [expr {$t1 + (1.0 - $fall_in) * $fall}]
     set starts {}
     foreach name {delay t10 t50 t90} {
-        dict set starts fall_$name $fall_start
-        dict set starts rise_$name $rise_start
+        dict set starts ${first}_$name $first_start
+        dict set starts ${second}_$name $second_start
     }
     dict for {name start} $starts {
         if {![dict exists $measures $name.trig]} {
@@ -217,14 +271,20 @@ proc vemora::characterize::load_point {measures times header vdd load leakage la
 
     # charge into the supply over each half, from the integrator
     set charges [dict create \
-        fall [expr {$charge_cap * ([dict get $measures charge_t1] - [dict get $measures charge_t0])}] \
-        rise [expr {$charge_cap * ([dict get $measures charge_stop] - [dict get $measures charge_t1])}]]
+        $first [expr {$charge_cap * ([dict get $measures charge_t1] - [dict get $measures charge_t0])}] \
+        $second [expr {$charge_cap * ([dict get $measures charge_stop] - [dict get $measures charge_t1])}]]
 
-    # each half must end at its rail with only leakage left in the supply
-    foreach edge {fall rise} rail [list 0.0 $vdd] state {high low} {
+    # Each half must end at its rail with only leakage left in the supply.
+    # The current left is weighed against the half's own charge or the
+    # load's, whichever is larger, because on a falling output the supply
+    # gives only the short-circuit and internal charge (0.1 fC for nor2_1 at
+    # 5 ps into 19.3 fF), and a thousandth of that is below what the run
+    # resolves.
+    foreach edge [list $first $second] state {high low} {
+        set rail [expr {$edge eq "fall" ? 0.0 : $vdd}]
         set voltage [dict get $measures ${edge}_end_v]
         set current [dict get $measures ${edge}_end_i]
-        set charge [expr {abs([dict get $charges $edge])}]
+        set charge [expr {max(abs([dict get $charges $edge]), $load * $vdd)}]
         set leak [expr {[dict get $leakage $state] / $vdd}]
         if {abs($voltage - $rail) > $settle_fraction * $vdd
                 || abs(abs($current) - $leak) * $half > $settle_fraction * $charge} {
@@ -234,7 +294,7 @@ proc vemora::characterize::load_point {measures times header vdd load leakage la
     }
 
     # energy from the supply, less leakage and the load's charge on the rise
-    foreach edge {fall rise} state {high low} {
+    foreach edge [list $first $second] state {high low} {
         set drawn [expr {-$vdd * [dict get $charges $edge]}]
         set energy [expr {$drawn - [dict get $leakage $state] * $half}]
         if {$edge eq "rise"} {
@@ -261,7 +321,7 @@ proc vemora::characterize::run_points {state_var pairs} {
         set slowest [expr {max([vemora::liberty::full_transition $header $transition rise],
             [vemora::liberty::full_transition $header $transition fall])}]
         set half [expr {$slowest + [settle_at $settle $load]}]
-        lassign [load_deck $cell $corner $netlist $header $transition $load $half] deck times
+        lassign [load_deck $cell $corner $netlist $header $transition $load $half $arc] deck times
         lappend decks $deck
         lappend names $name
         lappend jobs [list $name $times $load]
@@ -269,7 +329,7 @@ proc vemora::characterize::run_points {state_var pairs} {
     if {[llength $decks] == 0} {
         return
     }
-    set labels [lmap name $names {format "drv_load %s %s %s" $cell $corner $name}]
+    set labels [lmap name $names {format "drv_load %s %s %s" [arc_name $cell $arc] $corner $name}]
     set measures [vemora::spice::run_all $decks -names $labels]
     foreach job $jobs result $measures label $labels {
         lassign $job name times load
@@ -284,15 +344,37 @@ proc vemora::characterize::settle_time {state_var} {
     upvar 1 $state_var state
     variable settle_slews
     variable probe_window
+    variable max_doublings
     dict with state {}
     set transition [lindex $transitions end]
     set result {}
     foreach load [list [lindex $loads 0] [lindex $loads end]] {
-        lassign [load_deck $cell $corner $netlist $header $transition $load $probe_window] deck times
-        set label "drv_load $cell $corner probe [vemora::units::eng $load]F"
-        set measures [vemora::spice::run $deck -name $label]
-        set point [load_point $measures $times $header $vdd $load $leakage $label]
-        lappend result $load [expr {$settle_slews * max([dict get $point rise_transition], [dict get $point fall_transition])}]
+        # A stack node left floating by the edge (the node between the two
+        # NMOS of nand2_1 once B falls with A high) charges through a device
+        # in subthreshold, so the supply current decays as 1/t and takes
+        # hundreds of microseconds to reach leakage. The probe window is
+        # doubled until the half settles, and the runs take at least that.
+        set window $probe_window
+        for {set doublings 0} {1} {incr doublings} {
+            lassign [load_deck $cell $corner $netlist $header $transition $load $window $arc] deck times
+            set label "drv_load [arc_name $cell $arc] $corner probe [vemora::units::eng $load]F"
+            if {$doublings} {
+                append label " [vemora::units::eng $window]s"
+            }
+            set measures [vemora::spice::run $deck -name $label]
+            if {![catch {load_point $measures $times $header $vdd $load $leakage $label} point options]} {
+                break
+            }
+            if {![string match "ERROR 2304:*" $point] || $doublings == $max_doublings} {
+                return -options $options $point
+            }
+            set window [expr {2.0 * $window}]
+        }
+        set settle [expr {$settle_slews * max([dict get $point rise_transition], [dict get $point fall_transition])}]
+        if {$doublings} {
+            set settle [expr {max($settle, $window)}]
+        }
+        lappend result $load $settle
     }
     return $result
 }
@@ -305,37 +387,107 @@ proc vemora::characterize::settle_at {settle load} {
     linear $low_load $low $high_load $high $load
 }
 
-proc vemora::characterize::leakage {cell corner netlist} {
+# Supply power of CELL with the arc's pin held low and high and its side
+# inputs where the arc holds them. Returns dict low high (W).
+proc vemora::characterize::leakage {cell corner netlist {arc {}}} {
+    if {$arc eq ""} {
+        set arc [default_arc $cell]
+    }
     set spec [corner $corner]
     set vdd [dict get $spec voltage]
     set deck [vemora::template::fill [file join $::vemora::root templates drv_leak.sp] [dict create \
-        cell $cell corner $corner temperature [dict get $spec temperature] \
+        cell $cell corner $corner pin [dict get $arc pin] side [side_text $arc] \
+        temperature [dict get $spec temperature] \
         corner_lines [join [vemora::kit::corner_lines [dict get $spec section]] \n] \
-        driver [netlist_text $netlist] vdd $vdd]]
-    set label "drv_leak $cell $corner"
+        driver [netlist_text $netlist] vdd $vdd instance [instance_line $cell $netlist $arc]]]
+    set label "drv_leak [arc_name $cell $arc] $corner"
     set measures [vemora::spice::run $deck -name $label]
 
-    # an inverter: input low holds the output high
-    if {[dict get $measures out_low] < 0.9 * $vdd || [dict get $measures out_high] > 0.1 * $vdd} {
-        vemora::error 2305 [format "%s: the output is %.4g V with the input low and %.4g V with it high, not an inverter." \
-            $label [dict get $measures out_low] [dict get $measures out_high]]
-    }
+    # the output must sit at the rail the function gives
+    set function [dict get [vemora::cutter::logic $cell] function]
     set result {}
-    foreach state {low high} {
+    foreach state {low high} value {0 1} {
+        set expected [vemora::cutter::evaluate $function [dict merge [dict get $arc side] [list [dict get $arc pin] $value]]]
+        set output [dict get $measures out_$state]
+        if {abs($output - $expected * $vdd) > 0.1 * $vdd} {
+            vemora::error 2305 [format "%s: the output is %.4g V with %s %s, where the function %s gives %d." \
+                $label $output [dict get $arc pin] $state $function $expected]
+        }
         set power [expr {-$vdd * [dict get $measures leak_$state]}]
         if {$power <= 0} {
-            vemora::error 2306 [format "%s: the supply takes %.4g W with the input %s." $label $power $state]
+            vemora::error 2306 [format "%s: the supply takes %.4g W with %s %s." $label $power [dict get $arc pin] $state]
         }
         dict set result $state $power
     }
     return $result
 }
 
-proc vemora::characterize::pin_capacitance {cell corner netlist} {
+# Leakage in every input state, as {WHEN POWER} pairs in the order of the
+# input vectors with the first input changing fastest. Each state of the
+# other inputs is one run that holds the first input low and high.
+proc vemora::characterize::leakage_states {cell corner netlist} {
+    set inputs [dict get [vemora::cutter::logic $cell] inputs]
+    set pin [lindex $inputs 0]
+    set others [lrange $inputs 1 end]
+    set states {}
+    for {set vector 0} {$vector < (1 << [llength $others])} {incr vector} {
+        set side {}
+        foreach other $others {
+            dict set side $other [expr {($vector >> [dict size $side]) & 1}]
+        }
+        set power [leakage $cell $corner $netlist [dict create pin $pin side $side]]
+        foreach state {low high} value {0 1} {
+            set values [dict merge [list $pin $value] $side]
+            lappend states [list [when_text $inputs $values] [dict get $power $state]]
+        }
+    }
+    return $states
+}
+
+proc vemora::characterize::when_text {inputs values} {
+    join [lmap pin $inputs {expr {[dict get $values $pin] ? $pin : "!$pin"}}] &
+}
+
+# The least and the largest of leakage STATES, each {WHEN POWER}
+proc vemora::characterize::leakage_range {states} {
+    if {![llength $states]} {
+        vemora::error 2310 "no leakage state to pick from."
+    }
+    set least [lindex $states 0]
+    set largest $least
+    foreach state $states {
+        lassign $state when power
+        if {[llength $state] != 2 || ![string is double -strict $power] || $power != $power} {
+            vemora::error 2310 "leakage state '$state' is not {WHEN POWER}."
+        }
+        if {$power < [lindex $least 1]} {
+            set least $state
+        }
+        if {$power > [lindex $largest 1]} {
+            set largest $state
+        }
+    }
+    list $least $largest
+}
+
+# Input capacitance of the arc's pin, with the side inputs where the arc
+# holds them and the output open
+proc vemora::characterize::pin_capacitance {cell corner netlist {arc {}}} {
+    if {$arc eq ""} {
+        set arc [default_arc $cell]
+    }
     set spec [corner $corner]
-    set dut "[netlist_text $netlist]\nXdut a z vpwr 0 $cell"
-    vemora::charge::measure_gate_cap $dut "$cell A" -corner [dict get $spec section] \
+    set instance [instance_line $cell $netlist $arc Xdut {vdd vpwr vss 0}]
+    set dut "[netlist_text $netlist]\n$instance"
+    vemora::charge::measure_gate_cap $dut "$cell [dict get $arc pin]" -corner [dict get $spec section] \
         -supply [dict get $spec voltage]
+}
+
+proc vemora::characterize::arc_name {cell arc} {
+    if {[llength [vemora::cutter::arcs $cell]] == 1} {
+        return $cell
+    }
+    return "$cell [dict get $arc pin]"
 }
 
 # Refinement
@@ -467,7 +619,11 @@ proc vemora::characterize::refine {state_var {progress 0}} {
 # Progress lines
 
 proc vemora::characterize::say {state text} {
-    puts stderr "vemora: [dict get $state cell] at [dict get $state corner]: $text"
+    set name [dict get $state cell]
+    if {[dict exists $state arc]} {
+        set name [arc_name $name [dict get $state arc]]
+    }
+    puts stderr "vemora: $name at [dict get $state corner]: $text"
 }
 
 proc vemora::characterize::count {number noun} {
@@ -502,14 +658,19 @@ proc vemora::characterize::gate_area {netlist} {
 
 # Cuts the cell into DIRECTORY and returns the state of its load runs, with
 # leakage and the settling time measured
-proc vemora::characterize::start {cell corner directory} {
+# leakage and the settling time measured. ARC is one of the cell's arcs, the
+# first unless given.
+proc vemora::characterize::start {cell corner directory {arc {}}} {
     variable transitions
     variable loads
     set spec [corner $corner]
+    if {$arc eq ""} {
+        set arc [default_arc $cell]
+    }
     set netlist [file normalize [vemora::cutter::write $cell $directory]]
     set header [vemora::liberty::read_header [macro_liberty $cell $corner]]
-    set state [dict create cell $cell corner $corner netlist $netlist header $header \
-        vdd [dict get $spec voltage] leakage [leakage $cell $corner $netlist] settle 0.0 \
+    set state [dict create cell $cell corner $corner netlist $netlist header $header arc $arc \
+        vdd [dict get $spec voltage] leakage [leakage $cell $corner $netlist $arc] settle 0.0 \
         transitions $transitions loads $loads points {}]
     dict set state settle [settle_time state]
     return $state
@@ -551,24 +712,55 @@ proc vemora::characterize::run {cell corner args} {
     set options [options vemora::characterize::run $corner $args]
     set progress [dict get $options progress]
     corner $corner
-    if {$progress} {
-        say [dict create cell $cell corner $corner] [format "%d slews x %d loads, %s before refinement" \
-            [llength $transitions] [llength $loads] [count [expr {[llength $transitions] * [llength $loads]}] run]]
+    set arcs [vemora::cutter::arcs $cell]
+    set directory [dict get $options directory]
+
+    set capacitances {}
+    set done {}
+    foreach arc $arcs {
+        set name [arc_name $cell $arc]
+        if {$progress} {
+            say [dict create cell $name corner $corner] [format "%d slews x %d loads, %s before refinement" \
+                [llength $transitions] [llength $loads] [count [expr {[llength $transitions] * [llength $loads]}] run]]
+        }
+        set state [start $cell $corner $directory $arc]
+        dict set capacitances [dict get $arc pin] [pin_capacitance $cell $corner [dict get $state netlist] $arc]
+        run_points state [grid_pairs [dict get $state transitions] [dict get $state loads]]
+        set misses [refine state $progress]
+        lappend done [dict merge $arc [dict create \
+            transitions [dict get $state transitions] loads [dict get $state loads] \
+            points [dict get $state points] rounds [dict get $state rounds] \
+            settle [dict get $state settle] leakage [dict get $state leakage] misses $misses]]
     }
 
-    set state [start $cell $corner [dict get $options directory]]
     set netlist [dict get $state netlist]
-    set capacitance [pin_capacitance $cell $corner $netlist]
-    run_points state [grid_pairs [dict get $state transitions] [dict get $state loads]]
-    set misses [refine state $progress]
-
     set result [dict create cell $cell corner $corner netlist $netlist header [dict get $state header] \
-        leakage [dict get $state leakage] capacitance $capacitance area [gate_area $netlist] \
-        transitions [dict get $state transitions] loads [dict get $state loads] \
-        points [dict get $state points] rounds [dict get $state rounds] \
-        settle [dict get $state settle] misses $misses]
+        leakage_states [leakage_states $cell $corner $netlist] capacitance $capacitances \
+        area [cell_area $cell $netlist] arcs $done]
     set results($corner,$cell) $result
     return $result
+}
+
+# A driver's result with the keys of its only arc at the top, as the gate
+# model reads it. A result that is already one arc is handed back.
+proc vemora::characterize::single_arc {result} {
+    if {![dict exists $result arcs]} {
+        return $result
+    }
+    set arcs [dict get $result arcs]
+    if {[llength $arcs] != 1} {
+        vemora::error 2311 "[dict get $result cell] has [llength $arcs] arcs, where one is needed here."
+    }
+    dict remove [dict merge $result [lindex $arcs 0]] arcs
+}
+
+# Layout area of a kit cell from the kit's LEF, and gate area for a driver
+# cut from a macro netlist
+proc vemora::characterize::cell_area {cell netlist} {
+    if {[vemora::cutter::is_kit_cell $cell]} {
+        return [vemora::kit::cell_area $cell]
+    }
+    gate_area $netlist
 }
 
 # Tables at the (transition, load) pairs given, each from its own run
@@ -583,13 +775,13 @@ proc vemora::characterize::simulate {cell corner pairs args} {
     lmap pair $pairs {dict get $state points [key {*}$pair]}
 }
 
-# Tables of a result as rows over transitions, columns over loads
-proc vemora::characterize::table {result name} {
+# Tables of one arc as rows over transitions, columns over loads
+proc vemora::characterize::table {arc name} {
     set rows {}
-    foreach t [dict get $result transitions] {
+    foreach t [dict get $arc transitions] {
         set row {}
-        foreach c [dict get $result loads] {
-            lappend row [dict get $result points [key $t $c] $name]
+        foreach c [dict get $arc loads] {
+            lappend row [dict get $arc points [key $t $c] $name]
         }
         lappend rows $row
     }
@@ -601,32 +793,70 @@ proc vemora::characterize::liberty_cell {result} {
     variable delay_tables
     variable power_tables
     set cell [dict get $result cell]
-    set source [vemora::cutter::origin $cell]
-    set transitions [dict get $result transitions]
-    set loads [dict get $result loads]
-    set capacitance [dict get $result capacitance]
+    set logic [vemora::cutter::logic $cell]
+    set arcs [dict get $result arcs]
 
-    set timing [dict create related_pin A timing_sense negative_unate \
-        index_1 $transitions index_2 $loads tables {}]
-    foreach name $delay_tables {
-        dict set timing tables $name [table $result $name]
-    }
-    set power [dict create related_pin A index_1 $transitions index_2 $loads tables {}]
-    foreach name $power_tables {
-        dict set power tables $name [table $result $name]
+    set inputs {}
+    foreach pin [dict get $logic inputs] {
+        set capacitance [dict get $result capacitance $pin]
+        set largest 0.0
+        foreach arc $arcs {
+            if {[dict get $arc pin] eq $pin} {
+                set largest [expr {max($largest, [lindex [dict get $arc transitions] end])}]
+            }
+        }
+        lappend inputs [dict create name $pin direction input \
+            capacitance [dict get $capacitance mean] \
+            rise_capacitance [dict get $capacitance rise] \
+            fall_capacitance [dict get $capacitance fall] \
+            max_transition $largest]
     }
 
-    set input [dict create name A direction input \
-        capacitance [dict get $capacitance mean] \
-        rise_capacitance [dict get $capacitance rise] \
-        fall_capacitance [dict get $capacitance fall] \
-        max_transition [lindex $transitions end]]
-    set output [dict create name Z direction output function "!A" \
-        max_capacitance [lindex $loads end] \
-        timing [list $timing] internal_power [list $power]]
-    set leakage [dict get $result leakage]
-    dict create name $cell area [dict get $result area] \
-        comment "[dict get $source subckt] devices [join [dict get $source devices] {, }] of [file tail [dict get $source netlist]]" \
-        leakage [list [list "!A" [dict get $leakage low]] [list A [dict get $leakage high]]] \
-        pins [list $input $output]
+    set timing {}
+    set power {}
+    set largest 0.0
+    foreach arc $arcs {
+        set group [dict create related_pin [dict get $arc pin] timing_sense [dict get $arc sense] \
+            when [dict get $arc when] index_1 [dict get $arc transitions] index_2 [dict get $arc loads] tables {}]
+        foreach name $delay_tables {
+            dict set group tables $name [table $arc $name]
+        }
+        lappend timing $group
+        set group [dict create related_pin [dict get $arc pin] when [dict get $arc when] \
+            index_1 [dict get $arc transitions] index_2 [dict get $arc loads] tables {}]
+        foreach name $power_tables {
+            dict set group tables $name [table $arc $name]
+        }
+        lappend power $group
+        set largest [expr {max($largest, [lindex [dict get $arc loads] end])}]
+    }
+    set output [dict create name [dict get $logic output] direction output \
+        function [dict get $logic function] max_capacitance $largest \
+        timing $timing internal_power $power]
+
+    # A driver models a macro's own output stage, so synthesis must never
+    # place one. Its gate area is also far below any layout area, and ABC
+    # would otherwise map every inverter onto it.
+    set dont_use [expr {![vemora::cutter::is_kit_cell $cell]}]
+    if {!$dont_use} {
+        set comment "the whole subcircuit in [dict get [vemora::cutter::origin $cell] netlist]"
+    } else {
+        set source [vemora::cutter::origin $cell]
+        set comment "[dict get $source subckt] devices [join [dict get $source devices] {, }] of [file tail [dict get $source netlist]]"
+    }
+    set supplies [dict get $logic supplies]
+    set pg_pins [lmap port [dict keys $supplies] {
+        list $port [pg_type $port [dict get $supplies $port]]
+    }]
+    dict create name $cell area [dict get $result area] dont_use $dont_use comment $comment \
+        leakage [dict get $result leakage_states] pg_pins $pg_pins \
+        pins [list {*}$inputs $output]
+}
+
+# Liberty pg_type of a supply port: the bulk ties of kit cells are wells
+proc vemora::characterize::pg_type {port rail} {
+    if {$port in {VPB VNB}} {
+        return [expr {$rail eq "vdd" ? "nwell" : "pwell"}]
+    }
+    expr {$rail eq "vdd" ? "primary_power" : "primary_ground"}
 }

@@ -9,7 +9,7 @@ namespace eval vemora::commands {
     # header of the Liberty read last; empty until one is read
     variable liberty {}
     namespace export read_spef read_liberty_header report_moments report_delays \
-        characterize_driver write_liberty
+        characterize_cell write_liberty
 }
 
 vemora::define_cmd_args read_spef {[-verbose] FILE}
@@ -377,7 +377,7 @@ proc vemora::commands::report_driver_delays {tree keys_var} {
     set nodes [node_list report_delays $tree keys]
     set cell $keys(-driver)
     set corner [expr {[info exists keys(-corner)] ? $keys(-corner) : "tt"}]
-    vemora::check_one_of report_delays -driver $cell [vemora::cutter::cells]
+    vemora::check_one_of report_delays -driver $cell [vemora::cutter::drivers]
     vemora::characterize::corner $corner
     vemora::gate::check_driver $cell $corner
 
@@ -600,32 +600,42 @@ proc vemora::commands::csv_field {text} {
     return $text
 }
 
-vemora::define_cmd_args characterize_driver {-cell CELL -corner CORNER}
+vemora::define_cmd_args characterize_cell {-cell CELL -corner CORNER}
 
-# The cell is cut into build/CORNER/CELL.sp and characterised there with the
-# thresholds of its own macro's Liberty header. One summary line goes to
-# standard error; a table that misses the refinement rule is listed there.
-proc vemora::commands::characterize_driver {args} {
-    vemora::parse_key_args characterize_driver args keys {-cell -corner}
-    vemora::check_argc_eq0 characterize_driver $args
+# A driver is cut into build/CORNER/CELL.sp, a kit cell copied there whole,
+# and every arc characterised with the thresholds of the driver macro's
+# Liberty header. One summary line a cell goes to standard error, and a
+# table that misses the refinement rule is listed there.
+proc vemora::commands::characterize_cell {args} {
+    vemora::parse_key_args characterize_cell args keys {-cell -corner}
+    vemora::check_argc_eq0 characterize_cell $args
     foreach key {-cell -corner} {
         if {![info exists keys($key)]} {
-            vemora::error 1022 "characterize_driver needs $key (usage: [vemora::cmd_usage characterize_driver])."
+            vemora::error 1022 "characterize_cell needs $key (usage: [vemora::cmd_usage characterize_cell])."
         }
     }
     set cell $keys(-cell)
-    vemora::check_one_of characterize_driver -cell $cell [vemora::cutter::cells]
+    vemora::check_one_of characterize_cell -cell $cell [vemora::cutter::cells]
     set result [vemora::characterize::run $cell $keys(-corner) -progress 1]
 
-    set capacitance [dict get $result capacitance]
-    set leakage [dict get $result leakage]
-    puts stderr [format "vemora: %s at %s: %d slews x %d loads after %s, pin A %sF rise %sF fall, leakage %sW input low %sW input high" \
-        $cell $keys(-corner) [llength [dict get $result transitions]] [llength [dict get $result loads]] \
-        [count [dict get $result rounds] {refinement round}] \
-        [vemora::units::eng [dict get $capacitance rise]] [vemora::units::eng [dict get $capacitance fall]] \
-        [vemora::units::eng [dict get $leakage low]] [vemora::units::eng [dict get $leakage high]]]
-    foreach miss [dict get $result misses] {
-        puts stderr "vemora: $cell: [miss_text $miss]"
+    set grids [lmap arc [dict get $result arcs] {
+        format "%s %d slews x %d loads after %s" [dict get $arc pin] \
+            [llength [dict get $arc transitions]] [llength [dict get $arc loads]] \
+            [count [dict get $arc rounds] {refinement round}]
+    }]
+    set pins [lmap {pin capacitance} [dict get $result capacitance] {
+        format "pin %s %sF rise %sF fall" $pin \
+            [vemora::units::eng [dict get $capacitance rise]] [vemora::units::eng [dict get $capacitance fall]]
+    }]
+    lassign [vemora::characterize::leakage_range [dict get $result leakage_states]] least largest
+    puts stderr [format "vemora: %s at %s: %s, %s, leakage %sW (%s) to %sW (%s)" \
+        $cell $keys(-corner) [join $grids {, }] [join $pins {, }] \
+        [vemora::units::eng [lindex $least 1]] [lindex $least 0] \
+        [vemora::units::eng [lindex $largest 1]] [lindex $largest 0]]
+    foreach arc [dict get $result arcs] {
+        foreach miss [dict get $arc misses] {
+            puts stderr "vemora: [vemora::characterize::arc_name $cell $arc]: [miss_text $miss]"
+        }
     }
     return $cell
 }
@@ -650,9 +660,14 @@ proc vemora::commands::write_liberty {args} {
     }
     set corner $keys(-corner)
     set spec [vemora::characterize::corner $corner]
-    set results [lsort -dictionary [array names vemora::characterize::results $corner,*]]
+    set results {}
+    foreach cell [vemora::cutter::cells] {
+        if {[info exists vemora::characterize::results($corner,$cell)]} {
+            lappend results $corner,$cell
+        }
+    }
     if {[llength $results] == 0} {
-        vemora::error 1023 "write_liberty: no cell has been characterised at $corner (characterize_driver)."
+        vemora::error 1023 "write_liberty: no cell has been characterised at $corner (characterize_cell)."
     }
 
     set header {}
@@ -661,8 +676,11 @@ proc vemora::commands::write_liberty {args} {
     foreach name $results {
         set result [set vemora::characterize::results($name)]
         set cell [dict get $result cell]
-        if {[llength [dict get $result misses]] > 0} {
-            puts stderr "vemora: write_liberty: $cell is left out: [miss_text [lindex [dict get $result misses] 0]]"
+        set missed [lsearch -all -inline -not -exact [lmap arc [dict get $result arcs] {
+            expr {[llength [dict get $arc misses]] ? "[vemora::characterize::arc_name $cell $arc]: [miss_text [lindex [dict get $arc misses] 0]]" : ""}
+        }] ""]
+        if {[llength $missed]} {
+            puts stderr "vemora: write_liberty: $cell is left out: [lindex $missed 0]"
             continue
         }
         set own [dict get $result header]
@@ -684,7 +702,7 @@ proc vemora::commands::write_liberty {args} {
     set folder [file dirname $path]
     set made [expr {![file exists $folder]}]
     vemora::liberty::write_library_file [dict create \
-        name vemora_drivers \
+        name vemora \
         comment "Generated by Vemora write_liberty (make library) from its own ngspice runs at $corner, in the units and thresholds of [dict get $header library]." \
         header $header \
         corner [dict create name $corner process [dict get $spec process] \

@@ -1,4 +1,4 @@
-# Driver cells cut out of the SRAM macro netlists
+# Driver cells cut out of the SRAM macro netlists, and kit cells read whole
 
 namespace eval vemora::cutter {
     variable table {
@@ -21,19 +21,174 @@ namespace eval vemora::cutter {
             ports {A A Z Z VDD vdd VSS gnd}
         }
     }
+
+    # Kit cells keep their own ports. Each arc is {PIN SIDE}, with SIDE the
+    # other inputs held at their non-controlling values.
+    variable kit_table {
+        sky130_fd_sc_hd__buf_1 {
+            inputs A output X function A
+            arcs {{A {}}}
+        }
+        sky130_fd_sc_hd__inv_1 {
+            inputs A output Y function !A
+            arcs {{A {}}}
+        }
+        sky130_fd_sc_hd__nand2_1 {
+            inputs {A B} output Y function !(A&B)
+            arcs {{A {B 1}} {B {A 1}}}
+        }
+        sky130_fd_sc_hd__nor2_1 {
+            inputs {A B} output Y function !(A|B)
+            arcs {{A {B 0}} {B {A 0}}}
+        }
+    }
+    variable kit_supplies {VPWR vdd VPB vdd VGND vss VNB vss}
 }
 
 proc vemora::cutter::cells {} {
     variable table
+    variable kit_table
+    concat [dict keys $table] [dict keys $kit_table]
+}
+
+proc vemora::cutter::drivers {} {
+    variable table
     return [dict keys $table]
+}
+
+proc vemora::cutter::kit_cells {} {
+    variable kit_table
+    return [dict keys $kit_table]
+}
+
+proc vemora::cutter::is_kit_cell {cell} {
+    variable kit_table
+    dict exists $kit_table $cell
 }
 
 proc vemora::cutter::origin {cell} {
     variable table
+    variable kit_table
+    if {[dict exists $kit_table $cell]} {
+        return [dict create netlist [file tail [vemora::kit::cell_netlist]] subckt $cell]
+    }
     if {![dict exists $table $cell]} {
-        vemora::error 2201 "unknown driver cell '$cell' (known cells: [join [dict keys $table] {, }])."
+        vemora::error 2201 "unknown cell '$cell' (known cells: [join [cells] {, }])."
     }
     return [dict create {*}[dict get $table $cell]]
+}
+
+# Logic of a cell: inputs, output, Liberty function and arcs, and the
+# supply nodes of its written netlist's ports
+proc vemora::cutter::logic {cell} {
+    variable kit_table
+    variable kit_supplies
+    origin $cell
+    if {[dict exists $kit_table $cell]} {
+        return [dict create {*}[dict get $kit_table $cell] supplies $kit_supplies]
+    }
+    dict create inputs A output Z function !A arcs {{A {}}} supplies {VDD vdd VSS vss}
+}
+
+# The macro whose Liberty header gives the units and thresholds. Kit cells
+# share the library of the first driver, so they take its macro.
+proc vemora::cutter::header_cell {cell} {
+    if {[is_kit_cell $cell]} {
+        return [lindex [drivers] 0]
+    }
+    origin $cell
+    return $cell
+}
+
+# Logic
+
+# Value 0 or 1 of a Liberty FUNCTION of plain pin names, ! & | ^ and
+# parentheses, for the pin values of VALUES
+proc vemora::cutter::evaluate {function values} {
+    if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $function] || [regexp {(?:^|[^A-Za-z0-9_])[0-9]} $function]} {
+        vemora::error 2214 "function '$function' holds something other than pin names, ! & | ^ and parentheses."
+    }
+    set names [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]]
+    set map {& && | ||}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            vemora::error 2214 "function '$function' needs a value of $name."
+        }
+        set value [dict get $values $name]
+        if {$value ni {0 1}} {
+            vemora::error 2214 "pin $name of '$function' is '$value', not 0 or 1."
+        }
+    }
+    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*} [string map $map $function] {[dict get $values &]}]
+    if {[catch {expr [subst -nobackslashes -novariables $text] ? 1 : 0} value]} {
+        vemora::error 2214 "function '$function' is not a Boolean expression ($value)."
+    }
+    return $value
+}
+
+# One arc of CELL from PIN with the other inputs at SIDE: its timing sense,
+# its when text and the side values. The side must hold every other input,
+# and the output must follow PIN there.
+proc vemora::cutter::arc {cell pin side} {
+    set logic [logic $cell]
+    set inputs [dict get $logic inputs]
+    set output [dict get $logic output]
+    if {$pin ni $inputs} {
+        vemora::error 2215 "$cell has no input $pin (inputs: [join $inputs {, }])."
+    }
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    if {[lsort [dict keys $side]] ne [lsort $others]} {
+        vemora::error 2215 "$cell arc from $pin: the side state must hold [expr {[llength $others] ? [join $others {, }] : "no input"}], not '[dict keys $side]'."
+    }
+    set low [evaluate [dict get $logic function] [dict merge $side [list $pin 0]]]
+    set high [evaluate [dict get $logic function] [dict merge $side [list $pin 1]]]
+    set state [join [lmap {name value} $side {format %s=%s $name $value}] ", "]
+    if {$low == $high} {
+        vemora::error 2216 "$cell arc from $pin to $output with $state: $output stays at $low, so the arc cannot switch."
+    }
+    set when [join [lmap name $others {
+        expr {[dict get $side $name] ? $name : "!$name"}
+    }] &]
+    dict create pin $pin side $side when $when \
+        sense [expr {$high ? "positive_unate" : "negative_unate"}]
+}
+
+# Every arc of CELL in the order of the table
+proc vemora::cutter::arcs {cell} {
+    lmap entry [dict get [logic $cell] arcs] {
+        arc $cell {*}$entry
+    }
+}
+
+# The instance line of CELL in a deck. NODES maps input pins to nodes; the
+# output goes to OUTPUT and the supplies to their rails.
+proc vemora::cutter::instance {name cell ports nodes output rails} {
+    set logic [logic $cell]
+    set supplies [dict get $logic supplies]
+    set connections {}
+    foreach port $ports {
+        if {$port eq [dict get $logic output]} {
+            lappend connections $output
+        } elseif {[dict exists $nodes $port]} {
+            lappend connections [dict get $nodes $port]
+        } elseif {[dict exists $supplies $port]} {
+            lappend connections [dict get $rails [dict get $supplies $port]]
+        } else {
+            vemora::error 2217 "$cell: port $port is neither an input given, the output nor a supply."
+        }
+    }
+    join [list $name {*}$connections $cell]
+}
+
+# Ports of the .subckt line of CELL in written netlist TEXT
+proc vemora::cutter::netlist_ports {cell text} {
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    vemora::error 2218 "the netlist of $cell has no .subckt line for it."
 }
 
 proc vemora::cutter::kit_netlist {name} {
@@ -142,6 +297,9 @@ proc vemora::cutter::netlist_path {cell command options} {
     if {[info exists keys(-netlist)]} {
         return $keys(-netlist)
     }
+    if {[is_kit_cell $cell]} {
+        return [vemora::kit::cell_netlist]
+    }
     return [kit_netlist [dict get [origin $cell] netlist]]
 }
 
@@ -154,6 +312,9 @@ proc vemora::cutter::cut {cell args} {
 }
 
 proc vemora::cutter::cut_netlist {cell path} {
+    if {[is_kit_cell $cell]} {
+        return [kit_subckt $cell $path]
+    }
     set row [origin $cell]
     set subckt [dict get $row subckt]
 
@@ -186,6 +347,49 @@ proc vemora::cutter::cut_netlist {cell path} {
     set lines [list "* $cell: [join [dict get $row devices]] of $subckt in [file tail $path]"]
     lappend lines ".subckt $cell A Z VDD VSS" {*}$body ".ends $cell"
     return "[join $lines \n]\n"
+}
+
+# A kit cell's subcircuit whole, with its internal nodes and its ports as
+# the kit names them. Its ports must be exactly the cell's inputs, output
+# and the four supplies.
+proc vemora::cutter::kit_subckt {cell path} {
+    set logic [logic $cell]
+    set found 0
+    set lines {}
+    foreach entry [logical_lines $path] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        set command [string tolower [lindex $words 0]]
+        if {!$found} {
+            if {$command eq ".subckt" && [lindex $words 1] eq $cell} {
+                set found 1
+                set ports [lrange $words 2 end]
+                lappend lines [join $words]
+            }
+            continue
+        }
+        if {$command eq ".ends"} {
+            set wanted [concat [dict get $logic inputs] [list [dict get $logic output]] [dict keys [dict get $logic supplies]]]
+            foreach port $wanted {
+                if {$port ni $ports} {
+                    vemora::error 2219 "netlist $path: subcircuit $cell has no port $port."
+                }
+            }
+            foreach port $ports {
+                if {$port ni $wanted} {
+                    vemora::error 2219 "netlist $path: subcircuit $cell has a port $port that the cell does not know."
+                }
+            }
+            lappend lines ".ends $cell"
+            set header "* $cell: the whole subcircuit in [file tail $path]"
+            return "[join [linsert $lines 0 $header] \n]\n"
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        vemora::error 2208 "netlist $path has no subcircuit $cell."
+    }
+    vemora::error 2209 "netlist $path: subcircuit $cell has no .ends."
 }
 
 proc vemora::cutter::write {cell directory args} {

@@ -263,6 +263,7 @@ proc vemora::gate::fit {crossings load {label fit}} {
 # output EDGE. Closest fits are listed with their load and residual.
 proc vemora::gate::table {result edge} {
     vemora::liberty::check_edge $edge
+    set result [vemora::characterize::single_arc $result]
     set transitions [dict get $result transitions]
     set loads [dict get $result loads]
     set table [dict create cell [dict get $result cell] corner [dict get $result corner] edge $edge \

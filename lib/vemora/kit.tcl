@@ -280,3 +280,52 @@ proc vemora::kit::receiver_lines {{kit ""}} {
     lappend lines "Xdut a 0 0 vpwr vpwr x $receiver"
     return [join $lines \n]
 }
+
+# Cell areas
+
+proc vemora::kit::cell_lef {{kit ""}} {
+    variable default_kit
+    variable library
+    if {$kit eq ""} {
+        set kit $default_kit
+    }
+    return [kit_path $kit libs.ref $library lef $library.lef]
+}
+
+# Area in um^2 of macro NAME from the SIZE of its LEF MACRO block. The cell
+# LEF runs to several MB, so lines are scanned only inside that block.
+proc vemora::kit::cell_area {name {path ""}} {
+    if {$path eq ""} {
+        set path [cell_lef]
+    }
+    if {![file isfile $path]} {
+        vemora::error 1715 "cell LEF $path does not exist."
+    }
+    set channel [open $path r]
+    set inside 0
+    set size {}
+    while {[gets $channel line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside} {
+            set inside [expr {[lindex $words 0] eq "MACRO" && [lindex $words 1] eq $name}]
+            continue
+        }
+        if {[lindex $words 0] eq "END" && [lindex $words 1] eq $name} {
+            break
+        }
+        if {[lindex $words 0] eq "SIZE"} {
+            set size $words
+            break
+        }
+    }
+    close $channel
+    if {!$inside} {
+        vemora::error 1716 "cell LEF $path has no MACRO $name."
+    }
+    lassign $size keyword width by height
+    if {$by ne "BY" || ![string is double -strict $width] || ![string is double -strict $height]
+            || $width <= 0 || $height <= 0} {
+        vemora::error 1717 "cell LEF $path: MACRO $name has no SIZE W BY H."
+    }
+    expr {$width * $height}
+}

@@ -4,6 +4,7 @@ namespace eval vemora::liberty {
     variable delay_tables {cell_rise rise_transition cell_fall fall_transition}
     variable power_tables {rise_power fall_power}
     variable plain_name_re {^[A-Za-z_][A-Za-z0-9_]*$}
+    variable pg_types {primary_power primary_ground nwell pwell}
 }
 
 proc vemora::liberty::write_library_file {library path} {
@@ -86,7 +87,18 @@ proc vemora::liberty::write_library {library} {
     lappend lines "  operating_conditions ($corner_name) \{" "    process : $process ;" \
         "    voltage : $voltage ;" "    temperature : $temperature ;" "  \}"
     lappend lines "  default_operating_conditions : $corner_name ;"
-    lappend lines "  voltage_map (VDD, $voltage) ;" "  voltage_map (VSS, 0) ;"
+    set mapped {}
+    foreach cell [dict get $library cells] {
+        foreach pg [pg_pins $cell] {
+            lassign $pg pg_name pg_type
+            if {![dict exists $mapped $pg_name]} {
+                dict set mapped $pg_name [expr {$pg_type in {primary_power nwell} ? $voltage : 0}]
+            }
+        }
+    }
+    dict for {pg_name level} $mapped {
+        lappend lines "  voltage_map ($pg_name, $level) ;"
+    }
 
     # templates
     dict for {indexes template} [dict get $templates delay] {
@@ -161,6 +173,14 @@ proc vemora::liberty::cell_lines {cell header scales templates_var} {
         lappend lines "    /* [dict get $cell comment] */"
     }
     lappend lines "    area : [number [field $cell area $where] 1 "$where area"] ;"
+    if {[dict exists $cell dont_use]} {
+        if {![string is boolean -strict [dict get $cell dont_use]]} {
+            vemora::error 2122 "$where: dont_use must be a boolean, not '[dict get $cell dont_use]'."
+        }
+        if {[dict get $cell dont_use]} {
+            lappend lines "    dont_use : true ;"
+        }
+    }
 
     # leakage, one group per state and their mean for the cell
     if {[dict exists $cell leakage] && [llength [dict get $cell leakage]]} {
@@ -184,16 +204,41 @@ proc vemora::liberty::cell_lines {cell header scales templates_var} {
         lappend lines "    cell_leakage_power : [number $mean $scale "$where cell_leakage_power"] ;" {*}$groups
     }
 
-    lappend lines "    pg_pin (VDD) \{" "      pg_type : primary_power ;" "      voltage_name : VDD ;" "    \}"
-    lappend lines "    pg_pin (VSS) \{" "      pg_type : primary_ground ;" "      voltage_name : VSS ;" "    \}"
+    set rails {}
+    foreach pg [pg_pins $cell] {
+        lassign $pg pg_name pg_type
+        lappend lines "    pg_pin ($pg_name) \{" "      pg_type : $pg_type ;" "      voltage_name : $pg_name ;" "    \}"
+        dict set rails $pg_type $pg_name
+    }
+    foreach pg_type {primary_power primary_ground} {
+        if {![dict exists $rails $pg_type]} {
+            vemora::error 2122 "$where: no pg_pin is the $pg_type."
+        }
+    }
     foreach pin [field $cell pins $where] {
-        lappend lines {*}[pin_lines $pin $name $scales templates]
+        lappend lines {*}[pin_lines $pin $name $scales templates $rails]
     }
     lappend lines "  \}"
     return $lines
 }
 
-proc vemora::liberty::pin_lines {pin cell scales templates_var} {
+# {NAME PG_TYPE} of every pg_pin of CELL, VDD and VSS unless it names its own
+proc vemora::liberty::pg_pins {cell} {
+    variable pg_types
+    if {![dict exists $cell pg_pins]} {
+        return {{VDD primary_power} {VSS primary_ground}}
+    }
+    set name [expr {[dict exists $cell name] ? [dict get $cell name] : "?"}]
+    foreach pg [dict get $cell pg_pins] {
+        if {[llength $pg] != 2 || [lindex $pg 1] ni $pg_types} {
+            vemora::error 2122 "cell $name: a pg_pin must be {NAME TYPE} with TYPE one of [join $pg_types {, }], not '$pg'."
+        }
+        plain_name [lindex $pg 0] "pg_pin name"
+    }
+    dict get $cell pg_pins
+}
+
+proc vemora::liberty::pin_lines {pin cell scales templates_var {rails {primary_power VDD primary_ground VSS}}} {
     upvar 1 $templates_var templates
     variable delay_tables
     variable power_tables
@@ -201,7 +246,8 @@ proc vemora::liberty::pin_lines {pin cell scales templates_var} {
     set where "cell $cell pin $name"
     set direction [field $pin direction $where]
     set lines [list "    pin ($name) \{" "      direction : $direction ;" \
-        "      related_power_pin : VDD ;" "      related_ground_pin : VSS ;"]
+        "      related_power_pin : [dict get $rails primary_power] ;" \
+        "      related_ground_pin : [dict get $rails primary_ground] ;"]
 
     switch -- $direction {
         input {
@@ -231,6 +277,7 @@ proc vemora::liberty::pin_lines {pin cell scales templates_var} {
                     lappend lines "      timing () \{" "        related_pin : \"$related\" ;" \
                         "        timing_sense : [field $arc timing_sense "$where arc from $related"] ;" \
                         "        timing_type : $type ;"
+                    lappend lines {*}[when_lines $arc "$where arc from $related"]
                     lappend lines {*}[table_lines $arc $delay_tables delay time "$where arc from $related" $scales templates]
                     lappend lines "      \}"
                 }
@@ -239,6 +286,7 @@ proc vemora::liberty::pin_lines {pin cell scales templates_var} {
                 foreach power [dict get $pin internal_power] {
                     set related [field $power related_pin "$where internal_power"]
                     lappend lines "      internal_power () \{" "        related_pin : \"$related\" ;"
+                    lappend lines {*}[when_lines $power "$where internal_power from $related"]
                     lappend lines {*}[table_lines $power $power_tables power energy "$where internal_power from $related" $scales templates]
                     lappend lines "      \}"
                 }
@@ -250,6 +298,18 @@ proc vemora::liberty::pin_lines {pin cell scales templates_var} {
     }
     lappend lines "    \}"
     return $lines
+}
+
+# The when of a timing or internal_power group that has one
+proc vemora::liberty::when_lines {group where} {
+    if {![dict exists $group when] || [dict get $group when] eq ""} {
+        return {}
+    }
+    set when [dict get $group when]
+    if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $when]} {
+        vemora::error 2122 "$where: when '$when' holds a character other than pin names, ! & | ^ and parentheses."
+    }
+    list "        when : \"$when\" ;"
 }
 
 # The tables of one timing or internal_power group, each on its template

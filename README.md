@@ -10,9 +10,14 @@ Response" with its explicit delay formula. Every model gives delays for a
 step and for a saturated ramp, and both are compared with ngspice runs of the
 same nets. Units and thresholds come from the macro's Liberty header. The
 output drivers of the macros (the `dout` inverter of both installed macros and
-the wordline driver of the 1 kbyte macro) are cut from the kit's netlists,
-characterised in ngspice and written as a Liberty library at tt
-(`build/lib/tt/vemora_drivers.lib`, with a copy in `doc/samples/`). The two
+the wordline driver of the 1 kbyte macro) are cut from the kit's netlists and
+characterised in ngspice, together with four of the kit's standard cells
+(`sky130_fd_sc_hd__buf_1`, `__inv_1`, `__nand2_1` and `__nor2_1`) that serve
+as receivers. All seven are written as one Liberty library at tt,
+`build/lib/tt/vemora.lib`, with a copy in `doc/samples/vemora_tt.lib`. The
+library holds the three drivers, marked `dont_use` because they model the
+macros' own output stages and synthesis must never place them, and the four
+kit receivers, and Yosys `abc -liberty` maps onto it. The two
 `dout` drivers then drive every case net, with the edge that the macro's
 sense amplifier puts on their input, and every metric is judged on the root's
 measured waveform against those driven runs. Padé, with the stable two-pole on
@@ -29,7 +34,7 @@ The project runs on the machine as installed: tclsh 8.6 with tcllib, ngspice,
 OpenSTA (`sta`), Yosys and the sky130A kit under `$PDK_ROOT`.
 
     make study    # writes the cases if missing, compares moments, step and ramp delays with ngspice, and names the driven bench's recommended metric
-    make library  # cuts and characterises the drivers, writes build/lib/tt/vemora_drivers.lib
+    make library  # cuts the drivers, reads the four kit cells, characterises all seven, writes build/lib/tt/vemora.lib
     make test     # the library, the unit tests, then signoff run signoff/vemora.toml
 
 `make test` needs `signoff`, the sign-off command installed on the machine.
@@ -51,7 +56,7 @@ a listed test that passes again fails the run until it is taken off the list.
 | `read_liberty_header FILE` | takes the units and thresholds of FILE for every command that follows; prints them on standard error with the source of `slew_derate_from_library` |
 | `report_delays -net NET -metric elmore\|pade\|two_pole\|pade_two_pole -input step\|ramp\|waveform [-transition T] [-edge rise\|fall] [-waveform FILE] -alphas LIST [-nodes LIST] [-driver_resistance R] [-format table\|csv]` | delays; csv has the header `node,alpha,metric,t1,tnr,root` in seconds |
 | `report_delays -net NET -metric METRIC -driver CELL [-corner tt] -edge rise\|fall -transition T -alphas LIST [-nodes LIST] [-format table\|csv]` | driver-plus-net delays behind CELL's gate model, from its input's threshold crossing |
-| `characterize_driver -cell CELL -corner tt` | cuts CELL (`sram1k_dout_drv`, `sram32_dout_drv`, `sram1k_wl_drv`) into `build/tt/CELL.sp` and characterises it; prints a line per refinement round as it goes, then the grid, pin capacitance and leakage, on standard error |
+| `characterize_cell -cell CELL -corner tt` | cuts a driver (`sram1k_dout_drv`, `sram32_dout_drv`, `sram1k_wl_drv`) or reads a kit cell whole (`sky130_fd_sc_hd__buf_1`, `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__nand2_1`, `sky130_fd_sc_hd__nor2_1`) into `build/tt/CELL.sp` and characterises every arc of it; prints a line per refinement round as it goes, then each arc's grid, each pin's capacitance and the least and largest leakage state, on standard error |
 | `write_liberty -corner tt FILE` | writes every cell characterised at the corner; a cell that missed is left out and named, and a folder of FILE that does not exist is created, with a note on standard error |
 | `help [PATTERN]` | lists the commands matching PATTERN (all if none) with their arguments |
 
@@ -142,6 +147,9 @@ zero. A full ramp longer than 2^1022 s is refused.
 | `python3 scripts/hand_ramp.py` | prints the hand figures of the two-node tree under ramps that `tests/ramp.test` holds; needs mpmath, which the project's `python3` has, and is not run by the tests |
 | `ngspice -b scripts/root_tail.sp` | the second-review run on a saturated ramp at the root (case 2) |
 | `tclsh scripts/library.tcl ?CORNER?` | what `make library` runs |
+| `tclsh scripts/kit_reference.tcl ?CSV? ?RISE_RATIO FALL_RATIO?` | signoff's kit median from its reference rows, per cell, as signoff takes the slews and with the kit's 20-80 % slews put on 10-90 % |
+| `tclsh scripts/slew_ratio.tcl` | one `buf_1` run at 120 ps into 19.3 fF with each output slew measured 10-90 % and 20-80 % |
+| `tclsh scripts/pin_caps.tcl` | the kit cells' input capacitance in the written library against the kit's tt table |
 | `tclsh scripts/macro_transition.tcl` | the macro Liberty's `dout` transition against the cut driver's slew at the same loads |
 | `tclsh scripts/a10_mends.tcl` | the gate model's driver-pin 10 % crossing and two cheaper mends of it against the driven runs, on three cases behind `sram1k_dout_drv`; not run by the tests |
 
