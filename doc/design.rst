@@ -979,7 +979,7 @@ whole input vector. A kit cell takes its area from the SIZE of its MACRO in
 the kit's cell LEF. All four are 1.38 um by 2.72 um, 3.7536 um^2. The
 drivers keep their gate area, since they have no layout of their own.
 
-Leakage at tt, as ``make library`` wrote it at commit COMMIT:
+Leakage at tt, as ``make library`` wrote it at commit 8b7944c:
 
 .. list-table::
    :header-rows: 1
@@ -1042,10 +1042,9 @@ Liberty
 corner into one library, ``vemora``, the drivers first and then the kit
 cells. ``make library`` runs ``scripts/library.tcl``, which cuts the drivers,
 reads the four kit cells, characterises all seven and writes
-``build/lib/tt/vemora.lib``. From an empty cache,
-``tclsh scripts/library.tcl tt`` takes about 3 minutes on four cores (at
-commit COMMIT). CI writes the
-library afresh before the unit tests and signoff, and
+``build/lib/tt/vemora.lib``. From an empty cache it took 4 min 37 s on two
+cores in CI at commit 8b7944c (``taskset -c 0,1 bash .ci/run`` on a fresh
+clone). CI writes the library afresh before the unit tests and signoff, and
 ``doc/samples/vemora_tt.lib`` is a committed copy that signoff's ``rebuilt``
 check holds equal to the fresh one within 1 %.
 
@@ -1123,9 +1122,8 @@ uses 20 % to 80 %. What signoff does with them can be read from its rows in
 * it compares our 10 % to 90 % output slews with the kit's 20 % to 80 %
   slews as they stand, with no conversion.
 
-At commit COMMIT,
-``signoff run signoff/vemora.toml --only logic,liberty,arcs,reference``
-gave ``kit_median_error_tt_plain_pct`` = 10.281, against a limit of 25 for plain netlists ("the median of 1360
+In CI at commit 8b7944c, ``signoff run signoff/vemora.toml`` gave
+``kit_median_error_tt_plain_pct`` = 10.281, against a limit of 25 for plain netlists ("the median of 1360
 entries; sky130_fd_sc_hd__inv_1 is furthest, at 12.1%").
 
 The raw slew comparison flatters our slews. The kit's cells are slower than
@@ -1133,7 +1131,7 @@ the plain netlist we simulate, and the kit's shorter 20 % to 80 % span hides
 part of that. ``tclsh scripts/kit_reference.tcl`` reproduces signoff's median
 from the same csv and also puts the kit's output slews on 10 % to 90 % with
 the ratios measured on ``buf_1`` (next section). Medians and worst errors, in
-percent, at commit COMMIT:
+percent, at commit 8b7944c:
 
 .. list-table::
    :header-rows: 1
@@ -1184,7 +1182,7 @@ The slew ratio
 
 ``tclsh scripts/slew_ratio.tcl`` runs ``buf_1`` once at a mid-grid point,
 120 ps input into 19.3 fF, and measures each output edge between both pairs
-of thresholds (at commit COMMIT):
+of thresholds (at commit 8b7944c):
 
 .. list-table::
    :header-rows: 1
@@ -1214,7 +1212,7 @@ Pin capacitance of the kit cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Our charge runs against the capacitance of the kit's tt table
-(``tclsh scripts/pin_caps.tcl`` at commit COMMIT):
+(``tclsh scripts/pin_caps.tcl`` at commit 8b7944c):
 
 .. list-table::
    :header-rows: 1
@@ -1779,9 +1777,8 @@ four kit cells with the kit's own tables (section Kit tables) and notes the
 drivers as not compared, because the kit ships no table of them. The
 benches below carry the checks of the wire models.
 
-At commit COMMIT,
-``signoff run signoff/vemora.toml --only logic,liberty,arcs,reference``
-passed ``liberty`` 25 of 25, ``logic`` 7 of 7, ``arcs`` 116 of 116 items and
+In CI at commit 8b7944c, ``signoff run signoff/vemora.toml`` passed
+``liberty`` 25 of 25, ``logic`` 7 of 7, ``arcs`` 116 of 116 items and
 ``reference`` 1 of 1. The ``arcs`` items by cell:
 
 .. list-table::
@@ -1997,9 +1994,9 @@ The four faults above are the specification's. Seven more are ours:
    * - ``related_pins_exchanged``
      - gives each timing group of a two-input cell the related pin of the
        other arc
-     - signoff's ``arcs`` check on the library rebuilt with the patch, for
-       example the A to Y fall slew of ``nand2_1`` between points at
-       -16.0 % against ngspice
+     - signoff's ``arcs`` check on the library rebuilt with the patch (in CI
+       at commit 8b7944c the B to Y fall slew of ``nand2_1``, 147.2 ps in
+       the table against 128.9 ps in ngspice, +14.2 %)
 
 The patches are applied to a copy of the project by signoff, and by
 ``tests/explicit.test`` to a copy of the library, so the product carries no

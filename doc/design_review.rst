@@ -321,8 +321,7 @@ last row was found while the receivers were built.
        input slew times 0.75, and compares our 10 % to 90 % output slews
        with the kit's raw 20 % to 80 % ones. It gave a median of 10.281 %
        over 1360 entries
-       (``signoff run signoff/vemora.toml --only logic,liberty,arcs,reference``
-       at commit COMMIT). ``tclsh scripts/slew_ratio.tcl`` (``buf_1``,
+       (``signoff run signoff/vemora.toml`` in CI at commit 8b7944c). ``tclsh scripts/slew_ratio.tcl`` (``buf_1``,
        120 ps into 19.3 fF) gives 1.470 on the rise (384.59 ps against
        261.64 ps) and 1.442 on the fall (158.66 ps against 110.04 ps),
        against 1.333 for a straight ramp. With the kit's slews converted by
