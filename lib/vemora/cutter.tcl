@@ -257,36 +257,47 @@ proc vemora::cutter::device_fields {path number line} {
         model [lindex $plain end] parameters $parameters]
 }
 
-# Returns the device lines of one subcircuit as a dict from lower-case
-# instance name to {number line}.
-proc vemora::cutter::subckt_devices {path subckt} {
-    set found 0
-    set devices {}
+# The .subckt line of SUBCKT in PATH as words, and its body up to .ends as
+# {number line} entries
+proc vemora::cutter::subckt_body {path subckt} {
+    set header {}
+    set body {}
     foreach entry [logical_lines $path] {
         lassign $entry number line
         set words [regexp -all -inline {\S+} $line]
         set command [string tolower [lindex $words 0]]
-        if {!$found} {
+        if {![llength $header]} {
             if {$command eq ".subckt" && [string equal -nocase [lindex $words 1] $subckt]} {
-                set found 1
+                set header $words
             }
             continue
         }
         if {$command eq ".ends"} {
-            return $devices
+            return [list $header $body]
         }
-        if {[string index $command 0] eq "."} {
-            continue
-        }
-        set key [string tolower [lindex $words 0]]
-        if {![dict exists $devices $key]} {
-            dict set devices $key [list $number $line]
-        }
+        lappend body $entry
     }
-    if {!$found} {
+    if {![llength $header]} {
         vemora::error 2208 "netlist $path has no subcircuit $subckt."
     }
     vemora::error 2209 "netlist $path: subcircuit $subckt has no .ends."
+}
+
+# Returns the device lines of one subcircuit as a dict from lower-case
+# instance name to {number line}.
+proc vemora::cutter::subckt_devices {path subckt} {
+    set devices {}
+    foreach entry [lindex [subckt_body $path $subckt] 1] {
+        set first [lindex [regexp -all -inline {\S+} [lindex $entry 1]] 0]
+        if {[string index $first 0] eq "."} {
+            continue
+        }
+        set key [string tolower $first]
+        if {![dict exists $devices $key]} {
+            dict set devices $key $entry
+        }
+    }
+    return $devices
 }
 
 # Cutting
@@ -354,42 +365,25 @@ proc vemora::cutter::cut_netlist {cell path} {
 # and the four supplies.
 proc vemora::cutter::kit_subckt {cell path} {
     set logic [logic $cell]
-    set found 0
-    set lines {}
-    foreach entry [logical_lines $path] {
-        lassign $entry number line
-        set words [regexp -all -inline {\S+} $line]
-        set command [string tolower [lindex $words 0]]
-        if {!$found} {
-            if {$command eq ".subckt" && [lindex $words 1] eq $cell} {
-                set found 1
-                set ports [lrange $words 2 end]
-                lappend lines [join $words]
-            }
-            continue
+    lassign [subckt_body $path $cell] header body
+    set ports [lrange $header 2 end]
+    set wanted [concat [dict get $logic inputs] [list [dict get $logic output]] [dict keys [dict get $logic supplies]]]
+    foreach port $wanted {
+        if {$port ni $ports} {
+            vemora::error 2219 "netlist $path: subcircuit $cell has no port $port."
         }
-        if {$command eq ".ends"} {
-            set wanted [concat [dict get $logic inputs] [list [dict get $logic output]] [dict keys [dict get $logic supplies]]]
-            foreach port $wanted {
-                if {$port ni $ports} {
-                    vemora::error 2219 "netlist $path: subcircuit $cell has no port $port."
-                }
-            }
-            foreach port $ports {
-                if {$port ni $wanted} {
-                    vemora::error 2219 "netlist $path: subcircuit $cell has a port $port that the cell does not know."
-                }
-            }
-            lappend lines ".ends $cell"
-            set header "* $cell: the whole subcircuit in [file tail $path]"
-            return "[join [linsert $lines 0 $header] \n]\n"
+    }
+    foreach port $ports {
+        if {$port ni $wanted} {
+            vemora::error 2219 "netlist $path: subcircuit $cell has a port $port that the cell does not know."
         }
-        lappend lines $line
     }
-    if {!$found} {
-        vemora::error 2208 "netlist $path has no subcircuit $cell."
+    set lines [list "* $cell: the whole subcircuit in [file tail $path]" [join $header]]
+    foreach entry $body {
+        lappend lines [lindex $entry 1]
     }
-    vemora::error 2209 "netlist $path: subcircuit $cell has no .ends."
+    lappend lines ".ends $cell"
+    return "[join $lines \n]\n"
 }
 
 proc vemora::cutter::write {cell directory args} {

@@ -27,22 +27,29 @@ proc vemora::kit::kit_path {kit args} {
     return [file join $root $kit {*}$args]
 }
 
-proc vemora::kit::tech_lef {{kit ""}} {
+# A file of the standard-cell library in KIT (the default kit if empty)
+proc vemora::kit::library_path {kit args} {
     variable default_kit
     variable library
     if {$kit eq ""} {
         set kit $default_kit
     }
-    return [kit_path $kit libs.ref $library techlef ${library}__nom.tlef]
+    kit_path $kit libs.ref $library {*}$args
+}
+
+proc vemora::kit::tech_lef {{kit ""}} {
+    variable library
+    library_path $kit techlef ${library}__nom.tlef
 }
 
 proc vemora::kit::cell_netlist {{kit ""}} {
-    variable default_kit
     variable library
-    if {$kit eq ""} {
-        set kit $default_kit
-    }
-    return [kit_path $kit libs.ref $library spice $library.spice]
+    library_path $kit spice $library.spice
+}
+
+proc vemora::kit::cell_lef {{kit ""}} {
+    variable library
+    library_path $kit lef $library.lef
 }
 
 # Model corners
@@ -282,15 +289,6 @@ proc vemora::kit::receiver_lines {{kit ""}} {
 }
 
 # Cell areas
-
-proc vemora::kit::cell_lef {{kit ""}} {
-    variable default_kit
-    variable library
-    if {$kit eq ""} {
-        set kit $default_kit
-    }
-    return [kit_path $kit libs.ref $library lef $library.lef]
-}
 
 # Area in um^2 of macro NAME from the SIZE of its LEF MACRO block. The cell
 # LEF runs to several MB, so lines are scanned only inside that block.
