@@ -138,14 +138,13 @@ proc vemora::characterize::edges {arc} {
 }
 
 # The cell's instance in a deck: the arc's pin on a, the output on z, the
-# side inputs on the rails
-proc vemora::characterize::instance_line {cell netlist arc {name Xdrv} {rails {vdd vdd vss vss}}} {
+# side inputs on the rails. TEXT is the cell's netlist.
+proc vemora::characterize::instance_line {cell text arc {name Xdrv} {rails {vdd vdd vss vss}}} {
     set nodes [dict create [dict get $arc pin] a]
     dict for {pin value} [dict get $arc side] {
         dict set nodes $pin [dict get $rails [expr {$value ? "vdd" : "vss"}]]
     }
-    vemora::cutter::instance $name $cell [vemora::cutter::netlist_ports $cell [netlist_text $netlist]] \
-        $nodes z $rails
+    vemora::cutter::instance $name $cell [vemora::cutter::netlist_ports $cell $text] $nodes z $rails
 }
 
 proc vemora::characterize::side_text {arc} {
@@ -188,6 +187,7 @@ proc vemora::characterize::load_deck {cell corner netlist header transition load
     lassign [vemora::liberty::thresholds $header fall] fall_in
     lassign [vemora::liberty::thresholds $header rise] rise_in
     lassign [edges $arc] first second
+    set text [netlist_text $netlist]
 
     set t0 1e-10
     set t1 [expr {$t0 + $half}]
@@ -201,8 +201,7 @@ proc vemora::characterize::load_deck {cell corner netlist header transition load
         load [format %.6g $load] \
         temperature [dict get $spec temperature] \
         corner_lines [join [vemora::kit::corner_lines [dict get $spec section]] \n] \
-        driver [netlist_text $netlist] vdd $vdd \
-        instance [instance_line $cell $netlist $arc] \
+        driver $text vdd $vdd instance [instance_line $cell $text $arc] \
         t0 [format %.9g $t0] t1 [format %.9g $t1] \
         input [join [concat {0 0} [ramp_points $t0 $rise 0.0 $vdd] [ramp_points $t1 $fall $vdd 0.0]]] \
         charge_cap [format %.6g $charge_cap] \
@@ -329,7 +328,8 @@ proc vemora::characterize::run_points {state_var pairs} {
     if {[llength $decks] == 0} {
         return
     }
-    set labels [lmap name $names {format "drv_load %s %s %s" [arc_name $cell $arc] $corner $name}]
+    set prefix "drv_load [arc_name $cell $arc] $corner"
+    set labels [lmap name $names {string cat $prefix " " $name}]
     set measures [vemora::spice::run_all $decks -names $labels]
     foreach job $jobs result $measures label $labels {
         lassign $job name times load
@@ -395,11 +395,12 @@ proc vemora::characterize::leakage {cell corner netlist {arc {}}} {
     }
     set spec [corner $corner]
     set vdd [dict get $spec voltage]
+    set text [netlist_text $netlist]
     set deck [vemora::template::fill [file join $::vemora::root templates drv_leak.sp] [dict create \
         cell $cell corner $corner pin [dict get $arc pin] side [side_text $arc] \
         temperature [dict get $spec temperature] \
         corner_lines [join [vemora::kit::corner_lines [dict get $spec section]] \n] \
-        driver [netlist_text $netlist] vdd $vdd instance [instance_line $cell $netlist $arc]]]
+        driver $text vdd $vdd instance [instance_line $cell $text $arc]]]
     set label "drv_leak [arc_name $cell $arc] $corner"
     set measures [vemora::spice::run $deck -name $label]
 
@@ -438,14 +439,10 @@ proc vemora::characterize::leakage_states {cell corner netlist} {
         set power [leakage $cell $corner $netlist [dict create pin $pin side $side]]
         foreach state {low high} value {0 1} {
             set values [dict merge [list $pin $value] $side]
-            lappend states [list [when_text $inputs $values] [dict get $power $state]]
+            lappend states [list [vemora::cutter::when_text $inputs $values] [dict get $power $state]]
         }
     }
     return $states
-}
-
-proc vemora::characterize::when_text {inputs values} {
-    join [lmap pin $inputs {expr {[dict get $values $pin] ? $pin : "!$pin"}}] &
 }
 
 # The least and the largest of leakage STATES, each {WHEN POWER}
@@ -477,8 +474,8 @@ proc vemora::characterize::pin_capacitance {cell corner netlist {arc {}}} {
         set arc [default_arc $cell]
     }
     set spec [corner $corner]
-    set instance [instance_line $cell $netlist $arc Xdut {vdd vpwr vss 0}]
-    set dut "[netlist_text $netlist]\n$instance"
+    set text [netlist_text $netlist]
+    set dut "$text\n[instance_line $cell $text $arc Xdut {vdd vpwr vss 0}]"
     vemora::charge::measure_gate_cap $dut "$cell [dict get $arc pin]" -corner [dict get $spec section] \
         -supply [dict get $spec voltage]
 }
@@ -656,10 +653,9 @@ proc vemora::characterize::gate_area {netlist} {
     return $area
 }
 
-# Cuts the cell into DIRECTORY and returns the state of its load runs, with
-# leakage and the settling time measured
-# leakage and the settling time measured. ARC is one of the cell's arcs, the
-# first unless given.
+# Cuts the cell into DIRECTORY and returns the state of its load runs for
+# ARC (the cell's first arc unless given), with leakage and the settling
+# time measured.
 proc vemora::characterize::start {cell corner directory {arc {}}} {
     variable transitions
     variable loads

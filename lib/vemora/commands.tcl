@@ -632,12 +632,21 @@ proc vemora::commands::characterize_cell {args} {
         $cell $keys(-corner) [join $grids {, }] [join $pins {, }] \
         [vemora::units::eng [lindex $least 1]] [lindex $least 0] \
         [vemora::units::eng [lindex $largest 1]] [lindex $largest 0]]
-    foreach arc [dict get $result arcs] {
-        foreach miss [dict get $arc misses] {
-            puts stderr "vemora: [vemora::characterize::arc_name $cell $arc]: [miss_text $miss]"
-        }
+    foreach line [miss_lines $result] {
+        puts stderr "vemora: $line"
     }
     return $cell
+}
+
+# A line for every refinement miss of every arc of a characterised RESULT
+proc vemora::commands::miss_lines {result} {
+    set lines {}
+    foreach arc [dict get $result arcs] {
+        foreach miss [dict get $arc misses] {
+            lappend lines "[vemora::characterize::arc_name [dict get $result cell] $arc]: [miss_text $miss]"
+        }
+    }
+    return $lines
 }
 
 proc vemora::commands::miss_text {miss} {
@@ -676,9 +685,7 @@ proc vemora::commands::write_liberty {args} {
     foreach name $results {
         set result [set vemora::characterize::results($name)]
         set cell [dict get $result cell]
-        set missed [lsearch -all -inline -not -exact [lmap arc [dict get $result arcs] {
-            expr {[llength [dict get $arc misses]] ? "[vemora::characterize::arc_name $cell $arc]: [miss_text [lindex [dict get $arc misses] 0]]" : ""}
-        }] ""]
+        set missed [miss_lines $result]
         if {[llength $missed]} {
             puts stderr "vemora: write_liberty: $cell is left out: [lindex $missed 0]"
             continue

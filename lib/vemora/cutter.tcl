@@ -146,11 +146,14 @@ proc vemora::cutter::arc {cell pin side} {
     if {$low == $high} {
         vemora::error 2216 "$cell arc from $pin to $output with $state: $output stays at $low, so the arc cannot switch."
     }
-    set when [join [lmap name $others {
-        expr {[dict get $side $name] ? $name : "!$name"}
-    }] &]
+    set when [when_text $others $side]
     dict create pin $pin side $side when $when \
         sense [expr {$high ? "positive_unate" : "negative_unate"}]
+}
+
+# Liberty when text of the pin VALUES of INPUTS, for example !A&B
+proc vemora::cutter::when_text {inputs values} {
+    join [lmap pin $inputs {expr {[dict get $values $pin] ? $pin : "!$pin"}}] &
 }
 
 # Every arc of CELL in the order of the table
