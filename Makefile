@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 
 .PHONY: study cases library test unit signoff bench
 
-study: cases
+study: cases library
 	$(TCLSH) scripts/study.tcl
 
 cases:

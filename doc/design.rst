@@ -58,8 +58,14 @@ double in SI units, and units are converted only where a file is read.
      - the Thevenin tables of a driver, the pi model and Ceff of a net, and
        the driver-plus-net delay of every node
    * - write
-     - ``liberty_writer.tcl``
-     - the Liberty library of one corner, drivers and kit cells
+     - ``liberty_writer.tcl``, ``spef_writer.tcl``
+     - the Liberty library of one corner, drivers and kit cells, and a net as
+       SPEF in a Liberty header's units
+   * - OpenSTA
+     - ``opensta.tcl``, ``dcalc.tcl``
+     - wrapper netlists and scripts of a net in each view, one ``sta``
+       process per engine, and every engine against ngspice and our gate
+       model
 
 SPEF reader
 -----------
@@ -734,8 +740,8 @@ the second pole carries a large part of the response. The wrong slope sign
 costs little on most nodes but hundreds of percent on a few near the source. Both
 errors vanish where the second exponential does, which is why a slow ramp at
 alpha 0.5 hides them. These are findings about the formula that OpenSTA
-evaluates as read in its source. The dcalc bench will compare our delays with
-OpenSTA's own output. The ``ramp_p1_second`` fault puts the p1 form into our
+evaluates as read in its source. The dcalc bench compares OpenSTA's own
+output with ngspice on our nets (section OpenSTA on our nets). The ``ramp_p1_second`` fault puts the p1 form into our
 response, and the hand-node test at alpha 0.1 under a 2 T_D ramp catches it
 (the delay moves by about 1 %).
 
@@ -1763,6 +1769,369 @@ the near capacitance. Either belongs with the current-source models of a
 later release. Until then the 10 % row stays a finding and
 ``gate-model:CELL:CORNER:a10`` stays in ``signoff/pending``.
 
+OpenSTA on our nets
+-------------------
+
+An integrator times our nets in OpenSTA, so every case net goes through it
+twice. The macro view is the net as the integrator reads it, and the driver
+view puts our own ``dout`` driver and library behind the same SPEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Liberty read
+     - Netlist
+     - Sinks
+   * - macro
+     - the 1 kbyte macro's TT Liberty, then the kit's
+       ``sky130_fd_sc_hd__tt_025C_1v80``
+     - ``sky130_sram_1kbyte_1rw1r_32x256_8`` with ``dout0[0]`` on the net and
+       a clock on ``clk0``
+     - a ``sky130_fd_sc_hd__buf_1`` at each sink, with the kit's pin
+       capacitance
+   * - driver
+     - ``build/lib/tt/vemora.lib``
+     - one driver cell (``sram1k_dout_drv`` or ``sram32_dout_drv``) from an
+       input port with ``set_input_transition`` of 88.08 ps, the sense
+       amplifier's latch edge between the library's 10 % and 90 %
+     - an output port each, with ``set_load`` of the sink's measured pin
+       capacitance
+
+``lib/vemora/opensta.tcl`` builds the wrapper netlist, writes the SPEF with
+``spef_writer.tcl`` and fills ``templates/dcalc.tcl``. Each net, view and
+engine (``dmp_ceff_elmore``, ``dmp_ceff_two_pole``, ``arnoldi``) is one
+``sta`` process in a run folder of its own, in the same job pool as ngspice.
+An engine is never switched inside a session, and ``report_checks`` is the
+first timing query because ``get_property`` first crashes this build. The
+script reports one path from the input (or through each buffer in the macro
+view) to every sink on each edge, with a marker line before each, and then
+``report_dcalc`` of the driver's arc. A log line with ``Warning`` or
+``Error``, a non-zero exit, or a path, arrival, slew or unit report that is
+missing or not a number fails the run and names the net, view, engine and
+line. ``make study`` writes the same three files of every case and view into
+``build/study/opensta/CASE/VIEW``, where ``sta -no_init -exit run.tcl`` runs
+them.
+
+``report_dcalc`` prints in the units of the first Liberty read, whatever
+``set_cmd_units`` says, and OpenSTA takes the resistance unit from
+``pulling_resistance_unit``. Our library has only ``resistance_unit``, so
+its Rpi prints in ohm, while the macro's prints in kohm. The script therefore
+prints ``report_units`` and sets no command units, and the reader scales
+every number by that report.
+
+The SPEF writer
+~~~~~~~~~~~~~~~
+
+``write_spef`` and ``vemora::spef::write`` write one net in the units of a
+Liberty header: ``time_unit``, ``capacitive_load_unit`` and
+``resistance_unit``, each as the largest SPEF word not above it (a 10 ps
+unit is ``*T_UNIT 10 PS``). A unit the header lacks takes Liberty's default
+(1 ns, 1 pF, 1 kohm). The driver and sink pins can be renamed for a view. An
+``INST:PIN`` name is an instance pin and keeps its ``*L`` under
+``*DESIGN_FLOW "PIN_CAP NONE"``. A bare name is a port, listed under
+``*PORTS`` and written with no ``*L``, because the driver view gives each
+port its load with ``set_load`` and the charge must not count twice.
+``tests/spef_write.test`` reads, writes and reads back all 13 cases in three
+unit sets (the macro's, the kit's, and ps, 10 fF and 100 ohm) with equal
+moments at every node within 1e-12, and ``tests/dcalc.test`` shows on
+``balanced_2`` that ``report_net`` in the driver view gives wire plus pins
+equal to the case total. ``doc/samples/single_macro.spef`` is the macro-view
+SPEF of ``single``, and a test checks that it equals the one written now.
+
+Our delay against dmp_ceff_elmore
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/dcalc.tcl`` compares our driver-plus-net delay at 50 % (the gate
+model's Thevenin at Ceff, the tree behind Rd by ``pade_two_pole``) with the
+arrival that ``dmp_ceff_elmore`` gives in the driver view, both from the
+input's threshold crossing, at the driver pin and every sink of every case,
+both output edges, behind both ``dout`` drivers. That makes 588 points. The
+row ``dcalc_pct`` holds the larger of 10 % of OpenSTA's delay and 4 ps.
+
+The figure is wider than the 5 % or 2 ps of every comparison with ngspice
+because it compares two models, each held to ngspice on its own. OpenSTA
+itself is the reason. On ``single`` (output fall) ``dmp_ceff_elmore`` puts the
+driver pin at 147.50 ps where ngspice gives 139.00 ps, +6.11 %, and the sink
+at +5.35 %, so a model that meets ngspice exactly is 6 % from OpenSTA
+there. Our delay at that pin is 140.99 ps. No comparison with ngspice is
+widened by this figure.
+
+OpenSTA's smallest delay of any point is 90.46 ps, so every point is judged
+in percent. The bench fails on a point below 40 ps rather than print a
+``dcalc_ps`` row with nothing in it, as the driven bench does for the gate
+model's 50 % rows. A corner with no held ``dout`` gate model fails the bench
+(ERROR 2905), since an accuracy gate never stands in ``signoff/pending``.
+
+In CI at the commit that added the bench (``tclsh benches/dcalc.tcl``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output edge
+     - Worst, ours against OpenSTA
+     - Median
+   * - fall
+     - -4.41 % (``single``, driver pin)
+     - 0.19 %
+   * - rise
+     - -4.22 % (``single``, driver pin)
+     - 0.47 %
+
+``tclsh scripts/dcalc_slews.tcl`` repeats the comparison at input slews of
+40 ps and 300 ps. Our worst is 5.05 % at 40 ps and 2.75 % at 300 ps, and
+``dmp_ceff_elmore`` meets 5 % or 2 ps of ngspice at 584, 584 and 588 of the
+588 points at 40, 88.08 and 300 ps. Its four misses are the driver pin and
+sink of ``single`` on the output fall behind each driver, +6.75 % (8.5 ps)
+and +5.85 % at 40 ps. At 40 ps the driven bench's own control run fails on
+``unbalanced_3`` (output fall), where the rebuilt root input crosses 10 % at
+three nodes 0.3 ps early against a limit of 0.21 ps to 0.23 ps. The script
+therefore takes the driven crossings at 40 ps and 300 ps without their control
+runs, which the engine comparison does not use. The driven bench gates at the
+sense amplifier's edge only.
+
+The engines against ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every engine's arrival at the driver pin and the sinks is held against the
+driven ngspice crossings at 50 %, and its sink slew against the ngspice 10 %
+to 90 % transition. The rows ``sta_engine_ENGINE_pct`` and
+``sta_engine_ENGINE_slew_pct`` are findings (``stretch = true``). Figures of
+``tclsh benches/dcalc.tcl`` at the sense amplifier's edge, 294 delay points
+and 268 sink slews on each edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Engine
+     - Edge
+     - Delay worst
+     - Delay median
+     - Sink slew worst
+     - Sink slew median
+   * - ``dmp_ceff_elmore``
+     - fall
+     - +6.11 % (``single``, driver pin)
+     - 0.23 %
+     - +15.07 % (``single``)
+     - 11.74 %
+   * - ``dmp_ceff_elmore``
+     - rise
+     - +4.13 % (``single``, driver pin)
+     - 0.38 %
+     - +6.09 % (``single``)
+     - 5.09 %
+   * - ``dmp_ceff_two_pole``
+     - fall
+     - +6.11 % (``single``, driver pin)
+     - 0.39 %
+     - +14.21 % (``single``)
+     - 11.65 %
+   * - ``dmp_ceff_two_pole``
+     - rise
+     - +4.13 % (``single``, driver pin)
+     - 0.41 %
+     - +5.72 % (``stiff_2``)
+     - 4.98 %
+   * - ``arnoldi``
+     - fall
+     - +15.89 % (``single``, driver pin)
+     - 2.68 %
+     - +9.78 % (``unbalanced_2``)
+     - 3.37 %
+   * - ``arnoldi``
+     - rise
+     - +13.41 % (``single``, driver pin)
+     - 2.82 %
+     - +4.43 % (``unbalanced_2``)
+     - 1.43 %
+
+The two dmp engines give the same driver-pin arrival and differ by at most
+9 ps at a sink. Both miss 5 % only on ``single`` on the output fall, at the
+driver pin and the sink, late. Every engine puts every sink slew above
+ngspice, the dmp engines by a median of 12 % on the fall and 5 % on the
+rise. ``arnoldi`` misses 5 % or 2 ps at 134 of 588 points. It is 15.89 % late
+at the driver pin of ``single`` and up to 8.70 % early at other driver pins,
+gives ``single`` no wire delay at all (0 ps against 14.09 ps in ngspice), and
+is early at some sinks, -8.57 % at ``u1`` of ``unbalanced_1`` on the rise
+(783.70 ps against 857.17 ps). Its slews are the closest of the three.
+
+``prima`` needs CCS output-current tables, which neither our library nor the
+kit's tt file carries. ``tclsh scripts/prima.tcl`` runs it on every case
+behind ``sram1k_dout_drv``: its 294 arrivals and slews equal
+``dmp_ceff_elmore``'s exactly, and ``report_dcalc`` prints no pi model for
+any of its 26 arcs, because OpenSTA hands an arc without CCS tables to
+``dmp_ceff_elmore``.
+
+The hand check in ``tests/dcalc.test`` (``opensta-hand-1``) sets the wire
+resistance of ``single`` to 1 uohm (the writer refuses a 0 ohm short) and
+compares OpenSTA's driver-pin arrival with a bilinear lookup of our table
+at 88.08 ps and the net's total of 37.2325 fF, computed in the test. They
+agree to 0.1 fs on both edges (151.429 ps on the fall, 195.226 ps on the
+rise). With the wire back at 375 ohm the fall arrival is 147.50 ps, because
+OpenSTA then takes the 50 % crossing of its own driver waveform into the pi
+rather than the table value, which ``report_dcalc`` still prints as
+``Delay`` (151.43 ps).
+
+Pi model and Ceff
+~~~~~~~~~~~~~~~~~
+
+OpenSTA's ``report_dcalc`` prints its pi as C2, Rpi and C1. It names them as
+SPEF does, C2 at the driver pin and C1 at the far end, which is the other
+way round from our ``pi_model``. With that mapping the two reductions agree
+on every net within 0.01 fF and 0.1 ohm, so the pi that the plan read on
+``single`` as the whole capacitance at the near end is the exact pi, near
+0 fF, 375 ohm and far 37.23 fF. Ceff differs. Behind ``sram1k_dout_drv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Near, R, far
+     - OpenSTA Ceff fall, rise
+     - Our Ceff fall, rise
+   * - ``balanced_1``
+     - 48.08 fF, 264.5 ohm, 172.53 fF
+     - 211.73, 215.34 fF
+     - 212.39, 213.80 fF
+   * - ``balanced_2``
+     - 26.12 fF, 124.4 ohm, 131.00 fF
+     - 153.78, 155.14 fF
+     - 154.09, 154.60 fF
+   * - ``balanced_3``
+     - 62.40 fF, 388.6 ohm, 451.76 fF
+     - 475.00, 491.19 fF
+     - 477.26, 484.04 fF
+   * - ``line_met1``
+     - 3.11 fF, 94.0 ohm, 15.48 fF
+     - 18.32, 18.42 fF
+     - 18.37, 18.38 fF
+   * - ``line_met3``
+     - 29.01 fF, 152.1 ohm, 144.01 fF
+     - 168.51, 170.34 fF
+     - 168.91, 169.61 fF
+   * - ``single``
+     - 0 fF, 375.0 ohm, 37.23 fF
+     - 37.23, 37.23 fF
+     - 33.99, 34.63 fF
+   * - ``stiff_1``
+     - 25.91 fF, 61.3 ohm, 71.17 fF
+     - 96.31, 96.60 fF
+     - 96.37, 96.49 fF
+   * - ``stiff_2``
+     - 25.50 fF, 45.6 ohm, 79.39 fF
+     - 104.23, 104.48 fF
+     - 104.29, 104.39 fF
+   * - ``stiff_3``
+     - 25.43 fF, 99.5 ohm, 95.21 fF
+     - 118.82, 119.54 fF
+     - 118.98, 119.26 fF
+   * - ``stiff_4``
+     - 24.41 fF, 107.4 ohm, 102.52 fF
+     - 124.75, 125.62 fF
+     - 124.95, 125.28 fF
+   * - ``unbalanced_1``
+     - 68.67 fF, 747.0 ohm, 130.37 fF
+     - 183.08, 189.62 fF
+     - 183.44, 186.37 fF
+   * - ``unbalanced_2``
+     - 62.46 fF, 1021.7 ohm, 163.68 fF
+     - 195.34, 207.86 fF
+     - 195.03, 201.43 fF
+   * - ``unbalanced_3``
+     - 12.06 fF, 330.0 ohm, 140.45 fF
+     - 141.73, 146.18 fF
+     - 142.41, 144.30 fF
+
+Away from ``single`` the two Ceff agree within 0.5 % on the fall and within
+3.2 % on the rise (``unbalanced_2``), where OpenSTA's is always the larger.
+The two are solved differently. OpenSTA's dmp engines match charge in the
+manner of Dartu, Menezes and Pileggi, as read in its source
+(``dcalc/DmpCeff.cc``), while ours matches the 50 % crossing of our Thevenin
+into the pi (section The gate model). On ``single``
+the near capacitance is below 1e-3 of the far one, so OpenSTA takes its
+zero-C2 algorithm, which sets Ceff to the total and takes the driver pin's
+crossing from its ramp behind Rd into Rpi and C1. Our secant solves the same
+net like any other and lands 8.7 % and 7.0 % below the total. The
+driver-pin delays differ by 4.41 % (fall) and 4.22 % (rise), the two worst
+dcalc points, while ours is 1.43 % from ngspice on the fall (140.99 ps
+against 139.00 ps).
+
+The macro view
+~~~~~~~~~~~~~~
+
+The lumped-load finding of section The macro's dout transition holds on the
+nets too. In the macro view OpenSTA takes the macro's ``dout0[0]`` tables at
+each net's Ceff, far past their last index of 27.56 fF on all nets but
+``line_met1``, and extrapolates without a warning. Our driver's ngspice slew
+at the driver pin of the same net (``sram1k_dout_drv``, 10 % to 90 %) is
+10.5 to 18.2 times OpenSTA's. Figures of ``tclsh benches/dcalc.tcl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - clk0 to dout0[0], fall and rise
+     - dout0[0] transition, fall and rise
+     - Our driver's slew in ngspice, fall and rise
+   * - ``balanced_1``
+     - 1584.2, 1592.1 ps
+     - 120.3, 121.1 ps
+     - 1367.7, 2150.2 ps
+   * - ``balanced_2``
+     - 1244.8, 1260.6 ps
+     - 88.1, 89.6 ps
+     - 964.2, 1517.6 ps
+   * - ``balanced_3``
+     - 3248.4, 3264.2 ps
+     - 278.1, 279.6 ps
+     - 3249.2, 5097.4 ps
+   * - ``line_met1``
+     - 435.8, 436.8 ps
+     - 11.4, 11.5 ps
+     - 119.8, 186.9 ps
+   * - ``line_met3``
+     - 1302.4, 1303.4 ps
+     - 93.6, 93.7 ps
+     - 1064.4, 1674.8 ps
+   * - ``single``
+     - 540.4, 541.4 ps
+     - 21.4, 21.4 ps
+     - 239.7, 377.8 ps
+   * - ``stiff_1``
+     - 895.2, 905.0 ps
+     - 55.0, 55.9 ps
+     - 592.3, 933.4 ps
+   * - ``stiff_2``
+     - 955.8, 973.6 ps
+     - 60.7, 62.4 ps
+     - 639.0, 1007.0 ps
+   * - ``stiff_3``
+     - 1027.4, 1037.3 ps
+     - 67.5, 68.5 ps
+     - 738.4, 1162.9 ps
+   * - ``stiff_4``
+     - 1062.7, 1072.5 ps
+     - 70.9, 71.8 ps
+     - 777.7, 1224.5 ps
+   * - ``unbalanced_1``
+     - 1482.1, 1498.9 ps
+     - 110.7, 112.2 ps
+     - 1252.4, 1978.4 ps
+   * - ``unbalanced_2``
+     - 1634.2, 1650.9 ps
+     - 125.1, 126.7 ps
+     - 1440.7, 2294.8 ps
+   * - ``unbalanced_3``
+     - 1204.1, 1213.0 ps
+     - 84.3, 85.1 ps
+     - 963.7, 1512.9 ps
+
+The macro's clock-to-out grows with load as its table extrapolates, while
+its transition stays an order of magnitude below what its own output
+inverter can give. An integrator who reads only the macro's Liberty gets a
+``dout`` edge that no receiver on these nets will see.
+
 Verification
 ------------
 
@@ -1921,12 +2290,26 @@ energy within 0.6 % (3.97 fJ against 3.949 fJ for the ``dout`` drivers,
      - ``benches/driven.tcl``
      - listed verdicts of ``gate.tcl`` that the run contradicts or does not
        judge: 0
+   * - ``dcalc_pct``
+     - ``benches/dcalc.tcl``
+     - worst error of our driver-plus-net delay at 50 % against OpenSTA
+       ``dmp_ceff_elmore`` on our library and SPEF, at the driver pin and
+       every sink of every case, both edges, behind each ``dout`` driver
+       whose gate model is held: at most 10 % (no OpenSTA delay is below
+       40 ps)
+   * - ``sta_engine_ENGINE_pct``, ``sta_engine_ENGINE_slew_pct``
+     - ``benches/dcalc.tcl``
+     - each engine's delay at the driver pin and the sinks, and its sink
+       slews, against the driven ngspice runs: printed, ``stretch = true``
+       with 5 %
 
 The ``gate_model`` rows leave out a driver and corner listed as missing, and
 such a driver stands in ``signoff/pending`` in their place.
 
-The delay bounds of later parts are 5 % or 2 ps, split at 40 ps, and they are
-fixed. There is no wider bound for any class of arcs. A model that misses is
+The delay bounds against ngspice are 5 % or 2 ps, split at 40 ps, and they
+are fixed. The one wider figure is the ``dcalc`` class, 10 % or 4 ps, which
+compares two models that are each held to ngspice (section OpenSTA on our
+nets). It widens no comparison with ngspice. A model that misses is
 mended, or it is left out of the written library and listed by name with its
 measured error until it passes.
 
@@ -1955,7 +2338,7 @@ Faults planted by signoff in a copy of the project:
        equal, and the test ``fault-alpha-in-t1`` shows that nothing moves
        there.
 
-The four faults above are the specification's. Seven more are ours:
+The four faults above are the specification's. Eight more are ours:
 
 .. list-table::
    :header-rows: 1
@@ -1997,6 +2380,11 @@ The four faults above are the specification's. Seven more are ours:
      - signoff's ``arcs`` check on the library rebuilt with the patch (in CI
        at commit 8b7944c the B to Y fall slew of ``nand2_1``, 147.2 ps in
        the table against 128.9 ps in ngspice, +14.2 %)
+   * - ``spef_cap_unit_scaled``
+     - keeps the header's ``*C_UNIT`` word in the SPEF writer but scales
+       every capacitance for a unit 1000 times smaller
+     - ``dcalc_pct`` (99.9 % with the patch applied in the working tree,
+       ``tclsh benches/dcalc.tcl``)
 
 The patches are applied to a copy of the project by signoff, and by
 ``tests/explicit.test`` to a copy of the library, so the product carries no

@@ -296,8 +296,14 @@ last row was found while the receivers were built.
        ``dont_use`` only ``inv_1`` is left. These two are listed misses
        (``library-3-without-buf_1``, ``library-3-without-inv_1``), so a
        corner without ``buf_1`` or ``inv_1`` cannot be mapped (design
-       document, section OpenSTA and Yosys). The ``set_load`` half waits for
-       the OpenSTA dcalc part, ``todo:opensta-yosys``.
+       document, section OpenSTA and Yosys). The ``set_load`` half is built:
+       the driver view of ``lib/vemora/opensta.tcl`` makes each sink an
+       output port with ``set_load`` of its pin capacitance and writes no
+       ``*L`` on ports, so the dcalc runs link with no receiver cell.
+       ``tests/dcalc.test`` (``opensta-view-1``) reads all 13 cases in the
+       macro view and both driver views with no warning, and
+       ``opensta-view-2`` shows ``report_net`` on ``balanced_2`` giving wire
+       plus pins equal to the case total with no ``*L`` in the SPEF.
    * - 15
      - The dcalc bound was split on wire delay, which is zero at the driver
        pin.
@@ -305,8 +311,13 @@ last row was found while the receivers were built.
      - The dcalc and gate-model rows take the larger of 5 % of the compared
        delay and 2 ps. The engine comparison is measured on every case net,
        both edges and two input slews before the rows gate.
-     - the dcalc bench's measure-first run on every case net, which comes
-       with the OpenSTA dcalc part, ``todo:opensta-yosys``
+     - ``benches/dcalc.tcl`` compares every case net, both edges, at the
+       driver pin and every sink behind both ``dout`` drivers (588 points)
+       with the bound taken on OpenSTA's own delay, which is never below
+       90.46 ps. ``tclsh scripts/dcalc_slews.tcl`` repeats the comparison at
+       input slews of 40 ps and 300 ps beside the sense amplifier's
+       88.08 ps (design document, section OpenSTA on our nets). The bound
+       itself became the class figure of finding 18.
    * - 16
      - Receiver slews are compared across two threshold sets. The kit's
        tables use 20 % to 80 % slews and ours 10 % to 90 %. The ratio is
@@ -358,3 +369,80 @@ last row was found while the receivers were built.
        ``window-5``, ``gate-3``). Delays with a 400 us half agree with a
        400 ns half within 0.05 % at 1 fF and 1 pF, slews within 0.2 %
        (design document, section Settling of the stack nodes).
+
+The OpenSTA engines on every case net
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A list of points exempt from the dcalc bound could not stay true, and
+       a correct model could still fail. OpenSTA is itself several percent
+       off ngspice on ``single``, so a model 1 % early against ngspice could
+       be more than 5 % from OpenSTA, and two models each within 5 % of
+       ngspice can be 10 % apart at any point.
+     - high
+     - No list. The ``dcalc`` rows take one figure for the class, the larger
+       of 10 % of OpenSTA's delay and 4 ps, at every point, driver and
+       corner, with OpenSTA's own error on ``single`` as the measured reason.
+       Every comparison with ngspice stays at 5 % or 2 ps, and a figure that
+       OpenSTA does not print, or prints as text, fails the run.
+     - ``dcalc_pct`` in ``benches/dcalc.tcl``. The reason is measured again
+       there: ``dmp_ceff_elmore`` is +6.11 % at the driver pin of ``single``
+       (147.50 ps against 139.00 ps in ngspice, output fall), and our delay
+       is 4.41 % from it at the same point, the worst of 588. The run's
+       failures are tested in ``tests/dcalc.test`` (``opensta-log-*``, a
+       warning, an error, a non-zero exit, a missing or textual arrival, a
+       missing path or unit report), and the judge at 39.9 ps and 40.1 ps,
+       just past 10 % and 4 ps, and in both orders (``dcalc-judge-*``,
+       ``dcalc-worst-1``).
+   * - 19
+     - The gate-model backstop was not a gate. A driver whose gate model
+       missed could drop its dcalc rows while its Liberty stayed written, and
+       the Ceff bracket of a single RC began at 0 fF, below the fit grid.
+     - high
+     - ``gate_model`` gates at every point. A driver and corner that miss
+       leave every driven and dcalc set and stand in ``signoff/pending`` as
+       ``gate-model:CELL:CORNER``, and a corner with no held ``dout`` driver
+       fails the dcalc bench rather than printing no row. The bracket's
+       lower end is raised to the smallest fitted load.
+     - ``vemora::dcalc::run`` takes only drivers whose verdict is not a miss
+       and fails with ERROR 2905 when none is left, and the driven bench's
+       gate-model rows gate at tt. ``tests/gate.test`` (``pi-single-rc``,
+       ``ceff-below-grid``, ``ceff-unbracketed``) covers the bracket.
+   * - —
+     - The plan read OpenSTA's pi on ``single`` as the whole capacitance at
+       the near end (C1 = 37.2 fF, C2 = 0). OpenSTA names the pi as SPEF
+       does, with C2 at the driver pin and C1 at the far end, so its pi is
+       the exact one, near 0 fF, 375 ohm and far 37.23 fF.
+     - medium
+     - The log reader stores OpenSTA's C2 as the near and C1 as the far
+       capacitance, and the side-by-side table compares like with like. What
+       differs on ``single`` is Ceff. With a near capacitance below 1e-3 of
+       the far one OpenSTA takes its zero-C2 algorithm, which sets Ceff to
+       the total, 37.23 fF, where our secant gives 33.99 fF (fall) and
+       34.63 fF (rise).
+     - the pi table of the design document (section OpenSTA on our nets),
+       printed by ``benches/dcalc.tcl``: on every other net the near, R and
+       far values agree within 0.01 fF and 0.1 ohm
+   * - —
+     - ``report_dcalc`` prints Rpi in the resistance unit of the first
+       Liberty read, whatever ``set_cmd_units`` says, and OpenSTA takes that
+       unit from ``pulling_resistance_unit``, so our library reads as ohm
+       and the macro's as kohm. A reader that assumed one unit would be off
+       by 1000 on one of the views.
+     - medium
+     - The script prints ``report_units`` and never sets command units, and
+       the log reader scales every time, capacitance and resistance by what
+       that report gives.
+     - ``tests/dcalc.test`` (``opensta-log-no_units``), the pi table, where
+       the driver view's R agrees with our pi model, and a run of our library
+       with ``pulling_resistance_unit`` added, after which ``report_units``
+       gives kohm

@@ -12,6 +12,23 @@ proc vemora::error {code message} {
         [format "ERROR %04d: %s" $code $message]
 }
 
+# Writes TEXT to PATH, making its folder first. A failure is error CODE,
+# naming the file as WHAT.
+proc vemora::write_text {path text code what} {
+    if {[catch {
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        try {
+            puts -nonewline $channel $text
+        } finally {
+            close $channel
+        }
+    } message]} {
+        vemora::error $code "cannot write $what $path ($message)."
+    }
+    return $path
+}
+
 proc vemora::warn {code message} {
     puts stderr [format "vemora: WARNING %04d: %s" $code $message]
 }

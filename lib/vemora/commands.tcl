@@ -9,7 +9,7 @@ namespace eval vemora::commands {
     # header of the Liberty read last; empty until one is read
     variable liberty {}
     namespace export read_spef read_liberty_header report_moments report_delays \
-        characterize_cell write_liberty
+        characterize_cell write_liberty write_spef
 }
 
 vemora::define_cmd_args read_spef {[-verbose] FILE}
@@ -63,6 +63,59 @@ proc vemora::commands::read_spef {args} {
     }
     puts stderr $summary
     return $names
+}
+
+vemora::define_cmd_args write_spef {-net NET [-driver_pin INST:PIN] [-sink_pins LIST] FILE}
+
+# The file is in the units of the Liberty header read last, with Liberty's
+# default for any unit the header lacks. A sink renamed to a port loses its
+# pin load, and a note on standard error names those ports.
+proc vemora::commands::write_spef {args} {
+    variable liberty
+    vemora::parse_key_args write_spef args keys {-net -driver_pin -sink_pins}
+    vemora::check_argc_eq1 write_spef $args
+    set path [lindex $args 0]
+    set tree [net_tree write_spef keys]
+    set name [dict get $tree name]
+    set options [list -header $liberty -program "Vemora write_spef"]
+    foreach key {-driver_pin -sink_pins} {
+        if {[info exists keys($key)]} {
+            lappend options $key $keys($key)
+        }
+    }
+    set folder [file dirname $path]
+    set made [expr {![file exists $folder]}]
+    vemora::spef::write $tree $path {*}$options
+    if {$made} {
+        puts stderr "vemora: note: write_spef: created the folder $folder"
+    }
+
+    set sinks [vemora::spef::sink_pins $tree]
+    set names [expr {[info exists keys(-sink_pins)] ? $keys(-sink_pins) : [lmap sink $sinks {lindex $sink 0}]}]
+    set dropped {}
+    foreach sink $sinks port $names {
+        if {[string first : $port] < 0 && [lindex $sink 2] > 0} {
+            lappend dropped $port
+        }
+    }
+    if {[llength $dropped]} {
+        puts stderr "vemora: note: write_spef: net $name: a port carries no *L, so the read pin load is left out at [join $dropped {, }] (OpenSTA takes it from set_load)"
+    }
+
+    set units [vemora::spef::unit_words $liberty]
+    set words [lmap keyword {T_UNIT C_UNIT R_UNIT} {lrange [dict get $units $keyword] 0 1}]
+    set defaults [lmap keyword {T_UNIT C_UNIT R_UNIT} attribute {time_unit capacitive_load_unit resistance_unit} {
+        expr {[lindex [dict get $units $keyword] 3] eq "default" ? $attribute : [continue]}
+    }]
+    if {$liberty eq ""} {
+        set source "Liberty's default units, as no header has been read"
+    } elseif {[llength $defaults] == 0} {
+        set source "the units of [dict get $liberty library]"
+    } else {
+        set source "the units of [dict get $liberty library], with Liberty's default for its missing [join $defaults {, }]"
+    }
+    puts stderr "vemora: $path: net $name written in [join $words {, }] ($source)"
+    return $path
 }
 
 vemora::define_cmd_args read_liberty_header {FILE}

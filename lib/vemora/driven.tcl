@@ -437,6 +437,45 @@ proc vemora::driven::lumped_slews {header transition loads} {
 # under truths, as {cell base edge truth checked input} with the checked
 # case tree and the rebuilt root waveform.
 proc vemora::driven::run {folder corner transition directory} {
+    set driven [simulate $folder $corner $transition $directory]
+
+    # control runs of the rebuilt inputs
+    set decks {}
+    set control_labels {}
+    set offsets {}
+    foreach item $driven {
+        lassign $item cell base edge truth input timing
+        set rc [dict get $timing rc]
+        set window [expr {[dict get $timing stop] - [dict get $timing start]}]
+        lassign [control_deck $rc $base.rc.sp $base.load.sp $input [file tail $base] \
+            $window [dict get $timing max_step]] deck offset
+        lappend decks $deck
+        lappend control_labels "rc_wave [file tail $base] $cell $edge"
+        lappend offsets $offset
+    }
+    set controls [vemora::spice::run_all $decks -names $control_labels]
+
+    set rows {}
+    set shares {}
+    set truths {}
+    foreach item $driven control $controls label $control_labels offset $offsets {
+        lassign $item cell base edge truth input timing header
+        set rc [dict get $timing rc]
+        set again [control_results $control $rc $offset $label]
+        set points [control_points [dict get $truth nodes] $again [dict get $truth root]]
+        check_control [file tail $base] $edge [control_misses $points]
+        lappend shares [list [control_share $points] $label]
+        set checked [vemora::study::case_tree $base $truth]
+        lappend rows {*}[rows $checked $truth $input $header $edge $cell]
+        lappend truths [list $cell $base $edge $truth $checked $input]
+    }
+    dict create rows $rows control $shares truths $truths
+}
+
+# The driven ngspice runs of every case behind each cut driver, both output
+# edges, with each root's rebuilt input, as {cell base edge truth input timing
+# header}. The root crossings go to DIRECTORY.
+proc vemora::driven::simulate {folder corner transition directory} {
     variable cells
     variable edges
     vemora::study::use_macro
@@ -467,10 +506,8 @@ proc vemora::driven::run {folder corner transition directory} {
     }
     set results [vemora::spice::run_all $decks -names $labels]
 
-    # rebuilt inputs and their control runs
+    # rebuilt inputs
     set driven {}
-    set decks {}
-    set control_labels {}
     foreach job $jobs result $results label $labels {
         lassign $job cell base edge timing
         set truth [net_results $result $timing $label]
@@ -478,28 +515,16 @@ proc vemora::driven::run {folder corner transition directory} {
         file mkdir [file join $directory $cell]
         vemora::waveform::write_file [file join $directory $cell [file tail $base].$edge.root] \
             [dict get $truth root] "root crossings of [file tail $base] behind $cell at $corner, output $edge, from the input's threshold crossing"
-        set rc [dict get $timing rc]
-        set window [expr {[dict get $timing stop] - [dict get $timing start]}]
-        lassign [control_deck $rc $base.rc.sp $base.load.sp $input [file tail $base] \
-            $window [dict get $timing max_step]] deck offset
-        lappend decks $deck
-        lappend control_labels "rc_wave [file tail $base] $cell $edge"
-        lappend driven [list $cell $base $edge $truth $input $offset $rc]
+        lappend driven [list $cell $base $edge $truth $input $timing $header($cell)]
     }
-    set controls [vemora::spice::run_all $decks -names $control_labels]
+    return $driven
+}
 
-    set rows {}
-    set shares {}
-    set truths {}
-    foreach item $driven control $controls label $control_labels {
-        lassign $item cell base edge truth input offset rc
-        set again [control_results $control $rc $offset $label]
-        set points [control_points [dict get $truth nodes] $again [dict get $truth root]]
-        check_control [file tail $base] $edge [control_misses $points]
-        lappend shares [list [control_share $points] $label]
-        set checked [vemora::study::case_tree $base $truth]
-        lappend rows {*}[rows $checked $truth $input $header($cell) $edge $cell]
-        lappend truths [list $cell $base $edge $truth $checked $input]
+# The runs of simulate as {cell base edge truth checked input}, the form run
+# gives its truths in, without the control runs
+proc vemora::driven::unchecked_truths {driven} {
+    lmap item $driven {
+        lassign $item cell base edge truth input
+        list $cell $base $edge $truth [vemora::study::case_tree $base $truth] $input
     }
-    dict create rows $rows control $shares truths $truths
 }

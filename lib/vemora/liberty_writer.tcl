@@ -8,19 +8,7 @@ namespace eval vemora::liberty {
 }
 
 proc vemora::liberty::write_library_file {library path} {
-    set text [write_library $library]
-    if {[catch {
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        try {
-            puts -nonewline $channel $text
-        } finally {
-            close $channel
-        }
-    } message]} {
-        vemora::error 2123 "cannot write Liberty file $path ($message)."
-    }
-    return $path
+    vemora::write_text $path [write_library $library] 2123 "Liberty file"
 }
 
 proc vemora::liberty::write_library {library} {

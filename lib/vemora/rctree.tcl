@@ -5,7 +5,8 @@ namespace eval vemora::rctree {}
 # NET is a dict with name, pins {{name direction load}...}, caps {{id node F}...}
 # and resistors {{id a b ohm}...}, and may have file and line. A resistor of
 # exactly 0 ohm is a short; the SPEF reader never passes one, but trees built
-# in code may.
+# in code may. The tree keeps the pins in the order given, each load in F, so
+# the SPEF writer can put back the *CONN section as read.
 proc vemora::rctree::build {net} {
     set name [dict get $net name]
     set at [where $net]
@@ -115,6 +116,7 @@ proc vemora::rctree::build {net} {
         }
         dict set wire $node [expr {[dict get $wire $node] + $farads}]
     }
+    set pins {}
     foreach pin [dict get $net pins] {
         lassign $pin node direction written
         set farads [non_negative $written]
@@ -122,6 +124,7 @@ proc vemora::rctree::build {net} {
             vemora::error 1306 "net $name: pin $node has load $written F, not a finite non-negative number$at."
         }
         dict set load $node [expr {[dict get $load $node] + $farads}]
+        lappend pins [list $node $direction $farads]
     }
 
     set notes {}
@@ -130,7 +133,7 @@ proc vemora::rctree::build {net} {
     }
     return [dict create name $name root $root order $order parent $parent \
         resistance $resistance children $children depth $depth path $path \
-        wire_cap $wire pin_load $load notes $notes]
+        wire_cap $wire pin_load $load pins $pins notes $notes]
 }
 
 # " (FILE)" or " (FILE:LINE)" to close a message about NET, empty when the

@@ -16,16 +16,22 @@ namespace eval vemora::spice {
 # Executable, jobs and folders
 
 proc vemora::spice::executable {} {
-    if {[info exists ::env(VEMORA_NGSPICE)] && $::env(VEMORA_NGSPICE) ne ""} {
-        set program $::env(VEMORA_NGSPICE)
+    program VEMORA_NGSPICE ngspice 1620
+}
+
+# The program NAME on PATH, or the one the environment VARIABLE names; a
+# missing one is error CODE
+proc vemora::spice::program {variable name code} {
+    if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+        set program $::env($variable)
         if {![file executable $program]} {
-            vemora::error 1620 "VEMORA_NGSPICE $program is not an executable file."
+            vemora::error $code "$variable $program is not an executable file."
         }
         return [file normalize $program]
     }
-    set found [auto_execok ngspice]
+    set found [auto_execok $name]
     if {$found eq ""} {
-        vemora::error 1620 "ngspice is not on PATH."
+        vemora::error $code "$name is not on PATH."
     }
     return [lindex $found 0]
 }
@@ -440,32 +446,69 @@ proc vemora::spice::run_all {decks args} {
     }
 
     set program [executable]
-    set batch [namespace current]::batch[incr batch_count]
-    upvar #0 $batch state
-    array set state {queue {} running 0 error {} event 0}
-
+    set jobs {}
+    set cached {}
     set index 0
     foreach deck $decks label $names {
         set key [cache_key $deck]
         if {[cache_lookup $key results]} {
-            set state(result,$index) $results
+            dict set cached $index $results
         } else {
-            lappend state(queue) [list $index $key $deck $label]
+            lappend jobs [dict create label $label tool ngspice \
+                files [dict create .spiceinit "set num_threads=1\n" deck.sp $deck] \
+                command [list $program -b deck.sp] \
+                finish [list [namespace current]::finish_deck $key $deck $label]]
         }
+        incr index
+    }
+    set fresh [pool $jobs]
+
+    set results {}
+    for {set index 0} {$index < [llength $decks]} {incr index} {
+        if {[dict exists $cached $index]} {
+            lappend results [dict get $cached $index]
+        } else {
+            lappend results [lindex $fresh 0]
+            set fresh [lrange $fresh 1 end]
+        }
+    }
+    return $results
+}
+
+proc vemora::spice::finish_deck {key deck label folder log_path} {
+    set results [parse_log $log_path [deck_measures $deck] $label]
+    cache_store $key $deck $log_path $results
+    return $results
+}
+
+# Job pool
+
+# Runs JOBS on at most job_count workers, each in a folder of its own, and
+# returns their results in order. A job is a dict of label, tool (the
+# program's name in messages), files (name ->
+# text, written into the folder first), command (run there, its output the
+# log) and finish (called with the folder and the log path; its result is the
+# job's). After the first failure no further job starts and the running ones
+# finish.
+proc vemora::spice::pool {jobs} {
+    variable batch_count
+    set batch [namespace current]::batch[incr batch_count]
+    upvar #0 $batch state
+    array set state {queue {} running 0 error {} event 0}
+    set index 0
+    foreach job $jobs {
+        lappend state(queue) [list $index $job]
         incr index
     }
 
     # Worker folders belong to this process, because benches run side by
     # side and would otherwise write their decks into one folder.
     set process_dir [file join [run_dir] p[pid]]
-    set workers [expr {min([job_count], [llength $state(queue)])}]
+    set workers [expr {min([job_count], [llength $jobs])}]
     for {set worker 1} {$worker <= $workers} {incr worker} {
         set folder [file join $process_dir w$worker]
         file mkdir $folder
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1"
-        close $channel
-        launch $batch $program $folder
+        launch $batch $folder
     }
     while {$state(running) > 0} {
         vwait ${batch}(event)
@@ -474,7 +517,7 @@ proc vemora::spice::run_all {decks args} {
     set error $state(error)
     set results {}
     if {[llength $error] == 0} {
-        for {set index 0} {$index < [llength $decks]} {incr index} {
+        for {set index 0} {$index < [llength $jobs]} {incr index} {
             lappend results $state(result,$index)
         }
     }
@@ -489,44 +532,45 @@ proc vemora::spice::run_all {decks args} {
     return $results
 }
 
-# After the first failure no further deck is started and the running ones finish.
-proc vemora::spice::launch {batch program folder} {
+proc vemora::spice::launch {batch folder} {
     upvar #0 $batch state
     if {[llength $state(queue)] == 0 || [llength $state(error)] > 0} {
         return
     }
-    set job [lindex $state(queue) 0]
+    lassign [lindex $state(queue) 0] index job
     set state(queue) [lrange $state(queue) 1 end]
-    lassign $job index key deck label
+    set label [dict get $job label]
+    set command [dict get $job command]
 
-    set deck_path [file join $folder deck.sp]
     set log_path [file join $folder run.log]
-    file delete -force $deck_path $log_path
+    file delete -force $log_path
     if {[catch {
-        set channel [open $deck_path w]
-        puts -nonewline $channel $deck
-        close $channel
+        dict for {name text} [dict get $job files] {
+            set channel [open [file join $folder $name] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
         set log [open $log_path w]
         set here [pwd]
         cd $folder
         try {
-            set pipe [open |[list $program -b deck.sp 2>@1] r]
+            set pipe [open |[concat $command [list 2>@1]] r]
         } finally {
             cd $here
         }
     } message]} {
         catch {close $log}
-        set state(error) [list "ERROR 1624: run $label could not start ngspice: $message" {VEMORA 1624}]
+        set state(error) [list "ERROR 1624: run $label could not start [dict get $job tool]: $message" {VEMORA 1624}]
         return
     }
     fconfigure $pipe -blocking 0
     incr state(running)
-    fileevent $pipe readable [list [namespace current]::collect $batch $program $folder $pipe $log $job]
+    fileevent $pipe readable [list [namespace current]::collect $batch $folder $pipe $log $index $job]
 }
 
-proc vemora::spice::collect {batch program folder pipe log job} {
+proc vemora::spice::collect {batch folder pipe log index job} {
     upvar #0 $batch state
-    lassign $job index key deck label
+    set label [dict get $job label]
     set log_path [file join $folder run.log]
     if {[catch {
         puts -nonewline $log [read $pipe]
@@ -553,11 +597,9 @@ proc vemora::spice::collect {batch program folder pipe log job} {
             } else {
                 set how "ended abnormally ([string trim $message])"
             }
-            vemora::error 1624 "run $label: ngspice $how (log $log_path)."
+            vemora::error 1624 "run $label: [dict get $job tool] $how (log $log_path)."
         }
-        set results [parse_log $log_path [deck_measures $deck] $label]
-        cache_store $key $deck $log_path $results
-        set state(result,$index) $results
+        set state(result,$index) [{*}[dict get $job finish] $folder $log_path]
     } message options]} {
         if {[llength $state(error)] == 0} {
             set state(error) [list $message [dict get $options -errorcode]]
@@ -565,6 +607,6 @@ proc vemora::spice::collect {batch program folder pipe log job} {
     }
 
     incr state(running) -1
-    launch $batch $program $folder
+    launch $batch $folder
     set state(event) 1
 }

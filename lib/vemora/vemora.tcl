@@ -6,7 +6,7 @@ namespace eval vemora {
     variable libdir [file join $root lib vemora]
 }
 
-foreach module {cmdargs units liberty liberty_writer liberty_tables liberty_lookup spef rctree moments elmore pade twopole response template rcnet kit spice charge truth cutter characterize senseamp waveform driven gate study commands} {
+foreach module {cmdargs units liberty liberty_writer liberty_tables liberty_lookup spef spef_writer rctree moments elmore pade twopole response template rcnet kit spice charge truth cutter characterize senseamp waveform driven gate opensta dcalc study commands} {
     set path [file join $::vemora::libdir $module.tcl]
     if {[file exists $path]} {
         source $path

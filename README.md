@@ -24,7 +24,13 @@ measured waveform against those driven runs. Padé, with the stable two-pole on
 the nodes Padé flags, is the metric recommended on these nets. The drivers
 also get a gate model, a ramp behind a resistance fitted at every load of
 their grid and taken at each net's effective capacitance, and its
-driver-plus-net delay is judged against the same runs. The parts
+driver-plus-net delay is judged against the same runs. Every case net is
+also written as SPEF for OpenSTA, once as the integrator reads it (the
+macro's Liberty, a kit buffer at each sink) and once behind each `dout`
+driver of our library, and timed with `dmp_ceff_elmore`,
+`dmp_ceff_two_pole` and `arnoldi`, one `sta` process each. Our
+driver-plus-net delay is held to `dmp_ceff_elmore`, and every engine is
+measured against the driven runs. The parts
 still to come are listed in `signoff/pending`. The design is in
 `doc/design.rst`.
 
@@ -33,7 +39,7 @@ still to come are listed in `signoff/pending`. The design is in
 The project runs on the machine as installed: tclsh 8.6 with tcllib, ngspice,
 OpenSTA (`sta`), Yosys and the sky130A kit under `$PDK_ROOT`.
 
-    make study    # writes the cases if missing, compares moments, step and ramp delays with ngspice, and names the driven bench's recommended metric
+    make study    # writes the cases if missing, compares moments, step and ramp delays with ngspice, names the driven bench's recommended metric, and writes each case for OpenSTA into build/study/opensta/CASE/VIEW
     make library  # cuts the drivers, reads the four kit cells, characterises all seven, writes build/lib/tt/vemora.lib
     make test     # the library, the unit tests, then signoff run signoff/vemora.toml
 
@@ -58,6 +64,7 @@ a listed test that passes again fails the run until it is taken off the list.
 | `report_delays -net NET -metric METRIC -driver CELL [-corner tt] -edge rise\|fall -transition T -alphas LIST [-nodes LIST] [-format table\|csv]` | driver-plus-net delays behind CELL's gate model, from its input's threshold crossing |
 | `characterize_cell -cell CELL -corner tt` | cuts a driver (`sram1k_dout_drv`, `sram32_dout_drv`, `sram1k_wl_drv`) or reads a kit cell whole (`sky130_fd_sc_hd__buf_1`, `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__nand2_1`, `sky130_fd_sc_hd__nor2_1`) into `build/tt/CELL.sp` and characterises every arc of it; prints a line per refinement round as it goes, then each arc's grid, each pin's capacitance and the least and largest leakage state, on standard error |
 | `write_liberty -corner tt FILE` | writes every cell characterised at the corner; a cell that missed is left out and named, and a folder of FILE that does not exist is created, with a note on standard error |
+| `write_spef -net NET [-driver_pin INST:PIN] [-sink_pins LIST] FILE` | writes a net read by `read_spef` as one `*D_NET` in the `time_unit`, `capacitive_load_unit` and `resistance_unit` of the Liberty header read last (a `10ps` time unit is written `*T_UNIT 10 PS`). A unit the header does not give, such as the resistance of the kit's standard cells, takes Liberty's default of 1 ns, 1 pF or 1 kohm, and with no header read all three defaults are used. `-driver_pin` renames the driver, and `-sink_pins` renames the sink pins one for one in the order of the net's `*CONN`. A name with the `:` delimiter is an instance pin, and a sink keeps its read `*L`. A name without it is a port of the design, listed under `*PORTS` and written with no `*L`, because OpenSTA takes a port's load from `set_load`. A folder of FILE that does not exist is created |
 | `help [PATTERN]` | lists the commands matching PATTERN (all if none) with their arguments |
 
 In `report_delays`, Elmore prints the single-pole root at every alpha and T_D
@@ -142,6 +149,9 @@ zero. A full ramp longer than 2^1022 s is refused.
 | `make bench` | moments of a 10,000-node tree against one ngspice step run of it |
 | `tclsh benches/moments.tcl` | the moment figures that signoff judges |
 | `tclsh benches/explicit.tcl` | the explicit-claim figures for steps and ramps, and every model's error against ngspice |
+| `tclsh benches/dcalc.tcl` | every case net in OpenSTA in the macro view and behind both `dout` drivers with each engine, our driver-plus-net delay against `dmp_ceff_elmore`, each engine against the driven runs, the pi models and Ceff side by side, and the macro view's `dout0[0]` transition beside our driver's |
+| `tclsh scripts/dcalc_slews.tcl` | the same comparisons at input slews of 40 ps and 300 ps beside the sense amplifier's, with each engine's points outside 5 % or 2 ps of ngspice; not run by the tests |
+| `tclsh scripts/prima.tcl` | OpenSTA `prima` against `dmp_ceff_elmore` on every case behind `sram1k_dout_drv` |
 | `tclsh benches/driven.tcl` | the sense-amplifier edge, the driven and control runs of every case net behind both `dout` drivers, every metric's wire-delay error on them, with the recommended metric, and the gate model's driver-plus-net error |
 | `tclsh scripts/control_levels.tcl ?STEP?` | the control runs with the root recorded every STEP ten-thousandths of the swing (25 in the bench, 100 for every 1 %) |
 | `python3 scripts/hand_ramp.py` | prints the hand figures of the two-node tree under ramps that `tests/ramp.test` holds; needs mpmath, which the project's `python3` has, and is not run by the tests |
@@ -155,7 +165,8 @@ zero. A full ramp longer than 2^1022 s is refused.
 
 | variable | effect |
 |---|---|
-| `VEMORA_JOBS` | number of ngspice workers (default: the number of cores) |
+| `VEMORA_JOBS` | number of ngspice and `sta` workers (default: the number of cores) |
 | `VEMORA_CACHE` | the ngspice cache folder (default `build/cache/ngspice`) |
 | `VEMORA_RUN_DIR` | the folder of the workers' run folders (default `build/run`) |
 | `VEMORA_NGSPICE` | the ngspice executable (default: `ngspice` on PATH) |
+| `VEMORA_STA` | the OpenSTA executable (default: `sta` on PATH) |
