@@ -116,9 +116,9 @@ foreach edge {fall rise} {
 }
 foreach line $pi_lines {
     lassign $line cell case edge theirs ours
-    puts [format "# pi %s %s output %s: OpenSTA near %s fF, R %.1f ohm, far %s fF, Ceff %s fF; ours near %s fF, R %.1f ohm, far %s fF, Ceff %s fF" \
+    puts [format "# pi %s %s output %s: OpenSTA near %s fF, R %.1f ohm, far %s fF, Ceff %s fF, report_dcalc Delay %s ps; ours near %s fF, R %.1f ohm, far %s fF, Ceff %s fF" \
         $cell $case $edge [fF [dict get $theirs near]] [dict get $theirs r] [fF [dict get $theirs far]] [fF [dict get $theirs ceff]] \
-        [fF [dict get $ours near]] [dict get $ours r] [fF [dict get $ours far]] [fF [dict get $ours ceff]]]
+        [ps [dict get $theirs delay]] [fF [dict get $ours near]] [dict get $ours r] [fF [dict get $ours far]] [fF [dict get $ours ceff]]]
 }
 
 # the macro view beside our driver's ngspice edge into the same net

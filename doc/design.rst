@@ -1863,7 +1863,8 @@ in percent. The bench fails on a point below 40 ps rather than print a
 model's 50 % rows. A corner with no held ``dout`` gate model fails the bench
 (ERROR 2905), since an accuracy gate never stands in ``signoff/pending``.
 
-In CI at the commit that added the bench (``tclsh benches/dcalc.tcl``):
+In CI at commit bc6a090 (``signoff run signoff/vemora.toml``, the same
+figures as ``tclsh benches/dcalc.tcl``):
 
 .. list-table::
    :header-rows: 1
@@ -1878,8 +1879,8 @@ In CI at the commit that added the bench (``tclsh benches/dcalc.tcl``):
      - -4.22 % (``single``, driver pin)
      - 0.47 %
 
-``tclsh scripts/dcalc_slews.tcl`` repeats the comparison at input slews of
-40 ps and 300 ps. Our worst is 5.05 % at 40 ps and 2.75 % at 300 ps, and
+``tclsh scripts/dcalc_slews.tcl`` at commit bc6a090 repeats the comparison at
+input slews of 40 ps and 300 ps. Our worst is 5.05 % at 40 ps and 2.75 % at 300 ps, and
 ``dmp_ceff_elmore`` meets 5 % or 2 ps of ngspice at 584, 584 and 588 of the
 588 points at 40, 88.08 and 300 ps. Its four misses are the driver pin and
 sink of ``single`` on the output fall behind each driver, +6.75 % (8.5 ps)
@@ -1897,8 +1898,9 @@ Every engine's arrival at the driver pin and the sinks is held against the
 driven ngspice crossings at 50 %, and its sink slew against the ngspice 10 %
 to 90 % transition. The rows ``sta_engine_ENGINE_pct`` and
 ``sta_engine_ENGINE_slew_pct`` are findings (``stretch = true``). Figures of
-``tclsh benches/dcalc.tcl`` at the sense amplifier's edge, 294 delay points
-and 268 sink slews on each edge:
+``tclsh benches/dcalc.tcl`` at commit bc6a090 at the sense amplifier's edge,
+294 delay points and 268 sink slews on each edge (the worst of each row is
+the same in CI there):
 
 .. list-table::
    :header-rows: 1
@@ -1957,7 +1959,7 @@ is early at some sinks, -8.57 % at ``u1`` of ``unbalanced_1`` on the rise
 (783.70 ps against 857.17 ps). Its slews are the closest of the three.
 
 ``prima`` needs CCS output-current tables, which neither our library nor the
-kit's tt file carries. ``tclsh scripts/prima.tcl`` runs it on every case
+kit's tt file carries. ``tclsh scripts/prima.tcl`` at commit bc6a090 runs it on every case
 behind ``sram1k_dout_drv``: its 294 arrivals and slews equal
 ``dmp_ceff_elmore``'s exactly, and ``report_dcalc`` prints no pi model for
 any of its 26 arcs, because OpenSTA hands an arc without CCS tables to
@@ -1967,11 +1969,11 @@ The hand check in ``tests/dcalc.test`` (``opensta-hand-1``) sets the wire
 resistance of ``single`` to 1 uohm (the writer refuses a 0 ohm short) and
 compares OpenSTA's driver-pin arrival with a bilinear lookup of our table
 at 88.08 ps and the net's total of 37.2325 fF, computed in the test. They
-agree to 0.1 fs on both edges (151.429 ps on the fall, 195.226 ps on the
-rise). With the wire back at 375 ohm the fall arrival is 147.50 ps, because
-OpenSTA then takes the 50 % crossing of its own driver waveform into the pi
-rather than the table value, which ``report_dcalc`` still prints as
-``Delay`` (151.43 ps).
+agree within the test's 0.1 ps on both edges. With the wire back at 375 ohm
+the fall arrival is 147.50 ps, because OpenSTA then takes the 50 % crossing
+of its own driver waveform into the pi rather than the table value, which
+``report_dcalc`` still prints as ``Delay`` (151.43 ps, printed by the bench
+beside the pi of ``single``).
 
 Pi model and Ceff
 ~~~~~~~~~~~~~~~~~
@@ -1981,7 +1983,8 @@ SPEF does, C2 at the driver pin and C1 at the far end, which is the other
 way round from our ``pi_model``. With that mapping the two reductions agree
 on every net within 0.01 fF and 0.1 ohm, so the pi that the plan read on
 ``single`` as the whole capacitance at the near end is the exact pi, near
-0 fF, 375 ohm and far 37.23 fF. Ceff differs. Behind ``sram1k_dout_drv``:
+0 fF, 375 ohm and far 37.23 fF. Ceff differs. Behind ``sram1k_dout_drv``
+(``tclsh benches/dcalc.tcl`` at commit bc6a090):
 
 .. list-table::
    :header-rows: 1
@@ -2065,7 +2068,8 @@ nets too. In the macro view OpenSTA takes the macro's ``dout0[0]`` tables at
 each net's Ceff, far past their last index of 27.56 fF on all nets but
 ``line_met1``, and extrapolates without a warning. Our driver's ngspice slew
 at the driver pin of the same net (``sram1k_dout_drv``, 10 % to 90 %) is
-10.5 to 18.2 times OpenSTA's. Figures of ``tclsh benches/dcalc.tcl``:
+10.5 to 18.2 times OpenSTA's. Figures of ``tclsh benches/dcalc.tcl`` at
+commit bc6a090:
 
 .. list-table::
    :header-rows: 1
@@ -2383,8 +2387,7 @@ The four faults above are the specification's. Eight more are ours:
    * - ``spef_cap_unit_scaled``
      - keeps the header's ``*C_UNIT`` word in the SPEF writer but scales
        every capacitance for a unit 1000 times smaller
-     - ``dcalc_pct`` (99.9 % with the patch applied in the working tree,
-       ``tclsh benches/dcalc.tcl``)
+     - ``dcalc_pct`` (99.89 % in CI at commit bc6a090)
 
 The patches are applied to a copy of the project by signoff, and by
 ``tests/explicit.test`` to a copy of the library, so the product carries no
