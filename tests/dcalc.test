@@ -129,6 +129,23 @@ test dcalc-rows-2 {a point of OpenSTA's with no delay of ours fails} -body {
     vemora::dcalc::rows {case c edge fall} {{r 100e-12 1e-11} {t 150e-12 1e-11}} {{r 0.5 105e-12}}
 } -returnCodes error -match glob -result {ERROR 2903: c: we have no delay at t *}
 
+test dcalc-held-1 {a driver whose gate model is left out has no dcalc rows, and a corner with none left fails} -setup {
+    rename vemora::gate::driver_verdict saved_driver_verdict
+    proc vemora::gate::driver_verdict {cell corner} {
+        expr {$cell in $::missing ? {miss {listed}} : {pass {}}}
+    }
+} -body {
+    set result {}
+    foreach ::missing {{} sram32_dout_drv {sram1k_dout_drv sram32_dout_drv}} {
+        catch {vemora::dcalc::held_drivers {sram1k_dout_drv sram32_dout_drv} tt} message
+        lappend result $message
+    }
+    return $result
+} -cleanup {
+    rename vemora::gate::driver_verdict {}
+    rename saved_driver_verdict vemora::gate::driver_verdict
+} -result {{sram1k_dout_drv sram32_dout_drv} sram1k_dout_drv {ERROR 2905: no dout driver's gate model is held at tt, so no dcalc row has a point.}}
+
 # Logs
 
 set single [case_tree single]

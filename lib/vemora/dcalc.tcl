@@ -114,6 +114,18 @@ proc vemora::dcalc::spread {errors} {
     list $worst [vemora::study::median [lmap error $errors {expr {abs($error)}}]] [llength $errors]
 }
 
+# The drivers of CELLS whose gate model is not left out at CORNER. A corner
+# with none fails, because the dcalc rows would have no point.
+proc vemora::dcalc::held_drivers {cells corner} {
+    set held [lmap cell $cells {
+        expr {[lindex [vemora::gate::driver_verdict $cell $corner] 0] eq "miss" ? [continue] : $cell}
+    }]
+    if {[llength $held] == 0} {
+        vemora::error 2905 "no dout driver's gate model is held at $corner, so no dcalc row has a point."
+    }
+    return $held
+}
+
 # Runs
 
 # The driven runs TRUTHS (as driven::run gives them) at CORNER with an input
@@ -156,19 +168,12 @@ proc vemora::dcalc::run {truths best corner transition library} {
     }
 
     # gate model at each net's Ceff, for the drivers whose gate model is held
-    set held {}
-    foreach cell $cells {
-        if {[lindex [vemora::gate::driver_verdict $cell $corner] 0] eq "miss"} {
-            continue
-        }
-        lappend held $cell
+    set held [held_drivers $cells $corner]
+    foreach cell $held {
         set result [vemora::characterize::run $cell $corner]
         foreach edge {fall rise} {
             set tables($cell,$edge) [vemora::gate::table $result $edge]
         }
-    }
-    if {[llength $held] == 0} {
-        vemora::error 2905 "no dout driver's gate model is held at $corner, so no dcalc row has a point."
     }
 
     set dcalc_rows {}
