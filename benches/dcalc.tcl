@@ -107,13 +107,40 @@ foreach engine $engines {
         }
     }
 }
-foreach edge {fall rise} {
-    set at [vemora::study::where [vemora::study::where [vemora::study::where $engine_rows engine dmp_ceff_elmore] case single] edge $edge]
-    foreach row [vemora::study::where $at cell $vemora::opensta::macro_driver] {
-        puts [format "# single output %s %s: dmp_ceff_elmore %s ps, ngspice %s ps (%+.2f %%)" $edge [dict get $row node] \
-            [ps [dict get $row sta]] [ps [dict get $row measured]] [dict get $row delay_error]]
+# earliest point of each engine, and its wire delay on single
+foreach engine $engines {
+    foreach edge {fall rise} {
+        set at [vemora::study::where [vemora::study::where $engine_rows engine $engine] edge $edge]
+        foreach pin {1 0} place {"driver pin" sink} {
+            set row [lindex [lsort -real -index 0 [lmap row [vemora::study::where $at pin $pin] {
+                list [dict get $row delay_error] $row
+            }]] 0 1]
+            puts [format "# %s output %s earliest %s: %s %s %s, OpenSTA %s ps, ngspice %s ps (%+.2f %%)" $engine $edge $place \
+                [dict get $row cell] [dict get $row case] [dict get $row node] \
+                [ps [dict get $row sta]] [ps [dict get $row measured]] [dict get $row delay_error]]
+        }
+        set single [vemora::study::where [vemora::study::where $at case single] cell $vemora::opensta::macro_driver]
+        lassign [list [vemora::study::where $single pin 1] [vemora::study::where $single pin 0]] pin sink
+        foreach row [concat $pin $sink] {
+            puts [format "# single output %s %s: %s %s ps, ngspice %s ps (%+.2f %%)" $edge [dict get $row node] $engine \
+                [ps [dict get $row sta]] [ps [dict get $row measured]] [dict get $row delay_error]]
+        }
+        set pin [lindex $pin 0]
+        foreach row $sink {
+            puts [format "# single output %s wire delay to %s: %s %s ps, ngspice %s ps" $edge [dict get $row node] $engine \
+                [ps [expr {[dict get $row sta] - [dict get $pin sta]}]] [ps [expr {[dict get $row measured] - [dict get $pin measured]}]]]
+        }
     }
 }
+
+# the two dmp engines side by side
+set largest {0.0 0.0}
+foreach elmore [vemora::study::where $engine_rows engine dmp_ceff_elmore] \
+        two_pole [vemora::study::where $engine_rows engine dmp_ceff_two_pole] {
+    set index [expr {[dict get $elmore pin] ? 0 : 1}]
+    lset largest $index [expr {max([lindex $largest $index], abs([dict get $elmore sta] - [dict get $two_pole sta]))}]
+}
+puts "# dmp_ceff_two_pole against dmp_ceff_elmore: largest difference [ps [lindex $largest 0]] ps at a driver pin, [ps [lindex $largest 1]] ps at a sink"
 foreach line $pi_lines {
     lassign $line cell case edge theirs ours
     puts [format "# pi %s %s output %s: OpenSTA near %s fF, R %.1f ohm, far %s fF, Ceff %s fF, report_dcalc Delay %s ps; ours near %s fF, R %.1f ohm, far %s fF, Ceff %s fF" \

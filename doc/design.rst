@@ -1949,14 +1949,15 @@ the same in CI there):
      - 1.43 %
 
 The two dmp engines give the same driver-pin arrival and differ by at most
-9 ps at a sink. Both miss 5 % only on ``single`` on the output fall, at the
-driver pin and the sink, late. Every engine puts every sink slew above
-ngspice, the dmp engines by a median of 12 % on the fall and 5 % on the
-rise. ``arnoldi`` misses 5 % or 2 ps at 134 of 588 points. It is 15.89 % late
-at the driver pin of ``single`` and up to 8.70 % early at other driver pins,
-gives ``single`` no wire delay at all (0 ps against 14.09 ps in ngspice), and
-is early at some sinks, -8.57 % at ``u1`` of ``unbalanced_1`` on the rise
-(783.70 ps against 857.17 ps). Its slews are the closest of the three.
+9 ps at a sink. They are late at every driver pin, by at least 0.08 %, and
+miss 5 % only on ``single`` on the output fall, at the driver pin and the
+sink. Every engine puts every sink slew above ngspice, the dmp engines by a
+median of 12 % on the fall and 5 % on the rise. ``arnoldi`` misses 5 % or
+2 ps at 134 of 588 points (``scripts/dcalc_slews.tcl``). It is 15.89 % late
+at the driver pin of ``single`` and gives that net no wire delay at all
+(0 ps against 14.09 ps in ngspice). On the rise it is early on
+``unbalanced_1``, by 8.70 % at the driver pin (773.85 ps against
+847.58 ps) and 8.57 % at ``u1``. Its slews are the closest of the three.
 
 ``prima`` needs CCS output-current tables, which neither our library nor the
 kit's tt file carries. ``tclsh scripts/prima.tcl`` at commit bc6a090 runs it on every case
