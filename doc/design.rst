@@ -1948,8 +1948,8 @@ the same in CI there):
      - +4.43 % (``unbalanced_2``)
      - 1.43 %
 
-The two dmp engines give the same driver-pin arrival and differ by at most
-9 ps at a sink. They are late at every driver pin, by at least 0.08 %, and
+In the bench's lines at commit a2ea5f5, the two dmp engines give the same
+driver-pin arrival and differ by at most 9 ps at a sink. They are late at every driver pin, by at least 0.08 %, and
 miss 5 % only on ``single`` on the output fall, at the driver pin and the
 sink. Every engine puts every sink slew above ngspice, the dmp engines by a
 median of 12 % on the fall and 5 % on the rise. ``arnoldi`` misses 5 % or
