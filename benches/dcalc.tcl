@@ -45,8 +45,8 @@ if {[catch {
     dict with run {}
 
     # a point below 40 ps would have no gating row
-    if {[vemora::dcalc::worst $dcalc_rows ps] ne ""} {
-        set row [vemora::dcalc::worst $dcalc_rows ps]
+    set row [vemora::dcalc::worst $dcalc_rows ps]
+    if {$row ne ""} {
         error "OpenSTA's delay at [dict get $row case] [dict get $row node] is [ps [dict get $row sta]] ps, below 40 ps, which no gating row holds"
     }
     set worst_dcalc [vemora::dcalc::worst $dcalc_rows pct]

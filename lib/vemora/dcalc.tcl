@@ -135,17 +135,17 @@ proc vemora::dcalc::held_drivers {cells corner} {
 proc vemora::dcalc::run {truths best corner transition library} {
     set engines $vemora::opensta::engines
     set library_header [vemora::liberty::read_header $library]
-    set study [dict create truths $truths]
     set transitions [dict create]
     foreach edge {rise fall} {
         dict set transitions $edge [vemora::liberty::slew $library_header $transition $edge]
     }
 
     # one sta process per net, view and engine
-    set cells [lsort -unique [lmap item [dict get $study truths] {lindex $item 0}]]
+    set cells [lsort -unique [lmap item $truths {lindex $item 0}]]
+    set held [held_drivers $cells $corner]
     set jobs {}
     set keys {}
-    foreach item [dict get $study truths] {
+    foreach item $truths {
         lassign $item cell base edge truth checked
         set case [file tail $base]
         if {[info exists trees($case)]} {
@@ -168,7 +168,6 @@ proc vemora::dcalc::run {truths best corner transition library} {
     }
 
     # gate model at each net's Ceff, for the drivers whose gate model is held
-    set held [held_drivers $cells $corner]
     foreach cell $held {
         set result [vemora::characterize::run $cell $corner]
         foreach edge {fall rise} {
@@ -179,7 +178,7 @@ proc vemora::dcalc::run {truths best corner transition library} {
     set dcalc_rows {}
     set engine_rows {}
     set pi_lines {}
-    foreach item [dict get $study truths] {
+    foreach item $truths {
         lassign $item cell base edge truth checked root_input
         set case [file tail $base]
         set tree $trees($case)
@@ -228,5 +227,5 @@ proc vemora::dcalc::run {truths best corner transition library} {
     }
     dict create best $best transitions $transitions cells $cells held $held jobs [llength $jobs] \
         trees [array get trees] views [array get views] runs [array get runs] \
-        truths [dict get $study truths] dcalc_rows $dcalc_rows engine_rows $engine_rows pi_lines $pi_lines
+        truths $truths dcalc_rows $dcalc_rows engine_rows $engine_rows pi_lines $pi_lines
 }
