@@ -838,7 +838,11 @@ steps of 2 ps and 20 ps (``tests/characterize.test``, ``steps-1``).
    * - ``rise_power``, ``fall_power`` (the output pin, related to the arc's
        input, with the arc's ``when``)
      - charge from the supply over the half times 1.8 V, less the leakage of
-       the state reached over the half, less C V^2 of the load on the rise
+       the state reached over the half, less C V^2 of the load on the rise.
+       The side inputs are tied to the measured supply and ground, so the
+       charge that a side input's gate takes is counted too. On the B arc of
+       ``nand2_1`` this moves energy from the fall to the rise, and only the
+       sum of the two edges is a dissipated energy.
    * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
      - charge over swing of a 50 ps edge into the input with the output open
        and any other input at its non-controlling value
@@ -1349,8 +1353,12 @@ Driven nets
 Behind its own driver a net never sees a step or a clean ramp, so the wire
 metrics are judged on the waveform that the driver puts on the root. Both cut
 ``dout`` drivers drive every case net at tt, and each metric carries the
-root's measured waveform to the other nodes. The worst error of each metric
-on these nets is the figure the integrators asked for.
+root's measured waveform to the other nodes. Each sink is its receiver's pin
+capacitance, a linear capacitor from ``NAME.load.sp``, and the figures below
+hold for such loads. A receiver's input capacitance rises near its own
+switching point, so with the kit's ``buf_1`` transistors at the sinks the far
+sinks of the slower nets cross later than the recommended metric gives on the
+output rise, and it fails its bound there.
 
 The driver's input
 ~~~~~~~~~~~~~~~~~~

@@ -203,6 +203,13 @@ The driven-net redesign
        0.1 out for these drivers.
      - open: ``gate-model:sram1k_dout_drv:tt:a10`` and
        ``gate-model:sram32_dout_drv:tt:a10`` in ``signoff/pending``
+   * - —
+     - The documents read the driven figures as holding with receiver
+       transistors at the sinks, and the ``nand2_1`` B-arc edge energies as
+       dissipated.
+     - The design states that the sinks are linear loads and that only the
+       edges' sum is dissipated.
+     - documented
 
 The gate model's exclusion
 --------------------------
