@@ -25,8 +25,8 @@ the nodes Padé flags, is the metric recommended on these nets. In these runs
 each sink is its receiver's pin capacitance as a linear capacitor. With the
 receivers' transistors at the sinks, the far sinks of the slower nets cross
 later than the metric gives on the output rise, and it fails its bound there.
-The drivers also get a gate model, a ramp behind a resistance fitted at every load of
-their grid and taken at each net's effective capacitance, and its
+The drivers also get a gate model, a ramp behind a resistance fitted at
+every load of their grid and taken at each net's effective capacitance, and its
 driver-plus-net delay is judged against the same runs. Every case net is
 also written as SPEF for OpenSTA, once as the integrator reads it (the
 macro's Liberty, a kit buffer at each sink) and once behind each `dout`
